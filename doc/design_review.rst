@@ -1,0 +1,173 @@
+Design review findings
+======================
+
+This is our table of the findings DR-1 to DR-8 of the design review. Each
+row gives the failing case, its severity, the fix that the architecture now
+carries, and the test or run that covers the fix. So far we have built only
+the MOS unit-array compiler (patterns, netlister, tiler and guard rings) and
+eight MOS array cells. None of the parts these findings concern exists yet,
+so each coverage entry names the issue that builds the part and fills the
+row in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - DR-1
+     - The compensation model leaves out the pole of the mirror's gate node.
+       At tt, 27 C, in the follower with M3 and M4 at 10u/1u, it predicts 66
+       to 72 degrees where ngspice gives 56.7 degrees, so the least Cc misses
+       the 60 degree row.
+     - Misses a row
+     - The mirror doublet is part of the engine's loop gain. M3 and M4 stay
+       at 0.5 um or less, which keeps the doublet at least five times above
+       the crossover. The engine proposes Cc with at least 5 degrees of
+       margin, simulation decides the unit count, and the block with one unit
+       fewer must fail a row.
+     - Not built yet. Issue 5 builds the doublet into the sizing engine and
+       fills in the model part. The simulated count and the run with one unit
+       fewer belong to the block issue, not filed yet.
+   * - DR-2
+     - At ss, 1.08 V, -40 C, a reference without its start-up branch still
+       starts on a 1 us power-up ramp, because VBP begins low. Released from
+       the dead state it stays at 0.2 nA. The planned branch drove current
+       into VBP, which holds the mirror off.
+     - Weakens a check
+     - The startup row reports the longer of the power-up ramp and a release
+       from the dead state. The branch sinks current from VBP while VBN is
+       low. The fault ``startup_removed`` must fail the startup row.
+     - Not built yet. The block issue, not filed yet, builds the reference,
+       its start-up branch, the startup bench and the fault
+       ``startup_removed``, and fills in this row.
+   * - DR-3
+     - At tt, 27 C, the follower settles at about 0.85 us, before the 1 us
+       ramp ends. A deck that subtracts the ramp prints -0.15 us, which
+       sign-off fails. Clamping at zero would print zero for an output that
+       never settles as well.
+     - Misses a row
+     - The deck prints zero only when the exit measure succeeded and the
+       output is inside the window at the end of the run. Otherwise it voids
+       the run. Three written waveforms test the deck, settling before the
+       ramp ends, at 3 us, and never.
+     - Not built yet. The block issue, not filed yet, builds the startup deck
+       and its waveform tests and fills in this row.
+   * - DR-4
+     - At ff_bcs, -40 C, with a 10 uA tail, 40 uA in the output stage and Cc
+       at 0.49 pF, M6 turns off on the falling 100 mV step. OUT can then fall
+       only at I7 / (CL + Cc) while the switched pair drives node X at
+       0.96 I_tail / Cc. The output stage needs 49 uA where it has 35 uA, and
+       the falling overshoot reaches 15.9 %.
+     - Misses a row
+     - The engine holds ``I7 >= 1.2 I_tail (1 + CL / Cc)`` with Cc at cap
+       bcs, and chooses Cc on phase margin and on both edges of the step. Its
+       falling slew rate is compared with a 100 mV ngspice step. The step
+       deck's pick of the larger edge is tested with unequal edges in both
+       orders.
+     - Not built yet. Issue 5 builds the constraint and the slew comparison
+       in the sizing engine. The step bench, its edge-pick test and the
+       overshoot row over corners belong to the block issue, not filed yet.
+   * - DR-5
+     - At ff with bcs resistors, 1.32 V and 125 C, weak-inversion references
+       with 2 um units grow from 101 uA to 281 uA. Even the best case grows
+       1.66 times, against 1.47 from the n UT ln(K) / Rs law, because DIBL
+       raises the voltage across Rs and the diode leaves saturation while its
+       copies do not. At ss_wcs, 1.08 V, -40 C, the unity-gain frequency
+       falls to 0.70 to 0.76 of typical.
+     - Misses a row
+     - The reference and mirrors run in moderate inversion at long L, with
+       VBN at or above 4 UT at every corner. The growth factor comes from a
+       kit simulation at ff_bcs, 1.32 V, 125 C. The typical total stays at or
+       below 85 uA and the typical unity-gain frequency at or above 29 MHz.
+     - Not built yet. Issue 5 puts the current and bandwidth budget into the
+       sizing engine. The kit simulation of the bias network and the supply
+       and loop rows over corners belong to the block issue, not filed yet.
+   * - DR-6
+     - With M1, M2 and M7 at 0.5 um, the kit gives 58.4 dB at tt and 57.0 dB
+       at ff, 125 C, under the 60 dB row. The NMOS output conductance
+       dominates both high-impedance nodes.
+     - Misses a row
+     - Long channels go on M1, M2, M5 and M7 (2 um gives about 65 dB at tt).
+       The gain budget is written per stage from kit gm and gds values, and
+       the pair's gate capacitance on INN counts in C2.
+     - Not built yet. Issue 5 builds the per-stage budget and the C2 term in
+       the sizing engine. The dc_gain row over corners belongs to the block
+       issue, not filed yet.
+   * - DR-7
+     - Pole-zero analysis of the transistor-level core returns 52
+       right-half-plane poles with the loop closed for DC, and stops at its
+       iteration limit with an extra zero with the loop open. The
+       time-constant formulas are up to 37 % off the exact roots when Rz C1
+       comes near p2. A 4 point overshoot window also passes a halved
+       overshoot, and a zero compared by magnitude alone cannot tell
+       Rz = 2 / gm6 from Rz = 0.
+     - Weakens a check
+     - The engine's exact roots are compared with the simulated small-signal
+       response, either an AC fit or pole-zero analysis of a linear netlist
+       written at the operating point. A right-half-plane pole, an extra zero
+       or an iteration-limit warning fails the comparison. The tolerances are
+       35 % for p2, the signed zero and the mirror pole, 4 degrees of phase
+       margin, 30 % of overshoot (0.5 points at least) at the design's Cc and
+       at half of it, and 30 % of the falling slew rate on a 100 mV step.
+     - Not built yet. Issue 5 builds the sizing engine and its comparison
+       with ngspice and fills in this row.
+   * - DR-8
+     - The kit's KLayout LVS deck, with its default simplification, merges
+       the parallel units of ``diff_pair``. The A and B groups each become one
+       device spanning the same columns before and after the swap, so the
+       fault ``centroid_broken`` passes.
+     - Weakens a check
+     - Extraction runs with ``--no_simplify``, and the check fails unless
+       each group's unit count equals the pattern's count.
+     - Not built yet. Issue 3 builds the diff pair, the current mirrors, the
+       centroid and guard-ring checks and the faults ``centroid_broken`` and
+       ``guard_ring_deleted``, and fills in this row.
+
+Cases from the second review
+----------------------------
+
+Two more cases follow from the plan's text alone and rest on no simulation.
+Neither part they concern is built yet. The sign-off pending list tracks each
+case under the rows given below, and each part must follow its rule when we
+build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - Pending rows
+   * - 1
+     - The startup bench watches only OUT, so it can pass a reference that
+       never starts. Released from VBP at VDD and VBN at 0 V with a start-up
+       branch too weak, the reference stays at 0.2 nA, yet leakage of M5 and
+       M7 in their mirror ratio lets the loop hold OUT at 0.6 V. The initial
+       conditions set only VBP and VBN, so OUT may already lie inside the
+       10 mV window and the deck prints 0 us. The supply row has only a
+       maximum and passes too, and the planted fault need fail at only one
+       corner.
+     - In the release case OUT also starts at 0 V. In both cases the run is
+       voided unless VBN and the supply current end within a stated
+       tolerance of their values at the live operating point.
+     - ``opamp:spec:startup``, ``havic:block:beta_ref``
+   * - 2
+     - The block must meet its specification over mismatch, yet no binding
+       row is simulated with it. Only the offset bench draws samples, and
+       only at tt. At ff_bcs, 125 C, the supply budget is 85 uA x 1.66 =
+       141 uA. Rs drops only about 100 mV there, so each 1 mV of threshold
+       mismatch between the unit and K devices moves every branch by 1 % or
+       more, and 7 % more current gives 151 uA, over the specification's
+       150 uA. The 29 MHz typical that the budget permits gives 20.3 MHz at
+       ss, so losing 2 % of gm1 fails the 20 MHz row.
+     - Before layout, fixed-seed mismatch samples of the supply, loop and
+       step benches run at each row's worst corner, and the current and
+       bandwidth margins are sized from their spread. The samples are
+       repeated after extraction.
+     - ``opamp:spec:supply_current``, ``opamp:spec:ugf``,
+       ``havic:block:miller_opamp``

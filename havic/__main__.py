@@ -1,0 +1,5 @@
+import sys
+
+from havic.build import main
+
+sys.exit(main())

@@ -1,0 +1,187 @@
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+from havic import pattern as patterns
+from havic.errors import HavicError
+
+KITS = ("ihp-sg13g2",)
+
+# Kit devices the compiler can tile, with the PCell that draws each and
+# the supply its bulk, dummies and guard ring sit on
+MOS_DEVICES = {
+    "sg13_lv_nmos": {"pcell": "nmos", "polarity": "n", "rail": "VSS"},
+    "sg13_lv_pmos": {"pcell": "pmos", "polarity": "p", "rail": "VDD"},
+}
+
+TERMINALS = ("d", "g", "s")
+NET = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+SCALE = {"u": Decimal(1), "n": Decimal("0.001")}
+MIN_WIDTH = Decimal("0.15")
+MIN_LENGTH = Decimal("0.13")
+# The PCells draw no contacts on a narrower finger off the 10 nm grid
+CONTACT_WIDTH = Decimal("0.3")
+FINGER_GRID = Decimal("0.01")
+
+
+def micrometres(text, what):
+    """'2u' or '150n' as a Decimal number of micrometres."""
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+)([un])", str(text))
+    if not match:
+        raise HavicError(f"{what} {text!r} is not a size such as '2u' or '150n'")
+    try:
+        return Decimal(match.group(1)) * SCALE[match.group(2)]
+    except InvalidOperation:
+        raise HavicError(f"{what} {text!r} is not a number") from None
+
+
+def spice_size(value):
+    """Micrometres written for SPICE and for the PCells, as '0.5u'."""
+    text = format(value.normalize(), "f")
+    return f"{text}u"
+
+
+@dataclass
+class Design:
+    cell: str
+    source: str
+    kit: str
+    primitive: str
+    device: str
+    w: Decimal
+    l: Decimal
+    ng: int
+    pattern: patterns.Pattern
+    nets: dict
+
+    @property
+    def rail(self):
+        return MOS_DEVICES[self.device]["rail"]
+
+    @property
+    def polarity(self):
+        return MOS_DEVICES[self.device]["polarity"]
+
+    @property
+    def pcell(self):
+        return MOS_DEVICES[self.device]["pcell"]
+
+    @property
+    def finger_width(self):
+        return self.w / self.ng
+
+    def ports(self):
+        """Device nets in label order (drain, gate, source), the rail last."""
+        order = []
+        for label in self.pattern.labels():
+            for terminal in TERMINALS:
+                net = self.nets[label][terminal]
+                if net not in order and net != self.rail:
+                    order.append(net)
+        return order + [self.rail]
+
+    def unit_nets(self, label):
+        """Drain, gate and source of one unit; a dummy sits on the rail."""
+        if label == patterns.DUMMY:
+            return {terminal: self.rail for terminal in TERMINALS}
+        return self.nets[label]
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise HavicError("PDK_ROOT is not set")
+    if not Path(root).is_dir():
+        raise HavicError(f"PDK_ROOT {root} is not a folder")
+    return Path(root)
+
+
+def kit_folder(kit):
+    if kit not in KITS:
+        raise HavicError(f"unknown kit {kit!r}; HAVIC builds for {', '.join(KITS)}")
+    folder = pdk_root() / kit
+    if not folder.is_dir():
+        raise HavicError(f"kit {kit} is not installed under PDK_ROOT")
+    return folder
+
+
+def load(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise HavicError(f"{path}: design file not found") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise HavicError(f"{path}: design file is not valid TOML: {error}") from None
+    try:
+        return from_table(data, path)
+    except HavicError as error:
+        raise HavicError(f"{path}: {error}") from None
+
+
+def from_table(data, path):
+    data = dict(data)
+    known = {"kit", "primitive", "device", "w", "l", "ng",
+             "pattern", "pattern_file", "nets"}
+    unknown = sorted(set(data) - known)
+    if unknown:
+        raise HavicError(f"unknown key {unknown[0]!r}")
+    for key in ("kit", "primitive", "device", "w", "l", "nets"):
+        if key not in data:
+            raise HavicError(f"missing key {key!r}")
+
+    kit = data["kit"]
+    kit_folder(kit)
+    if data["primitive"] != "mos_array":
+        raise HavicError(f"unknown primitive {data['primitive']!r}")
+    device = data["device"]
+    if device not in MOS_DEVICES:
+        raise HavicError(f"unknown device {device!r} in kit {kit}")
+    cell = path.stem
+    if not NET.match(cell):
+        raise HavicError(f"cell name {cell!r}, taken from the file name, is not a plain name")
+
+    w = micrometres(data["w"], "width")
+    l = micrometres(data["l"], "length")
+    ng = data.get("ng", 1)
+    if not isinstance(ng, int) or ng < 1:
+        raise HavicError(f"ng {ng!r} is not a whole number of gates")
+    if l < MIN_LENGTH:
+        raise HavicError(f"length {data['l']} is below the kit's {MIN_LENGTH} um")
+    finger = w / ng
+    if finger < MIN_WIDTH:
+        raise HavicError(f"finger width {finger} um is below the kit's {MIN_WIDTH} um")
+    if finger < CONTACT_WIDTH and finger % FINGER_GRID:
+        raise HavicError(
+            f"finger width {finger} um is under 0.3 um and off the 10 nm grid")
+
+    if ("pattern" in data) == ("pattern_file" in data):
+        raise HavicError("give either a pattern table or a pattern_file")
+    if "pattern" in data:
+        grid = patterns.generate(data["pattern"])
+    else:
+        grid = patterns.read(path.parent / data["pattern_file"])
+
+    nets = {}
+    for label, table in data["nets"].items():
+        if set(table) != set(TERMINALS):
+            raise HavicError(f"device {label} needs exactly the nets d, g and s")
+        for terminal, net in table.items():
+            if not isinstance(net, str) or not NET.match(net):
+                raise HavicError(f"device {label} net {terminal} = {net!r} is not a net name")
+        nets[label] = dict(table)
+    for label in grid.labels():
+        if label not in nets:
+            raise HavicError(f"pattern device {label} has no nets")
+    for label in nets:
+        if grid.count(label) == 0:
+            raise HavicError(f"device {label} has no unit in the pattern")
+
+    return Design(cell=cell, source=path.as_posix(), kit=kit,
+                  primitive=data["primitive"], device=device, w=w, l=l, ng=ng,
+                  pattern=grid, nets=nets)
+

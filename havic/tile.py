@@ -1,0 +1,19 @@
+# Run by havic.build as: klayout -zz -r havic/tile.py -rd designs="A.toml B.toml" -rd out=FOLDER
+import sys
+from pathlib import Path
+
+import pya
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from havic import design  # noqa: E402
+from havic import tiler  # noqa: E402
+
+for source in designs.split():  # noqa: F821 (set by -rd)
+    try:
+        cell = design.load(source)
+        layout = tiler.draw(cell, pya)
+        layout.write(str(Path(out) / f"{cell.cell}.gds"))  # noqa: F821 (set by -rd)
+    except Exception as error:
+        print(f"havic: error: {source}: tiler: {error}", file=sys.stderr)
+        sys.exit(1)

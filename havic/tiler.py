@@ -1,0 +1,255 @@
+from dataclasses import dataclass, field
+
+from havic.design import spice_size
+from havic.guard_ring import CONT, IMPLANT_MARGIN, RING_MARGIN, RING_WIDTH, draw_ring
+
+LAYERS = {
+    "activ": (1, 0),
+    "gatpoly": (5, 0),
+    "cont": (6, 0),
+    "psd": (14, 0),
+    "nwell": (31, 0),
+    "metal1": (8, 0),
+    "metal1_pin": (8, 2),
+    "metal1_text": (8, 25),
+    "via1": (19, 0),
+    "metal2": (10, 0),
+    "via2": (29, 0),
+    "metal3": (30, 0),
+    "metal3_pin": (30, 2),
+    "metal3_text": (30, 25),
+}
+
+# RULES AND PITCHES, in nm
+VIA = 190
+VIA_PAD = 310          # Metal1 or Metal2 square under a via, 60 nm enclosure
+TRACK = 300            # Metal2 track and Metal3 trunk width
+TRACK_PITCH = 600
+UNIT_GAP = 500         # Activ to Activ between neighbouring units
+GATE_BAR_LOW = 100     # poly bar starts this far above Activ (Gat.d is 70)
+GATE_BAR_HIGH = 600
+GATE_CONT_Y = 370      # contact bottom above Activ (Cnt.e is 140)
+GATE_M1_LOW = 270
+GATE_M1_HIGH = 630
+GATE_STUB = 200
+FIRST_BELOW = 600      # first source and drain track centre below Activ
+FIRST_ABOVE = 1000     # first gate track centre above Activ
+TRUNK_MIN = 800        # keeps a one-via trunk above the Metal3 area rule
+TRUNK_OFFSET = 800     # first trunk centre right of the last unit
+
+
+@dataclass
+class UnitShape:
+    """What the kit PCell draws for one unit, in nm from its origin."""
+    activ: tuple
+    implant: tuple
+    gates: list
+    stripes: list
+    bbox: tuple
+
+
+@dataclass
+class Plan:
+    """Every box to draw, by layer, and the labels."""
+    boxes: dict = field(default_factory=dict)
+    labels: list = field(default_factory=list)
+    units: list = field(default_factory=list)
+
+    def add(self, layer, x0, y0, x1, y1):
+        self.boxes.setdefault(layer, []).append(
+            (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, size):
+        half = size // 2
+        self.add(layer, x - half, y - half, x - half + size, y - half + size)
+
+    def bbox(self, layers=None):
+        boxes = [b for name, group in self.boxes.items()
+                 if layers is None or name in layers for b in group]
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def row_nets(design, row):
+    """Source and drain nets, and gate nets, used in one pattern row."""
+    ports = design.ports()
+    below, above = set(), set()
+    for label in row:
+        nets = design.unit_nets(label)
+        below.update((nets["s"], nets["d"]))
+        above.add(nets["g"])
+    return ([n for n in ports if n in below], [n for n in ports if n in above])
+
+
+def plan(design, unit):
+    """Place every unit and draw the routing and the guard ring."""
+    result = Plan()
+    ports = design.ports()
+    rows = design.pattern.rows
+    width = unit.activ[2] - unit.activ[0]
+    height = unit.activ[3] - unit.activ[1]
+    nets_by_row = [row_nets(design, row) for row in rows]
+    below_count = max(len(b) for b, _ in nets_by_row)
+    above_count = max(len(a) for _, a in nets_by_row)
+    pitch_x = width + UNIT_GAP
+    pitch_y = height + FIRST_ABOVE + TRACK_PITCH * (below_count + above_count)
+    columns = len(rows[0])
+    last_unit_right = (columns - 1) * pitch_x + unit.bbox[2]
+    trunk_x = {net: last_unit_right + TRUNK_OFFSET + i * TRACK_PITCH
+               for i, net in enumerate(ports)}
+    track_ys = {net: [] for net in ports}
+
+    # UNITS AND STUBS
+    for r, row in enumerate(rows):
+        y0 = r * pitch_y
+        below, above = nets_by_row[r]
+        below_y = {net: y0 - FIRST_BELOW - i * TRACK_PITCH for i, net in enumerate(below)}
+        above_y = {net: y0 + height + FIRST_ABOVE + i * TRACK_PITCH
+                   for i, net in enumerate(above)}
+        track_left = {}
+        for c, label in enumerate(row):
+            x0 = c * pitch_x
+            nets = design.unit_nets(label)
+            result.units.append((r, c, label, x0, y0))
+            for k, (sx0, _, sx1, _) in enumerate(unit.stripes):
+                net = nets["s"] if k % 2 == 0 else nets["d"]
+                x = x0 + (sx0 + sx1) // 2
+                ty = below_y[net]
+                result.add("metal1", x0 + sx0, y0, x0 + sx1, ty)
+                result.square("metal1", x, ty, VIA_PAD)
+                result.square("via1", x, ty, VIA)
+                track_left[net] = min(track_left.get(net, x), x)
+            gate_bar(result, unit, x0, y0, height)
+            gx = x0 + (unit.gates[0][0] + unit.gates[-1][2]) // 2
+            gy = above_y[nets["g"]]
+            result.add("metal1", gx - GATE_STUB // 2, y0 + height + GATE_M1_LOW,
+                       gx + GATE_STUB // 2, gy)
+            result.square("metal1", gx, gy, VIA_PAD)
+            result.square("via1", gx, gy, VIA)
+            track_left[nets["g"]] = min(track_left.get(nets["g"], gx), gx)
+
+        # ROW TRACKS
+        for net, ty in list(below_y.items()) + list(above_y.items()):
+            result.add("metal2", track_left[net] - VIA_PAD // 2, ty - TRACK // 2,
+                       trunk_x[net] + VIA_PAD // 2, ty + TRACK // 2)
+            result.square("via2", trunk_x[net], ty, VIA)
+            track_ys[net].append(ty)
+
+    # TRUNKS
+    device_area = result.bbox()
+    core = (min(device_area[0], 0), device_area[1], device_area[2], device_area[3])
+    inner = (core[0] - RING_MARGIN, core[1] - RING_MARGIN,
+             core[2] + RING_MARGIN, core[3] + RING_MARGIN)
+    ring_y = inner[1] - RING_WIDTH // 2
+    for net in ports:
+        ys = list(track_ys[net])
+        if net == design.rail:
+            ys.append(ring_y)
+        if not ys:
+            continue
+        x = trunk_x[net]
+        low = min(min(ys) - VIA_PAD // 2, (min(ys) + max(ys)) // 2 - TRUNK_MIN // 2)
+        high = max(max(ys) + VIA_PAD // 2, low + TRUNK_MIN)
+        result.add("metal3", x - TRACK // 2, low, x + TRACK // 2, high)
+        if net != design.rail:
+            mid = (min(ys) + max(ys)) // 2
+            result.add("metal3_pin", x - TRACK // 2, mid - TRACK // 2,
+                       x + TRACK // 2, mid + TRACK // 2)
+            result.labels.append(("metal3_text", net, x, mid))
+
+    # RAIL TO RING
+    rail_x = trunk_x[design.rail]
+    result.square("via2", rail_x, ring_y, VIA)
+    result.square("metal2", rail_x, ring_y, VIA_PAD + 100)
+    result.square("via1", rail_x, ring_y, VIA)
+
+    # IMPLANT AND GUARD RING
+    if design.polarity == "p":
+        # One pSD block over every unit and its gate bar, because the
+        # PCells' own pSD leaves notches under pSD.b between neighbours
+        places = [(x0, y0) for _, _, _, x0, y0 in result.units]
+        top = max(y for _, y in places) + unit.activ[3] + GATE_BAR_HIGH
+        result.add("psd", min(x for x, _ in places) + unit.implant[0],
+                   min(y for _, y in places) + unit.implant[1],
+                   max(x for x, _ in places) + unit.implant[2],
+                   max(top + IMPLANT_MARGIN, max(y for _, y in places) + unit.implant[3]))
+    draw_ring(result, design.polarity, design.rail, inner)
+    return result
+
+
+def gate_bar(result, unit, x0, y0, height):
+    """Poly bar over the gate ends with a contact above each finger."""
+    centres = [(g[0] + g[2]) // 2 for g in unit.gates]
+    bar_x0 = min(unit.gates[0][0], centres[0] - CONT // 2 - 70)
+    bar_x1 = max(unit.gates[-1][2], centres[-1] + CONT // 2 + 70)
+    result.add("gatpoly", x0 + bar_x0, y0 + height + GATE_BAR_LOW,
+               x0 + bar_x1, y0 + height + GATE_BAR_HIGH)
+    for cx in centres:
+        result.add("cont", x0 + cx - CONT // 2, y0 + height + GATE_CONT_Y,
+                   x0 + cx + CONT // 2, y0 + height + GATE_CONT_Y + CONT)
+    m1_x0 = min(x0 + centres[0] - CONT // 2 - 100,
+                x0 + (centres[0] + centres[-1]) // 2 - 180)
+    m1_x1 = max(x0 + centres[-1] + CONT // 2 + 100,
+                x0 + (centres[0] + centres[-1]) // 2 + 180)
+    result.add("metal1", m1_x0, y0 + height + GATE_M1_LOW, m1_x1, y0 + height + GATE_M1_HIGH)
+
+
+# KLAYOUT
+
+def unit_shape(layout, cell):
+    """Read the PCell's Activ, gates and source and drain stripes."""
+    def boxes(name):
+        index = layout.find_layer(*LAYERS[name])
+        if index is None:
+            return []
+        found = {(s.shape().bbox().left, s.shape().bbox().bottom,
+                  s.shape().bbox().right, s.shape().bbox().top)
+                 for s in cell.begin_shapes_rec(index)}
+        return sorted(found)
+    activ = boxes("activ")
+    implant = boxes("psd") or activ
+    gates = boxes("gatpoly")
+    stripes = [b for b in boxes("metal1") if b[1] == 0]
+    bbox = cell.bbox()
+    return UnitShape(
+        activ=(min(b[0] for b in activ), min(b[1] for b in activ),
+               max(b[2] for b in activ), max(b[3] for b in activ)),
+        implant=(min(b[0] for b in implant), min(b[1] for b in implant),
+                 max(b[2] for b in implant), max(b[3] for b in implant)),
+        gates=gates, stripes=stripes,
+        bbox=(bbox.left, bbox.bottom, bbox.right, bbox.top))
+
+
+def draw(design, pya):
+    """The cell as a klayout.db Layout, with the kit PCells placed."""
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(design.cell)
+    params = {"model": design.device, "w": spice_size(design.w),
+              "l": spice_size(design.l), "ng": str(design.ng)}
+    unit_cell = layout.create_cell(design.pcell, "SG13_dev", params)
+    if unit_cell is None:
+        raise RuntimeError("SG13_dev PCell library is not loaded; check KLAYOUT_PATH")
+    unit = unit_shape(layout, unit_cell)
+    if len(unit.gates) != design.ng or len(unit.stripes) != design.ng + 1:
+        raise RuntimeError(
+            f"PCell {design.pcell} drew {len(unit.gates)} gates and "
+            f"{len(unit.stripes)} contact stripes for ng={design.ng}")
+    drawn = plan(design, unit)
+    for _, _, _, x0, y0 in drawn.units:
+        top.insert(pya.CellInstArray(unit_cell.cell_index(), pya.Trans(x0, y0)))
+    insert(layout, top, drawn, pya)
+    return layout
+
+
+def insert(layout, top, drawn, pya):
+    """Merge each layer's boxes and write them, with the labels, into the top cell."""
+    for name, group in drawn.boxes.items():
+        index = layout.layer(*LAYERS[name])
+        region = pya.Region()
+        for box in group:
+            region.insert(pya.Box(*box))
+        top.shapes(index).insert(region.merged())
+    for name, text, x, y in drawn.labels:
+        top.shapes(layout.layer(*LAYERS[name])).insert(pya.Text(text, pya.Trans(x, y)))

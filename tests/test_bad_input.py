@@ -1,0 +1,50 @@
+import os
+
+import pytest
+
+from conftest import run_havic
+
+
+def stale_outputs(out, cell):
+    """Files an earlier build left, which a failed build must remove."""
+    paths = [out / "gds" / f"{cell}.gds", out / "netlist" / f"{cell}.spice"]
+    for path in paths:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("stale\n")
+    return paths
+
+
+def assert_refused(result, message, paths):
+    assert result.returncode != 0
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith("havic: error:")
+    assert message in lines[0]
+    for path in paths:
+        assert not path.exists(), f"{path} was left behind"
+    leftovers = [p for p in paths[0].parent.parent.rglob("*") if p.is_file()]
+    assert leftovers == []
+
+
+@pytest.mark.parametrize("case, message", [
+    ("unknown_device", "unknown device 'sg13_lv_nmos_x'"),
+    ("nokit", "unknown kit 'nokit'"),
+    ("garbled_pattern", "garbled.pattern: line 2 holds '?'"),
+])
+def test_bad_design_is_refused(tmp_path, cases, case, message):
+    paths = stale_outputs(tmp_path, case)
+    result = run_havic("build", cases / f"{case}.toml", "--out", tmp_path)
+    assert_refused(result, message, paths)
+
+
+def test_missing_pdk_root_is_refused(tmp_path, cases):
+    paths = stale_outputs(tmp_path, "small_nmos")
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = run_havic("build", cases / "small_nmos.toml", "--out", tmp_path, env=env)
+    assert_refused(result, "PDK_ROOT is not set", paths)
+
+
+def test_missing_design_file_is_refused(tmp_path, cases):
+    paths = stale_outputs(tmp_path, "absent")
+    result = run_havic("build", cases / "absent.toml", "--out", tmp_path)
+    assert_refused(result, "design file not found", paths)

@@ -1,0 +1,90 @@
+from fractions import Fraction
+
+import pytest
+
+from havic import pattern
+from havic.errors import HavicError
+
+
+def test_interdigitated_row():
+    grid = pattern.interdigitated(["A", "B"], 2)
+    assert grid.text() == "ABAB\n"
+
+
+def test_common_centroid_rows():
+    grid = pattern.common_centroid(["A", "B"], 2)
+    assert grid.text() == "ABBA\nBAAB\n"
+
+
+def test_common_centroid_of_three_devices_coincides():
+    grid = pattern.common_centroid(["A", "B", "C"], 2)
+    assert grid.centroid("A") == grid.centroid("B") == grid.centroid("C")
+
+
+def test_dummy_ring_surrounds_pattern():
+    grid = pattern.dummy_ring(pattern.interdigitated(["A", "B"], 1))
+    assert grid.text() == "DDDD\nDABD\nDDDD\n"
+    assert grid.count("D") == 10
+
+
+def test_centroids_of_common_centroid_coincide():
+    grid = pattern.dummy_ring(pattern.common_centroid(["A", "B"], 2))
+    assert grid.centroid("A") == grid.centroid("B") == (Fraction(3, 2), Fraction(5, 2))
+
+
+def test_centroids_of_interdigitated_row_differ_by_one_column():
+    grid = pattern.interdigitated(["A", "B"], 2)
+    assert grid.centroid("A") == (0, 1)
+    assert grid.centroid("B") == (0, 2)
+
+
+def test_parse_reads_top_row_first():
+    grid = pattern.parse("# comment\nAB\nBA\n")
+    assert grid.rows == [["B", "A"], ["A", "B"]]
+
+
+def test_generate_from_design_table():
+    grid = pattern.generate({"generator": "common_centroid", "devices": ["A", "B"],
+                             "units": 2, "dummy_ring": 1})
+    assert grid.size == (4, 6)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("ABAB\nABA\n", "line 2 has 3 units, line 1 has 4"),
+    ("AB?B\n", r"line 1 holds '\?'"),
+    ("# top\nDDDD\nAbAB\n", "line 3 holds 'b'"),
+    ("\n# only a comment\n", "empty"),
+])
+def test_bad_grid_is_refused(text, message):
+    with pytest.raises(HavicError, match=message):
+        pattern.parse(text)
+
+
+def test_empty_grid_is_refused():
+    with pytest.raises(HavicError, match="empty"):
+        pattern.Pattern([])
+
+
+def test_ragged_grid_is_refused():
+    with pytest.raises(HavicError, match="row 1 has 1 units, row 0 has 2"):
+        pattern.Pattern(["AB", "A"])
+
+
+def test_centroid_of_missing_device_is_refused():
+    with pytest.raises(HavicError, match="no unit of device C"):
+        pattern.interdigitated(["A", "B"], 1).centroid("C")
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda: pattern.interdigitated([], 1), "at least one device"),
+    (lambda: pattern.interdigitated(["A", "A"], 1), "named twice"),
+    (lambda: pattern.interdigitated(["D"], 1), "cannot name a device"),
+    (lambda: pattern.interdigitated(["A"], 0), "at least one unit"),
+    (lambda: pattern.common_centroid(["A", "B"], 3), "even number"),
+    (lambda: pattern.generate({"generator": "spiral"}), "unknown pattern generator"),
+    (lambda: pattern.generate({"generator": "interdigitated", "devices": ["A"]}),
+     "interdigitated"),
+])
+def test_bad_generator_input_is_refused(call, message):
+    with pytest.raises(HavicError, match=message):
+        call()

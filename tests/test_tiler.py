@@ -1,0 +1,84 @@
+import klayout.db as db
+import pytest
+
+from conftest import run_havic
+from havic import design
+
+TOP_ONLY = {"activ": (1, 0), "nwell": (31, 0), "psd": (14, 0)}
+TEXT_LAYERS = [(8, 25), (30, 25)]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    import os
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set; the tiler tests need the kit")
+    out = tmp_path_factory.mktemp("build")
+    from conftest import CASES
+    result = run_havic("build", CASES / "small_nmos.toml", CASES / "small_pmos.toml",
+                       "--out", out)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def read(out, cell):
+    layout = db.Layout()
+    layout.read(str(out / "gds" / f"{cell}.gds"))
+    return layout, layout.cell(cell)
+
+
+def top_region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    region = db.Region(cell.shapes(index)) if index is not None else db.Region()
+    return region.merged()
+
+
+@pytest.mark.parametrize("cell", ["small_nmos", "small_pmos"])
+def test_every_unit_is_placed_once(built, cases, cell):
+    layout, top = read(built, cell)
+    units = design.load(cases / f"{cell}.toml").pattern.units()
+    instances = list(top.each_inst())
+    assert len(instances) == len(units)
+    places = {(inst.trans.disp.x, inst.trans.disp.y) for inst in instances}
+    assert len(places) == len(units)
+    assert len({x for x, _ in places}) * len({y for _, y in places}) == len(units)
+
+
+@pytest.mark.parametrize("cell", ["small_nmos", "small_pmos"])
+def test_ring_is_closed_around_every_unit(built, cell):
+    layout, top = read(built, cell)
+    ring = top_region(layout, top, TOP_ONLY["activ"])
+    assert ring.count() == 1
+    polygon = next(iter(ring.each()))
+    assert polygon.holes() == 1
+    hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+    for inst in top.each_inst():
+        assert (db.Region(inst.bbox()) - hole).is_empty()
+
+
+def test_nmos_ring_is_p_plus_and_pmos_sits_in_one_well(built):
+    layout, top = read(built, "small_nmos")
+    ring = top_region(layout, top, TOP_ONLY["activ"])
+    assert (ring - top_region(layout, top, TOP_ONLY["psd"])).is_empty()
+    layout, top = read(built, "small_pmos")
+    ring = top_region(layout, top, TOP_ONLY["activ"])
+    well = top_region(layout, top, TOP_ONLY["nwell"])
+    assert well.count() == 1 and (ring - well).is_empty()
+    assert (ring & top_region(layout, top, TOP_ONLY["psd"])).is_empty()
+
+
+@pytest.mark.parametrize("cell", ["small_nmos", "small_pmos"])
+def test_every_port_is_labelled_once(built, cases, cell):
+    layout, top = read(built, cell)
+    labels = []
+    for layer in TEXT_LAYERS:
+        index = layout.find_layer(*layer)
+        if index is not None:
+            labels += [shape.text.string for shape in top.shapes(index).each()
+                       if shape.is_text()]
+    assert sorted(labels) == sorted(design.load(cases / f"{cell}.toml").ports())
+
+
+def test_netlist_is_written_beside_layout(built):
+    text = (built / "netlist" / "small_nmos.spice").read_text()
+    assert text.splitlines()[1] == ".subckt small_nmos DA G DB VSS"

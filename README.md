@@ -1,0 +1,86 @@
+# HAVIC
+
+HAVIC (Hierarchical Analog Verified IP Cells) is a Python library for analog
+blocks on IHP SG13G2. Its array compiler describes each matched structure once,
+as a tile pattern, and from that one pattern the tiler draws the layout with the
+kit's SG13_dev PCells and the netlister writes the matching SPICE. A sizing
+engine and the first block, a two-stage Miller op-amp with its beta-multiplier
+reference, come later.
+
+## What is built
+
+| Part | State |
+|---|---|
+| tile patterns | interdigitated rows, common-centroid grids (ABBA over BAAB), dummy rings, centroids |
+| netlister | one kit-device line per unit, dummies tied to their rail |
+| tiler | SG13_dev nmos and pmos PCells, gate contacts, Metal1 stubs, Metal2 row tracks, Metal3 trunks, pin labels |
+| guard rings | closed ptap ring on VSS around NMOS arrays, n-well with a closed ntap ring on VDD around PMOS arrays |
+| cells | eight MOS arrays in signoff/opamp.toml |
+
+Everything that is not built or not met yet is a row in signoff/pending.
+
+## Tools
+
+We need these on PATH, with the kit ihp-sg13g2 under `$PDK_ROOT`:
+
+- `signoff`, the machine's sign-off command, which runs the kit's DRC, Magic
+  and netgen LVS, extraction and the benches. Only a run whose last line is
+  `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+  failed is listed in signoff/pending.
+- KLayout, which runs the tiler as `klayout -zz -r`.
+- Python 3.11 or later and GNU make.
+
+## Use
+
+Build every layout and netlist and run the whole sign-off:
+
+    make signoff
+
+Run the tests:
+
+    make test
+
+Both commands set up `.venv` with the Python packages the project imports on
+first use. `make` alone builds the layouts into build/gds and the netlists into
+build/netlist. `make netlists` copies the built netlists over the committed
+schematics in netlists/, which sign-off compares with a fresh build.
+
+## Design files
+
+Each cell has a TOML file in designs/, and the cell takes the file's name.
+
+```toml
+kit = "ihp-sg13g2"
+primitive = "mos_array"
+device = "sg13_lv_nmos"
+w = "2u"
+l = "2u"
+ng = 1
+pattern = {generator = "interdigitated", devices = ["A", "B"], units = 2, dummy_ring = 1}
+
+[nets]
+A = {d = "DA", g = "G", s = "VSS"}
+B = {d = "DB", g = "G", s = "VSS"}
+```
+
+`w` is the unit's total width over its `ng` fingers. In place of a generator,
+`pattern_file` names a text file with one character a unit, top row first,
+where `D` is a dummy and `#` starts a comment line.
+
+A cell's ports come in a fixed order. We take the devices in alphabetical
+order and each device's drain, gate and source, keep each net the first time
+it appears, and put the rail last. The rail is VSS for sg13_lv_nmos and VDD for
+sg13_lv_pmos, and it carries the bulk, the dummies and the guard ring.
+
+| Generator | Arguments | Result for A and B, two units |
+|---|---|---|
+| interdigitated | devices, units, rows | ABAB |
+| common_centroid | devices, units (even) | ABBA over BAAB |
+
+## Layout of a MOS array
+
+Units sit at one pitch in x and y. Below each row runs one Metal2 track for
+every source and drain net of that row, and above it one track for every gate
+net. Each track ends on a Metal3 trunk of its net right of the array, and the
+pin label sits on the trunk. The rail's trunk drops onto the guard ring, which
+carries the rail's label on Metal1.
