@@ -36,6 +36,7 @@ FIRST_BELOW = 600      # first source and drain track centre below Activ
 FIRST_ABOVE = 1000     # first gate track centre above Activ
 TRUNK_MIN = 800        # keeps a one-via trunk above the Metal3 area rule
 TRUNK_OFFSET = 800     # first trunk centre right of the last unit
+RAIL_PAD = 600         # Metal2 pad on the ring, long enough for M2.d and narrow enough for the ring
 
 
 @dataclass
@@ -160,7 +161,8 @@ def plan(design, unit):
     # RAIL TO RING
     rail_x = trunk_x[design.rail]
     result.square("via2", rail_x, ring_y, VIA)
-    result.square("metal2", rail_x, ring_y, VIA_PAD + 100)
+    result.add("metal2", rail_x - RAIL_PAD // 2, ring_y - VIA_PAD // 2,
+               rail_x + RAIL_PAD // 2, ring_y + VIA_PAD // 2)
     result.square("via1", rail_x, ring_y, VIA)
 
     # IMPLANT AND GUARD RING

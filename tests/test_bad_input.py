@@ -48,3 +48,13 @@ def test_missing_design_file_is_refused(tmp_path, cases):
     paths = stale_outputs(tmp_path, "absent")
     result = run_havic("build", cases / "absent.toml", "--out", tmp_path)
     assert_refused(result, "design file not found", paths)
+
+
+def test_kit_without_pcells_is_refused(tmp_path, cases):
+    empty_kit = tmp_path / "pdk" / "ihp-sg13g2"
+    empty_kit.mkdir(parents=True)
+    out = tmp_path / "out"
+    paths = stale_outputs(out, "small_nmos")
+    env = dict(os.environ, PDK_ROOT=str(tmp_path / "pdk"))
+    result = run_havic("build", cases / "small_nmos.toml", "--out", out, env=env)
+    assert_refused(result, "SG13_dev PCell library is not loaded", paths)

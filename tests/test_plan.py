@@ -1,0 +1,47 @@
+from havic import design, tiler
+
+# What the SG13_dev nmos PCell draws for w=1u l=0.5u ng=1, in nm
+NMOS_UNIT = tiler.UnitShape(
+    activ=(0, 0, 1180, 1000), implant=(0, 0, 1180, 1000),
+    gates=[(340, -180, 840, 1180)],
+    stripes=[(70, 0, 230, 1000), (950, 0, 1110, 1000)],
+    bbox=(0, -180, 1180, 1180))
+
+
+def plan_of(cases, name="small_nmos.toml"):
+    cell = design.load(cases / name)
+    return cell, tiler.plan(cell, NMOS_UNIT)
+
+
+def test_one_track_for_each_net_in_each_row(cases):
+    cell, drawn = plan_of(cases)
+    expected = sum(len(below) + len(above)
+                   for below, above in (tiler.row_nets(cell, row) for row in cell.pattern.rows))
+    # every track lands on its trunk through one Via2, and the rail adds one at the ring
+    assert len(drawn.boxes["via2"]) == expected + 1
+
+
+def test_rows_use_their_own_nets(cases):
+    cell, _ = plan_of(cases)
+    below, above = tiler.row_nets(cell, ["D", "A", "B", "D"])
+    assert below == ["DA", "DB", "VSS"]
+    assert above == ["G", "VSS"]
+    below, above = tiler.row_nets(cell, ["D", "D", "D", "D"])
+    assert below == ["VSS"] and above == ["VSS"]
+
+
+def test_units_sit_on_one_pitch(cases):
+    cell, drawn = plan_of(cases)
+    xs = sorted({x for *_, x, _ in drawn.units})
+    ys = sorted({y for *_, y in drawn.units})
+    assert len({b - a for a, b in zip(xs, xs[1:])}) == 1
+    assert len({b - a for a, b in zip(ys, ys[1:])}) == 1
+    assert len(xs) * len(ys) == len(drawn.units) == 12
+
+
+def test_ring_encloses_the_routing(cases):
+    _, drawn = plan_of(cases)
+    ring = drawn.bbox(["activ"])
+    for group in ("metal2", "metal3", "via1", "via2"):
+        x0, y0, x1, y1 = drawn.bbox([group])
+        assert ring[0] <= x0 and x1 <= ring[2] and ring[1] <= y0 and y1 <= ring[3]
