@@ -1,7 +1,8 @@
 from dataclasses import dataclass, field
 
 from havic.design import spice_size
-from havic.guard_ring import CONT, IMPLANT_MARGIN, RING_MARGIN, RING_WIDTH, draw_ring
+from havic.guard_ring import (CONT, GRID, IMPLANT_MARGIN, RING_MARGIN, RING_WIDTH,
+                              draw_ring, on_grid)
 
 LAYERS = {
     "activ": (1, 0),
@@ -57,6 +58,8 @@ class Plan:
     units: list = field(default_factory=list)
 
     def add(self, layer, x0, y0, x1, y1):
+        if any(value % GRID for value in (x0, y0, x1, y1)):
+            raise ValueError(f"{layer} box {(x0, y0, x1, y1)} is off the {GRID} nm grid")
         self.boxes.setdefault(layer, []).append(
             (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
@@ -114,14 +117,14 @@ def plan(design, unit):
             result.units.append((r, c, label, x0, y0))
             for k, (sx0, _, sx1, _) in enumerate(unit.stripes):
                 net = nets["s"] if k % 2 == 0 else nets["d"]
-                x = x0 + (sx0 + sx1) // 2
+                x = x0 + on_grid((sx0 + sx1) // 2)
                 ty = below_y[net]
                 result.add("metal1", x0 + sx0, y0, x0 + sx1, ty)
                 result.square("metal1", x, ty, VIA_PAD)
                 result.square("via1", x, ty, VIA)
                 track_left[net] = min(track_left.get(net, x), x)
             gate_bar(result, unit, x0, y0, height)
-            gx = x0 + (unit.gates[0][0] + unit.gates[-1][2]) // 2
+            gx = x0 + on_grid((unit.gates[0][0] + unit.gates[-1][2]) // 2)
             gy = above_y[nets["g"]]
             result.add("metal1", gx - GATE_STUB // 2, y0 + height + GATE_M1_LOW,
                        gx + GATE_STUB // 2, gy)
@@ -137,8 +140,13 @@ def plan(design, unit):
             track_ys[net].append(ty)
 
     # TRUNKS
-    device_area = result.bbox()
-    core = (min(device_area[0], 0), device_area[1], device_area[2], device_area[3])
+    routing = result.bbox()
+    placed = [(x0 + unit.bbox[0], y0 + unit.bbox[1], x0 + unit.bbox[2], y0 + unit.bbox[3])
+              for *_, x0, y0 in result.units]
+    core = (min([routing[0]] + [b[0] for b in placed]),
+            min([routing[1]] + [b[1] for b in placed]),
+            max([routing[2]] + [b[2] for b in placed]),
+            max([routing[3]] + [b[3] for b in placed]))
     inner = (core[0] - RING_MARGIN, core[1] - RING_MARGIN,
              core[2] + RING_MARGIN, core[3] + RING_MARGIN)
     ring_y = inner[1] - RING_WIDTH // 2
@@ -149,11 +157,11 @@ def plan(design, unit):
         if not ys:
             continue
         x = trunk_x[net]
-        low = min(min(ys) - VIA_PAD // 2, (min(ys) + max(ys)) // 2 - TRUNK_MIN // 2)
+        low = min(min(ys) - VIA_PAD // 2, on_grid((min(ys) + max(ys)) // 2) - TRUNK_MIN // 2)
         high = max(max(ys) + VIA_PAD // 2, low + TRUNK_MIN)
         result.add("metal3", x - TRACK // 2, low, x + TRACK // 2, high)
         if net != design.rail:
-            mid = (min(ys) + max(ys)) // 2
+            mid = on_grid((min(ys) + max(ys)) // 2)
             result.add("metal3_pin", x - TRACK // 2, mid - TRACK // 2,
                        x + TRACK // 2, mid + TRACK // 2)
             result.labels.append(("metal3_text", net, x, mid))
@@ -181,7 +189,7 @@ def plan(design, unit):
 
 def gate_bar(result, unit, x0, y0, height):
     """Poly bar over the gate ends with a contact above each finger."""
-    centres = [(g[0] + g[2]) // 2 for g in unit.gates]
+    centres = [on_grid((g[0] + g[2]) // 2) for g in unit.gates]
     bar_x0 = min(unit.gates[0][0], centres[0] - CONT // 2 - 70)
     bar_x1 = max(unit.gates[-1][2], centres[-1] + CONT // 2 + 70)
     result.add("gatpoly", x0 + bar_x0, y0 + height + GATE_BAR_LOW,
@@ -190,9 +198,9 @@ def gate_bar(result, unit, x0, y0, height):
         result.add("cont", x0 + cx - CONT // 2, y0 + height + GATE_CONT_Y,
                    x0 + cx + CONT // 2, y0 + height + GATE_CONT_Y + CONT)
     m1_x0 = min(x0 + centres[0] - CONT // 2 - 100,
-                x0 + (centres[0] + centres[-1]) // 2 - 180)
+                x0 + on_grid((centres[0] + centres[-1]) // 2) - 180)
     m1_x1 = max(x0 + centres[-1] + CONT // 2 + 100,
-                x0 + (centres[0] + centres[-1]) // 2 + 180)
+                x0 + on_grid((centres[0] + centres[-1]) // 2) + 180)
     result.add("metal1", m1_x0, y0 + height + GATE_M1_LOW, m1_x1, y0 + height + GATE_M1_HIGH)
 
 

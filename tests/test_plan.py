@@ -45,3 +45,22 @@ def test_ring_encloses_the_routing(cases):
     for group in ("metal2", "metal3", "via1", "via2"):
         x0, y0, x1, y1 = drawn.bbox([group])
         assert ring[0] <= x0 and x1 <= ring[2] and ring[1] <= y0 and y1 <= ring[3]
+
+
+def test_off_grid_box_is_refused():
+    import pytest
+    with pytest.raises(ValueError, match="off the 5 nm grid"):
+        tiler.Plan().add("metal1", 0, 0, 162, 300)
+
+
+def test_every_box_is_on_the_drawing_grid(cases):
+    # an odd PCell offset, as the pmos PCell's n-well gives, must not leak off grid
+    odd = tiler.UnitShape(
+        activ=(0, 0, 1180, 1000), implant=(-185, -300, 1365, 1300),
+        gates=[(340, -180, 845, 1180)],
+        stripes=[(70, 0, 230, 1000), (955, 0, 1115, 1000)],
+        bbox=(-315, -315, 1495, 1315))
+    cell = design.load(cases / "small_pmos.toml")
+    drawn = tiler.plan(cell, odd)
+    for group in drawn.boxes.values():
+        assert all(value % 5 == 0 for box in group for value in box)
