@@ -115,11 +115,11 @@ def plan(design, unit):
             x0 = c * pitch_x
             nets = design.unit_nets(label)
             result.units.append((r, c, label, x0, y0))
-            for k, (sx0, _, sx1, _) in enumerate(unit.stripes):
+            for k, (sx0, sy0, sx1, _) in enumerate(unit.stripes):
                 net = nets["s"] if k % 2 == 0 else nets["d"]
                 x = x0 + on_grid((sx0 + sx1) // 2)
                 ty = below_y[net]
-                result.add("metal1", x0 + sx0, y0, x0 + sx1, ty)
+                result.add("metal1", x0 + sx0, y0 + sy0, x0 + sx1, ty)
                 result.square("metal1", x, ty, VIA_PAD)
                 result.square("via1", x, ty, VIA)
                 track_left[net] = min(track_left.get(net, x), x)
@@ -219,7 +219,7 @@ def unit_shape(layout, cell):
     activ = boxes("activ")
     implant = boxes("psd") or activ
     gates = boxes("gatpoly")
-    stripes = [b for b in boxes("metal1") if b[1] == 0]
+    stripes = boxes("metal1")
     bbox = cell.bbox()
     return UnitShape(
         activ=(min(b[0] for b in activ), min(b[1] for b in activ),
@@ -246,6 +246,8 @@ def draw(design, pya):
         raise RuntimeError(
             f"PCell {design.pcell} drew {len(unit.gates)} gates and "
             f"{len(unit.stripes)} contact stripes for ng={design.ng}")
+    if min(gate[3] for gate in unit.gates) < unit.activ[3] + GATE_BAR_LOW:
+        raise RuntimeError(f"PCell {design.pcell} gates end below the gate contact bar")
     drawn = plan(design, unit)
     for _, _, _, x0, y0 in drawn.units:
         top.insert(pya.CellInstArray(unit_cell.cell_index(), pya.Trans(x0, y0)))

@@ -64,3 +64,19 @@ def test_every_box_is_on_the_drawing_grid(cases):
     drawn = tiler.plan(cell, odd)
     for group in drawn.boxes.values():
         assert all(value % 5 == 0 for box in group for value in box)
+
+
+def test_stub_meets_a_stripe_that_starts_above_activ(cases):
+    # the PCell's dogbone unit at w=0.15u lifts its Metal1 stripes 20 nm
+    dogbone = tiler.UnitShape(
+        activ=(0, 0, 870, 300), implant=(0, 0, 870, 300),
+        gates=[(370, -105, 500, 405)],
+        stripes=[(70, 20, 230, 280), (640, 20, 800, 280)],
+        bbox=(0, -105, 870, 405))
+    cell = design.load(cases / "small_nmos.toml")
+    drawn = tiler.plan(cell, dogbone)
+    metal1 = drawn.boxes["metal1"]
+    for *_, x0, y0 in drawn.units:
+        for sx0, sy0, sx1, _ in dogbone.stripes:
+            assert any(b[0] == x0 + sx0 and b[2] == x0 + sx1 and b[3] == y0 + sy0
+                       for b in metal1)

@@ -15,7 +15,7 @@ reference, come later.
 | netlister | one kit-device line per unit, dummies tied to their rail |
 | tiler | SG13_dev nmos and pmos PCells, gate contacts, Metal1 stubs, Metal2 row tracks, Metal3 trunks, pin labels |
 | guard rings | closed ptap ring on VSS around NMOS arrays, n-well with a closed ntap ring on VDD around PMOS arrays |
-| cells | eight MOS arrays in signoff/opamp.toml |
+| cells | fourteen MOS arrays in signoff/opamp.toml, two sizes of each kind and a sweep of unit sizes |
 
 Everything that is not built or not met yet is a row in signoff/pending.
 
