@@ -1,6 +1,6 @@
 # RING GEOMETRY, in nm
 GRID = 5               # the kit's drawing grid
-RING_MARGIN = 1000     # enclosed content to the ring's inner edge
+RING_MARGIN = 600      # enclosed content to the ring's inner edge
 RING_WIDTH = 400
 CONT = 160
 CONT_PITCH = 500
