@@ -10,6 +10,7 @@ from havic import design, netlist
 from havic.errors import HavicError
 
 TILER = Path(__file__).resolve().parent / "tile.py"
+TILER_TIMEOUT = 600
 
 
 def outputs(out, cell):
@@ -17,7 +18,7 @@ def outputs(out, cell):
 
 
 def remove_outputs(out, sources):
-    """Drop what an earlier build left for cells that failed now."""
+    """Drop what an earlier build left for every cell of a failed build."""
     for source in sources:
         cell = Path(source).stem
         for path in outputs(out, cell):
@@ -32,7 +33,7 @@ def build(sources, out):
     klayout = shutil.which("klayout")
     if klayout is None:
         raise HavicError("klayout is not on PATH")
-    kit = design.kit_folder(cells[0].kit) if cells else None
+    kit = design.kit_folder(cells[0].kit)
     out = Path(out)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "netlist").mkdir(parents=True, exist_ok=True)
@@ -41,11 +42,14 @@ def build(sources, out):
         for cell in cells:
             (scratch / f"{cell.cell}.spice").write_text(netlist.subcircuit(cell))
         env = dict(os.environ, KLAYOUT_PATH=str(kit / "libs.tech" / "klayout"))
-        run = subprocess.run(
-            [klayout, "-zz", "-r", str(TILER),
-             "-rd", f"designs={' '.join(cell.source for cell in cells)}",
-             "-rd", f"out={scratch}"],
-            env=env, capture_output=True, text=True)
+        try:
+            run = subprocess.run(
+                [klayout, "-zz", "-r", str(TILER),
+                 "-rd", f"designs={' '.join(cell.source for cell in cells)}",
+                 "-rd", f"out={scratch}"],
+                env=env, capture_output=True, text=True, timeout=TILER_TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise HavicError(f"klayout did not finish within {TILER_TIMEOUT} s") from None
         for line in run.stderr.splitlines():
             if line.startswith("havic: error:"):
                 raise HavicError(line.removeprefix("havic: error: "))

@@ -2,7 +2,7 @@ import os
 import re
 import tomllib
 from dataclasses import dataclass
-from decimal import Decimal, InvalidOperation
+from decimal import Decimal
 from pathlib import Path
 
 from havic import pattern as patterns
@@ -32,10 +32,7 @@ def micrometres(text, what):
     match = re.fullmatch(r"([0-9]*\.?[0-9]+)([un])", str(text))
     if not match:
         raise HavicError(f"{what} {text!r} is not a size such as '2u' or '150n'")
-    try:
-        return Decimal(match.group(1)) * SCALE[match.group(2)]
-    except InvalidOperation:
-        raise HavicError(f"{what} {text!r} is not a number") from None
+    return Decimal(match.group(1)) * SCALE[match.group(2)]
 
 
 def spice_size(value):

@@ -58,3 +58,10 @@ def test_kit_without_pcells_is_refused(tmp_path, cases):
     env = dict(os.environ, PDK_ROOT=str(tmp_path / "pdk"))
     result = run_havic("build", cases / "small_nmos.toml", "--out", out, env=env)
     assert_refused(result, "SG13_dev PCell library is not loaded", paths)
+
+
+def test_missing_klayout_is_refused(tmp_path, cases):
+    paths = stale_outputs(tmp_path, "small_nmos")
+    env = dict(os.environ, PATH=str(tmp_path / "no-tools"))
+    result = run_havic("build", cases / "small_nmos.toml", "--out", tmp_path, env=env)
+    assert_refused(result, "klayout is not on PATH", paths)
