@@ -1,16 +1,12 @@
+from havic.geometry import centre
+
 # RING GEOMETRY, in nm
-GRID = 5               # the kit's drawing grid
 RING_MARGIN = 600      # enclosed content to the ring's inner edge
 RING_WIDTH = 400
 CONT = 160
 CONT_PITCH = 500
 IMPLANT_MARGIN = 180   # pSD beyond the ptap Activ
 WELL_MARGIN = 400      # NWell beyond the ntap Activ
-
-
-def on_grid(value):
-    """Round a derived centre down onto the drawing grid."""
-    return value // GRID * GRID
 
 
 def ring_boxes(inner, width):
@@ -34,9 +30,9 @@ def contact_row(box, size, pitch=CONT_PITCH, end_margin=200):
     horizontal = (x1 - x0) >= (y1 - y0)
     start, stop = (x0, x1) if horizontal else (y0, y1)
     start, stop = start + end_margin, stop - end_margin
-    across = on_grid((y0 + y1) // 2 if horizontal else (x0 + x1) // 2)
+    across = centre(y0, y1) if horizontal else centre(x0, x1)
     count = max(1, (stop - start - size) // pitch + 1)
-    first = on_grid(start + (stop - start - (count - 1) * pitch) // 2)
+    first = centre(start, stop - (count - 1) * pitch)
     places = [first + i * pitch for i in range(count)]
     return [(p, across) if horizontal else (across, p) for p in places]
 
@@ -58,7 +54,7 @@ def draw_ring(plan, polarity, rail, inner):
         edge = RING_WIDTH + WELL_MARGIN
         plan.add("nwell", x0 - edge, y0 - edge, x1 + edge, y1 + edge)
     rail_y = y0 - RING_WIDTH // 2
-    mid_x = on_grid((x0 + x1) // 2)
+    mid_x = centre(x0, x1)
     plan.add("metal1_pin", mid_x - RING_WIDTH // 2, rail_y - RING_WIDTH // 2,
              mid_x + RING_WIDTH // 2, rail_y + RING_WIDTH // 2)
     plan.labels.append(("metal1_text", rail, mid_x, rail_y))

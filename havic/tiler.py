@@ -1,8 +1,8 @@
 from dataclasses import dataclass, field
 
 from havic.design import spice_size
-from havic.guard_ring import (CONT, GRID, IMPLANT_MARGIN, RING_MARGIN, RING_WIDTH,
-                              draw_ring, on_grid)
+from havic.geometry import GRID, centre, enclosing
+from havic.guard_ring import CONT, IMPLANT_MARGIN, RING_MARGIN, RING_WIDTH, draw_ring
 
 LAYERS = {
     "activ": (1, 0),
@@ -68,10 +68,8 @@ class Plan:
         self.add(layer, x - half, y - half, x - half + size, y - half + size)
 
     def bbox(self, layers=None):
-        boxes = [b for name, group in self.boxes.items()
-                 if layers is None or name in layers for b in group]
-        return (min(b[0] for b in boxes), min(b[1] for b in boxes),
-                max(b[2] for b in boxes), max(b[3] for b in boxes))
+        return enclosing(b for name, group in self.boxes.items()
+                         if layers is None or name in layers for b in group)
 
 
 def row_nets(design, row):
@@ -117,14 +115,14 @@ def plan(design, unit):
             result.units.append((r, c, label, x0, y0))
             for k, (sx0, sy0, sx1, _) in enumerate(unit.stripes):
                 net = nets["s"] if k % 2 == 0 else nets["d"]
-                x = x0 + on_grid((sx0 + sx1) // 2)
+                x = x0 + centre(sx0, sx1)
                 ty = below_y[net]
                 result.add("metal1", x0 + sx0, y0 + sy0, x0 + sx1, ty)
                 result.square("metal1", x, ty, VIA_PAD)
                 result.square("via1", x, ty, VIA)
                 track_left[net] = min(track_left.get(net, x), x)
             gate_bar(result, unit, x0, y0, height)
-            gx = x0 + on_grid((unit.gates[0][0] + unit.gates[-1][2]) // 2)
+            gx = x0 + centre(unit.gates[0][0], unit.gates[-1][2])
             gy = above_y[nets["g"]]
             result.add("metal1", gx - GATE_STUB // 2, y0 + height + GATE_M1_LOW,
                        gx + GATE_STUB // 2, gy)
@@ -140,13 +138,9 @@ def plan(design, unit):
             track_ys[net].append(ty)
 
     # TRUNKS
-    routing = result.bbox()
     placed = [(x0 + unit.bbox[0], y0 + unit.bbox[1], x0 + unit.bbox[2], y0 + unit.bbox[3])
               for *_, x0, y0 in result.units]
-    core = (min([routing[0]] + [b[0] for b in placed]),
-            min([routing[1]] + [b[1] for b in placed]),
-            max([routing[2]] + [b[2] for b in placed]),
-            max([routing[3]] + [b[3] for b in placed]))
+    core = enclosing(placed + [result.bbox()])
     inner = (core[0] - RING_MARGIN, core[1] - RING_MARGIN,
              core[2] + RING_MARGIN, core[3] + RING_MARGIN)
     ring_y = inner[1] - RING_WIDTH // 2
@@ -157,11 +151,11 @@ def plan(design, unit):
         if not ys:
             continue
         x = trunk_x[net]
-        low = min(min(ys) - VIA_PAD // 2, on_grid((min(ys) + max(ys)) // 2) - TRUNK_MIN // 2)
+        low = min(min(ys) - VIA_PAD // 2, centre(min(ys), max(ys)) - TRUNK_MIN // 2)
         high = max(max(ys) + VIA_PAD // 2, low + TRUNK_MIN)
         result.add("metal3", x - TRACK // 2, low, x + TRACK // 2, high)
         if net != design.rail:
-            mid = on_grid((min(ys) + max(ys)) // 2)
+            mid = centre(min(ys), max(ys))
             result.add("metal3_pin", x - TRACK // 2, mid - TRACK // 2,
                        x + TRACK // 2, mid + TRACK // 2)
             result.labels.append(("metal3_text", net, x, mid))
@@ -189,7 +183,7 @@ def plan(design, unit):
 
 def gate_bar(result, unit, x0, y0, height):
     """Poly bar over the gate ends with a contact above each finger."""
-    centres = [on_grid((g[0] + g[2]) // 2) for g in unit.gates]
+    centres = [centre(g[0], g[2]) for g in unit.gates]
     bar_x0 = min(unit.gates[0][0], centres[0] - CONT // 2 - 70)
     bar_x1 = max(unit.gates[-1][2], centres[-1] + CONT // 2 + 70)
     result.add("gatpoly", x0 + bar_x0, y0 + height + GATE_BAR_LOW,
@@ -198,9 +192,9 @@ def gate_bar(result, unit, x0, y0, height):
         result.add("cont", x0 + cx - CONT // 2, y0 + height + GATE_CONT_Y,
                    x0 + cx + CONT // 2, y0 + height + GATE_CONT_Y + CONT)
     m1_x0 = min(x0 + centres[0] - CONT // 2 - 100,
-                x0 + on_grid((centres[0] + centres[-1]) // 2) - 180)
+                x0 + centre(centres[0], centres[-1]) - 180)
     m1_x1 = max(x0 + centres[-1] + CONT // 2 + 100,
-                x0 + on_grid((centres[0] + centres[-1]) // 2) + 180)
+                x0 + centre(centres[0], centres[-1]) + 180)
     result.add("metal1", m1_x0, y0 + height + GATE_M1_LOW, m1_x1, y0 + height + GATE_M1_HIGH)
 
 
@@ -222,11 +216,7 @@ def unit_shape(layout, cell):
     stripes = boxes("metal1")
     bbox = cell.bbox()
     return UnitShape(
-        activ=(min(b[0] for b in activ), min(b[1] for b in activ),
-               max(b[2] for b in activ), max(b[3] for b in activ)),
-        implant=(min(b[0] for b in implant), min(b[1] for b in implant),
-                 max(b[2] for b in implant), max(b[3] for b in implant)),
-        gates=gates, stripes=stripes,
+        activ=enclosing(activ), implant=enclosing(implant), gates=gates, stripes=stripes,
         bbox=(bbox.left, bbox.bottom, bbox.right, bbox.top))
 
 

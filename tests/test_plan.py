@@ -1,3 +1,5 @@
+import pytest
+
 from havic import design, tiler
 
 # What the SG13_dev nmos PCell draws for w=1u l=0.5u ng=1, in nm
@@ -48,7 +50,6 @@ def test_ring_encloses_the_routing(cases):
 
 
 def test_off_grid_box_is_refused():
-    import pytest
     with pytest.raises(ValueError, match="off the 5 nm grid"):
         tiler.Plan().add("metal1", 0, 0, 162, 300)
 
