@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is our table of the findings DR-1 to DR-8 of the design review. Each
+This is our table of the findings DR-1 to DR-10 of the design review. Each
 row gives the failing case, its severity, the fix that the architecture now
 carries, and the test or run that covers the fix. So far we have built only
 the MOS unit-array compiler (patterns, netlister, tiler and guard rings) and
@@ -30,8 +30,8 @@ row in.
        margin, simulation decides the unit count, and the block with one unit
        fewer must fail a row.
      - Not built yet. Issue 5 builds the doublet into the sizing engine and
-       fills in the model part. The simulated count and the run with one unit
-       fewer belong to the block issue, not filed yet.
+       fills in the model part. Issue 11 decides the count by simulation on
+       the schematic and runs the block with one unit fewer.
    * - DR-2
      - At ss, 1.08 V, -40 C, a reference without its start-up branch still
        starts on a 1 us power-up ramp, because VBP begins low. Released from
@@ -41,9 +41,9 @@ row in.
      - The startup row reports the longer of the power-up ramp and a release
        from the dead state. The branch sinks current from VBP while VBN is
        low. The fault ``startup_removed`` must fail the startup row.
-     - Not built yet. The block issue, not filed yet, builds the reference,
-       its start-up branch, the startup bench and the fault
-       ``startup_removed``, and fills in this row.
+     - Not built yet. Issue 10 builds the reference, its start-up branch,
+       its start bench with both cases and the fault ``startup_removed``, and
+       fills in this row. Issue 11 builds the op-amp's startup bench.
    * - DR-3
      - At tt, 27 C, the follower settles at about 0.85 us, before the 1 us
        ramp ends. A deck that subtracts the ramp prints -0.15 us, which
@@ -54,8 +54,9 @@ row in.
        output is inside the window at the end of the run. Otherwise it voids
        the run. Three written waveforms test the deck, settling before the
        ramp ends, at 3 us, and never.
-     - Not built yet. The block issue, not filed yet, builds the startup deck
-       and its waveform tests and fills in this row.
+     - Not built yet. Issue 10 builds the reference's start deck and its
+       tests on written waveforms, and fills in this row. Issue 11 builds the
+       op-amp's startup deck to the same rule.
    * - DR-4
      - At ff_bcs, -40 C, with a 10 uA tail, 40 uA in the output stage and Cc
        at 0.49 pF, M6 turns off on the falling 100 mV step. OUT can then fall
@@ -69,8 +70,8 @@ row in.
        deck's pick of the larger edge is tested with unequal edges in both
        orders.
      - Not built yet. Issue 5 builds the constraint and the slew comparison
-       in the sizing engine. The step bench, its edge-pick test and the
-       overshoot row over corners belong to the block issue, not filed yet.
+       in the sizing engine. Issue 11 builds the step bench, its edge-pick
+       test and the overshoot row over corners.
    * - DR-5
      - At ff with bcs resistors, 1.32 V and 125 C, weak-inversion references
        with 2 um units grow from 101 uA to 281 uA. Even the best case grows
@@ -84,8 +85,8 @@ row in.
        kit simulation at ff_bcs, 1.32 V, 125 C. The typical total stays at or
        below 85 uA and the typical unity-gain frequency at or above 29 MHz.
      - Not built yet. Issue 5 puts the current and bandwidth budget into the
-       sizing engine. The kit simulation of the bias network and the supply
-       and loop rows over corners belong to the block issue, not filed yet.
+       sizing engine. Issue 10 simulates the bias network at every corner,
+       and issue 11 holds the supply and loop rows over corners.
    * - DR-6
      - With M1, M2 and M7 at 0.5 um, the kit gives 58.4 dB at tt and 57.0 dB
        at ff, 125 C, under the 60 dB row. The NMOS output conductance
@@ -95,8 +96,7 @@ row in.
        The gain budget is written per stage from kit gm and gds values, and
        the pair's gate capacitance on INN counts in C2.
      - Not built yet. Issue 5 builds the per-stage budget and the C2 term in
-       the sizing engine. The dc_gain row over corners belongs to the block
-       issue, not filed yet.
+       the sizing engine. Issue 11 holds the dc_gain row over corners.
    * - DR-7
      - Pole-zero analysis of the transistor-level core returns 52
        right-half-plane poles with the loop closed for DC, and stops at its
@@ -126,48 +126,42 @@ row in.
      - Not built yet. Issue 3 builds the diff pair, the current mirrors, the
        centroid and guard-ring checks and the faults ``centroid_broken`` and
        ``guard_ring_deleted``, and fills in this row.
-
-Cases from the second review
-----------------------------
-
-Two more cases follow from the plan's text alone and rest on no simulation.
-Neither part they concern is built yet. The sign-off pending list tracks each
-case under the rows given below, and each part must follow its rule when we
-build it.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 40 34 20
-
-   * - Case
-     - Failing case
-     - Rule for the part
-     - Pending rows
-   * - 1
-     - The startup bench watches only OUT, so it can pass a reference that
-       never starts. Released from VBP at VDD and VBN at 0 V with a start-up
-       branch too weak, the reference stays at 0.2 nA, yet leakage of M5 and
-       M7 in their mirror ratio lets the loop hold OUT at 0.6 V. The initial
-       conditions set only VBP and VBN, so OUT may already lie inside the
-       10 mV window and the deck prints 0 us. The supply row has only a
-       maximum and passes too, and the planted fault need fail at only one
-       corner.
-     - In the release case OUT also starts at 0 V. In both cases the run is
-       voided unless VBN and the supply current end within a stated
-       tolerance of their values at the live operating point.
-     - ``opamp:spec:startup``, ``havic:block:beta_ref``
-   * - 2
-     - The block must meet its specification over mismatch, yet no binding
-       row is simulated with it. Only the offset bench draws samples, and
-       only at tt. At ff_bcs, 125 C, the supply budget is 85 uA x 1.66 =
-       141 uA. Rs drops only about 100 mV there, so each 1 mV of threshold
-       mismatch between the unit and K devices moves every branch by 1 % or
-       more, and 7 % more current gives 151 uA, over the specification's
-       150 uA. The 29 MHz typical that the budget permits gives 20.3 MHz at
-       ss, so losing 2 % of gm1 fails the 20 MHz row.
-     - Before layout, fixed-seed mismatch samples of the supply, loop and
-       step benches run at each row's worst corner, and the current and
-       bandwidth margins are sized from their spread. The samples are
-       repeated after extraction.
-     - ``opamp:spec:supply_current``, ``opamp:spec:ugf``,
-       ``havic:block:miller_opamp``
+   * - DR-9
+     - At ss, -40 C, a reference with a start-up branch too weak to start it
+       is released from VBP at VDD and VBN at 0 V and stays near 0.2 nA. M5
+       and M7 still carry leakage in their mirror ratio, so the follower's
+       loop can hold OUT at 0.6 V. The initial conditions set only VBP and
+       VBN, so OUT may already lie inside the 10 mV window, and a bench that
+       watches only OUT prints 0 us. The supply row has only a maximum and
+       passes too.
+     - Weakens a check
+     - The release case also starts OUT at 0 V. Both cases void the run
+       unless VBN and the supply current end within a stated tolerance of
+       their values at the live operating point. The fault
+       ``startup_removed`` must fail the startup row at every corner where
+       the dead state exists.
+     - Not built yet. Issue 10 builds the reference's start bench, which
+       voids a run on VBN and the supply current, and the fault
+       ``startup_removed`` with the corners where the dead state exists.
+       Issue 11 builds the op-amp's startup bench, whose release case starts
+       OUT at 0 V.
+   * - DR-10
+     - No binding row was simulated with mismatch. At ff_bcs, 1.32 V, 125 C,
+       the plan leaves 85 uA x 1.66 = 141 uA. Rs drops only about 100 mV
+       there, so each 1 mV of threshold mismatch between the unit and K
+       devices moves every branch by 1 % or more, and a sample with 7 % more
+       current draws 151 uA. At the other end, a 29 MHz typical gives
+       20.3 MHz at ss_wcs, so a 2 % loss of gm1 fails the 20 MHz row.
+     - Misses a row
+     - The specification holds each simulated binding row a second time over
+       10 fixed-seed mismatch samples at ss_wcs and ff_bcs, -40 and 125 C.
+       Before layout the supply, loop, step and startup benches run with more
+       samples at each row's worst corner, the current and bandwidth margins
+       are sized from that spread, and the run is repeated after extraction.
+     - Not built yet. The six mismatch rows are in our copy of the
+       specification, each with a pending row of its own. Issue 10 samples
+       the reference current over mismatch at ff_bcs, 125 C and ss_wcs,
+       -40 C. Issue 11 holds every mismatch row on the schematic and runs
+       the supply, loop and step benches with at least 100 samples before
+       layout. No issue yet runs the startup bench with the larger sample or
+       repeats the samples after extraction.

@@ -17,7 +17,10 @@ reference, come later.
 | guard rings | closed ptap ring on VSS around NMOS arrays, n-well with a closed ntap ring on VDD around PMOS arrays |
 | cells | fourteen MOS arrays in signoff/opamp.toml, two sizes of each kind and a sweep of unit sizes |
 
-Everything that is not built or not met yet is a row in signoff/pending.
+Everything that is not built or not met yet is a row in signoff/pending, one
+row for each item. The stretch rows of the specification gate nothing, and
+signoff refuses a pending row under them, so their rows carry a reason that
+starts with `tool:` until their benches exist.
 
 ## Tools
 
