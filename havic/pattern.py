@@ -125,6 +125,42 @@ def common_centroid(devices, units):
     return Pattern([backward, forward])
 
 
+def mirror(devices, units, rows=1):
+    """Rows with the reference's units in the centre and mirrored pairs outward.
+
+    `units` gives each device's unit count, the reference first. Every row
+    holds the same arrangement, so each count must divide by `rows`.
+    """
+    if not isinstance(units, list) or len(units) != len(devices):
+        raise HavicError("a mirror needs one unit count for every device")
+    if not all(isinstance(count, int) for count in units):
+        raise HavicError("a mirror's unit counts must be whole numbers")
+    _check_devices(devices, min(units, default=0))
+    if not isinstance(rows, int) or rows < 1:
+        raise HavicError("a mirror pattern needs at least one row")
+    for label, count in zip(devices, units):
+        if count % rows:
+            raise HavicError(f"device {label} has {count} units, "
+                             f"which do not divide into {rows} rows")
+    per_row = [count // rows for count in units]
+    for label, count in zip(devices[1:], per_row[1:]):
+        if count % 2:
+            raise HavicError(f"device {label} has {count} units a row, an odd count "
+                             "that only the reference may have in a symmetric row")
+
+    # Pair j of a device with p pairs sorts at (j + 0.5) / p, ties in device order
+    pairs = sorted((Fraction(2 * j + 1, count), i)
+                   for i, count in enumerate(per_row[1:], 1)
+                   for j in range(count // 2))
+    width = sum(per_row)
+    start = (width - per_row[0]) // 2
+    row = [devices[0]] * width
+    for k, (_, i) in enumerate(pairs):
+        row[start - 1 - k] = devices[i]
+        row[start + per_row[0] + k] = devices[i]
+    return Pattern([list(row) for _ in range(rows)])
+
+
 def dummy_ring(pattern, width=1):
     """Surround a pattern with `width` units of dummies on every side."""
     rows, columns = pattern.size
@@ -137,6 +173,7 @@ def dummy_ring(pattern, width=1):
 GENERATORS = {
     "interdigitated": interdigitated,
     "common_centroid": common_centroid,
+    "mirror": mirror,
 }
 
 

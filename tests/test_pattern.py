@@ -38,6 +38,29 @@ def test_centroids_of_interdigitated_row_differ_by_one_column():
     assert grid.centroid("B") == (0, 2)
 
 
+def test_mirror_spreads_pairs_outward_from_the_reference():
+    grid = pattern.mirror(["A", "B", "C"], [1, 2, 10])
+    assert grid.text() == "CCCBCCACCBCCC\n"
+
+
+def test_mirror_repeats_the_row():
+    grid = pattern.mirror(["A", "B"], [2, 4], rows=2)
+    assert grid.text() == "BAB\nBAB\n"
+
+
+@pytest.mark.parametrize("devices, units, rows", [
+    (["A", "B", "C"], [1, 2, 10], 1),
+    (["A", "B"], [2, 4], 2),
+    (["A", "B"], [2, 2], 1),
+    (["A", "B", "C"], [3, 4, 8], 1),
+    (["A", "B", "C"], [6, 12, 6], 3),
+])
+def test_centroids_of_mirror_coincide(devices, units, rows):
+    grid = pattern.dummy_ring(pattern.mirror(devices, units, rows))
+    assert len({grid.centroid(label) for label in devices}) == 1
+    assert [grid.count(label) for label in devices] == units
+
+
 def test_parse_reads_top_row_first():
     grid = pattern.parse("# comment\nAB\nBA\n")
     assert grid.rows == [["B", "A"], ["A", "B"]]
@@ -81,6 +104,11 @@ def test_centroid_of_missing_device_is_refused():
     (lambda: pattern.interdigitated(["D"], 1), "cannot name a device"),
     (lambda: pattern.interdigitated(["A"], 0), "at least one unit"),
     (lambda: pattern.common_centroid(["A", "B"], 3), "even number"),
+    (lambda: pattern.mirror(["A", "B"], [1, 3]), "B has 3 units a row"),
+    (lambda: pattern.mirror(["A", "B"], [2, 3], rows=2), "B has 3 units"),
+    (lambda: pattern.mirror(["A", "B"], [2, 4], rows=4), "A has 2 units"),
+    (lambda: pattern.mirror(["A", "B"], 2), "one unit count for every device"),
+    (lambda: pattern.mirror(["A", "B"], [2, 0]), "at least one unit"),
     (lambda: pattern.generate({"generator": "spiral"}), "unknown pattern generator"),
     (lambda: pattern.generate({"generator": "interdigitated", "devices": ["A"]}),
      "interdigitated"),
