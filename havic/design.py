@@ -17,6 +17,7 @@ MOS_DEVICES = {
     "sg13_lv_pmos": {"pcell": "pmos", "polarity": "p", "rail": "VDD"},
 }
 
+PRIMITIVES = ("mos_array", "diff_pair", "current_mirror")
 TERMINALS = ("d", "g", "s")
 NET = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 SCALE = {"u": Decimal(1), "n": Decimal("0.001")}
@@ -53,6 +54,15 @@ class Design:
     ng: int
     pattern: patterns.Pattern
     nets: dict
+    generator: str | None = None
+    device_order: list | None = None
+
+    @property
+    def matched(self):
+        """True when every device of the array must share one centroid."""
+        if self.primitive in ("diff_pair", "current_mirror"):
+            return True
+        return self.generator == "common_centroid"
 
     @property
     def rail(self):
@@ -133,7 +143,7 @@ def from_table(data, path):
 
     kit = data["kit"]
     kit_folder(kit)
-    if data["primitive"] != "mos_array":
+    if data["primitive"] not in PRIMITIVES:
         raise HavicError(f"unknown primitive {data['primitive']!r}")
     device = data["device"]
     if device not in MOS_DEVICES:
@@ -160,8 +170,12 @@ def from_table(data, path):
         raise HavicError("give either a pattern table or a pattern_file")
     if "pattern" in data:
         grid = patterns.generate(data["pattern"])
+        generator = data["pattern"]["generator"]
+        order = list(data["pattern"].get("devices", grid.labels()))
     else:
         grid = patterns.read(path.parent / data["pattern_file"])
+        generator = None
+        order = grid.labels()
 
     nets = {}
     for label, table in data["nets"].items():
@@ -178,7 +192,48 @@ def from_table(data, path):
         if grid.count(label) == 0:
             raise HavicError(f"device {label} has no unit in the pattern")
 
+    if data["primitive"] == "diff_pair":
+        check_diff_pair(grid, nets)
+    elif data["primitive"] == "current_mirror":
+        check_current_mirror(grid, nets, order)
+
     return Design(cell=cell, source=path.as_posix(), kit=kit,
                   primitive=data["primitive"], device=device, w=w, l=l, ng=ng,
-                  pattern=grid, nets=nets)
+                  pattern=grid, nets=nets, generator=generator, device_order=order)
+
+
+# PRIMITIVE CHECKS
+# Centroids are not compared here. A fault planted in a generator has to
+# build, so that the layout's centroid check is the one that catches it.
+
+def shared_net(nets, terminal):
+    return len({table[terminal] for table in nets.values()}) == 1
+
+
+def check_diff_pair(grid, nets):
+    if len(nets) != 2:
+        raise HavicError(f"a diff_pair needs exactly two devices, not {len(nets)}")
+    if not shared_net(nets, "s"):
+        raise HavicError("the two devices of a diff_pair need the same source net")
+    rows = grid.rows
+    edge = rows[0] + rows[-1] + [row[0] for row in rows] + [row[-1] for row in rows]
+    if any(label != patterns.DUMMY for label in edge):
+        raise HavicError("a diff_pair needs a dummy on every edge unit of its pattern")
+
+
+def check_current_mirror(grid, nets, order):
+    if len(nets) < 2:
+        raise HavicError("a current_mirror needs at least two devices")
+    if not shared_net(nets, "g"):
+        raise HavicError("every device of a current_mirror needs the same gate net")
+    if not shared_net(nets, "s"):
+        raise HavicError("every device of a current_mirror needs the same source net")
+    reference = order[0]
+    if nets[reference]["d"] != nets[reference]["g"]:
+        raise HavicError(f"the reference {reference} of a current_mirror must be diode "
+                         f"connected, with its drain on its gate net {nets[reference]['g']}")
+    for number, row in enumerate(grid.rows):
+        if row[0] != patterns.DUMMY or row[-1] != patterns.DUMMY:
+            raise HavicError(f"a current_mirror needs a dummy at both ends of every "
+                             f"row, which row {number} from the bottom lacks")
 

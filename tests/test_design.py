@@ -61,3 +61,111 @@ def test_narrow_finger_off_grid_is_refused(cases):
 def test_sizes_for_spice():
     assert design.spice_size(design.micrometres("150n", "w")) == "0.15u"
     assert design.spice_size(design.micrometres("2u", "w")) == "2u"
+
+
+
+# PRIMITIVES
+
+def load_case(cases, name, change=None):
+    data = table(cases, name)
+    if change:
+        change(data)
+    return design.from_table(data, cases / name)
+
+
+def pattern_file(name):
+    def change(data):
+        del data["pattern"]
+        data["pattern_file"] = name
+    return change
+
+
+def third_device(data):
+    data["pattern"]["devices"] = ["A", "B", "C"]
+    data["nets"]["C"] = {"d": "D3", "g": "INP", "s": "TAIL"}
+
+
+def pair_sources_apart(data):
+    data["nets"]["B"]["s"] = "TAIL2"
+
+
+def interdigitated_pair(data):
+    data["pattern"] = {"generator": "interdigitated", "devices": ["A", "B"],
+                       "units": 2, "dummy_ring": 1}
+
+
+@pytest.mark.parametrize("change", [None, pattern_file("abba_ring.pattern")])
+def test_diff_pair_is_accepted(cases, change):
+    assert load_case(cases, "diff_pair.toml", change).primitive == "diff_pair"
+
+
+@pytest.mark.parametrize("change, message", [
+    (third_device, "exactly two devices, not 3"),
+    (pair_sources_apart, "same source net"),
+    (pattern_file("pair_edge_open.pattern"), "dummy on every edge unit"),
+])
+def test_bad_diff_pair_is_refused(cases, change, message):
+    with pytest.raises(HavicError, match=message):
+        load_case(cases, "diff_pair.toml", change)
+
+
+def test_diff_pair_with_centroids_apart_still_loads(cases):
+    # A broken generator must reach the layout's centroid check
+    cell = load_case(cases, "diff_pair.toml", interdigitated_pair)
+    assert cell.pattern.centroid("A") != cell.pattern.centroid("B")
+    assert cell.matched
+
+
+def single_device(data):
+    data["pattern"].update(devices=["A"], units=[1])
+    del data["nets"]["B"]
+
+
+def gates_apart(data):
+    data["nets"]["B"]["g"] = "VBP"
+
+
+def mirror_sources_apart(data):
+    data["nets"]["B"]["s"] = "VSS2"
+
+
+def reference_listed_second(data):
+    data["pattern"].update(devices=["B", "A"], units=[1, 2])
+
+
+def diode_on_second_label(data):
+    data["nets"]["A"]["d"] = "IOUT"
+    data["nets"]["B"]["d"] = "VBN"
+    pattern_file("mirror_row_ends.pattern")(data)
+
+
+@pytest.mark.parametrize("change", [None, pattern_file("mirror_row_ends.pattern")])
+def test_current_mirror_is_accepted(cases, change):
+    cell = load_case(cases, "current_mirror.toml", change)
+    assert cell.primitive == "current_mirror"
+    assert cell.device_order[0] == "A"
+
+
+@pytest.mark.parametrize("change, message", [
+    (single_device, "at least two devices"),
+    (gates_apart, "same gate net"),
+    (mirror_sources_apart, "same source net"),
+    (reference_listed_second, "reference B of a current_mirror must be diode connected"),
+    (diode_on_second_label, "reference A of a current_mirror must be diode connected"),
+    (pattern_file("mirror_row_open.pattern"), "row 0 from the bottom lacks"),
+])
+def test_bad_current_mirror_is_refused(cases, change, message):
+    with pytest.raises(HavicError, match=message):
+        load_case(cases, "current_mirror.toml", change)
+
+
+@pytest.mark.parametrize("name, change, matched", [
+    ("diff_pair.toml", None, True),
+    ("current_mirror.toml", None, True),
+    ("small_nmos.toml", None, False),
+    ("small_pmos.toml", None, False),
+    ("diff_pair.toml", lambda data: data.update(primitive="mos_array"), True),
+    ("current_mirror.toml", lambda data: data.update(primitive="mos_array"), False),
+])
+def test_matched_arrays(cases, name, change, matched):
+    assert load_case(cases, name, change).matched is matched
