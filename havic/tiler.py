@@ -108,7 +108,9 @@ def plan(design, unit):
         below_y = {net: y0 - FIRST_BELOW - i * TRACK_PITCH for i, net in enumerate(below)}
         above_y = {net: y0 + height + FIRST_ABOVE + i * TRACK_PITCH
                    for i, net in enumerate(above)}
-        track_left = {}
+        # A net on both sides, such as a diode's drain and gate, gets two
+        # tracks, and each one starts at its own side's first via
+        below_left, above_left = {}, {}
         for c, label in enumerate(row):
             x0 = c * pitch_x
             nets = design.unit_nets(label)
@@ -120,7 +122,7 @@ def plan(design, unit):
                 result.add("metal1", x0 + sx0, y0 + sy0, x0 + sx1, ty)
                 result.square("metal1", x, ty, VIA_PAD)
                 result.square("via1", x, ty, VIA)
-                track_left[net] = min(track_left.get(net, x), x)
+                below_left[net] = min(below_left.get(net, x), x)
             gate_bar(result, unit, x0, y0, height)
             gx = x0 + centre(unit.gates[0][0], unit.gates[-1][2])
             gy = above_y[nets["g"]]
@@ -128,11 +130,13 @@ def plan(design, unit):
                        gx + GATE_STUB // 2, gy)
             result.square("metal1", gx, gy, VIA_PAD)
             result.square("via1", gx, gy, VIA)
-            track_left[nets["g"]] = min(track_left.get(nets["g"], gx), gx)
+            above_left[nets["g"]] = min(above_left.get(nets["g"], gx), gx)
 
         # ROW TRACKS
-        for net, ty in list(below_y.items()) + list(above_y.items()):
-            result.add("metal2", track_left[net] - VIA_PAD // 2, ty - TRACK // 2,
+        tracks = [(net, ty, below_left[net]) for net, ty in below_y.items()]
+        tracks += [(net, ty, above_left[net]) for net, ty in above_y.items()]
+        for net, ty, left in tracks:
+            result.add("metal2", left - VIA_PAD // 2, ty - TRACK // 2,
                        trunk_x[net] + VIA_PAD // 2, ty + TRACK // 2)
             result.square("via2", trunk_x[net], ty, VIA)
             track_ys[net].append(ty)

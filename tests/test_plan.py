@@ -81,3 +81,22 @@ def test_stub_meets_a_stripe_that_starts_above_activ(cases):
         for sx0, sy0, sx1, _ in dogbone.stripes:
             assert any(b[0] == x0 + sx0 and b[2] == x0 + sx1 and b[3] == y0 + sy0
                        for b in metal1)
+
+
+def test_diode_drain_track_starts_at_the_reference(cases):
+    cell, drawn = plan_of(cases, "current_mirror.toml")
+    reference = next(u for u in drawn.units if u[2] == "A")
+    first = min((u for u in drawn.units if u[0] == reference[0] and u[2] != "D"),
+                key=lambda u: u[3])
+    _, _, _, x0, y0 = reference
+    height = NMOS_UNIT.activ[3] - NMOS_UNIT.activ[1]
+    drain_x = x0 + tiler.centre(NMOS_UNIT.stripes[1][0], NMOS_UNIT.stripes[1][2])
+    gate_x = first[3] + tiler.centre(NMOS_UNIT.gates[0][0], NMOS_UNIT.gates[0][2])
+
+    def track_left(y):
+        boxes = [b for b in drawn.boxes["metal2"] if b[1] < y < b[3]]
+        assert len(boxes) == 1
+        return boxes[0][0] + tiler.VIA_PAD // 2
+
+    assert track_left(y0 - tiler.FIRST_BELOW) == drain_x
+    assert track_left(y0 + height + tiler.FIRST_ABOVE) == gate_x

@@ -16,7 +16,7 @@ def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
     from conftest import CASES
     result = run_havic("build", CASES / "small_nmos.toml", CASES / "small_pmos.toml",
-                       "--out", out)
+                       CASES / "current_mirror.toml", "--out", out)
     assert result.returncode == 0, result.stderr
     return out
 
@@ -33,7 +33,7 @@ def top_region(layout, cell, layer):
     return region.merged()
 
 
-@pytest.mark.parametrize("cell", ["small_nmos", "small_pmos"])
+@pytest.mark.parametrize("cell", ["small_nmos", "small_pmos", "current_mirror"])
 def test_every_unit_is_placed_once(built, cases, cell):
     layout, top = read(built, cell)
     units = design.load(cases / f"{cell}.toml").pattern.units()
@@ -44,7 +44,7 @@ def test_every_unit_is_placed_once(built, cases, cell):
     assert len({x for x, _ in places}) * len({y for _, y in places}) == len(units)
 
 
-@pytest.mark.parametrize("cell", ["small_nmos", "small_pmos"])
+@pytest.mark.parametrize("cell", ["small_nmos", "small_pmos", "current_mirror"])
 def test_ring_is_closed_around_every_unit(built, cell):
     layout, top = read(built, cell)
     ring = top_region(layout, top, TOP_ONLY["activ"])
@@ -67,7 +67,7 @@ def test_nmos_ring_is_p_plus_and_pmos_sits_in_one_well(built):
     assert (ring & top_region(layout, top, TOP_ONLY["psd"])).is_empty()
 
 
-@pytest.mark.parametrize("cell", ["small_nmos", "small_pmos"])
+@pytest.mark.parametrize("cell", ["small_nmos", "small_pmos", "current_mirror"])
 def test_every_port_is_labelled_once(built, cases, cell):
     layout, top = read(built, cell)
     labels = []
