@@ -4,10 +4,10 @@ Design review findings
 This is our table of the findings DR-1 to DR-10 of the design review. Each
 row gives the failing case, its severity, the fix that the architecture now
 carries, and the test or run that covers the fix. So far we have built only
-the MOS unit-array compiler (patterns, netlister, tiler and guard rings) and
-fourteen MOS array cells. None of the parts these findings concern exists yet,
-so each coverage entry names the issue that builds the part and fills the
-row in.
+the MOS unit-array compiler (patterns, netlister, tiler and guard rings), the
+diff_pair and current_mirror primitives on it, and twenty cells. None of the
+parts these findings concern exists yet, so each coverage entry names the
+issue that builds the part and fills the row in.
 
 .. list-table::
    :header-rows: 1

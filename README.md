@@ -11,11 +11,13 @@ reference, come later.
 
 | Part | State |
 |---|---|
-| tile patterns | interdigitated rows, common-centroid grids (ABBA over BAAB), dummy rings, centroids |
+| tile patterns | interdigitated rows, common-centroid grids (ABBA over BAAB), mirror rows with the reference in the centre, dummy rings, centroids |
 | netlister | one kit-device line per unit, dummies tied to their rail |
 | tiler | SG13_dev nmos and pmos PCells, gate contacts, Metal1 stubs, Metal2 row tracks, Metal3 trunks, pin labels |
 | guard rings | closed ptap ring on VSS around NMOS arrays, n-well with a closed ntap ring on VDD around PMOS arrays |
-| cells | fourteen MOS arrays in signoff/opamp.toml, two sizes of each kind and a sweep of unit sizes |
+| diff_pair | a common-centroid MOS array of two devices on one source net, inside a ring of dummies |
+| current_mirror | a MOS array of devices on one gate and one source net with a diode-connected reference, which the mirror generator puts in the centre of each row |
+| cells | twenty in signoff/opamp.toml, the fourteen MOS arrays (two sizes of each kind and a sweep of unit sizes), two diff pairs and four current mirrors |
 
 Everything that is not built or not met yet is a row in signoff/pending, one
 row for each item. The stretch rows of the specification gate nothing, and
@@ -70,6 +72,16 @@ B = {d = "DB", g = "G", s = "VSS"}
 `pattern_file` names a text file with one character a unit, top row first,
 where `D` is a dummy and `#` starts a comment line.
 
+`primitive` is mos_array, diff_pair or current_mirror. The last two are MOS
+arrays that the loader checks further. A diff_pair needs exactly two devices
+on one source net and a dummy on every edge unit. A current_mirror needs all
+its devices on one gate net and one source net, a dummy at both ends of every
+row, and a diode-connected reference, which is the first device in the
+generator's `devices` list, or the alphabetically first label of a
+pattern_file. The loader does not compare centroids. They are left to our
+layout check of centroid order, still a row in signoff/pending, so that a
+broken generator builds and must fail that check.
+
 A cell's ports come in a fixed order. We take the devices in alphabetical
 order and each device's drain, gate and source, keep each net the first time
 it appears, and put the rail last. The rail is VSS for sg13_lv_nmos and VDD for
@@ -79,6 +91,13 @@ sg13_lv_pmos, and it carries the bulk, the dummies and the guard ring.
 |---|---|---|
 | interdigitated | devices, units, rows | ABAB |
 | common_centroid | devices, units (even) | ABBA over BAAB |
+| mirror | devices, units (a list, the reference first), rows | BAAB, and CCCBCCACCBCCC for A, B and C with 1, 2 and 10 units |
+
+The mirror generator gives every row the same arrangement, so each count must
+divide by `rows`. The reference's units take the centre of the row, and the
+other devices follow in mirrored pairs outward, spread in proportion to their
+pair counts. Only the reference may have an odd count a row, since the row
+could not be symmetric otherwise.
 
 ## Layout of a MOS array
 
