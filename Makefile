@@ -4,7 +4,7 @@ HAVIC := $(VENV)/bin/python -m havic
 DESIGNS := $(wildcard designs/*.toml)
 CELLS := $(notdir $(DESIGNS:.toml=))
 
-.PHONY: all layouts netlists signoff test clean
+.PHONY: all layouts netlists check-layout signoff test clean
 
 all: layouts
 
@@ -21,6 +21,10 @@ layouts: $(VENV)/installed
 # Rewrite the committed schematics from the design files
 netlists: layouts
 	cp $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) netlists/
+
+# OWN LAYOUT CHECKS
+check-layout: layouts
+	$(HAVIC) check-layout $(DESIGNS) --build build
 
 # SIGN-OFF
 signoff: layouts

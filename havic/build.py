@@ -73,7 +73,15 @@ def main(argv=None):
     make = commands.add_parser("build", help="write the GDS and netlist of each design")
     make.add_argument("designs", nargs="+")
     make.add_argument("--out", default="build")
+    check = commands.add_parser(
+        "check-layout", help="centroid and guard-ring checks on the built layouts")
+    check.add_argument("designs", nargs="+")
+    check.add_argument("--build", default="build")
+    check.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
+    if args.command == "check-layout":
+        from havic import check_layout
+        return check_layout.main(args)
     try:
         cells = build(args.designs, args.out)
     except HavicError as error:

@@ -1,0 +1,81 @@
+# Units are named by pattern row and column, bottom row 0, so in check_pair
+# row 1 reads D B A A B D and row 2 reads D A B B A D. Moves and cuts are in nm.
+
+[[case]]
+name = "pair_clean"
+design = "check_pair.toml"
+spread_nm = 0
+
+[[case]]
+name = "pmos_pair_clean"
+design = "check_pmos_pair.toml"
+spread_nm = 0
+
+# One A unit of four moved 4 nm puts the A centroid 1 nm off
+[[case]]
+name = "centroid_one_dbu_apart"
+design = "check_pair.toml"
+move = {unit = [1, 2], by = [4, 0]}
+spread_nm = 1
+
+[[case]]
+name = "centroid_one_dbu_apart_in_y"
+design = "check_pair.toml"
+move = {unit = [2, 2], by = [0, -4]}
+spread_nm = 1
+
+# 5 nm over four units is 1.25 nm, just past one database unit
+[[case]]
+name = "centroid_a_past_one_dbu"
+design = "check_pair.toml"
+move = {unit = [1, 2], by = [5, 0]}
+spread_nm = 1.25
+fails = "centroid: devices A and B have centroids 1.2 nm apart"
+
+[[case]]
+name = "centroid_b_past_one_dbu"
+design = "check_pair.toml"
+move = {unit = [2, 2], by = [0, -5]}
+spread_nm = 1.25
+fails = "centroid: devices A and B have centroids 1.2 nm apart"
+
+[[case]]
+name = "group_a_short"
+design = "check_pair.toml"
+delete = [1, 2]
+fails = "centroid: device A: 3 gates extracted, the pattern has 4"
+
+[[case]]
+name = "group_b_short"
+design = "check_pair.toml"
+delete = [2, 2]
+fails = "centroid: device B: 3 gates extracted, the pattern has 4"
+
+[[case]]
+name = "row_without_end_dummies"
+design = "check_bare_row.toml"
+fails = "ends in an active gate"
+
+[[case]]
+name = "ptap_ring_gap"
+design = "check_pair.toml"
+cut_ring = 5
+fails = "guard ring: 24 of 24 sg13_lv_nmos gates lie inside no closed ptap ring"
+
+[[case]]
+name = "ntap_ring_gap"
+design = "check_pmos_pair.toml"
+cut_ring = 5
+fails = "guard ring: 24 of 24 sg13_lv_pmos gates lie inside no closed ntap ring in their n-well"
+
+[[case]]
+name = "ring_supply_unlabelled"
+design = "check_pair.toml"
+drop_label = "VSS"
+fails = "not on a VSS label"
+
+[[case]]
+name = "ring_contacts_removed"
+design = "check_pair.toml"
+drop_ring_contacts = true
+fails = "ptap ring at (-1.005, -1.675) um is split over nets $1, VSS"

@@ -17,6 +17,8 @@ reference, come later.
 | guard rings | closed ptap ring on VSS around NMOS arrays, n-well with a closed ntap ring on VDD around PMOS arrays |
 | diff_pair | a common-centroid MOS array of two devices on one source net, inside a ring of dummies |
 | current_mirror | a MOS array of devices on one gate and one source net with a diode-connected reference, which the mirror generator puts in the centre of each row |
+| layout checks | centroid order and guard rings on the kit's extraction of every built cell, `make check-layout` |
+| faults | centroid_broken and guard_ring_deleted, planted by sign-off |
 | cells | twenty in signoff/opamp.toml, the fourteen MOS arrays (two sizes of each kind and a sweep of unit sizes), two diff pairs and four current mirrors |
 
 Everything that is not built or not met yet is a row in signoff/pending, one
@@ -45,7 +47,11 @@ Run the tests:
 
     make test
 
-Both commands set up `.venv` with the Python packages the project imports on
+Run our own layout checks on every built cell:
+
+    make check-layout
+
+These commands set up `.venv` with the Python packages the project imports on
 first use. `make` alone builds the layouts into build/gds and the netlists into
 build/netlist. `make netlists` copies the built netlists over the committed
 schematics in netlists/, which sign-off compares with a fresh build.
@@ -79,8 +85,8 @@ its devices on one gate net and one source net, a dummy at both ends of every
 row, and a diode-connected reference, which is the first device in the
 generator's `devices` list, or the alphabetically first label of a
 pattern_file. The loader does not compare centroids. They are left to our
-layout check of centroid order, still a row in signoff/pending, so that a
-broken generator builds and must fail that check.
+layout check of centroid order, so that a broken generator builds and must
+fail that check.
 
 A cell's ports come in a fixed order. We take the devices in alphabetical
 order and each device's drain, gate and source, keep each net the first time
@@ -106,3 +112,53 @@ every source and drain net of that row, and above it one track for every gate
 net. Each track ends on a Metal3 trunk of its net right of the array, and the
 pin label sits on the trunk. The rail's trunk drops onto the guard ring, which
 carries the rail's label on Metal1.
+
+## Layout checks
+
+`make check-layout` runs two checks of our own on every cell in designs/,
+because no kit deck judges them. For each built GDS it runs the kit's KLayout
+LVS script in deep mode with `--no_simplify`, reads the lvsdb back, and takes
+each extracted gate with its position and its terminal nets. The run folder
+of each cell is build/check/CELL, and two cells run at a time.
+
+The centroid check groups the gates by their gate net and their pair of
+source and drain nets, and names each group by the design file's nets. It
+fails when
+
+- a gate's W or L differs from the unit's, which is how a merged extraction
+  shows (DR-8),
+- a group, or the dummies, has a different number of gates than the pattern
+  times `ng`,
+- the layout has a different number of rows or gates a row than the pattern,
+- a row does not start and end in a dummy, or
+- in a matched array, two groups have centroids more than one database unit
+  apart.
+
+Matched arrays are every diff_pair and current_mirror and every mos_array
+from the common_centroid generator. Interdigitated arrays get the other
+checks, and their spread is printed with a star.
+
+The guard-ring check derives the kit's ptap (Activ and pSD outside NWell)
+and ntap (Activ in NWell without pSD) from the GDS. Every NMOS gate must lie
+in a hole of a ptap polygon, and every PMOS gate in a hole of an ntap polygon
+inside the gate's own n-well. Each ring must then sit on one extracted net,
+probed on every extracted layer that covers the whole ring, and that net must
+carry the label VSS for a ptap ring or VDD for an ntap ring.
+
+The output is one line a cell and then one line for each failure, in the form
+
+    check-layout: diff_pair_w1p6u_l2u: centroid: devices A and B have centroids 1550.0 nm apart, more than 1 database unit
+
+| Column | Meaning |
+|---|---|
+| gates | extracted gates, one a finger, dummies included |
+| spread_nm | largest distance between two group centroids |
+| rings | each ring's tie and net |
+
+A missing or unreadable GDS or lvsdb, an extraction that stops or writes no
+lvsdb, or an lvsdb without the cell fails the cell. The written layouts in
+tests/cases/check_layouts.toml are built by the tiler and then edited, and
+they cover a centroid one database unit off (passes) and 1.25 units off
+(fails) for each device, a unit missing from each device, a row without end
+dummies, a 5 nm gap in a ptap and in an ntap ring, and a ring whose VSS label
+is gone.
