@@ -3,11 +3,12 @@ Design review findings
 
 This is our table of the findings DR-1 to DR-10 of the design review. Each
 row gives the failing case, its severity, the fix that the architecture now
-carries, and the test or run that covers the fix. So far we have built only
-the MOS unit-array compiler (patterns, netlister, tiler and guard rings), the
-diff_pair and current_mirror primitives on it, and twenty cells. None of the
-parts these findings concern exists yet, so each coverage entry names the
-issue that builds the part and fills the row in.
+carries, and the test or run that covers the fix. So far we have built the
+MOS unit-array compiler (patterns, netlister, tiler and guard rings), the
+diff_pair and current_mirror primitives on it, twenty cells, and our centroid
+and guard-ring checks. DR-8 is covered. The parts that the other findings
+concern do not exist yet, so each of their coverage entries names the issue
+that builds the part and fills the row in.
 
 .. list-table::
    :header-rows: 1
@@ -123,9 +124,15 @@ issue that builds the part and fills the row in.
      - Weakens a check
      - Extraction runs with ``--no_simplify``, and the check fails unless
        each group's unit count equals the pattern's count.
-     - Not built yet. Issue 3 builds the diff pair, the current mirrors, the
-       centroid and guard-ring checks and the faults ``centroid_broken`` and
-       ``guard_ring_deleted``, and fills in this row.
+     - ``make check-layout`` extracts with ``--no_simplify`` and compares
+       each group's gate count, W and L with the pattern.
+       ``test_merged_extraction_is_refused`` runs the kit's deck with its
+       default simplification on a written common-centroid pair and
+       requires the refusal. The cases ``group_a_short`` and
+       ``group_b_short`` remove one unit of each device.
+       The fault ``centroid_broken`` in signoff/opamp.toml swaps two units
+       in the common-centroid generator, and ``signoff run`` requires
+       ``make check-layout`` to fail on ``diff_pair_w1p6u_l2u``.
    * - DR-9
      - At ss, -40 C, a reference with a start-up branch too weak to start it
        is released from VBP at VDD and VBN at 0 V and stays near 0.2 nA. M5
