@@ -63,7 +63,6 @@ def test_sizes_for_spice():
     assert design.spice_size(design.micrometres("2u", "w")) == "2u"
 
 
-
 # PRIMITIVES
 
 def load_case(cases, name, change=None):
