@@ -9,7 +9,7 @@ TOLERANCE = 1
 
 
 def device_key(gate, source, drain):
-    """Nets that identify a device; source and drain swap between fingers."""
+    """Nets that identify a device. Source and drain swap between fingers."""
     return gate, frozenset((source, drain))
 
 

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from havic import centroid, design, extraction, ring_check
+from havic.build import outputs
 from havic.errors import HavicError
 
 
@@ -38,9 +39,8 @@ def check_all(sources, build, jobs=2):
     build = Path(build)
 
     def one(cell):
-        return check_cell(cell, build / "gds" / f"{cell.cell}.gds",
-                          build / "netlist" / f"{cell.cell}.spice",
-                          build / "check" / cell.cell)
+        gds, schematic = outputs(build, cell.cell)
+        return check_cell(cell, gds, schematic, build / "check" / cell.cell)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(one, cells))

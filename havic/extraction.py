@@ -4,6 +4,8 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
+import klayout.db as db
+
 from havic.design import kit_folder
 from havic.errors import HavicError
 
@@ -39,7 +41,6 @@ class Extraction:
 
     def nets_at(self, region, point):
         """Nets of every extracted layer that covers all of `region`, probed at `point`."""
-        import klayout.db as db
         found = set()
         for name in self.database.layer_names():
             layer = self.database.layer_by_name(name)
@@ -88,7 +89,6 @@ def run(kit, gds, schematic, cell, folder):
 
 def read(path, cell):
     """Devices of `cell` from an lvsdb, one per extracted gate."""
-    import klayout.db as db
     path = Path(path)
     if not path.is_file():
         raise HavicError(f"{cell}: extraction database {path} not found")

@@ -1,18 +1,18 @@
 from pathlib import Path
 
+import klayout.db as db
+
+from havic.design import MOS_DEVICES
 from havic.errors import HavicError
+from havic.tiler import LAYERS
 
-LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "psd": (14, 0), "nwell": (31, 0)}
-
-# Tie that must ring each device class, and the supply that ring must carry
-RINGS = {
-    "sg13_lv_nmos": ("ptap", "VSS"),
-    "sg13_lv_pmos": ("ntap", "VDD"),
-}
+# Tie that rings each polarity, on the device's rail
+TIES = {"n": "ptap", "p": "ntap"}
+RINGS = {name: (TIES[device["polarity"]], device["rail"])
+         for name, device in MOS_DEVICES.items()}
 
 
 def read_layout(gds, cell):
-    import klayout.db as db
     gds = Path(gds)
     if not gds.is_file():
         raise HavicError(f"{cell}: GDS {gds} not found")
@@ -30,7 +30,6 @@ def read_layout(gds, cell):
 
 def regions(layout, top):
     """The kit's tap layers, derived as its LVS deck derives them."""
-    import klayout.db as db
 
     def flat(name):
         index = layout.find_layer(*LAYERS[name])
@@ -45,13 +44,11 @@ def regions(layout, top):
 
 
 def holes(polygon):
-    import klayout.db as db
     return [db.Polygon(list(polygon.each_point_hole(n))) for n in range(polygon.holes())]
 
 
 def inner_point(polygon):
     """A point inside the ring's tie, for probing its net."""
-    import klayout.db as db
     pieces = db.Region(polygon).decompose_convex_to_region()
     box = min((p.bbox() for p in pieces.each()), key=lambda b: (b.bottom, b.left))
     return box.center().x, box.center().y
@@ -59,7 +56,6 @@ def inner_point(polygon):
 
 def check(extraction, gds):
     """Failures of the guard-ring check, and a note of the rings found."""
-    import klayout.db as db
     cell = extraction.cell
     layout, top = read_layout(gds, cell)
     if abs(layout.dbu - extraction.dbu) > 1e-12:

@@ -13,6 +13,7 @@ from havic import centroid, check_layout, design, extraction, ring_check
 from havic.errors import HavicError
 from havic.extraction import Device
 from havic.guard_ring import RING_WIDTH
+from havic.tiler import LAYERS
 
 CASE_LIST = tomllib.loads((CASES / "check_layouts.toml").read_text())["case"]
 DESIGNS = sorted({case["design"] for case in CASE_LIST})
@@ -51,7 +52,7 @@ def edit(case, source, target):
         unit_instance(top, *case["delete"]).delete()
     if "cut_ring" in case:
         # A slice through the bottom side of the ring's Activ
-        activ = layout.layer(1, 0)
+        activ = layout.layer(*LAYERS["activ"])
         ring = db.Region(top.shapes(activ)).merged()
         box = ring.bbox()
         middle = box.center().x
@@ -60,8 +61,8 @@ def edit(case, source, target):
         top.shapes(activ).clear()
         top.shapes(activ).insert(ring - gap)
     if "drop_ring_contacts" in case:
-        contacts = layout.layer(6, 0)
-        ring = db.Region(top.shapes(layout.layer(1, 0))).merged()
+        contacts = layout.layer(*LAYERS["cont"])
+        ring = db.Region(top.shapes(layout.layer(*LAYERS["activ"]))).merged()
         ring = db.Region([p for p in ring.each() if p.holes()])
         kept = db.Region(top.shapes(contacts)).not_interacting(ring)
         top.shapes(contacts).clear()
