@@ -19,6 +19,21 @@ LAYERS = {
     "metal3": (30, 0),
     "metal3_pin": (30, 2),
     "metal3_text": (30, 25),
+    "via3": (49, 0),
+    "metal4": (50, 0),
+    "via4": (66, 0),
+    "metal5": (67, 0),
+    "metal5_pin": (67, 2),
+    "metal5_text": (67, 25),
+    "mim": (36, 0),
+    "vmim": (129, 0),
+    "topmetal1": (126, 0),
+    "topmetal1_pin": (126, 2),
+    "topmetal1_text": (126, 25),
+    "topvia2": (133, 0),
+    "topmetal2": (134, 0),
+    "nsd_block": (7, 21),
+    "pwell_block": (46, 21),
 }
 
 # RULES AND PITCHES, in nm
