@@ -39,6 +39,9 @@ def check_all(sources, build, jobs=2):
     build = Path(build)
 
     def one(cell):
+        if cell.primitive in design.PASSIVE_PRIMITIVES:
+            # Neither check has anything to judge without a MOS device
+            return Result(cell=cell.cell, rings="no MOS device, not checked")
         gds, schematic = outputs(build, cell.cell)
         return check_cell(cell, gds, schematic, build / "check" / cell.cell)
 

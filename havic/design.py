@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import tomllib
@@ -18,6 +19,7 @@ MOS_DEVICES = {
 }
 
 PRIMITIVES = ("mos_array", "diff_pair", "current_mirror")
+PASSIVE_PRIMITIVES = {"cmim_array": "cap_cmim", "rppd_array": "rppd"}
 TERMINALS = ("d", "g", "s")
 NET = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 SCALE = {"u": Decimal(1), "n": Decimal("0.001")}
@@ -125,9 +127,24 @@ def load(path):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise HavicError(f"{path}: design file is not valid TOML: {error}") from None
     try:
-        return from_table(data, path)
+        return parse_design(data, path)
     except HavicError as error:
         raise HavicError(f"{path}: {error}") from None
+
+
+def parse_design(data, path):
+    if data.get("primitive") == "cmim_array":
+        return capacitor_array(data, path)
+    if data.get("primitive") == "rppd_array":
+        return resistor_array(data, path)
+    return from_table(data, path)
+
+
+def cell_name(path):
+    cell = Path(path).stem
+    if not NET.match(cell):
+        raise HavicError(f"cell name {cell!r}, taken from the file name, is not a plain name")
+    return cell
 
 
 def from_table(data, path):
@@ -148,9 +165,7 @@ def from_table(data, path):
     device = data["device"]
     if device not in MOS_DEVICES:
         raise HavicError(f"unknown device {device!r} in kit {kit}")
-    cell = path.stem
-    if not NET.match(cell):
-        raise HavicError(f"cell name {cell!r}, taken from the file name, is not a plain name")
+    cell = cell_name(path)
 
     w = micrometres(data["w"], "width")
     l = micrometres(data["l"], "length")
@@ -237,3 +252,157 @@ def check_current_mirror(grid, nets, order):
             raise HavicError(f"a current_mirror needs a dummy at both ends of every "
                              f"row, which row {number} from the bottom lacks")
 
+
+
+# PASSIVE ARRAYS
+
+CAPACITOR_MIN_SIDE = Decimal("1.14")
+RESISTOR_MIN_WIDTH = Decimal("0.5")
+RESISTOR_MIN_LENGTH = Decimal("0.5")
+DRAWING_GRID = Decimal("0.005")
+STRAPS = ("series", "parallel")
+RESISTOR_LABEL = "R"
+
+
+@dataclass
+class CapacitorArray:
+    """cap_cmim units on a grid, filled row by row from the bottom left."""
+    cell: str
+    source: str
+    kit: str
+    primitive: str
+    device: str
+    w: Decimal
+    l: Decimal
+    units: int
+    columns: int
+    nets: dict
+    pcell = "cmim"
+    matched = False
+
+    @property
+    def rows(self):
+        return -(-self.units // self.columns)
+
+    def places(self):
+        """(row, column) of every unit, bottom row first."""
+        return [divmod(index, self.columns) for index in range(self.units)]
+
+    def ports(self):
+        return [self.nets["top"], self.nets["bottom"]]
+
+
+@dataclass
+class ResistorArray:
+    """rppd units in one row, a dummy at each end, strapped by pattern."""
+    cell: str
+    source: str
+    kit: str
+    primitive: str
+    device: str
+    w: Decimal
+    l: Decimal
+    units: int
+    strap: str
+    nets: dict
+    pattern: patterns.Pattern
+    pcell = "rppd"
+    rail = "VSS"
+    matched = False
+
+    def ports(self):
+        order = []
+        for net in (self.nets["a"], self.nets["b"], self.rail):
+            if net not in order:
+                order.append(net)
+        return order
+
+    def ends(self):
+        """Bottom and top net of every unit in column order, dummies on the rail.
+
+        In series the chain climbs the first unit, drops through the second
+        and so on, so a and b sit on the bottom row of contacts for an even
+        count and at opposite sides for an odd one.
+        """
+        result = []
+        k = 0
+        for label in self.pattern.rows[0]:
+            if label == patterns.DUMMY:
+                result.append((self.rail, self.rail))
+                continue
+            k += 1
+            if self.strap == "parallel":
+                result.append((self.nets["a"], self.nets["b"]))
+                continue
+            low = self.nets["a"] if k == 1 else f"J{k - 1}"
+            high = self.nets["b"] if k == self.units else f"J{k}"
+            result.append((low, high) if k % 2 else (high, low))
+        return result
+
+
+def passive_common(data, path, keys, primitive):
+    unknown = sorted(set(data) - set(keys))
+    if unknown:
+        raise HavicError(f"unknown key {unknown[0]!r}")
+    for key in keys:
+        if key not in data and key != "columns":
+            raise HavicError(f"missing key {key!r}")
+    kit = data["kit"]
+    kit_folder(kit)
+    device = PASSIVE_PRIMITIVES[primitive]
+    if data["device"] != device:
+        raise HavicError(f"a {primitive} is built from {device}, not {data['device']!r}")
+    w = micrometres(data["w"], "width")
+    l = micrometres(data["l"], "length")
+    for name, value in (("width", w), ("length", l)):
+        if value % DRAWING_GRID:
+            raise HavicError(f"{name} {value} um is off the 5 nm drawing grid")
+    units = data["units"]
+    if not isinstance(units, int) or isinstance(units, bool) or units < 1:
+        raise HavicError(f"units {units!r} is not a whole number of units")
+    return cell_name(path), kit, device, w, l, units
+
+
+def array_nets(data, terminals):
+    table = data["nets"]
+    if not isinstance(table, dict) or set(table) != set(terminals):
+        raise HavicError(f"nets needs exactly {' and '.join(terminals)}")
+    for terminal, net in table.items():
+        if not isinstance(net, str) or not NET.match(net):
+            raise HavicError(f"net {terminal} = {net!r} is not a net name")
+    if len(set(table.values())) != len(table):
+        raise HavicError(f"nets {' and '.join(terminals)} must differ")
+    return dict(table)
+
+
+def capacitor_array(data, path):
+    keys = ("kit", "primitive", "device", "w", "l", "units", "columns", "nets")
+    cell, kit, device, w, l, units = passive_common(data, path, keys, "cmim_array")
+    if min(w, l) < CAPACITOR_MIN_SIDE:
+        raise HavicError(f"a cap_cmim side under {CAPACITOR_MIN_SIDE} um breaks MIM.a")
+    columns = data.get("columns", math.isqrt(units - 1) + 1)
+    if not isinstance(columns, int) or isinstance(columns, bool) or not 1 <= columns <= units:
+        raise HavicError(f"columns {columns!r} is not between 1 and the unit count {units}")
+    nets = array_nets(data, ("top", "bottom"))
+    return CapacitorArray(cell=cell, source=Path(path).as_posix(), kit=kit,
+                          primitive="cmim_array", device=device, w=w, l=l,
+                          units=units, columns=columns, nets=nets)
+
+
+def resistor_array(data, path):
+    keys = ("kit", "primitive", "device", "w", "l", "units", "strap", "nets")
+    cell, kit, device, w, l, units = passive_common(data, path, keys, "rppd_array")
+    if w < RESISTOR_MIN_WIDTH or l < RESISTOR_MIN_LENGTH:
+        raise HavicError(f"an rppd unit needs w of at least {RESISTOR_MIN_WIDTH} um "
+                         f"and l of at least {RESISTOR_MIN_LENGTH} um")
+    if data["strap"] not in STRAPS:
+        raise HavicError(f"strap {data['strap']!r} is neither series nor parallel")
+    nets = array_nets(data, ("a", "b"))
+    if data["strap"] == "series":
+        taken = [net for net in nets.values() if re.fullmatch(r"J[0-9]+", net)]
+        if taken:
+            raise HavicError(f"net {taken[0]} clashes with the names of series junctions")
+    row = [patterns.DUMMY] + [RESISTOR_LABEL] * units + [patterns.DUMMY]
+    return ResistorArray(cell=cell, source=Path(path).as_posix(), kit=kit,
+                         primitive="rppd_array", device=device, w=w, l=l, units=units,
+                         strap=data["strap"], nets=nets, pattern=patterns.Pattern([row]))

@@ -14,6 +14,10 @@ def header(design):
 
 def subcircuit(design):
     """The cell's .subckt, one kit-device line for every unit."""
+    if design.primitive == "cmim_array":
+        return capacitors(design)
+    if design.primitive == "rppd_array":
+        return resistors(design)
     size = f"w={spice_size(design.w)} l={spice_size(design.l)} ng={design.ng}"
     lines = [
         header(design),
@@ -23,5 +27,28 @@ def subcircuit(design):
         nets = design.unit_nets(label)
         lines.append(f"{instance_name(row, column, label)} {nets['d']} {nets['g']} "
                      f"{nets['s']} {design.rail} {design.device} {size}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def capacitors(design):
+    """One cap_cmim line a unit, the top plate first."""
+    top, bottom = design.nets["top"], design.nets["bottom"]
+    lines = [header(design), f".subckt {design.cell} {' '.join(design.ports())}"]
+    for row, column in design.places():
+        lines.append(f"XC_R{row}C{column} {top} {bottom} {design.device} "
+                     f"w={spice_size(design.w)} l={spice_size(design.l)}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def resistors(design):
+    """One rppd line a unit, bottom contact first, the bulk on the rail."""
+    size = f"w={spice_size(design.w)} l={spice_size(design.l)} b=0"
+    lines = [header(design), f".subckt {design.cell} {' '.join(design.ports())}"]
+    row = design.pattern.rows[0]
+    for column, (label, (low, high)) in enumerate(zip(row, design.ends())):
+        lines.append(f"{instance_name(0, column, label)} {low} {high} {design.rail} "
+                     f"{design.device} {size}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"

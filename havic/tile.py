@@ -7,12 +7,14 @@ import pya
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from havic import design  # noqa: E402
-from havic import tiler  # noqa: E402
+from havic import passive_tiler, tiler  # noqa: E402
+
+DRAW = {"cmim_array": passive_tiler.draw_capacitors, "rppd_array": passive_tiler.draw_resistors}
 
 for source in designs.split():  # noqa: F821 (set by -rd)
     try:
         cell = design.load(source)
-        layout = tiler.draw(cell, pya)
+        layout = DRAW.get(cell.primitive, tiler.draw)(cell, pya)
         layout.write(str(Path(out) / f"{cell.cell}.gds"))  # noqa: F821 (set by -rd)
     except Exception as error:
         print(f"havic: error: {source}: tiler: {error}", file=sys.stderr)

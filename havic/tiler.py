@@ -25,6 +25,7 @@ LAYERS = {
     "metal5": (67, 0),
     "metal5_pin": (67, 2),
     "metal5_text": (67, 25),
+    "polyres": (128, 0),
     "mim": (36, 0),
     "vmim": (129, 0),
     "topmetal1": (126, 0),
