@@ -4,7 +4,7 @@ HAVIC := $(VENV)/bin/python -m havic
 DESIGNS := $(wildcard designs/*.toml)
 CELLS := $(notdir $(DESIGNS:.toml=))
 
-.PHONY: all layouts netlists check-layout signoff test clean
+.PHONY: all layouts netlists check-layout rules signoff test clean
 
 all: layouts
 
@@ -25,6 +25,10 @@ netlists: layouts
 # OWN LAYOUT CHECKS
 check-layout: layouts
 	$(HAVIC) check-layout $(DESIGNS) --build build
+
+# OWN RULE MEASUREMENTS
+rules: layouts
+	$(HAVIC) rules $(DESIGNS) --build build
 
 # SIGN-OFF
 signoff: layouts

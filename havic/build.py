@@ -78,10 +78,17 @@ def main(argv=None):
     check.add_argument("designs", nargs="+")
     check.add_argument("--build", default="build")
     check.add_argument("--jobs", type=int, default=2)
+    rules = commands.add_parser(
+        "rules", help="LU.b and wide-metal spacing measured on the built layouts")
+    rules.add_argument("designs", nargs="+")
+    rules.add_argument("--build", default="build")
     args = parser.parse_args(argv)
     if args.command == "check-layout":
         from havic import check_layout
         return check_layout.main(args)
+    if args.command == "rules":
+        from havic import rules
+        return rules.main(args)
     try:
         cells = build(args.designs, args.out)
     except HavicError as error:

@@ -16,7 +16,7 @@ RULES = [
 ]
 
 # Search window as a multiple of the limit
-WINDOW = 2
+WINDOW = 10
 
 
 @dataclass

@@ -63,44 +63,87 @@ layers = ["metal1"]
 boxes = [[0, 0, 0.31, 5], [0.52, 0, 0.72, 5]]
 expect = [{rule = "M1.e", smallest = 0.21, failures = 1}]
 
+# SEARCH WINDOW
+# Ten times the limit, so 2.2 um for M1.e and 50 um for TM2.bR
+
+[[case]]
+name = "m1_e_inside_window"
+layers = ["metal1"]
+boxes = [[0, 0, 0.5, 5], [2.69, 0, 2.89, 5]]
+expect = [{rule = "M1.e", smallest = 2.19, failures = 0}]
+
+[[case]]
+name = "m1_e_beyond_window"
+layers = ["metal1"]
+boxes = [[0, 0, 0.5, 5], [2.71, 0, 2.91, 5]]
+expect = []
+
+[[case]]
+name = "tm2_br_inside_window"
+layers = ["topmetal2"]
+boxes = [[0, 0, 6, 60], [55.99, 0, 57.99, 60]]
+expect = [{rule = "TM2.bR", smallest = 49.99, failures = 0}]
+
+[[case]]
+name = "tm2_br_beyond_window"
+layers = ["topmetal2"]
+boxes = [[0, 0, 6, 60], [56.01, 0, 58.01, 60]]
+expect = []
+
 # METAL1, LINES WIDER THAN 10 UM
-# The 0.59 um spaces lie beyond the 0.44 um window of M1.e
+# The same spaces count for M1.e, whose width and run they also pass
 
 [[case]]
 name = "m1_f_space_under"
 layers = ["metal1"]
 boxes = [[0, 0, 12, 20], [12.59, 0, 12.79, 20]]
-expect = [{rule = "M1.f", smallest = 0.59, where = [12.295, 10], failures = 1}]
+expect = [
+    {rule = "M1.f", smallest = 0.59, where = [12.295, 10], failures = 1},
+    {rule = "M1.e", smallest = 0.59, failures = 0},
+]
 
 [[case]]
 name = "m1_f_space_over"
 layers = ["metal1"]
 boxes = [[0, 0, 12, 20], [12.61, 0, 12.81, 20]]
-expect = [{rule = "M1.f", smallest = 0.61, failures = 0}]
+expect = [
+    {rule = "M1.f", smallest = 0.61, failures = 0},
+    {rule = "M1.e", smallest = 0.61, failures = 0},
+]
 
 [[case]]
 name = "m1_f_run_under"
 layers = ["metal1"]
 boxes = [[0, 0, 12, 20], [12.59, 0, 12.79, 9.99]]
-expect = []
+expect = [
+    {rule = "M1.e", smallest = 0.59, failures = 0},
+]
 
 [[case]]
 name = "m1_f_run_over"
 layers = ["metal1"]
 boxes = [[0, 0, 12, 20], [12.59, 0, 12.79, 10.01]]
-expect = [{rule = "M1.f", smallest = 0.59, failures = 1}]
+expect = [
+    {rule = "M1.f", smallest = 0.59, failures = 1},
+    {rule = "M1.e", smallest = 0.59, failures = 0},
+]
 
 [[case]]
 name = "m1_f_width_under"
 layers = ["metal1"]
 boxes = [[0, 0, 9.99, 20], [10.58, 0, 10.78, 20]]
-expect = []
+expect = [
+    {rule = "M1.e", smallest = 0.59, failures = 0},
+]
 
 [[case]]
 name = "m1_f_width_over"
 layers = ["metal1"]
 boxes = [[0, 0, 10.01, 20], [10.6, 0, 10.8, 20]]
-expect = [{rule = "M1.f", smallest = 0.59, failures = 1}]
+expect = [
+    {rule = "M1.f", smallest = 0.59, failures = 1},
+    {rule = "M1.e", smallest = 0.59, failures = 0},
+]
 
 # METAL2 TO METAL5, LINES WIDER THAN 0.39 UM
 
@@ -147,43 +190,59 @@ boxes = [[0, 0, 0.4, 5], [0.63, 0, 0.83, 5]]
 expect = [{rule = "Mn.e", smallest = 0.23, failures = 1}]
 
 # METAL2 TO METAL5, LINES WIDER THAN 10 UM
-# The 0.59 um spaces lie beyond the 0.48 um window of Mn.e
+# The same spaces count for Mn.e, whose width and run they also pass
 
 [[case]]
 name = "mn_f_space_under"
 layers = ["metal2", "metal3", "metal4", "metal5"]
 boxes = [[0, 0, 12, 20], [12.59, 0, 12.79, 20]]
-expect = [{rule = "Mn.f", smallest = 0.59, where = [12.295, 10], failures = 1}]
+expect = [
+    {rule = "Mn.f", smallest = 0.59, where = [12.295, 10], failures = 1},
+    {rule = "Mn.e", smallest = 0.59, failures = 0},
+]
 
 [[case]]
 name = "mn_f_space_over"
 layers = ["metal2", "metal3", "metal4", "metal5"]
 boxes = [[0, 0, 12, 20], [12.61, 0, 12.81, 20]]
-expect = [{rule = "Mn.f", smallest = 0.61, failures = 0}]
+expect = [
+    {rule = "Mn.f", smallest = 0.61, failures = 0},
+    {rule = "Mn.e", smallest = 0.61, failures = 0},
+]
 
 [[case]]
 name = "mn_f_run_under"
 layers = ["metal2", "metal3", "metal4", "metal5"]
 boxes = [[0, 0, 12, 20], [12.59, 0, 12.79, 9.99]]
-expect = []
+expect = [
+    {rule = "Mn.e", smallest = 0.59, failures = 0},
+]
 
 [[case]]
 name = "mn_f_run_over"
 layers = ["metal2", "metal3", "metal4", "metal5"]
 boxes = [[0, 0, 12, 20], [12.59, 0, 12.79, 10.01]]
-expect = [{rule = "Mn.f", smallest = 0.59, failures = 1}]
+expect = [
+    {rule = "Mn.f", smallest = 0.59, failures = 1},
+    {rule = "Mn.e", smallest = 0.59, failures = 0},
+]
 
 [[case]]
 name = "mn_f_width_under"
 layers = ["metal2", "metal3", "metal4", "metal5"]
 boxes = [[0, 0, 9.99, 20], [10.58, 0, 10.78, 20]]
-expect = []
+expect = [
+    {rule = "Mn.e", smallest = 0.59, failures = 0},
+]
 
 [[case]]
 name = "mn_f_width_over"
 layers = ["metal2", "metal3", "metal4", "metal5"]
 boxes = [[0, 0, 10.01, 20], [10.6, 0, 10.8, 20]]
-expect = [{rule = "Mn.f", smallest = 0.59, failures = 1}]
+expect = [
+    {rule = "Mn.f", smallest = 0.59, failures = 1},
+    {rule = "Mn.e", smallest = 0.59, failures = 0},
+]
 
 # TOPMETAL2, LINES WIDER THAN 5 UM
 

@@ -1,0 +1,94 @@
+import math
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from havic import design, latchup, wide_metal
+from havic.build import outputs
+from havic.errors import HavicError
+
+RULES = ("M1.e", "M1.f", "Mn.e", "Mn.f", "TM2.bR")
+
+
+@dataclass
+class Result:
+    cell: str
+    latchup: object = None
+    spaces: list = field(default_factory=list)
+    failures: list = field(default_factory=list)
+
+    def smallest(self, rule):
+        """The smallest space of a rule over its layers, with the layer."""
+        found = [(entry.smallest_um, entry.layer) for entry in self.spaces
+                 if entry.rule == rule and entry.smallest_um is not None]
+        return min(found, default=None)
+
+
+def measure_cell(cell, gds):
+    result = Result(cell=cell)
+    try:
+        result.latchup = latchup.measure(gds, cell)
+        result.failures += [f"LU.b: {text}" for text in result.latchup.failures]
+        result.spaces = wide_metal.measure(gds, cell)
+        result.failures += [text for entry in result.spaces for text in entry.failures]
+    except HavicError as error:
+        result.failures.append(f"cannot measure: {error}")
+    return result
+
+
+def measure_all(sources, build):
+    cells = [design.load(source) for source in sources]
+    return [measure_cell(cell.cell, outputs(Path(build), cell.cell)[0]) for cell in cells]
+
+
+def figure(value):
+    if value is None:
+        return "-"
+    return "no tie" if math.isinf(value) else f"{value:.3f}"
+
+
+def report(results, seconds):
+    lines = [f"{'cell':<36} {'LU.b_um':>8} " + " ".join(f"{rule:>7}" for rule in RULES)]
+    for result in results:
+        largest = result.latchup.largest_um if result.latchup else None
+        smallest = [result.smallest(rule) for rule in RULES]
+        lines.append(f"{result.cell:<36} {figure(largest):>8} "
+                     + " ".join(f"{figure(s[0] if s else None):>7}" for s in smallest))
+    lines.append("LU.b_um is the largest distance from N+ outside an n-well to a substrate "
+                 "tie, the rest the smallest space beside a wide line in um; - is none found")
+
+    # WORST OF EACH CLASS
+    measured = [r for r in results if r.latchup is not None]
+    worst = max(((r.latchup.largest_um, r.cell) for r in measured
+                 if r.latchup.largest_um is not None), default=None)
+    if worst is None:
+        lines.append("rules: LU.b largest none, no N+ outside an n-well")
+    elif math.isinf(worst[0]):
+        lines.append(f"rules: LU.b largest unbounded, no substrate tie in {worst[1]}")
+    else:
+        lines.append(f"rules: LU.b largest {worst[0]:.3f} um in {worst[1]}")
+    for rule in RULES:
+        found = [(s[0], s[1], r.cell) for r in results if (s := r.smallest(rule))]
+        best = min(found, default=None)
+        lines.append(f"rules: {rule} smallest " + (f"{best[0]:.3f} um on {best[1]} in {best[2]}"
+                                                     if best else "none found"))
+
+    failed = [r for r in results if r.failures]
+    for result in failed:
+        lines += [f"rules: {result.cell}: {text}" for text in result.failures]
+    verdict = "FAIL" if failed else "PASS"
+    count = f"{len(failed)} of {len(results)}" if failed else f"{len(results)}"
+    noun = "cell" if len(results) == 1 else "cells"
+    lines.append(f"rules: {verdict}, {count} {noun}, {seconds:.0f} s")
+    return "\n".join(lines)
+
+
+def main(args):
+    start = time.monotonic()
+    try:
+        results = measure_all(args.designs, args.build)
+    except HavicError as error:
+        print(f"rules: FAIL, {error}")
+        return 1
+    print(report(results, time.monotonic() - start))
+    return 1 if any(r.failures for r in results) else 0

@@ -1,0 +1,93 @@
+import math
+import os
+
+import pytest
+
+from conftest import CASES, run_havic
+from havic import rules
+from havic.latchup import Latchup
+from havic.wide_metal import SpaceClass
+
+
+def result(cell, largest, spaces, failures=()):
+    entries = [SpaceClass(rule, layer, 0, 0, 0, smallest_um=space)
+               for rule, layer, space in spaces]
+    return rules.Result(cell=cell, latchup=Latchup(cell=cell, largest_um=largest, failures=[]),
+                        spaces=entries, failures=list(failures))
+
+
+# REPORT
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_report_takes_the_largest_distance_and_the_smallest_space(order):
+    cells = [result("near", 12.5, [("Mn.e", "metal2", 0.31), ("Mn.e", "metal3", 0.5)]),
+             result("far", 17.25, [("Mn.e", "metal3", 0.29)])]
+    text = rules.report([cells[i] for i in order], 1)
+    assert "rules: LU.b largest 17.250 um in far" in text
+    assert "rules: Mn.e smallest 0.290 um on metal3 in far" in text
+    assert text.splitlines()[-1] == "rules: PASS, 2 cells, 1 s"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_cell_takes_its_smallest_space_over_the_layers(order):
+    spaces = [("Mn.f", "metal4", 0.9), ("Mn.f", "metal5", 0.7)]
+    cell = result("one", None, [spaces[i] for i in order])
+    assert cell.smallest("Mn.f") == (0.7, "metal5")
+    assert cell.smallest("M1.e") is None
+
+
+def test_report_without_n_plus_or_wide_lines_says_so():
+    text = rules.report([result("caps", None, [])], 0)
+    assert "rules: LU.b largest none, no N+ outside an n-well" in text
+    assert "rules: TM2.bR smallest none found" in text
+    assert text.splitlines()[-1] == "rules: PASS, 1 cell, 0 s"
+
+
+def test_n_plus_without_a_tie_is_unbounded():
+    cells = [result("tied", 4.0, []), result("untied", math.inf, [], ["LU.b: no tie"])]
+    text = rules.report(cells, 0)
+    assert "rules: LU.b largest unbounded, no substrate tie in untied" in text
+    assert any(line.startswith("untied") and "no tie" in line for line in text.splitlines())
+
+
+def test_a_failure_fails_the_report():
+    cells = [result("good", 3.0, []),
+             result("bad", 20.01, [], ["LU.b: N+ at (1.000, 1.000) um lies 20.010 um ..."])]
+    lines = rules.report(cells, 2).splitlines()
+    assert "rules: bad: LU.b: N+ at (1.000, 1.000) um lies 20.010 um ..." in lines
+    assert lines[-1] == "rules: FAIL, 1 of 2 cells, 2 s"
+
+
+# COMMAND
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set; the rule measurements need built layouts")
+    out = tmp_path_factory.mktemp("build")
+    sources = [CASES / "small_nmos.toml", CASES / "resistor_series.toml"]
+    assert run_havic("build", *sources, "--out", out).returncode == 0
+    return out, sources
+
+
+def test_command_passes_on_built_cells(built):
+    out, sources = built
+    run = run_havic("rules", *sources, "--build", out)
+    assert run.returncode == 0, run.stdout + run.stderr
+    lines = run.stdout.splitlines()
+    assert lines[-1].startswith("rules: PASS, 2 cells")
+    assert any(line.startswith("small_nmos ") for line in lines)
+
+
+def test_command_fails_on_a_missing_or_garbled_layout(built, tmp_path):
+    out, sources = built
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "gds" / "small_nmos.gds").write_bytes(b"\x00\x17junk")
+    run = run_havic("rules", *sources, "--build", tmp_path)
+    assert run.returncode == 1
+    lines = run.stdout.splitlines()
+    assert lines[-1].startswith("rules: FAIL, 2 of 2 cells")
+    assert any("rules: small_nmos: cannot measure:" in line and "not readable" in line
+               for line in lines)
+    assert any("rules: resistor_series: cannot measure:" in line and "not found" in line
+               for line in lines)

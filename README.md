@@ -17,9 +17,12 @@ reference, come later.
 | guard rings | closed ptap ring on VSS around NMOS arrays, n-well with a closed ntap ring on VDD around PMOS arrays |
 | diff_pair | a common-centroid MOS array of two devices on one source net, inside a ring of dummies |
 | current_mirror | a MOS array of devices on one gate and one source net with a diode-connected reference, which the mirror generator puts in the centre of each row |
-| layout checks | centroid order and guard rings on the kit's extraction of every built cell, `make check-layout` |
+| cmim_array | cap_cmim units on a grid, each plate strapped to its neighbours and to one port |
+| rppd_array | rppd units in a row between two dummies, strapped in series or in parallel, inside a ptap ring |
+| layout checks | centroid order and guard rings on the kit's extraction of every built MOS cell, `make check-layout` |
+| rule measurements | LU.b and the spacing beside wide metal on every built cell, `make rules` |
 | faults | centroid_broken and guard_ring_deleted, planted by sign-off |
-| cells | twenty in signoff/opamp.toml, the fourteen MOS arrays (two sizes of each kind and a sweep of unit sizes), two diff pairs and four current mirrors |
+| cells | twenty-six in signoff/opamp.toml, the fourteen MOS arrays (two sizes of each kind and a sweep of unit sizes), two diff pairs, four current mirrors, three cmim arrays and three rppd arrays |
 
 Everything that is not built or not met yet is a row in signoff/pending, one
 row for each item. The stretch rows of the specification gate nothing, and
@@ -47,9 +50,10 @@ Run the tests:
 
     make test
 
-Run our own layout checks on every built cell:
+Run our own layout checks and rule measurements on every built cell:
 
     make check-layout
+    make rules
 
 These commands set up `.venv` with the Python packages the project imports on
 first use. `make` alone builds the layouts into build/gds and the netlists into
@@ -105,6 +109,38 @@ other devices follow in mirrored pairs outward, spread in proportion to their
 pair counts. Only the reference may have an odd count a row, since the row
 could not be symmetric otherwise.
 
+### Passive arrays
+
+A cmim_array or rppd_array file gives the unit's size, the unit count and the
+two nets.
+
+```toml
+kit = "ihp-sg13g2"
+primitive = "rppd_array"
+device = "rppd"
+w = "1u"
+l = "8u"
+units = 2
+strap = "series"
+nets = {a = "X", b = "Z"}
+```
+
+A cmim_array takes `device = "cap_cmim"`, `nets = {top = ..., bottom = ...}`
+and an optional `columns`, which defaults to the smallest square grid that
+holds the units. The units fill the grid row by row from the bottom left, so
+the top row may be short, and the count can take any whole value. This is how
+the sizing engine will set Cc. The netlister writes one cap_cmim line a unit
+with the top plate first.
+
+An rppd_array takes `device = "rppd"` and `strap = "series"` or `"parallel"`.
+Its pattern is one row, a dummy, the units and a dummy. In series, the chain
+climbs the first unit and drops through the next, with the junctions named
+J1, J2 and so on, so `a` starts on the bottom contact of the first unit and
+`b` ends on the bottom contact for an even count and on the top one for an odd
+count. In parallel every unit runs from `a` at the bottom to `b` at the top.
+The rail is VSS, which carries each unit's bulk, both dummies with their ends
+shorted, and the ptap ring. `b` may be VSS itself, as for the reference's Rs.
+
 ## Layout of a MOS array
 
 Units sit at one pitch in x and y. Below each row runs one Metal2 track for
@@ -113,13 +149,47 @@ net. Each track ends on a Metal3 trunk of its net right of the array, and the
 pin label sits on the trunk. The rail's trunk drops onto the guard ring, which
 carries the rail's label on Metal1.
 
+## Layout of the passive arrays
+
+cmim_array units sit 2 um apart, MIM to MIM, so the Metal5 bottom plates
+stay 0.8 um apart and the TopMetal1 top plates 1.96 um apart, above TM1.b.
+Every pair of neighbours, across and up, is joined by a 2 um strap on Metal5
+and on TopMetal1, which keeps each plate below the 35 um square that would
+need slits. The bottom plate leaves on a Metal5 pin left of the first unit,
+and the top plate on a TopMetal1 pin right of the last unit of the bottom row.
+
+rppd_array units sit 1 um apart, body to body. Neighbouring contact heads on
+one net share a Metal1 bar, and the dummies' heads run on Metal1 straight
+into the ptap ring. The ports are Metal1 pins on the heads where `a` and `b`
+first appear.
+
+| Cell | Unit | Units | Typical value |
+|---|---|---|---|
+| cmim_array_w5u_n8 | 5 x 5 um | 8 in 4 columns | 306.4 fF |
+| cmim_array_w5u_n13 | 5 x 5 um | 13 in 5 columns | 497.9 fF |
+| cmim_array_w7u_n4 | 7 x 7 um | 4 in 2 columns | 298.5 fF |
+| rppd_array_w1u_l8u_s2 | 1 x 8 um | 2 in series | 4.251 kOhm |
+| rppd_array_w1u_l8u_s7 | 1 x 8 um | 7 in series | 14.88 kOhm |
+| rppd_array_w0p5u_l4u_p4 | 0.5 x 4 um | 4 in parallel | 542.8 Ohm |
+
+The values are hand values from the kit's typical models, 1.5 fF/um2 and
+40 aF/um of edge for cap_cmim, and for rppd 260 Ohm a square over w + 12 nm
+with 35 Ohm um over w at each end. tests/test_passive.py simulates the
+committed netlists with ngspice at the typical corner and holds each value
+within 0.5 % of these, which also catches a series strap netlisted in
+parallel. The first two cmim arrays are Cc at about 0.3 and 0.5 pF, the first
+rppd array is Rz and the second is the reference's Rs, at the plan's values
+until the sizing engine sets them.
+
 ## Layout checks
 
 `make check-layout` runs two checks of our own on every cell in designs/,
 because no kit deck judges them. For each built GDS it runs the kit's KLayout
 LVS script in deep mode with `--no_simplify`, reads the lvsdb back, and takes
 each extracted gate with its position and its terminal nets. The run folder
-of each cell is build/check/CELL, and two cells run at a time.
+of each cell is build/check/CELL, and two cells run at a time. The cmim and
+rppd arrays hold no MOS device, so neither check has anything to judge there,
+and the report lists them as not checked.
 
 The centroid check groups the gates by their gate net and their pair of
 source and drain nets, and names each group by the design file's nets. It
@@ -162,3 +232,48 @@ they cover a centroid one database unit off (passes) and 1.25 units off
 (fails) for each device, a unit missing from each device, a row without end
 dummies, a 5 nm gap in a ptap and in an ntap ring, and a ring whose VSS label
 is gone.
+
+## Rule measurements
+
+`make rules` measures two of the kit's rules with our own KLayout scripts on
+every cell in designs/, beside the kit's DRC deck that sign-off runs. It
+prints one line a cell, the worst figure of each class over all cells, a line
+for each violation, and a verdict line `rules: PASS` or `rules: FAIL`.
+
+The LU.b measurement takes the N+ area (Activ without pSD or nSD:block) and
+the substrate ties (Activ with pSD) in the p-well, which is everything
+outside NWell and PWell:block, as the kit's deck derives them. It reports the
+largest distance from any point of the N+ area to the nearest tie, and it
+fails above 20 um. The kit's deck only asks that each N+ polygon touch the
+ties grown by 20 um, so a long strip with one end near a tie passes there.
+Ours finds the farthest point itself, which often lies inside an edge or
+inside the area, by a branch-and-bound search over convex pieces of the N+
+area that stops when no piece can hold a point 0.01 nm farther. N+ with no
+tie in the cell fails.
+
+The wide-metal measurement takes the parts of each metal that are wider than
+a class's width and measures the space from them to any metal facing them
+over a run above the class's run, in another polygon or across a notch. It
+reports the smallest such space within ten times the limit.
+
+| Rule | Layers | Wider than | Run above | Space at least |
+|---|---|---|---|---|
+| M1.e | Metal1 | 0.3 um | 1 um | 0.22 um |
+| M1.f | Metal1 | 10 um | 10 um | 0.6 um |
+| Mn.e | Metal2 to Metal5, each alone | 0.39 um | 1 um | 0.24 um |
+| Mn.f | Metal2 to Metal5, each alone | 10 um | 10 um | 0.6 um |
+| TM2.bR | TopMetal2 | 5 um | 50 um | 5 um |
+
+We keep shielding off in this separation check. With it on, the edge of a
+wide part hides the metal edge it lies on, and a wide line beside another
+wide line, or across a notch, is never measured. The kit's deck misses
+exactly these pairs. Written layouts with two 0.5 um Metal1 lines 0.21 um
+apart, a 0.21 um notch between 0.5 um Metal1 arms and two 0.5 um Metal3 lines
+0.23 um apart pass sign-off's DRC, which flags only the wide line beside a
+narrow one. This stands in signoff/pending as a `tool:` row.
+
+A missing or unreadable GDS, or a GDS without the cell, fails the cell. The
+written layouts in tests/cases/latchup_layouts.toml and
+tests/cases/wide_metal_layouts.toml hold a case 0.01 um on either side of
+every limit, width and run, unequal figures in both orders, and one layout of
+each kind with a figure worked by hand.
