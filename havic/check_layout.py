@@ -58,14 +58,17 @@ def report(results, seconds):
             spread = f"{result.spread_nm:.1f}" + ("" if result.matched else "*")
         lines.append(f"{result.cell:<36} {result.devices:>5} {spread:>9}  {result.rings}")
     lines.append("* not a matched array, so its spread is not held to 1 dbu")
+    return "\n".join(lines + closing("check-layout", results, seconds))
+
+
+def closing(command, results, seconds):
+    """A line for each failure and the verdict line last."""
     failed = [r for r in results if r.failures]
-    for result in failed:
-        lines += [f"check-layout: {result.cell}: {text}" for text in result.failures]
+    lines = [f"{command}: {r.cell}: {text}" for r in failed for text in r.failures]
     verdict = "FAIL" if failed else "PASS"
     count = f"{len(failed)} of {len(results)}" if failed else f"{len(results)}"
     noun = "cell" if len(results) == 1 else "cells"
-    lines.append(f"check-layout: {verdict}, {count} {noun}, {seconds:.0f} s")
-    return "\n".join(lines)
+    return lines + [f"{command}: {verdict}, {count} {noun}, {seconds:.0f} s"]
 
 
 def main(args):

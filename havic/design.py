@@ -45,7 +45,8 @@ def spice_size(value):
 
 
 @dataclass
-class Design:
+class Array:
+    """What every cell file gives: the cell, its kit device and unit size."""
     cell: str
     source: str
     kit: str
@@ -53,6 +54,11 @@ class Design:
     device: str
     w: Decimal
     l: Decimal
+
+
+@dataclass
+class Design(Array):
+    """A MOS array."""
     ng: int
     pattern: patterns.Pattern
     nets: dict
@@ -265,16 +271,13 @@ RESISTOR_LABEL = "R"
 
 
 @dataclass
-class CapacitorArray:
-    """cap_cmim units on a grid, filled row by row from the bottom left."""
-    cell: str
-    source: str
-    kit: str
-    primitive: str
-    device: str
-    w: Decimal
-    l: Decimal
+class PassiveArray(Array):
     units: int
+
+
+@dataclass
+class CapacitorArray(PassiveArray):
+    """cap_cmim units on a grid, filled row by row from the bottom left."""
     columns: int
     nets: dict
     pcell = "cmim"
@@ -293,16 +296,8 @@ class CapacitorArray:
 
 
 @dataclass
-class ResistorArray:
+class ResistorArray(PassiveArray):
     """rppd units in one row, a dummy at each end, strapped by pattern."""
-    cell: str
-    source: str
-    kit: str
-    primitive: str
-    device: str
-    w: Decimal
-    l: Decimal
-    units: int
     strap: str
     nets: dict
     pattern: patterns.Pattern

@@ -2,7 +2,7 @@ from havic.design import spice_size
 from havic.geometry import centre, enclosing
 from havic.guard_ring import RING_MARGIN, RING_WIDTH, draw_ring
 from havic.pattern import DUMMY
-from havic.tiler import LAYERS, Plan, insert
+from havic.tiler import Plan, insert, layer_boxes
 
 # CAPACITOR ARRAY, in nm
 MIM_GAP = 2000         # MIM to MIM, leaving 0.8 um between Metal5 plates and 1.96 um between TopMetal1 plates
@@ -13,17 +13,8 @@ PORT_LENGTH = 2000
 BODY_GAP = 1000        # poly body to poly body
 
 
-def boxes(layout, cell, name):
-    index = layout.find_layer(*LAYERS[name])
-    if index is None:
-        return []
-    return sorted({(s.shape().bbox().left, s.shape().bbox().bottom,
-                    s.shape().bbox().right, s.shape().bbox().top)
-                   for s in cell.begin_shapes_rec(index)})
-
-
 def one_box(layout, cell, name):
-    found = boxes(layout, cell, name)
+    found = layer_boxes(layout, cell, name)
     if len(found) != 1:
         raise RuntimeError(f"PCell {cell.name} drew {len(found)} {name} shapes, not one")
     return found[0]
@@ -43,7 +34,7 @@ def capacitor_plan(design, mim, metal5, topmetal1):
         result.units.append((row, column, "C", x0, y0))
         cx = x0 + centre(mim[0], mim[2])
         cy = y0 + centre(mim[1], mim[3])
-        # STRAPS TO THE RIGHT AND UPPER NEIGHBOURS
+        # Straps to the right and upper neighbours
         for name, plate in (("metal5", metal5), ("topmetal1", topmetal1)):
             if (row, column + 1) in places:
                 result.add(name, x0 + plate[2], cy - half, x0 + pitch_x + plate[0], cy + half)
@@ -134,7 +125,7 @@ def draw_resistors(design, pya):
     layout, top, unit_cell = start(design, pya, {"w": spice_size(design.w),
                                                  "l": spice_size(design.l), "b": "0"})
     body = one_box(layout, unit_cell, "polyres")
-    heads = boxes(layout, unit_cell, "metal1")
+    heads = layer_boxes(layout, unit_cell, "metal1")
     if len(heads) != 2:
         raise RuntimeError(f"PCell rppd drew {len(heads)} Metal1 heads, not two")
     bbox = unit_cell.bbox()

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from havic import design, latchup, wide_metal
 from havic.build import outputs
+from havic.check_layout import closing
 from havic.errors import HavicError
 
 RULES = ("M1.e", "M1.f", "Mn.e", "Mn.f", "TM2.bR")
@@ -72,15 +73,7 @@ def report(results, seconds):
         best = min(found, default=None)
         lines.append(f"rules: {rule} smallest " + (f"{best[0]:.3f} um on {best[1]} in {best[2]}"
                                                      if best else "none found"))
-
-    failed = [r for r in results if r.failures]
-    for result in failed:
-        lines += [f"rules: {result.cell}: {text}" for text in result.failures]
-    verdict = "FAIL" if failed else "PASS"
-    count = f"{len(failed)} of {len(results)}" if failed else f"{len(results)}"
-    noun = "cell" if len(results) == 1 else "cells"
-    lines.append(f"rules: {verdict}, {count} {noun}, {seconds:.0f} s")
-    return "\n".join(lines)
+    return "\n".join(lines + closing("rules", results, seconds))
 
 
 def main(args):

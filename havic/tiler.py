@@ -220,20 +220,22 @@ def gate_bar(result, unit, x0, y0, height):
 
 # KLAYOUT
 
+def layer_boxes(layout, cell, name):
+    """Bounding boxes of a PCell's shapes on one layer, in nm."""
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return []
+    return sorted({(s.shape().bbox().left, s.shape().bbox().bottom,
+                    s.shape().bbox().right, s.shape().bbox().top)
+                   for s in cell.begin_shapes_rec(index)})
+
+
 def unit_shape(layout, cell):
     """Read the PCell's Activ, gates and source and drain stripes."""
-    def boxes(name):
-        index = layout.find_layer(*LAYERS[name])
-        if index is None:
-            return []
-        found = {(s.shape().bbox().left, s.shape().bbox().bottom,
-                  s.shape().bbox().right, s.shape().bbox().top)
-                 for s in cell.begin_shapes_rec(index)}
-        return sorted(found)
-    activ = boxes("activ")
-    implant = boxes("psd") or activ
-    gates = boxes("gatpoly")
-    stripes = boxes("metal1")
+    activ = layer_boxes(layout, cell, "activ")
+    implant = layer_boxes(layout, cell, "psd") or activ
+    gates = layer_boxes(layout, cell, "gatpoly")
+    stripes = layer_boxes(layout, cell, "metal1")
     bbox = cell.bbox()
     return UnitShape(
         activ=enclosing(activ), implant=enclosing(implant), gates=gates, stripes=stripes,

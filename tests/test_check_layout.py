@@ -211,3 +211,10 @@ def test_command_exit_code(built):
                        CASES / "check_bare_row.toml", "--build", built)
     assert result.returncode == 1
     assert result.stdout.splitlines()[-1].startswith("check-layout: FAIL, 1 of 2 cells,")
+
+
+def test_passive_cell_is_listed_as_not_checked(tmp_path):
+    results = check_layout.check_all([CASES / "cap_grid.toml"], tmp_path)
+    assert [(r.cell, r.devices, r.failures) for r in results] == [("cap_grid", 0, [])]
+    assert "cap_grid" in check_layout.report(results, 0)
+    assert "no MOS device, not checked" in check_layout.report(results, 0)

@@ -93,18 +93,6 @@ def test_unsettled_search_fails(tmp_path, monkeypatch):
 
 # MISSING AND GARBLED INPUT
 
-def test_missing_gds_fails(tmp_path):
-    with pytest.raises(HavicError, match="not found"):
-        latchup.measure(tmp_path / "none.gds", CELL)
-
-
-def test_garbled_gds_fails(tmp_path):
-    gds = tmp_path / "latchup.gds"
-    gds.write_bytes(bytes(range(256)) * 16)
-    with pytest.raises(HavicError, match="is not readable"):
-        latchup.measure(gds, CELL)
-
-
 def test_gds_without_the_cell_fails(tmp_path):
     gds = write(case_named("tie_at_19_99_um"), tmp_path / "latchup.gds")
     with pytest.raises(HavicError, match="has no cell other"):

@@ -4,7 +4,8 @@ import os
 import pytest
 
 from conftest import CASES, run_havic
-from havic import rules
+from havic import latchup, rules, wide_metal
+from havic.errors import HavicError
 from havic.latchup import Latchup
 from havic.wide_metal import SpaceClass
 
@@ -56,6 +57,22 @@ def test_a_failure_fails_the_report():
     lines = rules.report(cells, 2).splitlines()
     assert "rules: bad: LU.b: N+ at (1.000, 1.000) um lies 20.010 um ..." in lines
     assert lines[-1] == "rules: FAIL, 1 of 2 cells, 2 s"
+
+
+# MISSING AND GARBLED INPUT
+
+@pytest.mark.parametrize("measure", [latchup.measure, wide_metal.measure])
+def test_missing_gds_fails(measure, tmp_path):
+    with pytest.raises(HavicError, match="not found"):
+        measure(tmp_path / "none.gds", "cell")
+
+
+@pytest.mark.parametrize("measure", [latchup.measure, wide_metal.measure])
+def test_garbled_gds_fails(measure, tmp_path):
+    gds = tmp_path / "junk.gds"
+    gds.write_bytes(bytes(range(256)) * 8)
+    with pytest.raises(HavicError, match="is not readable"):
+        measure(gds, "cell")
 
 
 # COMMAND

@@ -122,18 +122,6 @@ def test_array_runs_within_a_second(tmp_path):
 
 # MISSING AND GARBLED INPUT
 
-def test_missing_gds_fails(tmp_path):
-    with pytest.raises(HavicError, match="not found"):
-        wide_metal.measure(tmp_path / "none.gds", CELL)
-
-
-def test_garbled_gds_fails(tmp_path):
-    gds = tmp_path / "junk.gds"
-    gds.write_bytes(bytes(range(256)) * 8)
-    with pytest.raises(HavicError, match="is not readable"):
-        wide_metal.measure(gds, CELL)
-
-
 def test_gds_without_the_cell_fails(tmp_path):
     gds = write({"metal1": [[0, 0, 0.5, 5]]}, tmp_path / "case.gds")
     with pytest.raises(HavicError, match="has no cell other"):
