@@ -154,8 +154,8 @@ carries the rail's label on Metal1.
 cmim_array units sit 2 um apart, MIM to MIM, so the Metal5 bottom plates
 stay 0.8 um apart and the TopMetal1 top plates 1.96 um apart, above TM1.b.
 Every pair of neighbours, across and up, is joined by a 2 um strap on Metal5
-and on TopMetal1, which keeps each plate below the 35 um square that would
-need slits. The bottom plate leaves on a Metal5 pin left of the first unit,
+and on TopMetal1. No solid plate grows beyond one unit, far below the 35 um
+square above which the kit asks for slits. The bottom plate leaves on a Metal5 pin left of the first unit,
 and the top plate on a TopMetal1 pin right of the last unit of the bottom row.
 
 rppd_array units sit 1 um apart, body to body. Neighbouring contact heads on
