@@ -153,16 +153,19 @@ def cell_name(path):
     return cell
 
 
-def from_table(data, path):
-    data = dict(data)
-    known = {"kit", "primitive", "device", "w", "l", "ng",
-             "pattern", "pattern_file", "nets"}
-    unknown = sorted(set(data) - known)
+def check_keys(data, required, optional=()):
+    unknown = sorted(set(data) - set(required) - set(optional))
     if unknown:
         raise HavicError(f"unknown key {unknown[0]!r}")
-    for key in ("kit", "primitive", "device", "w", "l", "nets"):
+    for key in required:
         if key not in data:
             raise HavicError(f"missing key {key!r}")
+
+
+def from_table(data, path):
+    data = dict(data)
+    check_keys(data, ("kit", "primitive", "device", "w", "l", "nets"),
+               ("ng", "pattern", "pattern_file"))
 
     kit = data["kit"]
     kit_folder(kit)
@@ -259,7 +262,6 @@ def check_current_mirror(grid, nets, order):
                              f"row, which row {number} from the bottom lacks")
 
 
-
 # PASSIVE ARRAYS
 
 CAPACITOR_MIN_SIDE = Decimal("1.14")
@@ -335,13 +337,9 @@ class ResistorArray(PassiveArray):
         return result
 
 
-def passive_common(data, path, keys, primitive):
-    unknown = sorted(set(data) - set(keys))
-    if unknown:
-        raise HavicError(f"unknown key {unknown[0]!r}")
-    for key in keys:
-        if key not in data and key != "columns":
-            raise HavicError(f"missing key {key!r}")
+def passive_common(data, path, primitive, required, optional=()):
+    check_keys(data, ("kit", "primitive", "device", "w", "l", "units", "nets") + required,
+               optional)
     kit = data["kit"]
     kit_folder(kit)
     device = PASSIVE_PRIMITIVES[primitive]
@@ -371,8 +369,7 @@ def array_nets(data, terminals):
 
 
 def capacitor_array(data, path):
-    keys = ("kit", "primitive", "device", "w", "l", "units", "columns", "nets")
-    cell, kit, device, w, l, units = passive_common(data, path, keys, "cmim_array")
+    cell, kit, device, w, l, units = passive_common(data, path, "cmim_array", (), ("columns",))
     if min(w, l) < CAPACITOR_MIN_SIDE:
         raise HavicError(f"a cap_cmim side under {CAPACITOR_MIN_SIDE} um breaks MIM.a")
     columns = data.get("columns", math.isqrt(units - 1) + 1)
@@ -385,8 +382,7 @@ def capacitor_array(data, path):
 
 
 def resistor_array(data, path):
-    keys = ("kit", "primitive", "device", "w", "l", "units", "strap", "nets")
-    cell, kit, device, w, l, units = passive_common(data, path, keys, "rppd_array")
+    cell, kit, device, w, l, units = passive_common(data, path, "rppd_array", ("strap",))
     if w < RESISTOR_MIN_WIDTH or l < RESISTOR_MIN_LENGTH:
         raise HavicError(f"an rppd unit needs w of at least {RESISTOR_MIN_WIDTH} um "
                          f"and l of at least {RESISTOR_MIN_LENGTH} um")

@@ -9,6 +9,12 @@ IMPLANT_MARGIN = 180   # pSD beyond the ptap Activ
 WELL_MARGIN = 400      # NWell beyond the ntap Activ
 
 
+def ring_inside(core):
+    """The ring's inner edge around the enclosed content."""
+    return (core[0] - RING_MARGIN, core[1] - RING_MARGIN,
+            core[2] + RING_MARGIN, core[3] + RING_MARGIN)
+
+
 def ring_boxes(inner, width):
     """Four boxes that close a ring of `width` around the box `inner`."""
     x0, y0, x1, y1 = inner

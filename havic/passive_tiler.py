@@ -1,8 +1,8 @@
 from havic.design import spice_size
 from havic.geometry import centre, enclosing
-from havic.guard_ring import RING_MARGIN, RING_WIDTH, draw_ring
+from havic.guard_ring import draw_ring, ring_inside
 from havic.pattern import DUMMY
-from havic.tiler import Plan, insert, layer_boxes
+from havic.tiler import Plan, finish_layout, layer_boxes, start_layout
 
 # CAPACITOR ARRAY, in nm
 MIM_GAP = 2000         # MIM to MIM, leaving 0.8 um between Metal5 plates and 1.96 um between TopMetal1 plates
@@ -58,13 +58,13 @@ def capacitor_plan(design, mim, metal5, topmetal1):
 
 
 def draw_capacitors(design, pya):
-    layout, top, unit_cell = start(design, pya, {"w": spice_size(design.w),
-                                                 "l": spice_size(design.l)})
+    layout, top, unit_cell = start_layout(design, pya, {"w": spice_size(design.w),
+                                                        "l": spice_size(design.l)})
     mim = one_box(layout, unit_cell, "mim")
     metal5 = one_box(layout, unit_cell, "metal5")
     topmetal1 = one_box(layout, unit_cell, "topmetal1")
     drawn = capacitor_plan(design, mim, metal5, topmetal1)
-    finish(layout, top, unit_cell, drawn, pya)
+    finish_layout(layout, top, unit_cell, drawn, pya)
     return layout
 
 
@@ -81,8 +81,7 @@ def resistor_plan(design, body, heads, bbox):
         result.units.append((0, column, label, column * pitch, 0))
     core = enclosing([(column * pitch + bbox[0], bbox[1], column * pitch + bbox[2], bbox[3])
                       for column in range(len(row))])
-    inner = (core[0] - RING_MARGIN, core[1] - RING_MARGIN,
-             core[2] + RING_MARGIN, core[3] + RING_MARGIN)
+    inner = ring_inside(core)
 
     # HEAD STRAPS
     # Neighbouring heads on one net share a Metal1 bar, which also joins a
@@ -122,32 +121,14 @@ def resistor_plan(design, body, heads, bbox):
 
 
 def draw_resistors(design, pya):
-    layout, top, unit_cell = start(design, pya, {"w": spice_size(design.w),
-                                                 "l": spice_size(design.l), "b": "0"})
+    layout, top, unit_cell = start_layout(design, pya, {"w": spice_size(design.w),
+                                                        "l": spice_size(design.l), "b": "0"})
     body = one_box(layout, unit_cell, "polyres")
     heads = layer_boxes(layout, unit_cell, "metal1")
     if len(heads) != 2:
         raise RuntimeError(f"PCell rppd drew {len(heads)} Metal1 heads, not two")
     bbox = unit_cell.bbox()
     drawn = resistor_plan(design, body, heads, (bbox.left, bbox.bottom, bbox.right, bbox.top))
-    finish(layout, top, unit_cell, drawn, pya)
+    finish_layout(layout, top, unit_cell, drawn, pya)
     return layout
 
-
-# KLAYOUT
-
-def start(design, pya, params):
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    top = layout.create_cell(design.cell)
-    unit_cell = layout.create_cell(design.pcell, "SG13_dev", params)
-    if unit_cell is None:
-        raise RuntimeError("SG13_dev PCell library is not loaded; check KLAYOUT_PATH")
-    return layout, top, unit_cell
-
-
-def finish(layout, top, unit_cell, drawn, pya):
-    for _, _, _, x0, y0 in drawn.units:
-        top.insert(pya.CellInstArray(unit_cell.cell_index(), pya.Trans(x0, y0)))
-    insert(layout, top, drawn, pya)

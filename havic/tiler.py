@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from havic.design import spice_size
 from havic.geometry import GRID, centre, enclosing
-from havic.guard_ring import CONT, IMPLANT_MARGIN, RING_MARGIN, RING_WIDTH, draw_ring
+from havic.guard_ring import CONT, IMPLANT_MARGIN, RING_WIDTH, draw_ring, ring_inside
 
 LAYERS = {
     "activ": (1, 0),
@@ -161,8 +161,7 @@ def plan(design, unit):
     placed = [(x0 + unit.bbox[0], y0 + unit.bbox[1], x0 + unit.bbox[2], y0 + unit.bbox[3])
               for *_, x0, y0 in result.units]
     core = enclosing(placed + [result.bbox()])
-    inner = (core[0] - RING_MARGIN, core[1] - RING_MARGIN,
-             core[2] + RING_MARGIN, core[3] + RING_MARGIN)
+    inner = ring_inside(core)
     ring_y = inner[1] - RING_WIDTH // 2
     for net in ports:
         ys = list(track_ys[net])
@@ -244,15 +243,9 @@ def unit_shape(layout, cell):
 
 def draw(design, pya):
     """The cell as a klayout.db Layout, with the kit PCells placed."""
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    top = layout.create_cell(design.cell)
     params = {"model": design.device, "w": spice_size(design.w),
               "l": spice_size(design.l), "ng": str(design.ng)}
-    unit_cell = layout.create_cell(design.pcell, "SG13_dev", params)
-    if unit_cell is None:
-        raise RuntimeError("SG13_dev PCell library is not loaded; check KLAYOUT_PATH")
+    layout, top, unit_cell = start_layout(design, pya, params)
     unit = unit_shape(layout, unit_cell)
     if len(unit.gates) != design.ng or len(unit.stripes) != design.ng + 1:
         raise RuntimeError(
@@ -260,11 +253,27 @@ def draw(design, pya):
             f"{len(unit.stripes)} contact stripes for ng={design.ng}")
     if min(gate[3] for gate in unit.gates) < unit.activ[3] + GATE_BAR_LOW:
         raise RuntimeError(f"PCell {design.pcell} gates end below the gate contact bar")
-    drawn = plan(design, unit)
+    finish_layout(layout, top, unit_cell, plan(design, unit), pya)
+    return layout
+
+
+def start_layout(design, pya, params):
+    """An empty top cell and the kit PCell of one unit."""
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(design.cell)
+    unit_cell = layout.create_cell(design.pcell, "SG13_dev", params)
+    if unit_cell is None:
+        raise RuntimeError("SG13_dev PCell library is not loaded; check KLAYOUT_PATH")
+    return layout, top, unit_cell
+
+
+def finish_layout(layout, top, unit_cell, drawn, pya):
+    """Place the units and write the plan's shapes."""
     for _, _, _, x0, y0 in drawn.units:
         top.insert(pya.CellInstArray(unit_cell.cell_index(), pya.Trans(x0, y0)))
     insert(layout, top, drawn, pya)
-    return layout
 
 
 def insert(layout, top, drawn, pya):
