@@ -1,5 +1,5 @@
 import sys
 
-from havic.build import main
+from havic.cli import main
 
 sys.exit(main())

@@ -1,4 +1,5 @@
 import os
+import shutil
 
 import pytest
 
@@ -57,7 +58,20 @@ def test_kit_without_pcells_is_refused(tmp_path, cases):
     paths = stale_outputs(out, "small_nmos")
     env = dict(os.environ, PDK_ROOT=str(tmp_path / "pdk"))
     result = run_havic("build", cases / "small_nmos.toml", "--out", out, env=env)
-    assert_refused(result, "SG13_dev PCell library is not loaded", paths)
+    assert_refused(result, "the kit's PCell library sg13g2_pycell_lib did not load", paths)
+
+
+def test_failing_library_is_named_with_what_klayout_printed(tmp_path, cases):
+    macros = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "klayout" / "pymacros"
+    macros.mkdir(parents=True)
+    shutil.copy(cases / "broken_library.lym", macros)
+    out = tmp_path / "out"
+    paths = stale_outputs(out, "small_nmos")
+    env = dict(os.environ, PDK_ROOT=str(tmp_path / "pdk"))
+    result = run_havic("build", cases / "small_nmos.toml", "--out", out, env=env)
+    assert_refused(result, "sg13g2_pycell_lib did not load", paths)
+    assert "klayout printed before it: ERROR: " in result.stderr
+    assert "RuntimeError: test library refuses to load" in result.stderr
 
 
 def test_missing_klayout_is_refused(tmp_path, cases):

@@ -9,11 +9,12 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, run_havic
-from havic import centroid, check_layout, design, extraction, ring_check
+from havic.checks import centroid, check_layout, extraction, ring_check
+from havic.checks.extraction import Device
+from havic.compiler import design
+from havic.compiler.guard_ring import RING_WIDTH
+from havic.compiler.tiler import LAYERS
 from havic.errors import HavicError
-from havic.extraction import Device
-from havic.guard_ring import RING_WIDTH
-from havic.tiler import LAYERS
 
 CASE_LIST = tomllib.loads((CASES / "check_layouts.toml").read_text())["case"]
 DESIGNS = sorted({case["design"] for case in CASE_LIST})

@@ -2,7 +2,7 @@ import tomllib
 
 import pytest
 
-from havic import design
+from havic.compiler import design
 from havic.errors import HavicError
 
 

@@ -6,9 +6,9 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES
-from havic import latchup
+from havic.compiler.tiler import LAYERS
 from havic.errors import HavicError
-from havic.tiler import LAYERS
+from havic.rules import latchup
 
 CASE_LIST = tomllib.loads((CASES / "latchup_layouts.toml").read_text())["case"]
 CELL = "latchup"

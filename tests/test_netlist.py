@@ -1,4 +1,4 @@
-from havic import design, netlist
+from havic.compiler import design, netlist
 
 
 def test_one_line_for_every_unit(cases):

@@ -9,9 +9,9 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT, run_havic
-from havic import design, netlist, passive_tiler
+from havic.compiler import design, netlist, passive_tiler
+from havic.compiler.tiler import LAYERS
 from havic.errors import HavicError
-from havic.tiler import LAYERS
 
 CAPACITOR = {"kit": "ihp-sg13g2", "primitive": "cmim_array", "device": "cap_cmim",
              "w": "5u", "l": "5u", "units": 8, "columns": 4,

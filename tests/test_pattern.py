@@ -2,7 +2,7 @@ from fractions import Fraction
 
 import pytest
 
-from havic import pattern
+from havic.compiler import pattern
 from havic.errors import HavicError
 
 

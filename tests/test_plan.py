@@ -1,6 +1,6 @@
 import pytest
 
-from havic import design, tiler
+from havic.compiler import design, tiler
 
 # What the SG13_dev nmos PCell draws for w=1u l=0.5u ng=1, in nm
 NMOS_UNIT = tiler.UnitShape(

@@ -4,16 +4,16 @@ import os
 import pytest
 
 from conftest import CASES, run_havic
-from havic import latchup, rules, wide_metal
 from havic.errors import HavicError
-from havic.latchup import Latchup
-from havic.wide_metal import SpaceClass
+from havic.rules import latchup, measure, wide_metal
+from havic.rules.latchup import Latchup
+from havic.rules.wide_metal import SpaceClass
 
 
 def result(cell, largest, spaces, failures=()):
     entries = [SpaceClass(rule, layer, 0, 0, 0, smallest_um=space)
                for rule, layer, space in spaces]
-    return rules.Result(cell=cell, latchup=Latchup(cell=cell, largest_um=largest, failures=[]),
+    return measure.Result(cell=cell, latchup=Latchup(cell=cell, largest_um=largest, failures=[]),
                         spaces=entries, failures=list(failures))
 
 
@@ -23,7 +23,7 @@ def result(cell, largest, spaces, failures=()):
 def test_report_takes_the_largest_distance_and_the_smallest_space(order):
     cells = [result("near", 12.5, [("Mn.e", "metal2", 0.31), ("Mn.e", "metal3", 0.5)]),
              result("far", 17.25, [("Mn.e", "metal3", 0.29)])]
-    text = rules.report([cells[i] for i in order], 1)
+    text = measure.report([cells[i] for i in order], 1)
     assert "rules: LU.b largest 17.250 um in far" in text
     assert "rules: Mn.e smallest 0.290 um on metal3 in far" in text
     assert text.splitlines()[-1] == "rules: PASS, 2 cells, 1 s"
@@ -38,7 +38,7 @@ def test_a_cell_takes_its_smallest_space_over_the_layers(order):
 
 
 def test_report_without_n_plus_or_wide_lines_says_so():
-    text = rules.report([result("caps", None, [])], 0)
+    text = measure.report([result("caps", None, [])], 0)
     assert "rules: LU.b largest none, no N+ outside an n-well" in text
     assert "rules: TM2.bR smallest none found" in text
     assert text.splitlines()[-1] == "rules: PASS, 1 cell, 0 s"
@@ -46,7 +46,7 @@ def test_report_without_n_plus_or_wide_lines_says_so():
 
 def test_n_plus_without_a_tie_is_unbounded():
     cells = [result("tied", 4.0, []), result("untied", math.inf, [], ["LU.b: no tie"])]
-    text = rules.report(cells, 0)
+    text = measure.report(cells, 0)
     assert "rules: LU.b largest unbounded, no substrate tie in untied" in text
     assert any(line.startswith("untied") and "no tie" in line for line in text.splitlines())
 
@@ -54,7 +54,7 @@ def test_n_plus_without_a_tie_is_unbounded():
 def test_a_failure_fails_the_report():
     cells = [result("good", 3.0, []),
              result("bad", 20.01, [], ["LU.b: N+ at (1.000, 1.000) um lies 20.010 um ..."])]
-    lines = rules.report(cells, 2).splitlines()
+    lines = measure.report(cells, 2).splitlines()
     assert "rules: bad: LU.b: N+ at (1.000, 1.000) um lies 20.010 um ..." in lines
     assert lines[-1] == "rules: FAIL, 1 of 2 cells, 2 s"
 

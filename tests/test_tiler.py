@@ -1,8 +1,11 @@
+import os
+
 import klayout.db as db
 import pytest
 
-from conftest import run_havic
-from havic import design
+from conftest import FIXTURES, run_havic
+from havic.compiler import design
+from havic.compiler.build import ECHOED_LINES, tiler_error
 
 TOP_ONLY = {"activ": (1, 0), "nwell": (31, 0), "psd": (14, 0)}
 TEXT_LAYERS = [(8, 25), (30, 25)]
@@ -82,3 +85,37 @@ def test_every_port_is_labelled_once(built, cases, cell):
 def test_netlist_is_written_beside_layout(built):
     text = (built / "netlist" / "small_nmos.spice").read_text()
     assert text.splitlines()[1] == ".subckt small_nmos DA G DB VSS"
+
+
+# TEMPORARY FOLDER
+
+def test_build_ignores_a_busy_temporary_folder(tmp_path, cases, kit_present):
+    # A directory under the preprocessed module's name stops the kit's PCell
+    # library from writing it, as a concurrent run's file would
+    caller = tmp_path / "tmp"
+    (caller / "ptap1_code_pre.py").mkdir(parents=True)
+    env = dict(os.environ, TMPDIR=str(caller))
+    result = run_havic("build", cases / "small_nmos.toml", "--out", tmp_path / "out", env=env)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "out" / "gds" / "small_nmos.gds").is_file()
+    assert [path.name for path in caller.iterdir()] == ["ptap1_code_pre.py"]
+    assert sorted(path.name for path in (tmp_path / "out").iterdir()) == ["gds", "netlist"]
+
+
+def test_tiler_error_carries_the_lines_before_it():
+    text = (FIXTURES / "klayout_pcell_library_error.txt").read_text()
+    message = tiler_error(text)
+    assert message.startswith("designs/nmos_abab_w2u_l2u.toml: tiler: the kit's PCell library")
+    echoed = message.split("; klayout printed before it: ")[1].split(" | ")
+    assert echoed[0].startswith("ERROR: ") and "UnboundLocalError" in echoed[0]
+    assert echoed[-1].endswith("autorun.lym:8 (class UnboundLocalError)")
+
+
+def test_tiler_error_keeps_only_the_last_lines():
+    text = "".join(f"line {n}\n" for n in range(20)) + "havic: error: x: tiler: failed\n"
+    echoed = tiler_error(text).split("; klayout printed before it: ")[1].split(" | ")
+    assert echoed == [f"line {n}" for n in range(20 - ECHOED_LINES, 20)]
+
+
+def test_tiler_error_without_our_line_is_none():
+    assert tiler_error("ERROR: something\n") is None

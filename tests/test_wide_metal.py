@@ -5,9 +5,9 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES
-from havic import wide_metal
+from havic.compiler.tiler import LAYERS
 from havic.errors import HavicError
-from havic.tiler import LAYERS
+from havic.rules import wide_metal
 
 CASE_LIST = tomllib.loads((CASES / "wide_metal_layouts.toml").read_text())["case"]
 CELL = "wide_metal"

@@ -3,10 +3,11 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from havic import design, latchup, wide_metal
-from havic.build import outputs
-from havic.check_layout import closing
+from havic.checks.check_layout import closing
+from havic.compiler import design
 from havic.errors import HavicError
+from havic.paths import outputs
+from havic.rules import latchup, wide_metal
 
 RULES = ("M1.e", "M1.f", "Mn.e", "Mn.f", "TM2.bR")
 
@@ -76,10 +77,10 @@ def report(results, seconds):
     return "\n".join(lines + closing("rules", results, seconds))
 
 
-def main(args):
+def run(designs, build):
     start = time.monotonic()
     try:
-        results = measure_all(args.designs, args.build)
+        results = measure_all(designs, build)
     except HavicError as error:
         print(f"rules: FAIL, {error}")
         return 1

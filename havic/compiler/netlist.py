@@ -1,5 +1,5 @@
-from havic.design import spice_size
-from havic.pattern import DUMMY
+from havic.compiler.design import spice_size
+from havic.compiler.pattern import DUMMY
 
 
 def instance_name(row, column, label):

@@ -3,9 +3,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from havic import centroid, design, extraction, ring_check
-from havic.build import outputs
+from havic.checks import centroid, extraction, ring_check
+from havic.compiler import design
 from havic.errors import HavicError
+from havic.paths import check_folder, outputs
 
 
 @dataclass
@@ -43,7 +44,7 @@ def check_all(sources, build, jobs=2):
             # Neither check has anything to judge without a MOS device
             return Result(cell=cell.cell, rings="no MOS device, not checked")
         gds, schematic = outputs(build, cell.cell)
-        return check_cell(cell, gds, schematic, build / "check" / cell.cell)
+        return check_cell(cell, gds, schematic, check_folder(build, cell.cell))
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(one, cells))
@@ -71,10 +72,10 @@ def closing(command, results, seconds):
     return lines + [f"{command}: {verdict}, {count} {noun}, {seconds:.0f} s"]
 
 
-def main(args):
+def run(designs, build, jobs):
     start = time.monotonic()
     try:
-        results = check_all(args.designs, args.build, args.jobs)
+        results = check_all(designs, build, jobs)
     except HavicError as error:
         print(f"check-layout: FAIL, {error}")
         return 1

@@ -1,8 +1,9 @@
+import os
 from dataclasses import dataclass, field
 
-from havic.design import spice_size
-from havic.geometry import GRID, centre, enclosing
-from havic.guard_ring import CONT, IMPLANT_MARGIN, RING_WIDTH, draw_ring, ring_inside
+from havic.compiler.design import spice_size
+from havic.compiler.geometry import GRID, centre, enclosing
+from havic.compiler.guard_ring import CONT, IMPLANT_MARGIN, RING_WIDTH, draw_ring, ring_inside
 
 LAYERS = {
     "activ": (1, 0),
@@ -265,7 +266,9 @@ def start_layout(design, pya, params):
     top = layout.create_cell(design.cell)
     unit_cell = layout.create_cell(design.pcell, "SG13_dev", params)
     if unit_cell is None:
-        raise RuntimeError("SG13_dev PCell library is not loaded; check KLAYOUT_PATH")
+        raise RuntimeError("the kit's PCell library sg13g2_pycell_lib did not load, so "
+                           f"SG13_dev has no {design.pcell}; KLAYOUT_PATH is "
+                           f"{os.environ.get('KLAYOUT_PATH', 'not set')}")
     return layout, top, unit_cell
 
 

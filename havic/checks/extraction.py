@@ -1,12 +1,14 @@
+import os
 import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as db
 
-from havic.design import kit_folder
+from havic.compiler.design import kit_folder
 from havic.errors import HavicError
 
 RUN_LVS = Path("libs.tech/klayout/tech/lvs/run_lvs.py")
@@ -72,11 +74,15 @@ def run(kit, gds, schematic, cell, folder):
     command = [sys.executable, str(script), f"--layout={gds.resolve()}",
                f"--netlist={schematic.resolve()}", f"--run_dir={folder.resolve()}",
                f"--topcell={cell}", "--run_mode=deep", "--no_simplify"]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT,
-                                cwd=folder)
-    except subprocess.TimeoutExpired:
-        raise HavicError(f"{cell}: kit LVS extraction did not finish within {TIMEOUT} s") from None
+    # The kit's PCell library, should klayout load it, writes its preprocessed
+    # modules to fixed names in the temporary folder, which parallel runs share
+    with tempfile.TemporaryDirectory(dir=folder, prefix=".tmp-") as temporary:
+        try:
+            result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT,
+                                    cwd=folder, env=dict(os.environ, TMPDIR=temporary))
+        except subprocess.TimeoutExpired:
+            raise HavicError(f"{cell}: kit LVS extraction did not finish within {TIMEOUT} s") \
+                from None
     (folder / "run_lvs.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise HavicError(f"{cell}: kit LVS extraction stopped with exit code "

@@ -1,7 +1,7 @@
 from fractions import Fraction
 from itertools import combinations
 
-from havic.pattern import DUMMY
+from havic.compiler.pattern import DUMMY
 
 # Groups of a matched array must share their centroid within this many
 # database units

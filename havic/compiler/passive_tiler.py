@@ -1,8 +1,8 @@
-from havic.design import spice_size
-from havic.geometry import centre, enclosing
-from havic.guard_ring import draw_ring, ring_inside
-from havic.pattern import DUMMY
-from havic.tiler import Plan, finish_layout, layer_boxes, start_layout
+from havic.compiler.design import spice_size
+from havic.compiler.geometry import centre, enclosing
+from havic.compiler.guard_ring import draw_ring, ring_inside
+from havic.compiler.pattern import DUMMY
+from havic.compiler.tiler import Plan, finish_layout, layer_boxes, start_layout
 
 # CAPACITOR ARRAY, in nm
 MIM_GAP = 2000         # MIM to MIM, leaving 0.8 um between Metal5 plates and 1.96 um between TopMetal1 plates

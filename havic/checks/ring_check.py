@@ -2,9 +2,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from havic.design import MOS_DEVICES
+from havic.compiler.design import MOS_DEVICES
+from havic.compiler.tiler import LAYERS
 from havic.errors import HavicError
-from havic.tiler import LAYERS
 
 # Tie that rings each polarity, on the device's rail
 TIES = {"n": "ptap", "p": "ntap"}

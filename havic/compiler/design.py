@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
-from havic import pattern as patterns
+from havic.compiler import pattern as patterns
 from havic.errors import HavicError
 
 KITS = ("ihp-sg13g2",)

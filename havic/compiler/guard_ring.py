@@ -1,4 +1,4 @@
-from havic.geometry import centre
+from havic.compiler.geometry import centre
 
 # RING GEOMETRY, in nm
 RING_MARGIN = 600      # enclosed content to the ring's inner edge

@@ -2,9 +2,9 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from havic.checks.ring_check import read_layout
+from havic.compiler.tiler import LAYERS
 from havic.errors import HavicError
-from havic.ring_check import read_layout
-from havic.tiler import LAYERS
 
 # Rule, layers, width, run and limit in um
 RULES = [

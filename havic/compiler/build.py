@@ -1,20 +1,16 @@
-import argparse
 import os
 import shutil
 import subprocess
-import sys
 import tempfile
 from pathlib import Path
 
-from havic import design, netlist
+from havic.compiler import design, netlist
 from havic.errors import HavicError
+from havic.paths import outputs
 
 TILER = Path(__file__).resolve().parent / "tile.py"
 TILER_TIMEOUT = 600
-
-
-def outputs(out, cell):
-    return [Path(out) / "gds" / f"{cell}.gds", Path(out) / "netlist" / f"{cell}.spice"]
+ECHOED_LINES = 8
 
 
 def remove_outputs(out, sources):
@@ -23,6 +19,30 @@ def remove_outputs(out, sources):
         cell = Path(source).stem
         for path in outputs(out, cell):
             path.unlink(missing_ok=True)
+
+
+def kit_environment(kit, scratch):
+    """Environment for a klayout run that loads the kit's PCell library."""
+    temporary = Path(scratch) / "tmp"
+    temporary.mkdir()
+    # The kit's PCell library writes each preprocessed module to a fixed name
+    # in the temporary folder and deletes it after import, so klayout runs
+    # that share one folder can remove each other's file and lose the library
+    return dict(os.environ, KLAYOUT_PATH=str(kit / "libs.tech" / "klayout"),
+                TMPDIR=str(temporary))
+
+
+def tiler_error(stderr):
+    """Our error line from the tiler, with what klayout printed before it."""
+    lines = stderr.splitlines()
+    for number, line in enumerate(lines):
+        if line.startswith("havic: error:"):
+            message = line.removeprefix("havic: error: ")
+            before = [text.strip() for text in lines[:number] if text.strip()]
+            if before:
+                message += "; klayout printed before it: " + " | ".join(before[-ECHOED_LINES:])
+            return message
+    return None
 
 
 def build(sources, out):
@@ -41,18 +61,18 @@ def build(sources, out):
         scratch = Path(scratch)
         for cell in cells:
             (scratch / f"{cell.cell}.spice").write_text(netlist.subcircuit(cell))
-        env = dict(os.environ, KLAYOUT_PATH=str(kit / "libs.tech" / "klayout"))
         try:
             run = subprocess.run(
                 [klayout, "-zz", "-r", str(TILER),
                  "-rd", f"designs={' '.join(cell.source for cell in cells)}",
                  "-rd", f"out={scratch}"],
-                env=env, capture_output=True, text=True, timeout=TILER_TIMEOUT)
+                env=kit_environment(kit, scratch), capture_output=True, text=True,
+                timeout=TILER_TIMEOUT)
         except subprocess.TimeoutExpired:
             raise HavicError(f"klayout did not finish within {TILER_TIMEOUT} s") from None
-        for line in run.stderr.splitlines():
-            if line.startswith("havic: error:"):
-                raise HavicError(line.removeprefix("havic: error: "))
+        message = tiler_error(run.stderr)
+        if message is not None:
+            raise HavicError(message)
         if run.returncode != 0:
             raise HavicError(f"klayout stopped with exit code {run.returncode}: "
                              + " ".join(run.stderr.split())[-300:])
@@ -65,36 +85,3 @@ def build(sources, out):
             os.replace(scratch / f"{cell.cell}.gds", gds_path)
             os.replace(scratch / f"{cell.cell}.spice", spice_path)
     return cells
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="havic")
-    commands = parser.add_subparsers(dest="command", required=True)
-    make = commands.add_parser("build", help="write the GDS and netlist of each design")
-    make.add_argument("designs", nargs="+")
-    make.add_argument("--out", default="build")
-    check = commands.add_parser(
-        "check-layout", help="centroid and guard-ring checks on the built layouts")
-    check.add_argument("designs", nargs="+")
-    check.add_argument("--build", default="build")
-    check.add_argument("--jobs", type=int, default=2)
-    rules = commands.add_parser(
-        "rules", help="LU.b and wide-metal spacing measured on the built layouts")
-    rules.add_argument("designs", nargs="+")
-    rules.add_argument("--build", default="build")
-    args = parser.parse_args(argv)
-    if args.command == "check-layout":
-        from havic import check_layout
-        return check_layout.main(args)
-    if args.command == "rules":
-        from havic import rules
-        return rules.main(args)
-    try:
-        cells = build(args.designs, args.out)
-    except HavicError as error:
-        remove_outputs(args.out, args.designs)
-        print(f"havic: error: {error}", file=sys.stderr)
-        return 1
-    for cell in cells:
-        print(f"havic: built {cell.cell}")
-    return 0

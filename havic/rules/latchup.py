@@ -5,9 +5,9 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from havic.checks.ring_check import read_layout
+from havic.compiler.tiler import LAYERS
 from havic.errors import HavicError
-from havic.ring_check import read_layout
-from havic.tiler import LAYERS
 
 LIMIT_UM = 20.0
 TOLERANCE_UM = 1e-5     # no N+ point lies farther than this beyond the reported figure

@@ -1,13 +1,12 @@
-# Run by havic.build as: klayout -zz -r havic/tile.py -rd designs="A.toml B.toml" -rd out=FOLDER
+# Run by havic.compiler.build as: klayout -zz -r havic/compiler/tile.py -rd designs="A.toml B.toml" -rd out=FOLDER
 import sys
 from pathlib import Path
 
 import pya
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from havic import design  # noqa: E402
-from havic import passive_tiler, tiler  # noqa: E402
+from havic.compiler import design, passive_tiler, tiler  # noqa: E402
 
 DRAW = {"cmim_array": passive_tiler.draw_capacitors, "rppd_array": passive_tiler.draw_resistors}
 

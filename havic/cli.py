@@ -1,0 +1,38 @@
+import argparse
+import sys
+
+from havic.checks import check_layout
+from havic.compiler.build import build, remove_outputs
+from havic.errors import HavicError
+from havic.rules import measure
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="havic")
+    commands = parser.add_subparsers(dest="command", required=True)
+    make = commands.add_parser("build", help="write the GDS and netlist of each design")
+    make.add_argument("designs", nargs="+")
+    make.add_argument("--out", default="build")
+    check = commands.add_parser(
+        "check-layout", help="centroid and guard-ring checks on the built layouts")
+    check.add_argument("designs", nargs="+")
+    check.add_argument("--build", default="build")
+    check.add_argument("--jobs", type=int, default=2)
+    rules = commands.add_parser(
+        "rules", help="LU.b and wide-metal spacing measured on the built layouts")
+    rules.add_argument("designs", nargs="+")
+    rules.add_argument("--build", default="build")
+    args = parser.parse_args(argv)
+    if args.command == "check-layout":
+        return check_layout.run(args.designs, args.build, args.jobs)
+    if args.command == "rules":
+        return measure.run(args.designs, args.build)
+    try:
+        cells = build(args.designs, args.out)
+    except HavicError as error:
+        remove_outputs(args.out, args.designs)
+        print(f"havic: error: {error}", file=sys.stderr)
+        return 1
+    for cell in cells:
+        print(f"havic: built {cell.cell}")
+    return 0
