@@ -25,9 +25,10 @@ reference, come later.
 | cells | twenty-six in signoff/opamp.toml, the fourteen MOS arrays (two sizes of each kind and a sweep of unit sizes), two diff pairs, four current mirrors, three cmim arrays and three rppd arrays |
 
 Everything that is not built or not met yet is a row in signoff/pending, one
-row for each item. The stretch rows of the specification gate nothing, and
-signoff refuses a pending row under them, so their rows carry a reason that
-starts with `tool:` until their benches exist.
+row for each item. The stretch rows of the specification gate nothing, so
+sign-off takes no pending row under their own names and prints them as not
+measured until their benches exist. Each of them is listed as a
+`havic:stretch:` row instead.
 
 ## Tools
 
@@ -59,6 +60,26 @@ These commands set up `.venv` with the Python packages the project imports on
 first use. `make` alone builds the layouts into build/gds and the netlists into
 build/netlist. `make netlists` copies the built netlists over the committed
 schematics in netlists/, which sign-off compares with a fresh build.
+
+## Source tree
+
+The package is grouped by stage of the flow. A stage imports only from the
+stages before it and from the two shared modules, and
+tests/test_stages.py holds it to that.
+
+| Path | Stage |
+|---|---|
+| havic/compiler/ | tile patterns, design files, netlister, tilers, guard rings, `havic build` and the script that klayout runs |
+| havic/checks/ | the kit extraction, the centroid and guard-ring checks and `havic check-layout` |
+| havic/rules/ | the LU.b and wide-metal measurements and `havic rules` |
+| havic/cli.py | the `havic` command, which parses arguments and calls the stages |
+| havic/paths.py, havic/errors.py | build paths and the error type, shared by every stage |
+
+Every klayout run that loads the kit, the tiler's and the kit extraction's,
+gets a temporary folder of its own inside its run folder. The kit's PCell
+library writes each preprocessed module to a fixed name in the temporary
+folder and deletes it after import, so runs that share one folder can lose
+the library.
 
 ## Design files
 
