@@ -1,9 +1,7 @@
 import argparse
-import sys
 
 from havic.checks import check_layout
-from havic.compiler.build import build, remove_outputs
-from havic.errors import HavicError
+from havic.compiler import build
 from havic.rules import measure
 
 
@@ -27,12 +25,4 @@ def main(argv=None):
         return check_layout.run(args.designs, args.build, args.jobs)
     if args.command == "rules":
         return measure.run(args.designs, args.build)
-    try:
-        cells = build(args.designs, args.out)
-    except HavicError as error:
-        remove_outputs(args.out, args.designs)
-        print(f"havic: error: {error}", file=sys.stderr)
-        return 1
-    for cell in cells:
-        print(f"havic: built {cell.cell}")
-    return 0
+    return build.run(args.designs, args.out)

@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -85,3 +86,15 @@ def build(sources, out):
             os.replace(scratch / f"{cell.cell}.gds", gds_path)
             os.replace(scratch / f"{cell.cell}.spice", spice_path)
     return cells
+
+
+def run(designs, out):
+    try:
+        cells = build(designs, out)
+    except HavicError as error:
+        remove_outputs(out, designs)
+        print(f"havic: error: {error}", file=sys.stderr)
+        return 1
+    for cell in cells:
+        print(f"havic: built {cell.cell}")
+    return 0
