@@ -5,8 +5,9 @@ This is our table of the findings DR-1 to DR-10 of the design review. Each
 row gives the failing case, its severity, the fix that the architecture now
 carries, and the test or run that covers the fix. So far we have built the
 MOS unit-array compiler (patterns, netlister, tiler and guard rings), the
-diff_pair and current_mirror primitives on it, twenty cells, and our centroid
-and guard-ring checks. DR-8 is covered. The parts that the other findings
+diff_pair and current_mirror primitives on it, the cmim_array and rppd_array
+primitives, twenty-six cells, our centroid and guard-ring checks and our LU.b
+and wide-metal measurements. DR-8 is covered. The parts that the other findings
 concern do not exist yet, so each of their coverage entries names the issue
 that builds the part and fills the row in.
 
