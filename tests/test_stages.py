@@ -4,7 +4,7 @@ from conftest import ROOT
 
 # Flow order of the stages, shared modules first
 STAGES = ["havic.errors", "havic.paths", "havic.compiler", "havic.checks", "havic.rules",
-          "havic.cli", "havic.__main__"]
+          "havic.sizing", "havic.cli", "havic.__main__"]
 
 
 def module_name(path):
