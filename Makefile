@@ -4,7 +4,7 @@ HAVIC := $(VENV)/bin/python -m havic
 DESIGNS := $(wildcard designs/*.toml)
 CELLS := $(notdir $(DESIGNS:.toml=))
 
-.PHONY: all layouts netlists check-layout rules signoff test clean
+.PHONY: all layouts netlists check-layout rules tables signoff test clean
 
 all: layouts
 
@@ -29,6 +29,10 @@ check-layout: layouts
 # OWN RULE MEASUREMENTS
 rules: layouts
 	$(HAVIC) rules $(DESIGNS) --build build
+
+# DEVICE TABLES FOR THE SIZING ENGINE
+tables: $(VENV)/installed
+	$(HAVIC) tables --out build/tables
 
 # SIGN-OFF
 signoff: layouts

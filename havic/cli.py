@@ -3,6 +3,7 @@ import argparse
 from havic.checks import check_layout
 from havic.compiler import build
 from havic.rules import measure
+from havic.sizing import tables
 
 
 def main(argv=None):
@@ -20,9 +21,15 @@ def main(argv=None):
         "rules", help="LU.b and wide-metal spacing measured on the built layouts")
     rules.add_argument("designs", nargs="+")
     rules.add_argument("--build", default="build")
+    sweep = commands.add_parser(
+        "tables", help="sweep the kit's MOS devices in ngspice and write the sizing tables")
+    sweep.add_argument("--out", default="build/tables")
+    sweep.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     if args.command == "check-layout":
         return check_layout.run(args.designs, args.build, args.jobs)
+    if args.command == "tables":
+        return tables.run(args.out, args.jobs)
     if args.command == "rules":
         return measure.run(args.designs, args.build)
     return build.run(args.designs, args.out)

@@ -21,6 +21,7 @@ reference, come later.
 | rppd_array | rppd units in a row between two dummies, strapped in series or in parallel, inside a ptap ring |
 | layout checks | centroid order and guard rings on the kit's extraction of every built MOS cell, `make check-layout` |
 | rule measurements | LU.b and the spacing beside wide metal on every built cell, `make rules` |
+| device tables | gm/Id tables of sg13_lv_nmos and sg13_lv_pmos at five corners and three temperatures for the sizing engine, with their loader, `make tables` |
 | faults | centroid_broken and guard_ring_deleted, planted by sign-off |
 | cells | twenty-six in signoff/opamp.toml, the fourteen MOS arrays (two sizes of each kind and a sweep of unit sizes), two diff pairs, four current mirrors, three cmim arrays and three rppd arrays |
 
@@ -56,6 +57,10 @@ Run our own layout checks and rule measurements on every built cell:
     make check-layout
     make rules
 
+Build the device tables of the sizing engine into build/tables:
+
+    make tables
+
 These commands set up `.venv` with the Python packages the project imports on
 first use. `make` alone builds the layouts into build/gds and the netlists into
 build/netlist. `make netlists` copies the built netlists over the committed
@@ -72,6 +77,7 @@ tests/test_stages.py holds it to that.
 | havic/compiler/ | tile patterns, design files, netlister, tilers, guard rings, `havic build` and the script that klayout runs |
 | havic/checks/ | the kit extraction, the centroid and guard-ring checks and `havic check-layout` |
 | havic/rules/ | the LU.b and wide-metal measurements and `havic rules` |
+| havic/sizing/ | the device tables, their loader and `havic tables` |
 | havic/cli.py | the `havic` command, which parses arguments and calls the stages |
 | havic/paths.py, havic/errors.py | build paths and the error type, shared by every stage |
 
@@ -298,3 +304,88 @@ written layouts in tests/cases/latchup_layouts.toml and
 tests/cases/wide_metal_layouts.toml hold a case 0.01 um on either side of
 every limit, width and run, unequal figures in both orders, and one layout of
 each kind with a figure worked by hand.
+
+## Device tables
+
+`make tables` runs `havic tables --out build/tables`, which sweeps
+sg13_lv_nmos and sg13_lv_pmos in ngspice and writes one table for each
+device, process corner and temperature, as
+build/tables/DEVICE_PROCESS_TEMP.csv, with -40 C written m40. The tables are
+rebuilt, never committed, and each begins with a comment line naming its
+generator.
+
+| Axis | Values |
+|---|---|
+| device | sg13_lv_nmos, sg13_lv_pmos, one unit of w = 2 um and ng = 1, bulk on the source |
+| process | tt, ss, ff, sf, fs of cornerMOSlv.lib |
+| temperature | -40, 27, 125 C |
+| L | 0.13, 0.2, 0.3, 0.4, 0.5, 0.75, 1, 1.5, 2, 3, 4 um |
+| \|VDS\| | 0.2, 0.4, 0.6 V |
+| \|VGS\| | 0 to 1.2 V in 10 mV steps |
+
+Each table is one ngspice run. Its deck holds every length at every VDS on
+one swept gate, and the PSP op values are saved along the DC sweep. Every run
+has its own folder with a `.spiceinit` that sets one thread and loads
+psp103.osdi, and `--jobs` runs (2 by default) go at once. All 30 tables take
+5 to 9 s on two jobs. A run that stops, or writes fewer sweep points or
+vectors than its deck asks for, fails the build, and the build then removes
+every table of its grid.
+
+| Column | Unit | Meaning |
+|---|---|---|
+| l, vds, vgs | m, V, V | the grid point, PMOS voltages as magnitudes |
+| density | A/m | \|Id\| over W |
+| gm_id, gm_gds, gmb_gm | 1/V, 1, 1 | |
+| cgs_w, cgd_w, cgb_w, cdb_w, csb_w | F/m | lumped terminal capacitances over W |
+| vth, vdsat | V | PSP's vth and vdss, as magnitudes |
+
+PSP's op capacitances are intrinsic. The overlaps with their fringe are the
+separate cgsol and cgdol, the gate-bulk overlap is the parameter lp_cgbov
+(nil for the nmos, about 1.4 % of cgb for the pmos), and the junctions are
+cjd and cjs. The tables take the gate's row of the capacitance matrix, the
+gate current when s, d or b moves, and the bulk's row for the drain and the
+source, the bulk current when d or s moves.
+
+| Column | Sum of PSP op values |
+|---|---|
+| cgs_w | (cgs + cgsol) / W |
+| cgd_w | (cgd + cgdol) / W |
+| cgb_w | (cgb + lp_cgbov) / W |
+| cdb_w | (cbd + cjd) / W |
+| csb_w | (cbs + cjs) / W |
+
+PSP's cdb and csb, the drain and source current when the bulk moves, are
+the other half of those entries. In saturation cdb holds the bulk's pull on
+the channel charge, two to three times the junction at L = 2 um, which a
+drain node that moves itself never sees. With cbd, cgd_w + cdb_w is the
+drain node's own capacitance within 1 % at the test point. No reciprocal
+lumped model gives the source its own capacitance: the channel carries a
+source step to the drain, so a source node sees less than cgs_w + csb_w, at
+long L and high VGS even less than cgs_w alone.
+
+The loader reads a folder back:
+
+```python
+from havic.sizing import tables
+t = tables.load("build/tables")
+p = t.point("sg13_lv_nmos", "tt", 27, 2e-6, 0.4, gm_id=15)   # or density=...
+p.vgs, p.density, p.gm_gds, p.cgs_w
+t.lengths
+```
+
+`load` needs both devices for every process and temperature it finds, every
+column, and every point of the grid that the files hold together. `l`,
+`process` and `temp` must be grid values, with `l` within 1 pm, and `vds` is
+interpolated linearly between grid values. Along the VGS sweep a density
+lookup interpolates in log(density). A gm/Id lookup uses the sweep above the
+gm/Id maximum, where gm/Id falls with VGS, and interpolates the density in
+its log there too. Anything outside the grid or the sweep raises HavicError.
+
+The figures hold for arrays of 2 um single-finger units, which is how the
+netlister writes every array, one device line a unit. The kit's models do not
+scale with the finger width. At L = 0.75 um and the same density, one 6 um
+finger needs 21 mV less VGS than the table (nmos) and has 4.5 % less
+gm/gds and 2.3 % less gm/Id (pmos). Three 2 um fingers in one device share
+their inner diffusions and overlap fringe, so their cdb_w is about 30 % and
+their cgd_w 12 to 22 % below the table. The test of the single 6 um finger stays
+in tests/test_tables.py as an expected failure.
