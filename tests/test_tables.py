@@ -13,7 +13,8 @@ from havic.sizing import tables
 
 HAND = CASES / "tables"
 NMOS, PMOS = tables.DEVICES
-CAPACITANCES = ("cgs_w", "cgd_w", "cgb_w", "cdb_w", "csb_w")
+CAPACITANCES = ("cgs_w", "cgd_w", "cgb_w", "cdb_w", "csb_w",
+                "cgg_w", "cdd_w", "cdg_w", "cds_w", "css_w", "csg_w", "csd_w")
 # A small part of the grid: the length of the second simulation at VDS around its 0.5 V
 SMALL = tables.Grid(processes=("tt",), temps=(27,), lengths_um=("0.75",), vds=("0.4", "0.6"))
 
@@ -152,7 +153,8 @@ def test_just_past_the_edges_of_the_grid_raises(change, message):
 
 def test_a_maximum_at_the_start_of_the_sweep(tmp_path):
     path = copy_hand(tmp_path) / "sg13_lv_nmos_tt_27.csv"
-    edit(path, 3, "1e-06,0.2,0.2,0.025,26,30,0.2,0.8e-09,0.3e-09,0.5e-09,0.3e-09,0.6e-09,0.3,0.08")
+    edit(path, 3, "1e-06,0.2,0.2,0.025,26,30,0.2,0.8e-09,0.3e-09,0.5e-09,0.3e-09,0.6e-09,0.3,0.08"
+         ",1.6e-09,6e-10,9e-10,-4e-10,1.4e-09,4.8e-10,3e-11")
     t = tables.load(path.parent)
     # gm/Id now falls from 26 at vgs 0.2 to 25 at 0.3 and on
     assert t.point(NMOS, "tt", 27, 1e-6, 0.2, gm_id=25.5).vgs == pytest.approx(0.25)
@@ -184,7 +186,8 @@ def edit(path, number, line):
 
 def test_garbled_value_raises(tmp_path):
     path = copy_hand(tmp_path) / "sg13_lv_nmos_tt_27.csv"
-    edit(path, 5, "1e-06,0.2,0.4,0.4,20,3six,0.24,1.4e-09,0.5e-09,0.3e-09,0.3e-09,0.8e-09,0.3,0.12")
+    edit(path, 5, "1e-06,0.2,0.4,0.4,20,3six,0.24,1.4e-09,0.5e-09,0.3e-09,0.3e-09,0.8e-09,0.3,0.12"
+         ",1.6e-09,6e-10,9e-10,-4e-10,1.4e-09,4.8e-10,3e-11")
     with pytest.raises(HavicError, match="sg13_lv_nmos_tt_27.csv: line 5 is garbled"):
         tables.load(path.parent)
 
@@ -192,7 +195,7 @@ def test_garbled_value_raises(tmp_path):
 def test_short_line_raises(tmp_path):
     path = copy_hand(tmp_path) / "sg13_lv_nmos_tt_27.csv"
     edit(path, 6, "1e-06,0.2,0.5,1.6,10,20,0.26")
-    with pytest.raises(HavicError, match="line 6 holds not 14 values"):
+    with pytest.raises(HavicError, match="line 6 holds not 21 values"):
         tables.load(path.parent)
 
 
@@ -272,10 +275,10 @@ def simulate(folder, device, l_um, vds, vgs, units=3, unit_um=2):
     sign = -1 if device == PMOS else 1
     lines = ["* one device, second simulation", f".lib {kit / tables.CORNER_LIBRARY} mos_tt",
              ".temp 27"]
-    for drive in "DSB":
+    for drive in "DGSB":
         def ac(terminal):
             return " ac 1" if terminal == drive else ""
-        lines += [f"vg{drive} g{drive} 0 dc {sign * vgs}",
+        lines += [f"vg{drive} g{drive} 0 dc {sign * vgs}{ac('G')}",
                   f"vd{drive} d{drive} 0 dc {sign * vds}{ac('D')}",
                   f"vs{drive} s{drive} 0 dc 0{ac('S')}",
                   f"vb{drive} b{drive} 0 dc 0{ac('B')}"]
@@ -284,7 +287,8 @@ def simulate(folder, device, l_um, vds, vgs, units=3, unit_um=2):
     vectors = [f"@n.xd0.n{device}[{value}]" for value in tables.OP_VALUES]
     # Cxy is the current into x for a drive on y; the drain's own is Cdd
     measured = {"cgs": "i(vgS)", "cgd": "i(vgD)", "cgb": "i(vgB)", "cdb": "i(vbD)",
-                "csb": "i(vbS)", "cdd": "-i(vdD)"}
+                "csb": "i(vbS)", "cdd": "-i(vdD)", "cgg": "-i(vgG)", "cdg": "i(vdG)",
+                "cds": "i(vdS)", "css": "-i(vsS)", "csg": "i(vsG)", "csd": "i(vsD)"}
     lines += [".control", "op", "print " + " ".join(vectors), "ac lin 1 1e6 1e6"]
     lines += [f"let {name}_ac = imag({current}) / (2 * pi * 1e6)"
               for name, current in measured.items()]
@@ -321,8 +325,9 @@ def second(tmp_path_factory):
 def test_capacitance_sums_match_the_ac_simulation(second, device):
     op, width, ac = second[device]
     summed = tables.figures(op, width)
+    # csd is a hundredth of a femtofarad, so it is held to a share of cgg
     for name in CAPACITANCES:
-        assert summed[name] == pytest.approx(ac[name], rel=0.01), name
+        assert summed[name] == pytest.approx(ac[name], rel=0.01, abs=0.002 * ac["cgg_w"]), name
     # why the drain takes the bulk's row: its own capacitance is cgd + cdb
     assert ac["cdd_w"] == pytest.approx(summed["cgd_w"] + summed["cdb_w"], rel=0.05)
 
@@ -340,7 +345,7 @@ def test_table_matches_a_second_simulation(built, second, device):
     for name in ("gmb_gm", "vth", "vdsat"):
         assert getattr(p, name) == pytest.approx(simulated[name], rel=0.02), name
     for name in CAPACITANCES:
-        assert getattr(p, name) == pytest.approx(ac[name], rel=0.05), name
+        assert getattr(p, name) == pytest.approx(ac[name], rel=0.05, abs=0.002 * ac["cgg_w"]), name
 
 
 @pytest.mark.xfail(strict=True, reason="the kit's models scale with the finger width: "
