@@ -320,7 +320,7 @@ generator.
 | process | tt, ss, ff, sf, fs of cornerMOSlv.lib |
 | temperature | -40, 27, 125 C |
 | L | 0.13, 0.2, 0.3, 0.4, 0.5, 0.75, 1, 1.5, 2, 3, 4 um |
-| \|VDS\| | 0.2, 0.4, 0.6 V |
+| \|VDS\| | 0.1, 0.2, 0.4, 0.6, 0.8 V |
 | \|VGS\| | 0 to 1.2 V in 10 mV steps |
 
 Each table is one ngspice run. Its deck holds every length at every VDS on
@@ -337,6 +337,7 @@ every table of its grid.
 | density | A/m | \|Id\| over W |
 | gm_id, gm_gds, gmb_gm | 1/V, 1, 1 | |
 | cgs_w, cgd_w, cgb_w, cdb_w, csb_w | F/m | lumped terminal capacitances over W |
+| cgg_w, cdd_w, cdg_w, cds_w, css_w, csg_w, csd_w | F/m | the drain, gate and source rows of the capacitance matrix over W |
 | vth, vdsat | V | PSP's vth and vdss, as magnitudes |
 
 PSP's op capacitances are intrinsic. The overlaps with their fringe are the
@@ -353,6 +354,15 @@ source, the bulk current when d or s moves.
 | cgb_w | (cgb + lp_cgbov) / W |
 | cdb_w | (cbd + cjd) / W |
 | csb_w | (cbs + cjs) / W |
+| cgg_w | (cgg + cgsol + cgdol + lp_cgbov) / W |
+| cdd_w, cdg_w, cds_w | (cdd + cgdol + cjd) / W, (cdg + cgdol) / W, cds / W |
+| css_w, csg_w, csd_w | (css + cgsol + cjs) / W, (csg + cgsol) / W, csd / W |
+
+The sizing engine's model takes the last seven whole, because the matrix is
+not symmetric. In saturation cdg, the drain current when the gate moves, is
+many times cgd, and M6's cdg forms a path from X to OUT a tenth the size of
+Cc. A model with the five lumped capacitors alone missed the transistor-level
+loop gain of a trial op-amp by 12 degrees at 100 MHz.
 
 PSP's cdb and csb, the drain and source current when the bulk moves, are
 the other half of those entries. In saturation cdb holds the bulk's pull on
