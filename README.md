@@ -22,6 +22,7 @@ reference, come later.
 | layout checks | centroid order and guard rings on the kit's extraction of every built MOS cell, `make check-layout` |
 | rule measurements | LU.b and the spacing beside wide metal on every built cell, `make rules` |
 | faults | centroid_broken and guard_ring_deleted, planted by sign-off |
+| benches | loop and step testbenches and the ngspice runner that runs them at a corner, tested on written waveforms and linear stand-ins |
 | cells | twenty-six in signoff/opamp.toml, the fourteen MOS arrays (two sizes of each kind and a sweep of unit sizes), two diff pairs, four current mirrors, three cmim arrays and three rppd arrays |
 
 Everything that is not built or not met yet is a row in signoff/pending, one
@@ -72,6 +73,8 @@ tests/test_stages.py holds it to that.
 | havic/compiler/ | tile patterns, design files, netlister, tilers, guard rings, `havic build` and the script that klayout runs |
 | havic/checks/ | the kit extraction, the centroid and guard-ring checks and `havic check-layout` |
 | havic/rules/ | the LU.b and wide-metal measurements and `havic rules` |
+| havic/sizing/ | the ngspice runner that runs our benches at a corner of the specification |
+| benches/ | the loop and step testbenches, plain ngspice decks that sign-off also runs |
 | havic/cli.py | the `havic` command, which parses arguments and calls the stages |
 | havic/paths.py, havic/errors.py | build paths and the error type, shared by every stage |
 
@@ -298,3 +301,43 @@ written layouts in tests/cases/latchup_layouts.toml and
 tests/cases/wide_metal_layouts.toml hold a case 0.01 um on either side of
 every limit, width and run, unequal figures in both orders, and one layout of
 each kind with a figure worked by hand.
+
+## Benches
+
+The decks in benches/ instantiate `miller_opamp` by name with its ports in
+the order VDD VSS INP INN OUT, as a unity follower fed from {vdd} with INP at
+{vcm} and {cload} on OUT. They carry no models, parameters or cells, which
+sign-off supplies. Each prints its figures as `name = number` lines, and a
+figure only when every measure behind it succeeded.
+
+| Bench | Figures | Method |
+|---|---|---|
+| loop | dc_gain_db, ugf_mhz, pm_deg | Middlebrook's double injection, a voltage and a current source between OUT and INN, AC from 0.1 Hz to 10 GHz at 100 points a decade |
+| step | overshoot_pct, settle_ns, and each edge's overshoot, settling time and slew | INP steps by vstep around vcm with 1 ns edges, rising at 50 ns and falling at 1050 ns, a 1 us window after each |
+
+The loop bench takes the loop gain with the sign that gives negative
+feedback a phase of 0 at DC and prints nothing when the phase at 0.1 Hz is
+more than 90 degrees away. With several 0 dB crossings, ugf_mhz is the last
+and pm_deg the least margin over all of them. The step bench takes the
+final value at the end of each window, and an edge that is still outside
+the band of 1 % of vstep within the last 200 ns of its window prints no
+settling time and no overshoot.
+
+`havic.sizing.ngspice.run` runs a deck on a DUT netlist at one of the
+corners of signoff/opamp.limits.toml in a run folder of its own. It writes
+the kit's MOS, resistor and capacitor corner libraries, the parameters and
+the temperature after the deck's title line, runs `ngspice -b` with one
+thread, and returns every figure printed. It raises on a non-zero exit, an
+ngspice error line, a failed measure, a value it cannot read and an expected
+figure that is missing, since ngspice exits with 0 after most of these.
+
+tests/test_benches.py runs the step bench on written waveforms in
+tests/cases/step_waveforms.toml, each with its figures worked by hand, and
+the loop bench on linear stand-ins whose figures it computes from their
+transfer functions. The stand-ins are two-pole networks of about 45 and 75
+degrees, one with a trap that makes three 0 dB crossings, one with its
+inputs swapped and one whose loop gain is still above 0 dB at 10 GHz. It
+also runs both benches at tt on a provisional transistor-level op-amp with
+ideal bias, tests/cases/two_stage_opamp.spice, and compares its loop gain at
+1 Hz with the product of its two stages' gm/gds from the operating point.
+
