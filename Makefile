@@ -1,10 +1,12 @@
 PYTHON ?= python3
 VENV := .venv
 HAVIC := $(VENV)/bin/python -m havic
-DESIGNS := $(wildcard designs/*.toml)
+# Block files come from the sizing engine, and the compiler does not build them yet
+BLOCKS := designs/miller_opamp.toml
+DESIGNS := $(filter-out $(BLOCKS),$(wildcard designs/*.toml))
 CELLS := $(notdir $(DESIGNS:.toml=))
 
-.PHONY: all layouts netlists check-layout rules tables signoff test clean
+.PHONY: all layouts netlists check-layout rules tables size crosscheck signoff test clean
 
 all: layouts
 
@@ -33,6 +35,14 @@ rules: layouts
 # DEVICE TABLES FOR THE SIZING ENGINE
 tables: $(VENV)/installed
 	$(HAVIC) tables --out build/tables
+
+# SIZING
+# Rewrite the op-amp's design file from the tables and the targets
+size: tables
+	$(HAVIC) size --out designs/miller_opamp.toml
+
+crosscheck: tables
+	$(HAVIC) crosscheck --design designs/miller_opamp.toml --out build/crosscheck
 
 # SIGN-OFF
 signoff: layouts

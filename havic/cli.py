@@ -3,7 +3,7 @@ import argparse
 from havic.checks import check_layout
 from havic.compiler import build
 from havic.rules import measure
-from havic.sizing import tables
+from havic.sizing import crosscheck, engine, tables
 
 
 def main(argv=None):
@@ -25,7 +25,24 @@ def main(argv=None):
         "tables", help="sweep the kit's MOS devices in ngspice and write the sizing tables")
     sweep.add_argument("--out", default="build/tables")
     sweep.add_argument("--jobs", type=int, default=2)
+    size = commands.add_parser(
+        "size", help="size the Miller op-amp from the device tables and write its design file")
+    size.add_argument("--tables", default="build/tables")
+    size.add_argument("--targets", default=str(engine.TARGETS))
+    size.add_argument("--out", default="designs/miller_opamp.toml")
+    compare = commands.add_parser(
+        "crosscheck", help="compare the sizing engine with ngspice at the typical corner")
+    compare.add_argument("--design", default="designs/miller_opamp.toml")
+    compare.add_argument("--tables", default="build/tables")
+    compare.add_argument("--targets", default=str(engine.TARGETS))
+    compare.add_argument("--out", default="build/crosscheck")
+    compare.add_argument("--reference",
+                         help="simulated figures of an earlier run, in place of simulating")
     args = parser.parse_args(argv)
+    if args.command == "size":
+        return engine.run(args.tables, args.targets, args.out)
+    if args.command == "crosscheck":
+        return crosscheck.run(args.design, args.tables, args.targets, args.out, args.reference)
     if args.command == "check-layout":
         return check_layout.run(args.designs, args.build, args.jobs)
     if args.command == "tables":

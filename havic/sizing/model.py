@@ -125,10 +125,10 @@ class Network:
             "gm6": m6.gm,
             "r1": 1 / (m2.gds + m4.gds),
             "r2": 1 / (m6.gds + m7.gds),
-            # Capacitance to ground is a row sum, coupling is off the diagonal
-            "c1": c[X].sum() - c[X, RC] - c[X, OUT],
+            # A row sum is the node's capacitance to ground, the couplings cancel
+            "c1": c[X].sum(),
             "cm": c[MIRROR, MIRROR],
-            "c2": c[OUT].sum() - c[OUT, RC] - c[OUT, X],
+            "c2": c[OUT].sum(),
             "cf": -c[X, OUT],
             "cc": self.cc,
             "rz": self.rz,
@@ -210,11 +210,15 @@ def coefficients(network):
 # ROOTS
 
 def roots(network):
-    """Exact poles and zeros of v(OUT)/v(INN) in rad/s, each sorted by magnitude."""
+    """Exact poles and zeros of v(OUT)/v(INN) in rad/s, each sorted by magnitude.
+
+    A complex pair appears once, by its root in the upper half plane.
+    """
     numerator, denominator = coefficients(network)
     zeros = np.roots(np.trim_zeros(numerator, "f"))
     poles = np.roots(np.trim_zeros(denominator, "f"))
-    return sorted(poles, key=abs), sorted(zeros, key=abs)
+    upper = lambda found: sorted((complex(r) for r in found if r.imag >= 0), key=abs)
+    return upper(poles), upper(zeros)
 
 
 def most_moved(before, after, what):
@@ -249,20 +253,35 @@ def tagged(network):
     mirror pole the one that moves most when the mirror node's capacitance
     grows by 10 %, and the nulling zero the zero that moves most when Rz
     grows by 10 %. The simulated reference tags its roots the same way.
-    Roots are in rad/s with their sign.
+    Roots are in rad/s with their sign. A tag that is ambiguous is None,
+    with its reason under "ambiguous".
     """
     poles, zeros = roots(network)
     mirror = network.matrices()[1][MIRROR, MIRROR]
     load_poles, _ = roots(network.replaced(load=1.1 * network.load))
     mirror_poles, _ = roots(network.replaced(added={"mirror": 0.1 * mirror}))
     _, nulled_zeros = roots(network.replaced(rz=1.1 * network.rz))
-    return {
-        "poles": poles,
-        "zeros": zeros,
-        "p2": poles[most_moved(poles, paired(poles, load_poles), "p2 tag")],
-        "mirror_pole": poles[most_moved(poles, paired(poles, mirror_poles), "mirror pole tag")],
-        "zero": zeros[most_moved(zeros, paired(zeros, nulled_zeros), "nulling zero tag")],
-    }
+    found = {"poles": poles, "zeros": zeros, "ambiguous": {}}
+    for key, before, after, what in (("p2", poles, load_poles, "p2 tag"),
+                                     ("mirror_pole", poles, mirror_poles, "mirror pole tag"),
+                                     ("zero", zeros, nulled_zeros, "nulling zero tag")):
+        try:
+            found[key] = before[most_moved(before, paired(before, after), what)]
+        except HavicError as error:
+            found[key] = None
+            found["ambiguous"][key] = str(error)
+    return found
+
+
+def nulling_zero(network):
+    """The exact zero nearest the closed form 1 / (Cc (1/gm6 - Rz)), in log magnitude.
+
+    The sizing loop uses this in place of the sensitivity tag, which can be
+    ambiguous at sizes the search passes through.
+    """
+    _, zeros = roots(network)
+    estimate = estimates(network)["zero"]
+    return min(zeros, key=lambda z: abs(math.log(abs(z) / abs(estimate))))
 
 
 # TIME-CONSTANT ESTIMATES
@@ -291,37 +310,40 @@ def estimates(network):
 
 # LOOP GAIN
 
-def loop_gain(network, omega):
+def loop_gain(network, omega, transfer_coefficients=None):
     """Loop gain of the unity follower at angular frequencies omega.
 
     v(OUT)/v(INN) is inverting, so the loop gain is its negative.
     """
-    numerator, denominator = coefficients(network)
+    numerator, denominator = transfer_coefficients or coefficients(network)
     s = 1j * np.asarray(omega, dtype=float)
     return -np.polyval(numerator, s) / np.polyval(denominator, s)
 
 
 def crossover(network):
-    """Unity-gain angular frequency and phase margin in degrees."""
+    """Unity-gain angular frequency and phase margin in degrees.
+
+    With several 0 dB crossings the last one counts, as in the loop bench.
+    """
+    found = coefficients(network)
     omega = np.logspace(0, 12, 2401) * 2 * math.pi
-    gain = loop_gain(network, omega)
+    gain = loop_gain(network, omega, found)
     magnitude = np.abs(gain)
     if magnitude[0] <= 1 or gain[0].real <= 0:
         raise HavicError("the loop gain at 1 Hz is not a negative feedback gain above 1")
-    above = np.nonzero(magnitude >= 1)[0]
-    last = above[-1]
+    last = np.nonzero(magnitude >= 1)[0][-1]
     if last + 1 >= len(omega):
         raise HavicError("the loop gain does not fall below 1 by 1 THz")
-    # Refine between the last two grid points by bisection in log frequency
+    # Refine between the two grid points by bisection in log frequency
     low, high = math.log(omega[last]), math.log(omega[last + 1])
-    for _ in range(60):
+    for _ in range(50):
         middle = (low + high) / 2
-        if abs(loop_gain(network, [math.exp(middle)])[0]) >= 1:
+        if abs(loop_gain(network, [math.exp(middle)], found)[0]) >= 1:
             low = middle
         else:
             high = middle
     unity = math.exp((low + high) / 2)
-    phase = np.unwrap(np.angle(loop_gain(network, np.append(omega[:last + 1], unity))))
+    phase = np.unwrap(np.angle(loop_gain(network, np.append(omega[:last + 1], unity), found)))
     return unity, 180 + math.degrees(phase[-1])
 
 
@@ -335,6 +357,30 @@ def closed_loop_poles(network):
     numerator, denominator = coefficients(network)
     padded = np.concatenate([np.zeros(len(denominator) - len(numerator)), numerator])
     return sorted(np.roots(denominator - padded), key=abs)
+
+
+def step(network, points=20001):
+    """Overshoot as a fraction and 1 % settling time of the follower's small step.
+
+    The closed loop -N / (D - N) is summed from its residues, which holds
+    for simple poles. The second-order formulas below miss a closed-loop
+    pole that sits beside the nulling zero, and this sum keeps it.
+    """
+    numerator, denominator = coefficients(network)
+    padded = np.concatenate([np.zeros(len(denominator) - len(numerator)), numerator])
+    closed = np.trim_zeros(denominator - padded, "f")
+    poles = np.roots(closed)
+    if np.any(poles.real >= 0):
+        raise HavicError("the follower has a closed-loop pole in the right half plane")
+    final = -np.polyval(padded, 0) / np.polyval(closed, 0)
+    slope = np.polyder(closed)
+    residues = [-np.polyval(padded, p) / (np.polyval(slope, p) * p) for p in poles]
+    slowest = min(abs(p.real) for p in poles)
+    time = np.linspace(0, 12 / slowest, points)
+    response = final + sum(r * np.exp(p * time) for r, p in zip(residues, poles)).real
+    overshoot = max(0.0, (response.max() - final) / final)
+    outside = np.nonzero(np.abs(response - final) > 0.01 * abs(final))[0]
+    return overshoot, time[outside[-1] + 1] if len(outside) else 0.0
 
 
 # SECOND-ORDER FORMULAS

@@ -58,6 +58,8 @@ QUIET = [re.compile(pattern) for pattern in (
     r"^Using (SPARSE 1\.3|KLU) as Direct Linear Solver$",
     r"^No\. of Data Rows : \d+$",
     r"^Note: Simulation executed from \.control section$",
+    # Progress line of a run that takes more than a moment; pz has no sweep
+    r"^Reference value :\s+nan$",
 )]
 
 
@@ -465,11 +467,23 @@ def linearise(circuit, point, passives):
                              f"linear netlist")
         return name
 
+    # Identical units in parallel go in as one device of summed values,
+    # which keeps the pole-zero run small for arrays of many units
+    groups = {}
+    for element in circuit.elements:
+        if element.kind in ("nmos", "pmos"):
+            key = (element.kind, element.model, element.nodes, tuple(sorted(element.sizes)))
+            groups.setdefault(key, []).append(element.name)
+    merged = {names[0]: len(names) for names in groups.values()}
+
     for element in circuit.elements:
         name = element.name
         if element.kind in ("nmos", "pmos"):
+            if name not in merged:
+                continue
             drain, gate, source, bulk = element.nodes
-            values = point.devices[name]
+            values = {key: value * merged[name]
+                      for key, value in point.devices[name].items()}
             add(f"GM_{name}", (drain, source, gate, source), values["gm"])
             add(f"GMB_{name}", (drain, source, bulk, source), values["gmb"])
             add(f"GDS_{name}", (drain, source, drain, source), values["gds"])
@@ -756,7 +770,7 @@ OP_FIGURES = ("ids", "gm", "gds", "gmb", "vgs", "vds", "vdss", "vth")
 
 
 def reference(netlist, corner, folder, mirror_net="MIRROR",
-              nulling_resistor=("XRZ1", "XRZ2", "XRZ3")):
+              nulling_resistor=("XRZ1", "XRZ2", "XRZ3"), strict=True):
     """Poles and zeros of the follower's loop gain from a linear netlist at its operating point.
 
     Roots are complex numbers in Hz with the real part signed, a real root
@@ -798,24 +812,24 @@ def reference(netlist, corner, folder, mirror_net="MIRROR",
                            corner, linear.replica)
     _, zeros_nulling = pole_zero(nulling, folder, "pz_nulling")
 
-    # Tags, every ambiguity reported at once
-    tags, failures = {}, []
+    # Tags, every ambiguity reported at once, or kept as no root
+    tags, failures = {}, {}
     for key, before, after, what in (("p2", poles, poles_out, "p2"),
                                      ("mirror_pole", poles, poles_mirror, "mirror pole"),
                                      ("zero", zeros, zeros_nulling, "nulling zero")):
         try:
             tags[key] = tag(before, after, what)
         except HavicError as error:
-            failures.append(str(error))
-    if failures:
-        raise HavicError("; ".join(failures))
+            failures[key] = str(error)
+    if failures and strict:
+        raise HavicError("; ".join(failures.values()))
     nets = sorted(circuit.nodes() - {"VDD", "VSS"})
     return {
         "poles": poles,
         "zeros": zeros,
-        "p2_hz": tags["p2"].root,
-        "mirror_pole_hz": tags["mirror_pole"].root,
-        "zero_hz": tags["zero"].root,
+        **{f"{key}_hz": tags[key].root if key in tags else None
+           for key in ("p2", "mirror_pole", "zero")},
+        "ambiguous": failures,
         "tags": tags,
         "operating_point": {name: {figure: values[figure] for figure in OP_FIGURES}
                             for name, values in point.devices.items()},
