@@ -6,10 +6,12 @@ row gives the failing case, its severity, the fix that the architecture now
 carries, and the test or run that covers the fix. So far we have built the
 MOS unit-array compiler (patterns, netlister, tiler and guard rings), the
 diff_pair and current_mirror primitives on it, the cmim_array and rppd_array
-primitives, twenty-six cells, our centroid and guard-ring checks and our LU.b
-and wide-metal measurements. DR-8 is covered. The parts that the other findings
-concern do not exist yet, so each of their coverage entries names the issue
-that builds the part and fills the row in.
+primitives, twenty-six cells, our centroid and guard-ring checks, our LU.b
+and wide-metal measurements, the device tables, the sizing engine and its
+comparison with ngspice on a core with an ideal bias. DR-8 and DR-7 are
+covered, and DR-1, DR-4, DR-5 and DR-6 are covered in the sizing model only.
+The parts that the other findings concern do not exist yet, so each of their
+coverage entries names the issue that builds the part and fills the row in.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +33,13 @@ that builds the part and fills the row in.
        the crossover. The engine proposes Cc with at least 5 degrees of
        margin, simulation decides the unit count, and the block with one unit
        fewer must fail a row.
-     - Not built yet. Issue 5 builds the doublet into the sizing engine and
-       fills in the model part. Issue 11 decides the count by simulation on
+     - The engine's model carries the mirror node and holds the doublet
+       gm3 / Cm at five times the crossover at every corner as a hard
+       constraint (6.8 at ff_bcs, -40 C in ``havic size``). ``make
+       crosscheck`` compares the tagged mirror pole with ngspice, and that row
+       is a listed miss, because the engine cannot tag it at the sized design.
+       The model misses the 5 degree margin at the worst corner
+       (``havic:sizing:miller``). Issue 11 decides the count by simulation on
        the schematic and runs the block with one unit fewer.
    * - DR-2
      - At ss, 1.08 V, -40 C, a reference without its start-up branch still
@@ -71,9 +78,14 @@ that builds the part and fills the row in.
        falling slew rate is compared with a 100 mV ngspice step. The step
        deck's pick of the larger edge is tested with unequal edges in both
        orders.
-     - Not built yet. Issue 5 builds the constraint and the slew comparison
-       in the sizing engine. Issue 11 builds the step bench, its edge-pick
-       test and the overshoot row over corners.
+     - ``havic size`` starts M7 at the floor with Cc at cap bcs. ``make
+       crosscheck`` compares the engine's falling slope with a 100 mV step
+       at the design's Cc and at half of it, within 30 %. Neither step slews
+       at the sized design, so the planted swap of the edges passes, which
+       ``havic:miss:crosscheck_edges_swapped`` lists. The step bench's
+       larger-edge pick is tested on written waveforms with unequal edges in
+       both orders in tests/test_benches.py. Issue 11 holds the overshoot row
+       over corners.
    * - DR-5
      - At ff with bcs resistors, 1.32 V and 125 C, weak-inversion references
        with 2 um units grow from 101 uA to 281 uA. Even the best case grows
@@ -86,9 +98,13 @@ that builds the part and fills the row in.
        VBN at or above 4 UT at every corner. The growth factor comes from a
        kit simulation at ff_bcs, 1.32 V, 125 C. The typical total stays at or
        below 85 uA and the typical unity-gain frequency at or above 29 MHz.
-     - Not built yet. Issue 5 puts the current and bandwidth budget into the
-       sizing engine. Issue 10 simulates the bias network at every corner,
-       and issue 11 holds the supply and loop rows over corners.
+     - ``havic size`` holds the typical supply at 85 uA (84.25 uA sized) and
+       the typical unity-gain frequency at 29 MHz (29.2 MHz sized) as hard
+       constraints, and runs the model at the architecture's planning bias of
+       0.6 and 1.66 times at the two extreme corners. The test of an
+       impossible 2 GHz target requires an error that names DR-5. Issue 10
+       simulates the bias network at every corner, and issue 11 holds the
+       supply and loop rows over corners.
    * - DR-6
      - With M1, M2 and M7 at 0.5 um, the kit gives 58.4 dB at tt and 57.0 dB
        at ff, 125 C, under the 60 dB row. The NMOS output conductance
@@ -97,8 +113,13 @@ that builds the part and fills the row in.
      - Long channels go on M1, M2, M5 and M7 (2 um gives about 65 dB at tt).
        The gain budget is written per stage from kit gm and gds values, and
        the pair's gate capacitance on INN counts in C2.
-     - Not built yet. Issue 5 builds the per-stage budget and the C2 term in
-       the sizing engine. Issue 11 holds the dc_gain row over corners.
+     - The engine takes gm and gds from the device tables at each device's
+       estimated VDS, puts INN's gate capacitance on OUT, and reports the DC
+       gain at every corner. With 3 um on M1, M2, M5 and M7 the model gives
+       58.5 dB at tt and 55.1 dB at ss_wcs, 125 C, under the row, which
+       ``havic:miss:sizing_dc_gain`` lists. The kit's NMOS reaches a gm/gds of
+       only about 40 at 3 um, well under the 65 dB this finding planned with
+       2 um. Issue 11 holds the dc_gain row over corners.
    * - DR-7
      - Pole-zero analysis of the transistor-level core returns 52
        right-half-plane poles with the loop closed for DC, and stops at its
@@ -115,8 +136,15 @@ that builds the part and fills the row in.
        35 % for p2, the signed zero and the mirror pole, 4 degrees of phase
        margin, 30 % of overshoot (0.5 points at least) at the design's Cc and
        at half of it, and 30 % of the falling slew rate on a 100 mV step.
-     - Not built yet. Issue 5 builds the sizing engine and its comparison
-       with ngspice and fills in this row.
+     - ``make crosscheck`` in CI compares the engine's exact roots with
+       ngspice's pole-zero analysis of a linear netlist written at the
+       operating point, which must match the transistor-level AC response
+       within 0.5 dB and 3 degrees to 300 MHz. A right-half-plane pole, more
+       zeros than poles or an unknown message fails the run. The tolerances
+       are the ones above, at the design's Cc and at half of it.
+       tests/test_polezero.py checks the analysis on networks worked by hand.
+       tests/test_crosscheck.py applies p2 doubled and the zero's sign
+       flipped to a copy of the model, and each fails the comparison.
    * - DR-8
      - The kit's KLayout LVS deck, with its default simplification, merges
        the parallel units of ``diff_pair``. The A and B groups each become one

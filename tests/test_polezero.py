@@ -442,3 +442,15 @@ def test_opamp_without_transcapacitances_fails_the_comparison(opamp, tmp_path):
     circuit = polezero.read_circuit(OPAMP)
     with pytest.raises(HavicError, match="departs from the transistor level at 1e\\+08 Hz"):
         polezero.compare_ac(circuit, TYPICAL, planted, result["replica"], tmp_path)
+
+
+def test_parallel_units_enter_as_one_device_of_summed_values(tmp_path):
+    circuit = polezero.read_circuit(CASES / "common_source_units.spice")
+    point = polezero.operating_point(circuit, STAGE, tmp_path)
+    passives = polezero.passive_values(circuit, STAGE, point, tmp_path)
+    linear = polezero.linearise(circuit, point, passives)
+    transconductances = [part for part in linear.parts if part.name.startswith("GM_")]
+    assert [part.name for part in transconductances] == ["GM_XM1"]
+    total = point.devices["XM1"]["gm"] + point.devices["XM2"]["gm"]
+    assert transconductances[0].value == pytest.approx(total, rel=1e-6)
+    polezero.compare_ac(circuit, STAGE, linear.text(), linear.replica, tmp_path, THREE_POINTS)

@@ -573,7 +573,7 @@ def toml_table(name, values):
     return "\n".join(lines)
 
 
-def design_text(engine, sizing, worst, misses, source):
+def design_text(engine, sizing, worst, misses):
     """The design file of a sized op-amp."""
     t = engine.targets
     point = engine.point(sizing, "tt", 27.0)
@@ -584,7 +584,7 @@ def design_text(engine, sizing, worst, misses, source):
     lengths = {"MB": sizing.nmos_l, "M1": sizing.nmos_l, "M2": sizing.nmos_l,
                "M3": sizing.pmos_l, "M4": sizing.pmos_l, "M5": sizing.nmos_l,
                "M6": sizing.pmos_l, "M7": sizing.nmos_l}
-    sections = [HEADER + f" ({source})",
+    sections = [HEADER,
                 'kit = "ihp-sg13g2"\nblock = "miller_opamp"',
                 toml_table("bias", {"diode_ua": t.diode * 1e6, "unit_ua": unit * 1e6,
                                     "reference_ua": t.reference * 1e6,
@@ -687,7 +687,7 @@ def run(tables_folder, targets_path, out):
         targets = read_targets(targets_path)
         engine = Engine(tables.load(tables_folder), targets)
         sizing, worst, _, misses = engine.size()
-        text = design_text(engine, sizing, worst, misses, Path(targets_path).name)
+        text = design_text(engine, sizing, worst, misses)
     except HavicError as error:
         print(f"havic: error: {error}", file=sys.stderr)
         return 1

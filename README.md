@@ -3,9 +3,10 @@
 HAVIC (Hierarchical Analog Verified IP Cells) is a Python library for analog
 blocks on IHP SG13G2. Its array compiler describes each matched structure once,
 as a tile pattern, and from that one pattern the tiler draws the layout with the
-kit's SG13_dev PCells and the netlister writes the matching SPICE. A sizing
-engine and the first block, a two-stage Miller op-amp with its beta-multiplier
-reference, come later.
+kit's SG13_dev PCells and the netlister writes the matching SPICE. Its sizing
+engine turns the pole-splitting arithmetic of a two-stage Miller op-amp into
+device sizes, and is compared with ngspice. The op-amp as a block, with its
+beta-multiplier reference, comes later.
 
 ## What is built
 
@@ -22,6 +23,8 @@ reference, come later.
 | layout checks | centroid order and guard rings on the kit's extraction of every built MOS cell, `make check-layout` |
 | rule measurements | LU.b and the spacing beside wide metal on every built cell, `make rules` |
 | device tables | gm/Id tables of sg13_lv_nmos and sg13_lv_pmos at five corners and three temperatures for the sizing engine, with their loader, `make tables` |
+| sizing engine | the op-amp's core sized from the tables for the least Cc, written to designs/miller_opamp.toml, `make size` |
+| comparison with ngspice | the engine's p2, nulling zero, mirror pole, phase margin, overshoot and falling slope against simulation at tt, `make crosscheck` |
 | faults | centroid_broken and guard_ring_deleted, planted by sign-off |
 | benches | loop and step testbenches and the ngspice runner that runs them at a corner, tested on written waveforms and linear stand-ins |
 | cells | twenty-six in signoff/opamp.toml, the fourteen MOS arrays (two sizes of each kind and a sweep of unit sizes), two diff pairs, four current mirrors, three cmim arrays and three rppd arrays |
@@ -58,9 +61,13 @@ Run our own layout checks and rule measurements on every built cell:
     make check-layout
     make rules
 
-Build the device tables of the sizing engine into build/tables:
+Build the device tables of the sizing engine into build/tables, size the
+op-amp anew into designs/miller_opamp.toml, and compare the engine with
+ngspice:
 
     make tables
+    make size
+    make crosscheck
 
 These commands set up `.venv` with the Python packages the project imports on
 first use. `make` alone builds the layouts into build/gds and the netlists into
@@ -169,6 +176,34 @@ J1, J2 and so on, so `a` starts on the bottom contact of the first unit and
 count. In parallel every unit runs from `a` at the bottom to `b` at the top.
 The rail is VSS, which carries each unit's bulk, both dummies with their ends
 shorted, and the ptap ring. `b` may be VSS itself, as for the reference's Rs.
+
+## Sizing engine
+
+`havic size` reads the device tables, the specification's corners and rows,
+and havic/sizing/miller_targets.toml, which holds the targets of DR-1, DR-4,
+DR-5 and DR-6 and our choices of unit sizes and inversion levels. It writes
+designs/miller_opamp.toml, which names its generator and holds every unit
+count and size, Cc and Rz in units, the operating point it assumed at tt,
+its predicted figures and its worst corners. A target that no candidate
+meets is written under `[misses]`, and a hard constraint that none meets
+stops the engine with an error that names it, before any file is written.
+The compiler does not build this file yet, so the Makefile leaves it out of
+the cells. tests/test_crosscheck.py runs the engine and requires the
+committed file byte for byte.
+
+`havic crosscheck` writes the core from the design file with an ideal bias
+and runs the loop and step benches and a pole-zero analysis of a linear
+netlist at tt. It prints each figure beside its tolerance and fails on one
+out of tolerance, unless signoff/pending lists it as
+`havic:miss:crosscheck_KEY`. The design note Sizing of the Miller op-amp
+gives the design, the model and the figures of both commands.
+
+| Key | Figure | Tolerance |
+|---|---|---|
+| p2, nulling_zero, mirror_pole | tagged root at the design's Cc | 35 %, in the same half plane |
+| phase_margin_cc, phase_margin_half_cc | loop bench | 4 degrees |
+| overshoot_cc, overshoot_half_cc | 10 mV follower step | 30 %, at least 0.5 points |
+| falling_slew_cc, falling_slew_half_cc | 100 mV follower step | 30 % |
 
 ## Layout of a MOS array
 
