@@ -224,6 +224,9 @@ def run(design, tables_folder, targets, folder, reference=None, pending=PENDING)
         print(f"havic: error: {error}", file=sys.stderr)
         return 1
     print(table(rows, listed))
+    estimates = engines.predict(engine, sizing)["estimates_hz"]
+    print("havic: time-constant estimates at the design's Cc, " + ", ".join(
+        f"{key.replace('_', ' ')} {value / 1e6:+.4g} MHz" for key, value in estimates.items()))
     failed = [row for row in rows if not row["pass"]]
     # A failure listed in signoff/pending stays printed and does not fail the
     # command; a listed row that passes must leave the list

@@ -629,6 +629,8 @@ def design_text(engine, sizing, worst, misses):
             f"{key}_mhz": (predicted[f"{key}_hz"].real * 1e-6
                            if predicted[f"{key}_hz"] is not None else "ambiguous tag")
             for key in ("p2", "zero", "mirror_pole")},
+        **{f"time_constant_{key}_mhz": value.real * 1e-6
+           for key, value in predicted["estimates_hz"].items()},
         "overshoot_pct": predicted["overshoot_pct"], "settle_ns": predicted["settle_ns"],
         "second_order_overshoot_pct": predicted["second_order_overshoot_pct"],
         "second_order_settle_ns": predicted["second_order_settle_ns"],

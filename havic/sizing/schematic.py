@@ -1,4 +1,3 @@
-from havic.compiler.design import spice_size
 from havic.errors import HavicError
 
 # Drain, gate, source and bulk of each device of the core, and the bias diode
@@ -56,8 +55,3 @@ def comparison_netlist(design, source, cc_units=None):
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
-
-def size_text(micrometres):
-    """A size in um as the design file writes it, such as '0.4u'."""
-    from decimal import Decimal
-    return spice_size(Decimal(repr(micrometres)))

@@ -81,6 +81,7 @@ typical supply current of DR-5.
 | phase margin | 61.8 deg | 55.6 deg at ff_bcs, 125 C, bias x1.66 |
 | mirror doublet over crossover | 8.0 | 6.8 at ff_bcs, -40 C |
 | overshoot, small step | 4.3 % (second order 7.2 %) | |
+| p2, exact and time-constant estimate | -62.3 and -42.5 MHz | |
 
 The model misses three figures that the specification asks at every corner.
 
