@@ -11,7 +11,7 @@ from havic.compiler.design import kit_folder
 from havic.errors import HavicError
 from havic.sizing import tables
 
-HAND = CASES / "tables"
+WRITTEN = CASES / "tables"
 NMOS, PMOS = tables.DEVICES
 CAPACITANCES = ("cgs_w", "cgd_w", "cgb_w", "cdb_w", "csb_w",
                 "cgg_w", "cdd_w", "cdg_w", "cds_w", "css_w", "csg_w", "csd_w")
@@ -19,19 +19,19 @@ CAPACITANCES = ("cgs_w", "cgd_w", "cgb_w", "cdb_w", "csb_w",
 SMALL = tables.Grid(processes=("tt",), temps=(27,), lengths_um=("0.75",), vds=("0.4", "0.6"))
 
 
-def copy_hand(tmp_path):
+def copy_written(tmp_path):
     folder = tmp_path / "tables"
-    shutil.copytree(HAND, folder)
+    shutil.copytree(WRITTEN, folder)
     return folder
 
 
-# INTERPOLATION ON THE HAND-WRITTEN TABLE
+# INTERPOLATION ON THE WRITTEN TABLE
 #
 # One length, 1 um, VDS 0.2 and 0.4 V and VGS 0.2 to 0.5 V. At vds = 0.25 V
 # the two grid VDS weigh 3/4 and 1/4.
 
 def test_density_between_sweep_points_and_vds_between_grid_points():
-    t = tables.load(HAND)
+    t = tables.load(WRITTEN)
     p = t.point(NMOS, "tt", 27, 1e-6, 0.25, density=0.2)
     # at vds 0.2 the density 0.2 lies half way from 0.1 to 0.4 in log: vgs 0.35,
     # gm/Id (25 + 20) / 2, gm/gds (40 + 36) / 2, cgs_w (1.0 + 1.4) / 2 nF/m;
@@ -46,7 +46,7 @@ def test_density_between_sweep_points_and_vds_between_grid_points():
 
 
 def test_gm_id_between_sweep_points_and_vds_between_grid_points():
-    t = tables.load(HAND)
+    t = tables.load(WRITTEN)
     p = t.point(NMOS, "tt", 27, 1e-6, 0.25, gm_id=15)
     # at vds 0.2, gm/Id 15 lies half way from 20 at vgs 0.4 to 10 at 0.5:
     # vgs 0.45, density sqrt(0.4 * 1.6) = 0.8, gm/gds 28, cgs_w 1.6 nF/m;
@@ -60,7 +60,7 @@ def test_gm_id_between_sweep_points_and_vds_between_grid_points():
 
 
 def test_gm_id_lookup_takes_the_sweep_above_the_maximum():
-    t = tables.load(HAND)
+    t = tables.load(WRITTEN)
     # gm/Id 23 is met twice at vds 0.2: rising from 22 at vgs 0.2 to 25 at 0.3,
     # and falling from 25 to 20 at 0.4, two fifths of the way, at vgs 0.34
     p = t.point(NMOS, "tt", 27, 1e-6, 0.2, gm_id=23)
@@ -69,7 +69,7 @@ def test_gm_id_lookup_takes_the_sweep_above_the_maximum():
 
 
 def test_a_grid_vds_reads_that_sweep_alone():
-    t = tables.load(HAND)
+    t = tables.load(WRITTEN)
     # gm/Id 9 lies below the end of the sweep at vds 0.2 but not at 0.4
     assert t.point(NMOS, "tt", 27, 1e-6, 0.4, gm_id=9).vgs == pytest.approx(0.4875)
     with pytest.raises(HavicError, match="gm/Id 9 /V is below 10 /V at the end"):
@@ -77,14 +77,14 @@ def test_a_grid_vds_reads_that_sweep_alone():
 
 
 def test_each_device_reads_its_own_table():
-    t = tables.load(HAND)
+    t = tables.load(WRITTEN)
     n = t.point(NMOS, "tt", 27, 1e-6, 0.2, density=0.4)
     p = t.point(PMOS, "tt", 27, 1e-6, 0.2, density=0.4)
     assert (n.gm_gds, p.gm_gds) == (36, 72)
 
 
 def test_the_grid_is_read_from_the_files():
-    t = tables.load(HAND)
+    t = tables.load(WRITTEN)
     assert t.lengths == [1e-6]
     assert t.vds == [0.2, 0.4]
     assert (t.processes, t.temps) == (["tt"], [27])
@@ -111,7 +111,7 @@ def test_the_grid_is_read_from_the_files():
     ({"density": None}, r"exactly one of density and gm_id"),
 ])
 def test_outside_the_grid_raises(change, message):
-    t = tables.load(HAND)
+    t = tables.load(WRITTEN)
     asked = dict(device=NMOS, process="tt", temp=27, l=1e-6, vds=0.2, density=0.2)
     asked.update(change)
     with pytest.raises(HavicError, match=message):
@@ -128,7 +128,7 @@ def test_outside_the_grid_raises(change, message):
     ({"vds": 0.4, "density": 6.4}, 0.5),
 ])
 def test_the_edges_of_the_grid_are_inside(change, vgs):
-    t = tables.load(HAND)
+    t = tables.load(WRITTEN)
     asked = dict(device=NMOS, process="tt", temp=27, l=1e-6, vds=0.2, density=0.1)
     asked.update(change)
     assert t.point(**asked).vgs == pytest.approx(vgs)
@@ -144,7 +144,7 @@ def test_the_edges_of_the_grid_are_inside(change, vgs):
     ({"density": None, "gm_id": 10 * (1 - 1e-6)}, r"gm/Id 10 /V is below 10 /V"),
 ])
 def test_just_past_the_edges_of_the_grid_raises(change, message):
-    t = tables.load(HAND)
+    t = tables.load(WRITTEN)
     asked = dict(device=NMOS, process="tt", temp=27, l=1e-6, vds=0.2, density=0.1)
     asked.update(change)
     with pytest.raises(HavicError, match=message):
@@ -152,7 +152,7 @@ def test_just_past_the_edges_of_the_grid_raises(change, message):
 
 
 def test_a_maximum_at_the_start_of_the_sweep(tmp_path):
-    path = copy_hand(tmp_path) / "sg13_lv_nmos_tt_27.csv"
+    path = copy_written(tmp_path) / "sg13_lv_nmos_tt_27.csv"
     edit(path, 3, "1e-06,0.2,0.2,0.025,26,30,0.2,0.8e-09,0.3e-09,0.5e-09,0.3e-09,0.6e-09,0.3,0.08"
          ",1.6e-09,6e-10,9e-10,-4e-10,1.4e-09,4.8e-10,3e-11")
     t = tables.load(path.parent)
@@ -171,7 +171,7 @@ def test_missing_folder_raises(tmp_path):
 
 
 def test_missing_file_raises(tmp_path):
-    folder = copy_hand(tmp_path)
+    folder = copy_written(tmp_path)
     (folder / "sg13_lv_pmos_tt_27.csv").unlink()
     with pytest.raises(HavicError, match="no table sg13_lv_pmos_tt_27.csv"):
         tables.load(folder)
@@ -185,7 +185,7 @@ def edit(path, number, line):
 
 
 def test_garbled_value_raises(tmp_path):
-    path = copy_hand(tmp_path) / "sg13_lv_nmos_tt_27.csv"
+    path = copy_written(tmp_path) / "sg13_lv_nmos_tt_27.csv"
     edit(path, 5, "1e-06,0.2,0.4,0.4,20,3six,0.24,1.4e-09,0.5e-09,0.3e-09,0.3e-09,0.8e-09,0.3,0.12"
          ",1.6e-09,6e-10,9e-10,-4e-10,1.4e-09,4.8e-10,3e-11")
     with pytest.raises(HavicError, match="sg13_lv_nmos_tt_27.csv: line 5 is garbled"):
@@ -193,14 +193,14 @@ def test_garbled_value_raises(tmp_path):
 
 
 def test_short_line_raises(tmp_path):
-    path = copy_hand(tmp_path) / "sg13_lv_nmos_tt_27.csv"
+    path = copy_written(tmp_path) / "sg13_lv_nmos_tt_27.csv"
     edit(path, 6, "1e-06,0.2,0.5,1.6,10,20,0.26")
     with pytest.raises(HavicError, match="line 6 holds not 21 values"):
         tables.load(path.parent)
 
 
 def test_missing_column_raises(tmp_path):
-    path = copy_hand(tmp_path) / "sg13_lv_nmos_tt_27.csv"
+    path = copy_written(tmp_path) / "sg13_lv_nmos_tt_27.csv"
     lines = path.read_text().splitlines()
     cut = [lines[0]] + [",".join(f for n, f in enumerate(line.split(",")) if n != 7)
                         for line in lines[1:]]
@@ -211,7 +211,7 @@ def test_missing_column_raises(tmp_path):
 
 
 def test_missing_grid_point_raises(tmp_path):
-    path = copy_hand(tmp_path) / "sg13_lv_pmos_tt_27.csv"
+    path = copy_written(tmp_path) / "sg13_lv_pmos_tt_27.csv"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:3] + lines[4:]) + "\n")
     with pytest.raises(HavicError, match="no row for l = 1e-06 m, vds = 0.2 V, vgs = 0.3 V"):

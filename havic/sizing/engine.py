@@ -66,7 +66,6 @@ class Targets:
     supply_most: float
     pm_least: float
     gain_least: float
-    overshoot_most: float
     slew_factor: float
     doublet_factor: float
     alpha_least: float
@@ -122,7 +121,6 @@ def read_targets(path=TARGETS, limits=ngspice.LIMITS):
             + float(target["phase_margin_model_margin_deg"]),
             gain_least=float(spec_row(spec, "dc_gain")["min"])
             + float(target["dc_gain_model_margin_db"]),
-            overshoot_most=float(spec_row(spec, "overshoot")["max"]),
             slew_factor=float(target["slew_factor"]),
             doublet_factor=float(target["doublet_factor"]),
             alpha_least=float(target["alpha_least"]),

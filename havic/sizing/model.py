@@ -193,7 +193,18 @@ def transfer():
 
 
 def coefficients(network):
-    """Numerator and denominator coefficients of v(OUT)/v(INN), highest power first."""
+    """Numerator and denominator coefficients of v(OUT)/v(INN), highest power first.
+
+    They are kept on the network, which the crossover, the roots and the step
+    all ask for. A network is not changed once built; `replaced` makes a new one.
+    """
+    kept = vars(network).get("_coefficients")
+    if kept is None:
+        kept = network._coefficients = evaluate(network)
+    return kept
+
+
+def evaluate(network):
     order, numerator, denominator = transfer()
     g, c, b0, b1 = network.matrices()
     values = {"g": g, "c": c}
