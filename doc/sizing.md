@@ -94,7 +94,7 @@ The model misses three figures that the specification asks at every corner.
 - The unity-gain frequency falls to 19.8 MHz at ss_wcs, 125 C with the bias
   held at typical.
 
-signoff/pending lists the first two. The schematic bench of the whole block
+signoff/pending lists all three. The schematic bench of the whole block
 decides all three.
 
 ## Comparison with ngspice
