@@ -3,7 +3,7 @@ import argparse
 from havic.checks import check_layout
 from havic.compiler import build
 from havic.rules import measure
-from havic.sizing import crosscheck, engine, tables
+from havic.sizing import crosscheck, engine, tables, window
 
 
 def main(argv=None):
@@ -38,7 +38,14 @@ def main(argv=None):
     compare.add_argument("--out", default="build/crosscheck")
     compare.add_argument("--reference",
                          help="simulated figures of an earlier run, in place of simulating")
+    bounds = commands.add_parser(
+        "window", help="the reference current's window from the sized op-amp's budget")
+    bounds.add_argument("--design", default="designs/miller_opamp.toml")
+    bounds.add_argument("--tables", default="build/tables")
+    bounds.add_argument("--targets", default=str(engine.TARGETS))
     args = parser.parse_args(argv)
+    if args.command == "window":
+        return window.run(args.design, args.tables, args.targets)
     if args.command == "size":
         return engine.run(args.tables, args.targets, args.out)
     if args.command == "crosscheck":
