@@ -1,12 +1,14 @@
 PYTHON ?= python3
 VENV := .venv
 HAVIC := $(VENV)/bin/python -m havic
-# Block files come from the sizing engine, and the compiler does not build them yet
-BLOCKS := designs/miller_opamp.toml
-DESIGNS := $(filter-out $(BLOCKS),$(wildcard designs/*.toml))
+# The sizing engine writes this file, and the compiler does not build it yet
+SIZED := designs/miller_opamp.toml
+BLOCKS := designs/beta_ref.toml
+DESIGNS := $(filter-out $(SIZED) $(BLOCKS),$(wildcard designs/*.toml))
 CELLS := $(notdir $(DESIGNS:.toml=))
+BLOCK_CELLS := $(notdir $(BLOCKS:.toml=))
 
-.PHONY: all layouts netlists check-layout rules tables size crosscheck signoff test clean
+.PHONY: all layouts netlists block-netlists check-layout rules tables size crosscheck signoff test clean
 
 all: layouts
 
@@ -19,10 +21,15 @@ $(VENV)/installed: pyproject.toml
 # LAYOUTS AND NETLISTS
 layouts: $(VENV)/installed
 	$(HAVIC) build $(DESIGNS) --out build
+	$(HAVIC) netlist $(BLOCKS) --out build/netlist
 
-# Rewrite the committed schematics from the design files
+# Rewrite the committed schematics from the design and block files
 netlists: layouts
-	cp $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS))) netlists/
+	cp $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS) $(BLOCK_CELLS))) netlists/
+
+# Block netlists alone, without klayout
+block-netlists: $(VENV)/installed
+	$(HAVIC) netlist $(BLOCKS) --out netlists
 
 # OWN LAYOUT CHECKS
 check-layout: layouts

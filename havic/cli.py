@@ -1,7 +1,7 @@
 import argparse
 
 from havic.checks import check_layout
-from havic.compiler import build
+from havic.compiler import block, build
 from havic.rules import measure
 from havic.sizing import crosscheck, engine, tables
 
@@ -12,6 +12,10 @@ def main(argv=None):
     make = commands.add_parser("build", help="write the GDS and netlist of each design")
     make.add_argument("designs", nargs="+")
     make.add_argument("--out", default="build")
+    write = commands.add_parser(
+        "netlist", help="write the netlist of each block file, its primitives included")
+    write.add_argument("blocks", nargs="+")
+    write.add_argument("--out", default="build/netlist")
     check = commands.add_parser(
         "check-layout", help="centroid and guard-ring checks on the built layouts")
     check.add_argument("designs", nargs="+")
@@ -39,6 +43,8 @@ def main(argv=None):
     compare.add_argument("--reference",
                          help="simulated figures of an earlier run, in place of simulating")
     args = parser.parse_args(argv)
+    if args.command == "netlist":
+        return block.run(args.blocks, args.out)
     if args.command == "size":
         return engine.run(args.tables, args.targets, args.out)
     if args.command == "crosscheck":

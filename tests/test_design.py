@@ -165,6 +165,8 @@ def test_bad_current_mirror_is_refused(cases, change, message):
     ("small_pmos.toml", None, False),
     ("diff_pair.toml", lambda data: data.update(primitive="mos_array"), True),
     ("current_mirror.toml", lambda data: data.update(primitive="mos_array"), False),
+    ("small_nmos.toml", lambda data: data.update(pattern={
+        "generator": "centre", "devices": ["A", "B"], "side": 3, "dummy_ring": 1}), True),
 ])
 def test_matched_arrays(cases, name, change, matched):
     assert load_case(cases, name, change).matched is matched

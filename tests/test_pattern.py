@@ -61,6 +61,19 @@ def test_centroids_of_mirror_coincide(devices, units, rows):
     assert [grid.count(label) for label in devices] == units
 
 
+def test_centre_square():
+    grid = pattern.centre(["A", "B"], 3)
+    assert grid.text() == "BBB\nBAB\nBBB\n"
+    assert grid.count("B") == 8
+
+
+@pytest.mark.parametrize("side", [3, 5])
+def test_centroids_of_centre_lie_in_the_centre(side):
+    grid = pattern.dummy_ring(pattern.centre(["A", "B"], side))
+    middle = Fraction((side + 1) // 2)
+    assert grid.centroid("A") == grid.centroid("B") == (middle, middle)
+
+
 def test_parse_reads_top_row_first():
     grid = pattern.parse("# comment\nAB\nBA\n")
     assert grid.rows == [["B", "A"], ["A", "B"]]
@@ -109,6 +122,12 @@ def test_centroid_of_missing_device_is_refused():
     (lambda: pattern.mirror(["A", "B"], [2, 4], rows=4), "A has 2 units"),
     (lambda: pattern.mirror(["A", "B"], 2), "one unit count for every device"),
     (lambda: pattern.mirror(["A", "B"], [2, 0]), "at least one unit"),
+    (lambda: pattern.centre(["A", "B"], 4), "odd side of at least 3, not 4"),
+    (lambda: pattern.centre(["A", "B"], 1), "odd side of at least 3, not 1"),
+    (lambda: pattern.centre(["A", "B"], True), "odd side"),
+    (lambda: pattern.centre(["A"], 3), "exactly two devices"),
+    (lambda: pattern.centre(["A", "B", "C"], 3), "exactly two devices"),
+    (lambda: pattern.centre(["A", "A"], 3), "named twice"),
     (lambda: pattern.generate({"generator": "spiral"}), "unknown pattern generator"),
     (lambda: pattern.generate({"generator": "interdigitated", "devices": ["A"]}),
      "interdigitated"),

@@ -70,7 +70,7 @@ class Design(Array):
         """True when every device of the array must share one centroid."""
         if self.primitive in ("diff_pair", "current_mirror"):
             return True
-        return self.generator == "common_centroid"
+        return self.generator in ("common_centroid", "centre")
 
     @property
     def rail(self):

@@ -161,6 +161,18 @@ def mirror(devices, units, rows=1):
     return Pattern([list(row) for _ in range(rows)])
 
 
+def centre(devices, side):
+    """A side x side square, the first device in the centre unit and the second around it."""
+    if not isinstance(devices, list) or len(devices) != 2:
+        raise HavicError("a centre pattern needs exactly two devices")
+    _check_devices(devices, 1)
+    if not isinstance(side, int) or isinstance(side, bool) or side < 3 or side % 2 == 0:
+        raise HavicError(f"a centre pattern needs an odd side of at least 3, not {side!r}")
+    rows = [[devices[1]] * side for _ in range(side)]
+    rows[side // 2][side // 2] = devices[0]
+    return Pattern(rows)
+
+
 def dummy_ring(pattern, width=1):
     """Surround a pattern with `width` units of dummies on every side."""
     rows, columns = pattern.size
@@ -174,6 +186,7 @@ GENERATORS = {
     "interdigitated": interdigitated,
     "common_centroid": common_centroid,
     "mirror": mirror,
+    "centre": centre,
 }
 
 

@@ -5,15 +5,16 @@ blocks on IHP SG13G2. Its array compiler describes each matched structure once,
 as a tile pattern, and from that one pattern the tiler draws the layout with the
 kit's SG13_dev PCells and the netlister writes the matching SPICE. Its sizing
 engine turns the pole-splitting arithmetic of a two-stage Miller op-amp into
-device sizes, and is compared with ngspice. The op-amp as a block, with its
-beta-multiplier reference, comes later.
+device sizes, and is compared with ngspice. Block files join the cells into
+one netlist, so far for the beta-multiplier reference. The op-amp as a block
+comes later.
 
 ## What is built
 
 | Part | State |
 |---|---|
-| tile patterns | interdigitated rows, common-centroid grids (ABBA over BAAB), mirror rows with the reference in the centre, dummy rings, centroids |
-| netlister | one kit-device line per unit, dummies tied to their rail |
+| tile patterns | interdigitated rows, common-centroid grids (ABBA over BAAB), mirror rows with the reference in the centre, a square with one device in the centre, dummy rings, centroids |
+| netlister | one kit-device line per unit, dummies tied to their rail, and a block's netlist from its block file |
 | tiler | SG13_dev nmos and pmos PCells, gate contacts, Metal1 stubs, Metal2 row tracks, Metal3 trunks, pin labels |
 | guard rings | closed ptap ring on VSS around NMOS arrays, n-well with a closed ntap ring on VDD around PMOS arrays |
 | diff_pair | a common-centroid MOS array of two devices on one source net, inside a ring of dummies |
@@ -27,7 +28,7 @@ beta-multiplier reference, comes later.
 | comparison with ngspice | the engine's p2, nulling zero, mirror pole, phase margin, overshoot and falling slope against simulation at tt, `make crosscheck` |
 | faults | centroid_broken and guard_ring_deleted, planted by sign-off |
 | benches | loop and step testbenches and the ngspice runner that runs them at a corner, tested on written waveforms and linear stand-ins |
-| cells | twenty-six in signoff/opamp.toml, the fourteen MOS arrays (two sizes of each kind and a sweep of unit sizes), two diff pairs, four current mirrors, three cmim arrays and three rppd arrays |
+| cells | thirty-two in signoff/opamp.toml, the fourteen MOS arrays (two sizes of each kind and a sweep of unit sizes), two diff pairs, four current mirrors, three cmim arrays, three rppd arrays and the six arrays of the reference beta_ref |
 
 Everything that is not built or not met yet is a row in signoff/pending, one
 row for each item. The stretch rows of the specification gate nothing, so
@@ -71,8 +72,10 @@ ngspice:
 
 These commands set up `.venv` with the Python packages the project imports on
 first use. `make` alone builds the layouts into build/gds and the netlists into
-build/netlist. `make netlists` copies the built netlists over the committed
-schematics in netlists/, which sign-off compares with a fresh build.
+build/netlist, the blocks' netlists among them. `make netlists` copies the
+built netlists over the committed schematics in netlists/, which sign-off
+compares with a fresh build. `make block-netlists` writes the blocks' netlists
+straight into netlists/ and needs no klayout.
 
 ## Source tree
 
@@ -82,7 +85,7 @@ tests/test_stages.py holds it to that.
 
 | Path | Stage |
 |---|---|
-| havic/compiler/ | tile patterns, design files, netlister, tilers, guard rings, `havic build` and the script that klayout runs |
+| havic/compiler/ | tile patterns, design and block files, netlister, tilers, guard rings, `havic build`, `havic netlist` and the script that klayout runs |
 | havic/checks/ | the kit extraction, the centroid and guard-ring checks and `havic check-layout` |
 | havic/rules/ | the LU.b and wide-metal measurements and `havic rules` |
 | havic/sizing/ | the device tables, the small-signal model, the sizing engine, the ngspice runner and the comparison with simulation |
@@ -138,12 +141,17 @@ sg13_lv_pmos, and it carries the bulk, the dummies and the guard ring.
 | interdigitated | devices, units, rows | ABAB |
 | common_centroid | devices, units (even) | ABBA over BAAB |
 | mirror | devices, units (a list, the reference first), rows | BAAB, and CCCBCCACCBCCC for A, B and C with 1, 2 and 10 units |
+| centre | devices (exactly two), side (odd, at least 3) | BBB over BAB over BBB for side 3 |
 
 The mirror generator gives every row the same arrangement, so each count must
 divide by `rows`. The reference's units take the centre of the row, and the
 other devices follow in mirrored pairs outward, spread in proportion to their
 pair counts. Only the reference may have an odd count a row, since the row
 could not be symmetric otherwise.
+
+The centre generator puts the first device in the centre unit of a square
+and the second in every other unit, as for the reference's unit device and
+its K = 8 partner in beta_ref_pair.
 
 ### Passive arrays
 
@@ -176,6 +184,36 @@ J1, J2 and so on, so `a` starts on the bottom contact of the first unit and
 count. In parallel every unit runs from `a` at the bottom to `b` at the top.
 The rail is VSS, which carries each unit's bulk, both dummies with their ends
 shorted, and the ptap ring. `b` may be VSS itself, as for the reference's Rs.
+
+### Block files
+
+A block file in designs/ joins cells into one block, so far as a netlist
+alone. Each instance names a cell, whose design file sits beside the block
+file, and maps every port of the cell to a net of the block.
+
+```toml
+kit = "ihp-sg13g2"
+block = "beta_ref"
+ports = ["VDD", "VSS", "VBN", "TAIL", "SINK"]
+
+[instances.XRS]
+cell = "beta_ref_rs"
+nets = {RS = "RS", VSS = "VSS"}
+```
+
+`havic netlist BLOCK.toml --out FOLDER` writes FOLDER/BLOCK.spice without
+klayout. The file holds each cell's .subckt once, in the order the instances
+first use it, and then the block's .subckt with its ports in the order of
+`ports` and one X line an instance in file order. Each X line lists the
+instance's nets in the cell's port order. The block takes the file's name,
+and its cells must all be in the block's kit.
+
+The loader refuses a cell port left unmapped, a mapped name that is no port
+of the cell, a block port that no instance reaches, and two nets or instance
+names that differ only in case, which SPICE takes as one. A block net on a
+single instance port is refused as a likely typo, unless that port joins two
+or more devices inside its MOS array. The series nodes P1 to P3 of
+beta_ref_pull are such ports, and beta_ref leaves them unconnected.
 
 ## Sizing engine
 
@@ -269,7 +307,7 @@ fails when
   apart.
 
 Matched arrays are every diff_pair and current_mirror and every mos_array
-from the common_centroid generator. Interdigitated arrays get the other
+from the common_centroid or centre generator. Interdigitated arrays get the other
 checks, and their spread is printed with a star.
 
 The guard-ring check derives the kit's ptap (Activ and pSD outside NWell)
