@@ -212,6 +212,7 @@ def test_dut_without_the_cell_stops_ngspice(tt, tmp_path):
     ("garbled_figure.spice", "cannot read the value of pm_deg"),
     ("nan_figure.spice", "cannot read the value of ugf_mhz"),
     ("twice_printed.spice", "dc_gain_db is printed twice"),
+    ("nodeset_missing_node.spice", "Nodeset on non-existent node - nothere"),
 ])
 def test_bad_deck_is_refused(deck, message, tt, tmp_path):
     with pytest.raises(HavicError, match=message):

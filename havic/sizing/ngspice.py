@@ -19,7 +19,8 @@ TIMEOUT = 1800
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 # ngspice exits 0 after most of these, and some only warn, such as an
-# instance line that it drops or a vector that print cannot find
+# instance line that it drops, a vector that print cannot find or an .ic or
+# .nodeset on a node that the circuit lacks
 FAILURES = [re.compile(text, re.IGNORECASE) for text in (
     r"\berror\b",
     r"pperror",
@@ -33,6 +34,7 @@ FAILURES = [re.compile(text, re.IGNORECASE) for text in (
     r"undefined parameter",
     r"cannot compute",
     r"can't find model",
+    r"on non-existent node",
 )]
 
 

@@ -1,0 +1,161 @@
+import re
+import tomllib
+
+import pytest
+
+from conftest import CASES, ROOT
+from havic.errors import HavicError
+from havic.sizing import ngspice
+
+BIAS = ROOT / "benches" / "bias.spice"
+START = ROOT / "benches" / "bias_start.spice"
+CELL = ROOT / "netlists" / "beta_ref.spice"
+BIAS_FIGURES = ("iref_ua", "isink_ua", "vbn_mv", "idd_ua", "istart_ua")
+START_FIGURES = ("start_us", "start_ramp_us", "start_release_us")
+LIVE_FIGURES = ("live_iref_ua", "live_vbn_mv", "live_idd_ua")
+WAVEFORMS = tomllib.loads((CASES / "start_waveforms.toml").read_text())
+STAND_INS = {"XLIVE": "live_case", "XRAMP": "ramp_case", "XRELEASE": "release_case"}
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return ngspice.corner("tt")
+
+
+# BIAS BENCH ON KNOWN CURRENTS
+
+def test_bias_figures_match_the_known_currents(tt, tmp_path):
+    # Hand values from the sources of the stand-in
+    found = ngspice.run(BIAS, CASES / "beta_ref_known_currents.spice", tt, tmp_path,
+                        expect=BIAS_FIGURES)
+    hand = {"iref_ua": 4, "isink_ua": 6, "vbn_mv": 310, "idd_ua": 7.15, "istart_ua": 0.15}
+    for name, value in hand.items():
+        assert found[name] == pytest.approx(value, rel=1e-4), name
+
+
+# START-UP BENCH ON WRITTEN WAVEFORMS
+
+def deck_with_stand_ins(path):
+    """A copy of the start-up bench whose three instances name stand-ins."""
+    lines = START.read_text().splitlines(keepends=True)
+    copy = []
+    for line in lines:
+        words = line.split()
+        if words and words[0] in STAND_INS:
+            assert words[-1] == "beta_ref", line
+            line = line.replace(" beta_ref\n", f" {STAND_INS[words[0]]}\n")
+        copy.append(line)
+    assert sum(old != new for old, new in zip(lines, copy)) == len(STAND_INS)
+    path.write_text("".join(copy))
+    return path
+
+
+def pwl(points, unit):
+    return "pwl(" + " ".join(f"{time}u {value}{unit}" for time, value in points) + ")"
+
+
+def stand_in(name, iref, vbn, idd, vbp=True):
+    """A beta_ref stand-in whose TAIL current, VBN and supply current follow points."""
+    lines = [f".subckt {name} VDD VSS VBN TAIL SINK",
+             f"ITAIL TAIL VSS {pwl(iref, 'u')}",
+             f"IDD VDD VSS {pwl(idd, 'u')}",
+             # VBN follows through a resistor, so that .ic can hold it until the release
+             f"VDRIVE DRIVE VSS {pwl(vbn, 'm')}",
+             "RDRIVE DRIVE VBN 1k"]
+    if vbp:
+        lines.append("RVBP VBP VSS 1meg")
+    return lines + [".ends"]
+
+
+def stand_ins(case, path):
+    live = {**WAVEFORMS["live"], **case.get("live", {})}
+    steady = {key: [[0, value]] for key, value in live.items()}
+    lines = stand_in("live_case", steady["iref_ua"], steady["vbn_mv"], steady["idd_ua"],
+                     vbp=case.get("no_vbp") != "live_case")
+    for name in ("ramp", "release"):
+        if case.get("drop") == f"{name}_case":
+            continue
+        lines += stand_in(f"{name}_case", case.get(name, WAVEFORMS["settled"][name]),
+                          case.get(f"{name}_vbn", steady["vbn_mv"]),
+                          case.get(f"{name}_idd", steady["idd_ua"]),
+                          vbp=case.get("no_vbp") != f"{name}_case")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("case", WAVEFORMS["case"], ids=[case["name"] for case in WAVEFORMS["case"]])
+def test_start_figures_match_the_hand_figures(case, tt, tmp_path):
+    deck = deck_with_stand_ins(tmp_path / START.name)
+    dut = stand_ins(case, tmp_path / "stand_ins.spice")
+    found = ngspice.run(deck, dut, tt, tmp_path / "run", expect=LIVE_FIGURES)
+    absent = case.get("absent", [])
+    assert sorted(name for name in START_FIGURES if name in found) == \
+        sorted(name for name in START_FIGURES if name not in absent)
+    for name, hand in case["figures"].items():
+        assert found[name] == pytest.approx(hand, abs=1e-3), name
+    live = {**WAVEFORMS["live"], **case.get("live", {})}
+    for name in ("iref_ua", "vbn_mv", "idd_ua"):
+        assert found[f"live_{name}"] == pytest.approx(live[name], rel=1e-6, abs=1e-9), name
+
+
+@pytest.mark.parametrize("case", WAVEFORMS["broken"],
+                         ids=[case["name"] for case in WAVEFORMS["broken"]])
+def test_broken_stand_in_stops_the_run(case, tt, tmp_path):
+    deck = deck_with_stand_ins(tmp_path / START.name)
+    dut = stand_ins(case, tmp_path / "stand_ins.spice")
+    with pytest.raises(HavicError, match=case["message"]):
+        ngspice.run(deck, dut, tt, tmp_path / "run")
+    assert re.search(case["log"], (tmp_path / "run" / "bias_start.log").read_text())
+
+
+# BOTH BENCHES ON THE CELL
+
+@pytest.fixture(scope="module")
+def cell():
+    assert CELL.is_file(), f"{CELL} is absent; the netlister writes it"
+    return CELL
+
+
+@pytest.fixture(scope="module")
+def cell_bias(cell, tt, tmp_path_factory):
+    return ngspice.run(BIAS, cell, tt, tmp_path_factory.mktemp("bias"), expect=BIAS_FIGURES)
+
+
+@pytest.fixture(scope="module")
+def cell_start(cell, tt, tmp_path_factory):
+    return ngspice.run(START, cell, tt, tmp_path_factory.mktemp("start"),
+                       expect=START_FIGURES + LIVE_FIGURES)
+
+
+@pytest.mark.parametrize("name, low, high", [
+    ("iref_ua", 4, 6),
+    ("vbn_mv", 250, 400),
+    ("idd_ua", 8, 12),
+    ("istart_ua", 0, 0.5),
+])
+def test_cell_bias_figures_are_in_the_expected_range(cell_bias, name, low, high):
+    assert low < cell_bias[name] < high
+
+
+def test_bias_bench_finds_the_live_state_of_the_start_bench(cell_bias, cell_start):
+    # The bias bench has no nodeset and the start bench's live instance has one
+    assert cell_bias["iref_ua"] == pytest.approx(cell_start["live_iref_ua"], rel=1e-3)
+    assert cell_bias["vbn_mv"] == pytest.approx(cell_start["live_vbn_mv"], abs=0.1)
+    assert cell_bias["idd_ua"] == pytest.approx(cell_start["live_idd_ua"], rel=1e-3)
+
+
+def test_cell_starts_within_2_us(cell_start):
+    assert 0 < cell_start["start_us"] < 2
+    assert cell_start["start_us"] == max(cell_start["start_ramp_us"],
+                                         cell_start["start_release_us"])
+
+
+def test_cell_without_its_start_up_branch_does_not_start_cold_and_slow(cell, tmp_path):
+    lines = cell.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if line.split()[:1] not in (["XSTART"], ["XPULL"])]
+    assert len(lines) - len(kept) == 2
+    dut = tmp_path / "beta_ref_without_start_up.spice"
+    dut.write_text("".join(kept))
+    found = ngspice.run(START, dut, ngspice.corner("ss_wcs"), tmp_path / "run", temp=-40,
+                        expect=LIVE_FIGURES)
+    assert "start_us" not in found or found["start_us"] > 2

@@ -26,7 +26,7 @@ beta-multiplier reference, comes later.
 | sizing engine | the op-amp's core sized from the tables for the least Cc, written to designs/miller_opamp.toml, `make size` |
 | comparison with ngspice | the engine's p2, nulling zero, mirror pole, phase margin, overshoot and falling slope against simulation at tt, `make crosscheck` |
 | faults | centroid_broken and guard_ring_deleted, planted by sign-off |
-| benches | loop and step testbenches and the ngspice runner that runs them at a corner, tested on written waveforms and linear stand-ins |
+| benches | loop and step testbenches of the op-amp, bias and start-up testbenches of the reference, and the ngspice runner that runs them at a corner, tested on written waveforms and stand-ins |
 | cells | twenty-six in signoff/opamp.toml, the fourteen MOS arrays (two sizes of each kind and a sweep of unit sizes), two diff pairs, four current mirrors, three cmim arrays and three rppd arrays |
 
 Everything that is not built or not met yet is a row in signoff/pending, one
@@ -86,7 +86,7 @@ tests/test_stages.py holds it to that.
 | havic/checks/ | the kit extraction, the centroid and guard-ring checks and `havic check-layout` |
 | havic/rules/ | the LU.b and wide-metal measurements and `havic rules` |
 | havic/sizing/ | the device tables, the small-signal model, the sizing engine, the ngspice runner and the comparison with simulation |
-| benches/ | the loop and step testbenches, plain ngspice decks that sign-off also runs |
+| benches/ | the loop, step, bias and start-up testbenches, plain ngspice decks that sign-off also runs |
 | havic/cli.py | the `havic` command, which parses arguments and calls the stages |
 | havic/paths.py, havic/errors.py | build paths and the error type, shared by every stage |
 
@@ -439,16 +439,22 @@ in tests/test_tables.py as an expected failure.
 
 ## Benches
 
-The decks in benches/ instantiate `miller_opamp` by name with its ports in
-the order VDD VSS INP INN OUT, as a unity follower fed from {vdd} with INP at
-{vcm} and {cload} on OUT. They carry no models, parameters or cells, which
-sign-off supplies. Each prints its figures as `name = number` lines, and a
-figure only when every measure behind it succeeded.
+The loop and step decks in benches/ instantiate `miller_opamp` by name with
+its ports in the order VDD VSS INP INN OUT, as a unity follower fed from
+{vdd} with INP at {vcm} and {cload} on OUT. The bias and bias_start decks
+instantiate `beta_ref` with its ports in the order VDD VSS VBN TAIL SINK, fed
+from {vdd}, with sources holding TAIL at 0.3 V and SINK at {vcm}, where the
+op-amp's tail node and its output in the follower would hold them. The decks
+carry no models, parameters or cells, which sign-off supplies. Each prints
+its figures as `name = number` lines, and a figure only when every measure
+behind it succeeded.
 
 | Bench | Figures | Method |
 |---|---|---|
 | loop | dc_gain_db, ugf_mhz, pm_deg | Middlebrook's double injection, a voltage and a current source between OUT and INN, AC from 0.1 Hz to 10 GHz at 100 points a decade |
 | step | overshoot_pct, settle_ns, and each edge's overshoot, settling time and slew | INP steps by vstep around vcm with 1 ns edges, rising at 50 ns and falling at 1050 ns, a 1 us window after each |
+| bias | iref_ua, isink_ua, vbn_mv, idd_ua, istart_ua | operating point without a nodeset, the currents into TAIL, SINK and VDD, and the start-up branch's current after start |
+| bias_start | start_us, start_ramp_us, start_release_us, live_iref_ua, live_vbn_mv, live_idd_ua | an operating point of a live instance, then 12 us of transient with VDD ramped from 0 V in 1 us on a second instance and VBP and VBN released from VDD and 0 V on a third |
 
 The loop bench takes the loop gain with the sign that gives negative
 feedback a phase of 0 at DC and prints nothing when the phase at 0.1 Hz is
@@ -463,8 +469,36 @@ corners of signoff/opamp.limits.toml in a run folder of its own. It writes
 the kit's MOS, resistor and capacitor corner libraries, the parameters and
 the temperature after the deck's title line, runs `ngspice -b` with one
 thread, and returns every figure printed. It raises on a non-zero exit, an
-ngspice error line, a failed measure, a value it cannot read and an expected
-figure that is missing, since ngspice exits with 0 after most of these.
+ngspice error line, a failed measure, an .ic or .nodeset on a node that the
+circuit lacks, a value it cannot read and an expected figure that is
+missing, since ngspice exits with 0 after most of these.
+
+The bias bench's istart_ua adds the currents of the pull-up chain's first
+PMOS and the NMOS that pulls VBP down, read from the devices by their
+schematic names. An extracted netlist renumbers the devices, so there the
+deck stops on that line and prints no figure.
+
+The start bench guides its live instance with .nodeset and holds VBP and VBN
+of the released instance with .ic, without uic. The TAIL and SINK sources of
+the ramped instance rise with VDD in proportion, so every node starts at
+0 V. Each case's figure is the time from the end of the ramp, or from the
+release, until the TAIL current stays within 2 % of the live value, and 0
+when that happens before the ramp ends. start_us is the longer of the two.
+A case prints nothing, and start_us is not printed, when
+
+- its current starts inside the window, so no start was measured,
+- its current is outside the window anywhere in the last 2 us,
+- its VBN ends more than 10 mV or its supply current more than 5 % from the
+  live value, or
+- the live current is less than ten times the current of the held
+  zero-current state, which voids both cases.
+
+The last two keep a reference held near zero from passing (DR-9). Starts up
+to 9 us after the ramp and 10 us after the release are measured. The
+transient uses Gear integration with steps of at most 2 ns. With the
+trapezoidal rule the TAIL source's current rang by 13 % from step to step
+after the release, and with 10 ns steps the release of an interim netlist
+of the reference entered the window 34 ns earlier than with 1 ns steps.
 
 tests/test_benches.py runs the step bench on written waveforms in
 tests/cases/step_waveforms.toml, each with its figures worked by hand, and
@@ -475,3 +509,18 @@ inputs swapped and one whose loop gain is still above 0 dB at 10 GHz. It
 also runs both benches at tt on a provisional transistor-level op-amp with
 ideal bias, tests/cases/two_stage_opamp.spice, and compares its loop gain at
 1 Hz with the product of its two stages' gm/gds from the operating point.
+
+tests/test_bias_benches.py runs the bias bench on a stand-in whose currents
+are set by ideal sources in series with kit devices of the same names as the
+reference's, and the start bench on stand-ins whose TAIL current, VBN and
+supply current follow the written waveforms of
+tests/cases/start_waveforms.toml, each with its figures worked by hand. The
+test writes a copy of the start deck whose three instance lines name the
+stand-ins, with every other line unchanged. The cases hold a start before
+and after the end of the ramp, unequal starts in both orders, currents that
+never settle or leave the window, a case just past each limit and stand-ins
+that are missing or garbled, which must stop the run. It also runs both
+benches on netlists/beta_ref.spice at tt, compares the bias bench's
+operating point with the start bench's live instance, and requires the cell
+without its start-up branch to print no start, or one over 2 us, at ss_wcs
+and -40 C.
