@@ -3,11 +3,11 @@
 * iref_ua = 4, isink_ua = 6, vbn_mv = 310, istart_ua = 0.1 + 0.05 = 0.15
 * and idd_ua = 7 + 0.1 + 0.05 = 7.15
 .subckt known_pull KICK VSS VDD
-XA_R0C0 KICK VSS VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XA_R1C1 KICK VSS VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 IPULL KICK VSS 0.1u
 .ends
 .subckt known_start VBP VSS VDD
-XA_R0C0 VBP VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XA_R1C1 VBP VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 ISTART VDD VBP 0.05u
 .ends
 .subckt beta_ref VDD VSS VBN TAIL SINK
