@@ -22,10 +22,13 @@ let idd_ua = -i(vdd)*1e6
 * The device names hold on the schematic only, since extraction renumbers
 * devices
 let istart_ua = (abs(@n.xdut.xpull.xa_r1c1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xstart.xa_r1c1.nsg13_lv_nmos[ids]))*1e6
+* Unit device of the core, whose branch the PMOS mirror copies
+let icore_ua = abs(@n.xdut.xpair.xa_r2c2.nsg13_lv_nmos[ids])*1e6
 print iref_ua
 print isink_ua
 print vbn_mv
 print idd_ua
 print istart_ua
+print icore_ua
 .endc
 .end

@@ -10,7 +10,7 @@ from havic.sizing import ngspice
 BIAS = ROOT / "benches" / "bias.spice"
 START = ROOT / "benches" / "bias_start.spice"
 CELL = ROOT / "netlists" / "beta_ref.spice"
-BIAS_FIGURES = ("iref_ua", "isink_ua", "vbn_mv", "idd_ua", "istart_ua")
+BIAS_FIGURES = ("iref_ua", "isink_ua", "vbn_mv", "idd_ua", "istart_ua", "icore_ua")
 START_FIGURES = ("start_us", "start_ramp_us", "start_release_us")
 LIVE_FIGURES = ("live_iref_ua", "live_vbn_mv", "live_idd_ua")
 WAVEFORMS = tomllib.loads((CASES / "start_waveforms.toml").read_text())
@@ -28,7 +28,8 @@ def test_bias_figures_match_the_known_currents(tt, tmp_path):
     # Hand values from the sources of the stand-in
     found = ngspice.run(BIAS, CASES / "beta_ref_known_currents.spice", tt, tmp_path,
                         expect=BIAS_FIGURES)
-    hand = {"iref_ua": 4, "isink_ua": 6, "vbn_mv": 310, "idd_ua": 7.15, "istart_ua": 0.15}
+    hand = {"iref_ua": 4, "isink_ua": 6, "vbn_mv": 310, "idd_ua": 9.65, "istart_ua": 0.15,
+            "icore_ua": 2.5}
     for name, value in hand.items():
         assert found[name] == pytest.approx(value, rel=1e-4), name
 
@@ -132,6 +133,7 @@ def cell_start(cell, tt, tmp_path_factory):
     ("vbn_mv", 250, 400),
     ("idd_ua", 8, 12),
     ("istart_ua", 0, 0.5),
+    ("icore_ua", 2, 3),
 ])
 def test_cell_bias_figures_are_in_the_expected_range(cell_bias, name, low, high):
     assert low < cell_bias[name] < high
