@@ -6,10 +6,12 @@ row gives the failing case, its severity, the fix that the architecture now
 carries, and the test or run that covers the fix. So far we have built the
 MOS unit-array compiler (patterns, netlister, tiler and guard rings), the
 diff_pair and current_mirror primitives on it, the cmim_array and rppd_array
-primitives, twenty-six cells, our centroid and guard-ring checks, our LU.b
+primitives, thirty-two cells, our centroid and guard-ring checks, our LU.b
 and wide-metal measurements, the device tables, the sizing engine and its
-comparison with ngspice on a core with an ideal bias. DR-8 and DR-7 are
-covered, and DR-1, DR-4, DR-5 and DR-6 are covered in the sizing model only.
+comparison with ngspice on a core with an ideal bias, and the reference
+beta_ref on its schematic with its bias and start benches. DR-2, DR-3, DR-7,
+DR-8 and DR-9 are covered for the reference, and DR-1, DR-4, DR-5 and DR-6
+in the sizing model and the reference only.
 The parts that the other findings concern do not exist yet, so each of their
 coverage entries names the issue that builds the part and fills the row in.
 
@@ -50,9 +52,17 @@ coverage entries names the issue that builds the part and fills the row in.
      - The startup row reports the longer of the power-up ramp and a release
        from the dead state. The branch sinks current from VBP while VBN is
        low. The fault ``startup_removed`` must fail the startup row.
-     - Not built yet. Issue 10 builds the reference, its start-up branch,
-       its start bench with both cases and the fault ``startup_removed``, and
-       fills in this row. Issue 11 builds the op-amp's startup bench.
+     - The reference's start-up branch sinks current from VBP through an
+       NMOS whose gate a weak PMOS chain holds high until VBN rises. The row
+       ``beta_ref_start`` runs the bias_start bench's ramp and release at
+       every corner and temperature on the schematic (0.096 to 0.124 us, set
+       by the release). Sign-off plants ``startup_removed``, which the row
+       catches at every corner at -40 C and at tt, ss_wcs, sf and fs at
+       27 C, where the release stays dead or starts by leakage after 3.3 us
+       or more. The ramp alone starts the reference without its branch at
+       every corner. The fault passes at ff_bcs, 27 C and at every corner at
+       125 C, where leakage ends the zero-current state within 1.4 us (Bias
+       reference note, Start). Issue 11 builds the op-amp's startup bench.
    * - DR-3
      - At tt, 27 C, the follower settles at about 0.85 us, before the 1 us
        ramp ends. A deck that subtracts the ramp prints -0.15 us, which
@@ -63,8 +73,14 @@ coverage entries names the issue that builds the part and fills the row in.
        output is inside the window at the end of the run. Otherwise it voids
        the run. Three written waveforms test the deck, settling before the
        ramp ends, at 3 us, and never.
-     - Not built yet. Issue 10 builds the reference's start deck and its
-       tests on written waveforms, and fills in this row. Issue 11 builds the
+     - The reference's bias_start deck prints a case's time as zero only
+       after its exit measure succeeded with the current inside the window
+       for the last 2 us of the run. tests/test_bias_benches.py runs it on
+       written waveforms that settle before the ramp ends (prints 0), 3 us
+       after it (prints 3), never (voided), leave the window and come back
+       (the later entry) or leave for good (voided), with unequal times in
+       both orders, just inside and just past each tolerance, and with
+       missing or garbled stand-ins, which stop the run. Issue 11 builds the
        op-amp's startup deck to the same rule.
    * - DR-4
      - At ff_bcs, -40 C, with a 10 uA tail, 40 uA in the output stage and Cc
@@ -102,9 +118,16 @@ coverage entries names the issue that builds the part and fills the row in.
        the typical unity-gain frequency at 29 MHz (29.2 MHz sized) as hard
        constraints, and runs the model at the architecture's planning bias of
        0.6 and 1.66 times at the two extreme corners. The test of an
-       impossible 2 GHz target requires an error that names DR-5. Issue 10
-       simulates the bias network at every corner, and issue 11 holds the
-       supply and loop rows over corners.
+       impossible 2 GHz target requires an error that names DR-5. The
+       reference runs in moderate inversion with 4u / 2u and 2u / 3u NMOS
+       units, and the row ``beta_ref_vbn`` holds VBN at 138 mV or more at
+       every corner (271 mV least). ``signoff sim`` of the bias bench gives a
+       growth of 1.690 at ff_bcs, 1.32 V, 125 C and 0.623 at ss_wcs, 1.08 V,
+       -40 C, which leaves the op-amp 84.5 uA of typical total, and the rows
+       ``beta_ref_current_cold``, ``_room`` and ``_hot`` hold the current in
+       the window that ``havic window`` derives from the sized op-amp (Bias
+       reference note). The engine still runs at the planning bias, and
+       issue 11 holds the supply and loop rows over corners.
    * - DR-6
      - With M1, M2 and M7 at 0.5 um, the kit gives 58.4 dB at tt and 57.0 dB
        at ff, 125 C, under the 60 dB row. The NMOS output conductance
@@ -176,11 +199,16 @@ coverage entries names the issue that builds the part and fills the row in.
        their values at the live operating point. The fault
        ``startup_removed`` must fail the startup row at every corner where
        the dead state exists.
-     - Not built yet. Issue 10 builds the reference's start bench, which
-       voids a run on VBN and the supply current, and the fault
-       ``startup_removed`` with the corners where the dead state exists.
-       Issue 11 builds the op-amp's startup bench, whose release case starts
-       OUT at 0 V.
+     - The reference's bias_start bench voids a case whose VBN ends more
+       than 10 mV or whose supply current ends more than 5 % from the live
+       operating point, and both cases when the live current is under ten
+       times the held zero-current state's. Written waveforms just inside
+       and just past each tolerance, on each case, test it. The fault
+       ``startup_removed`` is caught at every corner and temperature where
+       the zero-current state holds for the whole run (every corner at
+       -40 C and ss_wcs at 27 C, Bias reference note, Start). Issue 11
+       builds the op-amp's startup bench, whose release case starts OUT at
+       0 V.
    * - DR-10
      - No binding row was simulated with mismatch. At ff_bcs, 1.32 V, 125 C,
        the plan leaves 85 uA x 1.66 = 141 uA. Rs drops only about 100 mV
@@ -195,9 +223,12 @@ coverage entries names the issue that builds the part and fills the row in.
        samples at each row's worst corner, the current and bandwidth margins
        are sized from that spread, and the run is repeated after extraction.
      - Not built yet. The six mismatch rows are in our copy of the
-       specification, each with a pending row of its own. Issue 10 samples
-       the reference current over mismatch at ff_bcs, 125 C and ss_wcs,
-       -40 C. Issue 11 holds every mismatch row on the schematic and runs
+       specification, each with a pending row of its own. The reference's
+       rows ``beta_ref_current_cold_mismatch`` and
+       ``beta_ref_current_hot_mismatch`` hold 30 fixed-seed samples each at
+       ss_wcs, -40 C and ff_bcs, 125 C, and 300 samples gave a sigma of 3.9 %
+       and 1.8 % there, 3.6 and 3.3 sigma inside the window (Bias reference
+       note, Mismatch). Issue 11 holds every mismatch row on the schematic and runs
        the supply, loop and step benches with at least 100 samples before
        layout. No issue yet runs the startup bench with the larger sample or
        repeats the samples after extraction.

@@ -26,7 +26,8 @@ comes later.
 | device tables | gm/Id tables of sg13_lv_nmos and sg13_lv_pmos at five corners and three temperatures for the sizing engine, with their loader, `make tables` |
 | sizing engine | the op-amp's core sized from the tables for the least Cc, written to designs/miller_opamp.toml, `make size` |
 | comparison with ngspice | the engine's p2, nulling zero, mirror pole, phase margin, overshoot and falling slope against simulation at tt, `make crosscheck` |
-| faults | centroid_broken and guard_ring_deleted, planted by sign-off |
+| beta_ref | the beta-multiplier reference with its start-up branch and the op-amp's NMOS bias diode, a block of six arrays, met on its schematic at every corner and temperature (design note Bias reference) |
+| faults | centroid_broken, guard_ring_deleted and startup_removed, planted by sign-off |
 | benches | loop and step testbenches of the op-amp, bias and start-up testbenches of the reference, and the ngspice runner that runs them at a corner, tested on written waveforms and stand-ins |
 | cells | thirty-two in signoff/opamp.toml, the fourteen MOS arrays (two sizes of each kind and a sweep of unit sizes), two diff pairs, four current mirrors, three cmim arrays, three rppd arrays and the six arrays of the reference beta_ref |
 
@@ -69,6 +70,11 @@ ngspice:
     make tables
     make size
     make crosscheck
+
+Print the window of the reference current that the sized op-amp allows at
+each temperature:
+
+    make window
 
 These commands set up `.venv` with the Python packages the project imports on
 first use. `make` alone builds the layouts into build/gds and the netlists into
@@ -228,6 +234,12 @@ stops the engine with an error that names it, before any file is written.
 The compiler does not build this file yet, so the Makefile leaves it out of
 the cells. tests/test_crosscheck.py runs the engine and requires the
 committed file byte for byte.
+
+`havic window` takes the sized op-amp and finds, at each temperature of the
+rows, the least bias scale with which the model keeps the 20 MHz row at every
+corner, and the reference current at which the op-amp's supply reaches the
+150 uA row. The reference's current rows take their limits from it (Bias
+reference note, Window).
 
 `havic crosscheck` writes the core from the design file with an ideal bias
 and runs the loop and step benches and a pole-zero analysis of a linear
@@ -491,7 +503,7 @@ behind it succeeded.
 |---|---|---|
 | loop | dc_gain_db, ugf_mhz, pm_deg | Middlebrook's double injection, a voltage and a current source between OUT and INN, AC from 0.1 Hz to 10 GHz at 100 points a decade |
 | step | overshoot_pct, settle_ns, and each edge's overshoot, settling time and slew | INP steps by vstep around vcm with 1 ns edges, rising at 50 ns and falling at 1050 ns, a 1 us window after each |
-| bias | iref_ua, isink_ua, vbn_mv, idd_ua, istart_ua | operating point without a nodeset, the currents into TAIL, SINK and VDD, and the start-up branch's current after start |
+| bias | iref_ua, isink_ua, vbn_mv, idd_ua, istart_ua, icore_ua | operating point without a nodeset, the currents into TAIL, SINK and VDD, the start-up branch's current after start and the core's unit-device branch |
 | bias_start | start_us, start_ramp_us, start_release_us, live_iref_ua, live_vbn_mv, live_idd_ua | an operating point of a live instance, then 12 us of transient with VDD ramped from 0 V in 1 us on a second instance and VBP and VBN released from VDD and 0 V on a third |
 
 The loop bench takes the loop gain with the sign that gives negative
@@ -512,8 +524,8 @@ circuit lacks, a value it cannot read and an expected figure that is
 missing, since ngspice exits with 0 after most of these.
 
 The bias bench's istart_ua adds the currents of the pull-up chain's first
-PMOS and the NMOS that pulls VBP down, read from the devices by their
-schematic names. An extracted netlist renumbers the devices, so there the
+PMOS and the NMOS that pulls VBP down, and icore_ua is the current of the
+core's unit device, each read from the device by its schematic name. An extracted netlist renumbers the devices, so there the
 deck stops on that line and prints no figure.
 
 The start bench guides its live instance with .nodeset and holds VBP and VBN
