@@ -1,6 +1,5 @@
 import os
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -36,18 +35,7 @@ class Block:
 
 
 def load(path):
-    path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise HavicError(f"{path}: block file not found") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise HavicError(f"{path}: block file is not valid TOML: {error}") from None
-    try:
-        return parse_block(data, path)
-    except HavicError as error:
-        raise HavicError(f"{path}: {error}") from None
+    return design.load_with(parse_block, path, "block file")
 
 
 def plain_name(name, what):

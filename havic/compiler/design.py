@@ -123,19 +123,24 @@ def kit_folder(kit):
     return folder
 
 
-def load(path):
+def load_with(parse, path, what):
+    """Read a TOML file and parse it, with the file's name on every error."""
     path = Path(path)
     try:
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
     except FileNotFoundError:
-        raise HavicError(f"{path}: design file not found") from None
+        raise HavicError(f"{path}: {what} not found") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise HavicError(f"{path}: design file is not valid TOML: {error}") from None
+        raise HavicError(f"{path}: {what} is not valid TOML: {error}") from None
     try:
-        return parse_design(data, path)
+        return parse(data, path)
     except HavicError as error:
         raise HavicError(f"{path}: {error}") from None
+
+
+def load(path):
+    return load_with(parse_design, path, "design file")
 
 
 def parse_design(data, path):
