@@ -33,8 +33,11 @@ MB has the unit, the unit count and the 5 uA of the op-amp's design file
 | TAIL | output | drain of a 4-unit copy of MB, standing for the op-amp's tail sink |
 | SINK | output | drain of a 4-unit copy of MB, standing for the op-amp's output-stage sink |
 
-The core runs in moderate inversion at long channels. Rs drops 92 mV at tt,
-27 C, so to first order a millivolt of threshold mismatch between the unit
+The unit device and MB run in moderate inversion at long channels, with
+gm/Id of 17 and 15 at tt, 27 C, and the K device in weak inversion at an
+eighth of the unit's density, with 27.5. These come from one operating point
+at tt, 27 C that read gm and ids of the devices by name, a scratch deck not
+kept in the repository. Rs drops 92 mV at tt, 27 C, so to first order a millivolt of threshold mismatch between the unit
 and the K device moves the current by about 1 % (DR-10).
 
 ### Start-up
