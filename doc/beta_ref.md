@@ -35,9 +35,10 @@ MB has the unit, the unit count and the 5 uA of the op-amp's design file
 
 The unit device and MB run in moderate inversion at long channels, with
 gm/Id of 17 and 15 at tt, 27 C, and the K device in weak inversion at an
-eighth of the unit's density, with 27.5. These come from one operating point
-at tt, 27 C that read gm and ids of the devices by name, a scratch deck not
-kept in the repository. Rs drops 92 mV at tt, 27 C, so to first order a millivolt of threshold mismatch between the unit
+eighth of the unit's density, with 27.5. Rs drops 92 mV. These figures come
+from operating points at tt, 27 C that read the devices' gm and ids and the
+voltage across Rs by name, scratch decks not kept in the repository. So to
+first order a millivolt of threshold mismatch between the unit
 and the K device moves the current by about 1 % (DR-10).
 
 ### Start-up
