@@ -39,6 +39,34 @@ move = {unit = [2, 2], by = [0, -5]}
 spread_nm = 1.25
 fails = "centroid: devices A and B have centroids 1.2 nm apart"
 
+# check_centre has its unit device A alone at row 2, column 2, inside eight
+# B units and a ring of dummies. Moving A moves its centroid by the whole move.
+[[case]]
+name = "centre_clean"
+design = "check_centre.toml"
+spread_nm = 0
+
+[[case]]
+name = "centre_unit_one_dbu_off"
+design = "check_centre.toml"
+move = {unit = [2, 2], by = [1, 0]}
+spread_nm = 1
+
+[[case]]
+name = "centre_unit_past_one_dbu"
+design = "check_centre.toml"
+move = {unit = [2, 2], by = [2, 0]}
+spread_nm = 2
+fails = "centroid: devices A and B have centroids 2.0 nm apart"
+
+# One B unit of eight moved 9 nm puts the B centroid 1.125 nm off
+[[case]]
+name = "centre_ring_unit_past_one_dbu"
+design = "check_centre.toml"
+move = {unit = [1, 1], by = [9, 0]}
+spread_nm = 1.125
+fails = "centroid: devices A and B have centroids 1.1 nm apart"
+
 [[case]]
 name = "group_a_short"
 design = "check_pair.toml"
