@@ -19,11 +19,12 @@ its own subcircuit with one kit line a unit.
 | XPMOS | beta_ref_pmos | current_mirror, dummy ring | pmos 2u / 2u | A diode on VBP 2 units, B to VG 2 units, C to VBN 4 units |
 | XRS | beta_ref_rs | rppd_array, series | rppd 1u x 7.8u | Rs, 18 units |
 | XMIRROR | beta_ref_mirror | current_mirror, dummy ring | nmos 2u / 3u | A diode MB on VBN 4 units, B to TAIL 4 units, C to SINK 4 units |
-| XSTART | beta_ref_start | mos_array, dummy ring | nmos 2u / 3u | A pulls VBP down from KICK, B pulls KICK down from VBN |
+| XSTART | beta_ref_start | mos_array, dummy ring | nmos 2u / 3u | A with its gate on KICK pulls VBP down, B with its gate on VBN pulls KICK down |
 | XPULL | beta_ref_pull | mos_array, dummy ring | pmos 0.15u / 10u | four devices in series from VDD to KICK, gates on VSS |
 
-MB has the unit, the unit count and the 5 uA of the op-amp's design file
-(Sizing of the Miller op-amp), so M5 and M7 mirror it at 1.25 uA a unit.
+MB has the unit and the unit count of the op-amp's design file, which plans
+5 uA in it (Sizing of the Miller op-amp), so M5 and M7 mirror it at about
+1.25 uA a unit.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -37,9 +38,9 @@ The unit device and MB run in moderate inversion at long channels, with
 gm/Id of 17 and 15 at tt, 27 C, and the K device in weak inversion at an
 eighth of the unit's density, with 27.5. Rs drops 92 mV. These figures come
 from operating points at tt, 27 C that read the devices' gm and ids and the
-voltage across Rs by name, scratch decks not kept in the repository. So to
-first order a millivolt of threshold mismatch between the unit
-and the K device moves the current by about 1 % (DR-10).
+voltage across Rs by name, scratch decks not kept in the repository. To
+first order, a millivolt of threshold mismatch between the unit and the K
+device therefore moves the current by about 1 % (DR-10).
 
 ### Start-up
 
@@ -110,8 +111,8 @@ The least current at a temperature is 5 uA times the least bias scale with
 which the engine's model keeps the op-amp's 20 MHz row at every corner. The
 most is the current at which the op-amp as sized, at 16.85 uA of supply for
 each microamp of iref, draws the 150 uA of the supply row. The slow corner
-with wcs passives sets the least at every temperature, and the hot one most,
-because gm/Id falls as the silicon heats.
+with wcs passives sets the least at every temperature, and the least grows
+with temperature because gm/Id falls as the silicon heats.
 
 | Temperature | Least scale | Least uA | Most uA | Least simulated uA | Greatest simulated uA |
 |---|---|---|---|---|---|
@@ -126,7 +127,7 @@ beta_ref_current_hot hold these windows at every corner.
 
 We ran 300 fixed-seed mismatch samples at each end of the window, with
 `signoff sim signoff/opamp.toml bias --schematic --samples 300` at ff_bcs,
-125 C and at ss_wcs, -40 C, at the commit of the Rs length.
+125 C and at ss_wcs, -40 C, on the design of commit af47aae.
 
 | Corner | Nominal uA | Sigma uA | Sigma % | Extreme of 300 | Bound | Margin from nominal |
 |---|---|---|---|---|---|---|
@@ -134,9 +135,10 @@ We ran 300 fixed-seed mismatch samples at each end of the window, with
 | ss_wcs, -40 C | 3.09 | 0.121 | 3.9 | 2.76 | least 2.66 | 3.6 sigma |
 
 The length of the Rs unit sets where the nominal current falls in the
-window. We chose 7.8 um, between 8 um (2.9 sigma at the low end) and
-7.75 um (2.9 sigma at the high end), so that both ends keep about the same
-margin. The rows beta_ref_current_cold_mismatch and
+window. We chose 7.8 um between 8 um and 7.75 um, which would each leave
+2.9 sigma at one end, the low end for 8 um and the high end for 7.75 um,
+from nominal runs at those lengths and the sigmas above. At 7.8 um both ends
+keep about the same margin. The rows beta_ref_current_cold_mismatch and
 beta_ref_current_hot_mismatch each run 30 fixed-seed samples at these two
 points, and every sample must hold.
 
@@ -145,7 +147,7 @@ points, and every sample must hold.
 The bias_start bench releases the reference from the zero-current state and
 ramps its supply from 0 V, and prints the longer of the two times to within
 2 % of the live current. `signoff sim signoff/opamp.toml bias_start
---schematic --at temp=-40,27,125` at the Rs commit gave 0.096 to 0.124 us at
+--schematic --at temp=-40,27,125` on the design of commit af47aae gave 0.096 to 0.124 us at
 every corner and temperature, set each time by the release. The row
 beta_ref_start allows 2 us.
 
@@ -177,3 +179,5 @@ case is there (DR-2).
   schematic names, which an extracted netlist renumbers.
 - Mismatch samples were run only at the two window ends, and the start row
   runs without mismatch.
+- The TAIL and SINK copies draw about 10 uA at tt from whatever holds their
+  drains. How miller_opamp uses them is left to its schematic work.
