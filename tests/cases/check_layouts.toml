@@ -59,6 +59,14 @@ move = {unit = [2, 2], by = [2, 0]}
 spread_nm = 2
 fails = "centroid: devices A and B have centroids 2.0 nm apart"
 
+# Moved 2 nm in y, the unit device loses its wiring, and the check finds no
+# A gate at all
+[[case]]
+name = "centre_unit_moved_off_its_wiring"
+design = "check_centre.toml"
+move = {unit = [2, 2], by = [0, 2]}
+fails = "centroid: device A: 0 gates extracted, the pattern has 1"
+
 # One B unit of eight moved 9 nm puts the B centroid 1.125 nm off
 [[case]]
 name = "centre_ring_unit_past_one_dbu"
