@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from havic.sizing import ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
@@ -24,3 +26,8 @@ def cases():
 def kit_present():
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set; the tiler tests need the kit")
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return ngspice.corner("tt")

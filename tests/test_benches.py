@@ -18,11 +18,6 @@ STEP_CASES = tomllib.loads((CASES / "step_waveforms.toml").read_text())["case"]
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
-@pytest.fixture(scope="module")
-def tt():
-    return ngspice.corner("tt")
-
-
 # STEP BENCH ON WRITTEN WAVEFORMS
 
 def stand_in(points, path):

@@ -1,25 +1,24 @@
 import re
+import shutil
+import subprocess
 import tomllib
 
 import pytest
 
 from conftest import CASES, ROOT
+from havic.compiler import block
 from havic.errors import HavicError
 from havic.sizing import ngspice
 
 BIAS = ROOT / "benches" / "bias.spice"
 START = ROOT / "benches" / "bias_start.spice"
 CELL = ROOT / "netlists" / "beta_ref.spice"
+FAULT = ROOT / "tests" / "faults" / "startup_removed.patch"
 BIAS_FIGURES = ("iref_ua", "isink_ua", "vbn_mv", "idd_ua", "istart_ua", "icore_ua")
 START_FIGURES = ("start_us", "start_ramp_us", "start_release_us")
 LIVE_FIGURES = ("live_iref_ua", "live_vbn_mv", "live_idd_ua")
 WAVEFORMS = tomllib.loads((CASES / "start_waveforms.toml").read_text())
 STAND_INS = {"XLIVE": "live_case", "XRAMP": "ramp_case", "XRELEASE": "release_case"}
-
-
-@pytest.fixture(scope="module")
-def tt():
-    return ngspice.corner("tt")
 
 
 # BIAS BENCH ON KNOWN CURRENTS
@@ -152,12 +151,13 @@ def test_cell_starts_within_2_us(cell_start):
                                          cell_start["start_release_us"])
 
 
-def test_cell_without_its_start_up_branch_does_not_start_cold_and_slow(cell, tmp_path):
-    lines = cell.read_text().splitlines(keepends=True)
-    kept = [line for line in lines if line.split()[:1] not in (["XSTART"], ["XPULL"])]
-    assert len(lines) - len(kept) == 2
-    dut = tmp_path / "beta_ref_without_start_up.spice"
-    dut.write_text("".join(kept))
+def test_cell_without_its_start_up_branch_does_not_start_cold_and_slow(tmp_path):
+    # The netlist of the block file with sign-off's fault startup_removed applied
+    shutil.copytree(ROOT / "designs", tmp_path / "designs")
+    subprocess.run(["git", "apply", str(FAULT)], cwd=tmp_path, check=True)
+    dut = tmp_path / "beta_ref.spice"
+    dut.write_text(block.write(block.load(tmp_path / "designs" / "beta_ref.toml")))
+    assert "XSTART" not in dut.read_text() and "XPULL" not in dut.read_text()
     found = ngspice.run(START, dut, ngspice.corner("ss_wcs"), tmp_path / "run", temp=-40,
                         expect=LIVE_FIGURES)
     assert "start_us" not in found or found["start_us"] > 2
