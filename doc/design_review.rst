@@ -222,8 +222,9 @@ coverage entries names the issue that builds the part and fills the row in.
        Before layout the supply, loop, step and startup benches run with more
        samples at each row's worst corner, the current and bandwidth margins
        are sized from that spread, and the run is repeated after extraction.
-     - Not built yet. The six mismatch rows are in our copy of the
-       specification, each with a pending row of its own. The reference's
+     - The op-amp's part is not built yet. The six mismatch rows are in our
+       copy of the specification, each with a pending row of its own. The
+       reference's
        rows ``beta_ref_current_cold_mismatch`` and
        ``beta_ref_current_hot_mismatch`` hold 30 fixed-seed samples each at
        ss_wcs, -40 C and ff_bcs, 125 C, and 300 samples gave a sigma of 3.9 %
