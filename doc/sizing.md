@@ -60,8 +60,9 @@ has the load's current density times the mirror ratio.
 | phase margin at least 60 + 5 degrees | target | every corner |
 | DC gain at least 60 dB (DR-6) | target | every corner |
 
-The model's corners are the five corners of the specification at -40, 27
-and 125 C. The bias current is typical everywhere except at ss_wcs, -40 C
+The model's corners are the seven corners of the specification at -40, 27
+and 125 C, the low-supply crossings ff_bcs_lowvdd and ss_bcs_lowvdd among
+them. The results below come from `make size` with all seven. The bias current is typical everywhere except at ss_wcs, -40 C
 (0.6 times) and ff_bcs, 125 C (1.66 times), the architecture's planning
 figures until the reference is simulated.
 
@@ -78,7 +79,7 @@ typical supply current of DR-5.
 |---|---|---|
 | DC gain | 58.5 dB | 55.1 dB at ss_wcs, 125 C |
 | unity-gain frequency | 29.2 MHz | 19.8 MHz at ss_wcs, 125 C |
-| phase margin | 61.8 deg | 55.6 deg at ff_bcs, 125 C, bias x1.66 |
+| phase margin | 61.8 deg | 55.0 deg at ff_bcs_lowvdd, -40 C, bias x1 |
 | mirror doublet over crossover | 8.0 | 6.8 at ff_bcs, -40 C |
 | overshoot, small step | 4.3 % (second order 7.2 %) | |
 | p2, exact and time-constant estimate | -62.3 and -42.5 MHz | |
