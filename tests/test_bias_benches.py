@@ -14,7 +14,9 @@ BIAS = ROOT / "benches" / "bias.spice"
 START = ROOT / "benches" / "bias_start.spice"
 CELL = ROOT / "netlists" / "beta_ref.spice"
 FAULT = ROOT / "tests" / "faults" / "startup_removed.patch"
-BIAS_FIGURES = ("iref_ua", "isink_ua", "vbn_mv", "idd_ua", "istart_ua", "icore_ua")
+BIAS_FIGURES = ("iref_ua", "isink_ua", "vbn_mv", "vbc_mv", "idd_ua", "istart_ua", "icore_ua",
+                "oc_mv", "m7_margin_mv", "m7c_margin_mv", "icasc_low_ua", "icasc_ua",
+                "icasc_high_ua", "cascode_change_pct", "cascode_match_pct")
 START_FIGURES = ("start_us", "start_ramp_us", "start_release_us")
 LIVE_FIGURES = ("live_iref_ua", "live_vbn_mv", "live_idd_ua")
 WAVEFORMS = tomllib.loads((CASES / "start_waveforms.toml").read_text())
@@ -27,8 +29,8 @@ def test_bias_figures_match_the_known_currents(tt, tmp_path):
     # Hand values from the sources of the stand-in
     found = ngspice.run(BIAS, CASES / "beta_ref_known_currents.spice", tt, tmp_path,
                         expect=BIAS_FIGURES)
-    hand = {"iref_ua": 4, "isink_ua": 6, "vbn_mv": 310, "idd_ua": 9.65, "istart_ua": 0.15,
-            "icore_ua": 2.5}
+    hand = {"iref_ua": 4, "isink_ua": 6, "vbn_mv": 310, "vbc_mv": 615, "idd_ua": 9.65,
+            "istart_ua": 0.15, "icore_ua": 2.5}
     for name, value in hand.items():
         assert found[name] == pytest.approx(value, rel=1e-4), name
 
@@ -54,14 +56,17 @@ def pwl(points, unit):
     return "pwl(" + " ".join(f"{time}u {value}{unit}" for time, value in points) + ")"
 
 
-def stand_in(name, iref, vbn, idd, vbp=True):
+def stand_in(name, iref, vbn, idd, vbp=True, vbc=True):
     """A beta_ref stand-in whose TAIL current, VBN and supply current follow points."""
-    lines = [f".subckt {name} VDD VSS VBN TAIL SINK",
+    ports = "VDD VSS VBN VBC TAIL SINK" if vbc else "VDD VSS VBN TAIL SINK"
+    lines = [f".subckt {name} {ports}",
              f"ITAIL TAIL VSS {pwl(iref, 'u')}",
              f"IDD VDD VSS {pwl(idd, 'u')}",
              # VBN follows through a resistor, so that .ic can hold it until the release
              f"VDRIVE DRIVE VSS {pwl(vbn, 'm')}",
              "RDRIVE DRIVE VBN 1k"]
+    if vbc:
+        lines.append("RVBC VBC VSS 1meg")
     if vbp:
         lines.append("RVBP VBP VSS 1meg")
     return lines + [".ends"]
@@ -71,14 +76,16 @@ def stand_ins(case, path):
     live = {**WAVEFORMS["live"], **case.get("live", {})}
     steady = {key: [[0, value]] for key, value in live.items()}
     lines = stand_in("live_case", steady["iref_ua"], steady["vbn_mv"], steady["idd_ua"],
-                     vbp=case.get("no_vbp") != "live_case")
+                     vbp=case.get("no_vbp") != "live_case",
+                     vbc=case.get("no_vbc") != "live_case")
     for name in ("ramp", "release"):
         if case.get("drop") == f"{name}_case":
             continue
         lines += stand_in(f"{name}_case", case.get(name, WAVEFORMS["settled"][name]),
                           case.get(f"{name}_vbn", steady["vbn_mv"]),
                           case.get(f"{name}_idd", steady["idd_ua"]),
-                          vbp=case.get("no_vbp") != f"{name}_case")
+                          vbp=case.get("no_vbp") != f"{name}_case",
+                          vbc=case.get("no_vbc") != f"{name}_case")
     path.write_text("\n".join(lines) + "\n")
     return path
 

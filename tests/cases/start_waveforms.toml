@@ -311,7 +311,8 @@ absent = ["start_ramp_us", "start_release_us", "start_us"]
 
 # Stand-ins that must stop the run, with the runner's message and a line of
 # ngspice's log. drop leaves a stand-in out, no_vbp leaves one stand-in
-# without its VBP net, and a waveform may hold a garbled point.
+# without its VBP net, no_vbc gives one stand-in the ports of the reference
+# before VBC, and a waveform may hold a garbled point.
 
 [[broken]]
 name = "release_stand_in_missing"
@@ -342,3 +343,9 @@ name = "live_without_vbp"
 no_vbp = "live_case"
 message = "exit code 1"
 log = "Nodeset on non-existent node - xlive.vbp"
+
+[[broken]]
+name = "release_without_the_vbc_port"
+no_vbc = "release_case"
+message = "exit code 1"
+log = "Too many parameters for subcircuit type \"release_case\""
