@@ -21,6 +21,11 @@ START_FIGURES = ("start_us", "start_ramp_us", "start_release_us")
 LIVE_FIGURES = ("live_iref_ua", "live_vbn_mv", "live_idd_ua")
 WAVEFORMS = tomllib.loads((CASES / "start_waveforms.toml").read_text())
 STAND_INS = {"XLIVE": "live_case", "XRAMP": "ramp_case", "XRELEASE": "release_case"}
+COPIES = tomllib.loads((CASES / "cascode_copy_cases.toml").read_text())
+ROWS = {row["name"]: row for row in
+        tomllib.loads((ROOT / "signoff" / "opamp.toml").read_text())["spec"]}
+CASCODE_ROWS = {"cascode_change_pct": "beta_ref_cascode_change",
+                "cascode_match_pct": "beta_ref_cascode_match"}
 
 
 # BIAS BENCH ON KNOWN CURRENTS
@@ -33,6 +38,58 @@ def test_bias_figures_match_the_known_currents(tt, tmp_path):
             "istart_ua": 0.15, "icore_ua": 2.5}
     for name, value in hand.items():
         assert found[name] == pytest.approx(value, rel=1e-4), name
+
+
+# CASCODED COPY ON KNOWN CURRENTS
+
+def deck_with_copy(path, copy):
+    """A copy of the bias bench whose cascoded copy names a stand-in."""
+    lines = BIAS.read_text().splitlines(keepends=True)
+    copied = [line.replace(" cascode_copy\n", f" {copy}\n") if line.startswith("XCOPY ")
+              else line for line in lines]
+    assert sum(old != new for old, new in zip(lines, copied)) == 1
+    path.write_text("".join(copied))
+    return path
+
+
+def run_copy(case, corner, tmp_path):
+    copy = case.get("copy") or (f"cascode_copy_known icopy={case['icopy_ua']}u "
+                                f"rcopy={case['rcopy_mohm']}meg")
+    deck = deck_with_copy(tmp_path / BIAS.name, copy)
+    dut = tmp_path / "stand_ins.spice"
+    dut.write_text(f".include {CASES / 'beta_ref_known_currents.spice'}\n"
+                   f".include {CASES / 'cascode_copy_known.spice'}\n")
+    return ngspice.run(deck, dut, corner, tmp_path / "run", expect=BIAS_FIGURES)
+
+
+@pytest.mark.parametrize("case", COPIES["case"], ids=[case["name"] for case in COPIES["case"]])
+def test_cascode_figures_match_ohms_law(case, tt, tmp_path):
+    found = run_copy(case, tt, tmp_path)
+    levels = {"icasc_low_ua": 0.5, "icasc_ua": tt.params["vcm"], "icasc_high_ua": tt.vdd - 0.2}
+    hand = {name: case["icopy_ua"] + level/case["rcopy_mohm"] for name, level in levels.items()}
+    # ITAIL of the known-currents stand-in is 4 uA
+    hand["cascode_change_pct"] = 100*(hand["icasc_high_ua"]/hand["icasc_low_ua"] - 1)
+    hand["cascode_match_pct"] = 100*(hand["icasc_ua"]/4 - 1)
+    for name, value in hand.items():
+        assert found[name] == pytest.approx(value, rel=1e-5, abs=1e-5), name
+    for name, side in case["sides"].items():
+        row = ROWS[CASCODE_ROWS[name]]
+        assert row["figure"] == f"bias.{name}"
+        where = ("below" if found[name] < row["min"] else
+                 "above" if found[name] > row["max"] else "inside")
+        assert where == side, name
+    # Both devices sit alike on OC at 200 mV, so their margins differ by the
+    # levels alone, and M7's saturation voltage lies between 0 and OC
+    assert found["oc_mv"] == pytest.approx(200, rel=1e-6)
+    assert found["m7_margin_mv"] - found["m7c_margin_mv"] == pytest.approx(2*200 - 500, abs=1e-3)
+    assert 0 < found["oc_mv"] - found["m7_margin_mv"] < 200
+
+
+@pytest.mark.parametrize("case", COPIES["broken"],
+                         ids=[case["name"] for case in COPIES["broken"]])
+def test_broken_copy_stops_the_run(case, tt, tmp_path):
+    with pytest.raises(HavicError, match=case["message"]):
+        run_copy(case, tt, tmp_path)
 
 
 # START-UP BENCH ON WRITTEN WAVEFORMS
