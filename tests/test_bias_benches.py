@@ -194,12 +194,23 @@ def cell_start(cell, tt, tmp_path_factory):
 @pytest.mark.parametrize("name, low, high", [
     ("iref_ua", 4, 6),
     ("vbn_mv", 250, 400),
-    ("idd_ua", 8, 12),
+    ("vbc_mv", 500, 700),
+    ("idd_ua", 10, 15),
     ("istart_ua", 0, 0.5),
     ("icore_ua", 2, 3),
+    ("oc_mv", 200, 400),
+    ("m7_margin_mv", 50, 250),
+    ("m7c_margin_mv", 40, 150),
+    ("icasc_ua", 4, 6),
+    ("cascode_change_pct", 0, 1),
+    ("cascode_match_pct", -3, 3),
 ])
 def test_cell_bias_figures_are_in_the_expected_range(cell_bias, name, low, high):
     assert low < cell_bias[name] < high
+
+
+def test_cell_copy_current_lies_between_its_low_and_high_levels(cell_bias):
+    assert cell_bias["icasc_low_ua"] < cell_bias["icasc_ua"] < cell_bias["icasc_high_ua"]
 
 
 def test_bias_bench_finds_the_live_state_of_the_start_bench(cell_bias, cell_start):
