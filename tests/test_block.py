@@ -23,7 +23,7 @@ def subcircuits(text):
 
 def test_reference_ports_in_file_order():
     lines = written(BETA_REF).splitlines()
-    assert ".subckt beta_ref VDD VSS VBN TAIL SINK" in lines
+    assert ".subckt beta_ref VDD VSS VBN VBC TAIL SINK" in lines
 
 
 def test_reference_header_names_generator_and_source():
@@ -35,7 +35,7 @@ def test_reference_header_names_generator_and_source():
 def test_reference_writes_each_primitive_once_in_order_of_use():
     text = written(BETA_REF)
     cells = ["beta_ref_pair", "beta_ref_pmos", "beta_ref_rs", "beta_ref_mirror",
-             "beta_ref_start", "beta_ref_pull"]
+             "beta_ref_cascode", "beta_ref_start", "beta_ref_pull"]
     assert subcircuits(text) == cells + ["beta_ref"]
     for cell in cells:
         assert netlist.subcircuit(design.load(ROOT / "designs" / f"{cell}.toml")) in text
@@ -46,9 +46,10 @@ def test_reference_instances_follow_the_primitive_port_order():
     block_part = text[text.index(".subckt beta_ref "):]
     assert block_part.splitlines()[1:] == [
         "XPAIR VG VBP RS VSS beta_ref_pair",
-        "XPMOS VBP VG VBN VDD beta_ref_pmos",
+        "XPMOS VBP VG VBN VBC VDD beta_ref_pmos",
         "XRS RS VSS beta_ref_rs",
         "XMIRROR VBN TAIL SINK VSS beta_ref_mirror",
+        "XCASCODE VBC VBN VSS beta_ref_cascode",
         "XSTART VBP KICK VBN VSS beta_ref_start",
         "XPULL P1 VSS P2 P3 KICK VDD beta_ref_pull",
         ".ends",
