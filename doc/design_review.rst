@@ -1,19 +1,20 @@
 Design review findings
 ======================
 
-This is our table of the findings DR-1 to DR-10 of the design review. Each
+This is our table of the findings DR-1 to DR-16 of the design review. Each
 row gives the failing case, its severity, the fix that the architecture now
 carries, and the test or run that covers the fix. So far we have built the
 MOS unit-array compiler (patterns, netlister, tiler and guard rings), the
 diff_pair and current_mirror primitives on it, the cmim_array and rppd_array
-primitives, thirty-two cells, our centroid and guard-ring checks, our LU.b
+primitives, thirty-three cells, our centroid and guard-ring checks, our LU.b
 and wide-metal measurements, the device tables, the sizing engine and its
 comparison with ngspice on a core with an ideal bias, and the reference
-beta_ref on its schematic with its bias and start benches. DR-2, DR-3, DR-7,
-DR-8 and DR-9 are covered for the reference, and DR-1, DR-4, DR-5 and DR-6
-in the sizing model and the reference only.
-The parts that the other findings concern do not exist yet, so each of their
-coverage entries names the issue that builds the part and fills the row in.
+beta_ref on its schematic with its bias, cascode bias and start benches.
+DR-2, DR-3, DR-7, DR-8 and DR-9 are covered for the reference, DR-1, DR-4,
+DR-5 and DR-6 in the sizing model and the reference only, and DR-11 and
+DR-13 to DR-15 for the reference's part. The parts that the other findings
+concern do not exist yet, so each of their coverage entries says what is
+missing.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +127,10 @@ coverage entries names the issue that builds the part and fills the row in.
        -40 C, which leaves the op-amp 84.5 uA of typical total, and the rows
        ``beta_ref_current_cold``, ``_room`` and ``_hot`` hold the current in
        the window that ``havic window`` derives from the sized op-amp (Bias
-       reference note). The engine still runs at the planning bias, and
+       reference note). ``make scales`` writes the TAIL copy's and the
+       cascoded copy's scales at every corner and temperature to
+       havic/sizing/bias_scales.toml, at commit 1001f81 1.693 and 1.672 at
+       ff_bcs, 125 C. The engine still runs at the planning bias, and
        issue 11 holds the supply and loop rows over corners.
    * - DR-6
      - With M1, M2 and M7 at 0.5 um, the kit gives 58.4 dB at tt and 57.0 dB
@@ -233,3 +237,91 @@ coverage entries names the issue that builds the part and fills the row in.
        the supply, loop and step benches with at least 100 samples before
        layout. No issue yet runs the startup bench with the larger sample or
        repeats the samples after extraction.
+   * - DR-11
+     - The kit's lv NMOS reaches a gm/gds of only about 35 at 4 um (ss,
+       125 C, VDS 0.4 V). The sized core of commit 4b27020 in the loop bench,
+       bias scaled as the reference's growth, gives 54.0 dB at ss_wcs,
+       1.08 V, 125 C, so no length of M7 meets the 60 dB row.
+     - Misses a row
+     - M7C cascodes the output-stage sink with its gate on VBC from the
+       reference, M7C enters the sizing model, and the core is sized again
+       with the bias scale of every corner from the reference's simulation.
+     - The reference gives VBC (DR-13) and the bias bench's cascoded copy,
+       four 2u / 3u units each under one 2u / 0.75u M7C unit, changes by
+       0.61 to 0.90 % between its drain at 0.5 V and at VDD - 0.2 V over the
+       seven corners and three temperatures (Bias reference note, Operating
+       point). The sizing model has no M7C and the core is not sized again.
+       Each part that the re-sizing still owes has a
+       ``havic:sizing:cascode`` row in signoff/pending.
+   * - DR-12
+     - The comparison's planted swap of the rising and falling slew rates
+       passes, because the 100 mV step stays under both slew rates at the
+       design's Cc and at half of it.
+     - Weakens a check
+     - The slew rates are compared on a step large enough that both edges
+       slew, at half the design's Cc, and the planted swap must fail.
+     - Not covered. ``havic:miss:crosscheck_edges_swapped`` stays listed
+       until the re-sizing mends the comparison.
+   * - DR-13
+     - A 0.3u / 3u diode fed 2.49 uA gives a VBC that rises to 0.73 to
+       0.77 V at 125 C while VBN falls, which leaves M7C 21 to 72 mV under
+       its saturation voltage with OUT at 0.55 V at every hot corner.
+     - Weakens a check
+     - VBC from a replica, a device at M7C's density and length stacked on
+       a replica of M7 with its gate on VBN, so that node OC follows VBN. The
+       reference's own rows hold a cascoded copy of MB within 1 % between
+       its drain at 0.5 V and VDD - 0.2 V and within 3 % of the TAIL copy.
+     - XCASCODE, three 2u / 0.75u units as a diode from VBC to VBN, sits on
+       two units of MB's size and takes the core's current from the PMOS
+       mirror. It runs at two thirds of M7C's density, because at M7C's own
+       density the copy carried 3.16 to 3.25 % more than the TAIL copy at
+       ss_bcs_lowvdd, -40 C. The rows ``beta_ref_cascode_change`` and
+       ``beta_ref_cascode_match`` pass on the schematic at every corner and
+       temperature (0.90 % and -1.78 to +2.64 % at worst). Node OC keeps M7
+       37 mV above its saturation voltage at ff_bcs_lowvdd, 125 C, short of
+       the architecture's 50 mV, and M7C 27 mV at ss_bcs_lowvdd, 125 C (Bias
+       reference note, Cascode bias). Over 300 mismatch samples the match
+       row fails in 25 at ff_bcs, 125 C and 116 at ss_wcs, -40 C, from the
+       bench's two 4-unit copies (Bias reference note, Mismatch).
+   * - DR-14
+     - At ff_bcs, 1.32 V, 125 C the cascoded core with a VBC branch draws
+       147.1 to 150.6 uA before mismatch and 155 to 159 uA with 5.4 % for
+       it, because M7 grows 1.74 to 1.79 times where the TAIL copy grows
+       1.690, and the hot window row was set at 16.85 uA of block current
+       for each microamp of the reference.
+     - Misses a row
+     - The engine takes M7's scale from the cascoded copy on the real VBC,
+       counts the VBC branch, and holds the supply row at every corner with
+       3 sigma of the reference's mismatch. The window rows are derived
+       again from the re-sized core.
+     - The VBC branch draws 2.5 uA at tt, 27 C and the reference 20.8 uA in
+       all at ff_bcs, 125 C. With the replica's VBC the cascoded copy grows
+       1.672 times there, against 1.693 for the TAIL copy. ``make scales``
+       writes both scales at every corner and temperature to
+       havic/sizing/bias_scales.toml. The engine does not read that file yet,
+       the supply row is not held with the VBC branch, and the window rows
+       are the ones set on the uncascoded core. Each has a
+       ``havic:sizing:cascode`` row in signoff/pending.
+   * - DR-15
+     - With bcs passives at 1.08 V and 125 C, the cascoded core gives
+       59.9 dB and 54.7 degrees with ff devices and 59.9 dB and 55.0 degrees
+       with ss devices. The engine sized on five corners and could not see
+       these crossings.
+     - Misses a row
+     - ff_bcs_lowvdd and ss_bcs_lowvdd are corners of the specification at
+       -40, 27 and 125 C, and the engine sizes at all seven.
+     - Our copy of the specification holds both corners. Every beta_ref row
+       runs at all seven corners and passes on the schematic, and the
+       scale file covers them. ``havic size`` runs its model at all seven,
+       where the worst phase margin of the uncascoded design moves to
+       55.0 degrees at ff_bcs_lowvdd, -40 C. The core is not sized again
+       with M7C at the seven corners, and the crossings have not run on the
+       block.
+   * - DR-16
+     - At 7 Cc units and tt, 27 C, the falling edge slews at 21.1 V/us on a
+       0.2 V step against 27.7 V/us from I7 / (CL + Cc), and a 0.4 V step
+       takes M5 and M7C out of saturation at the hot corners.
+     - Minor
+     - The comparison states its step size, runs where both edges slew, and
+       fails when M5, M7 or M7C leaves saturation at either level.
+     - Not covered. The re-sizing mends the comparison.

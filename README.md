@@ -26,10 +26,10 @@ comes later.
 | device tables | gm/Id tables of sg13_lv_nmos and sg13_lv_pmos at five corners and three temperatures for the sizing engine, with their loader, `make tables` |
 | sizing engine | the op-amp's core sized from the tables for the least Cc, written to designs/miller_opamp.toml, `make size` |
 | comparison with ngspice | the engine's p2, nulling zero, mirror pole, phase margin, overshoot and falling slope against simulation at tt, `make crosscheck` |
-| beta_ref | the beta-multiplier reference with its start-up branch and the op-amp's NMOS bias diode, a block of six arrays, met on its schematic at every corner and temperature (design note Bias reference) |
+| beta_ref | the beta-multiplier reference with its start-up branch, the op-amp's NMOS bias diode and the cascode bias VBC from a replica of M7C, a block of seven arrays, met on its schematic at every corner and temperature (design note Bias reference) |
 | faults | centroid_broken, guard_ring_deleted and startup_removed, planted by sign-off |
 | benches | loop and step testbenches of the op-amp, bias and start-up testbenches of the reference, and the ngspice runner that runs them at a corner, tested on written waveforms and stand-ins |
-| cells | thirty-two in signoff/opamp.toml, the fourteen MOS arrays (two sizes of each kind and a sweep of unit sizes), two diff pairs, four current mirrors, three cmim arrays, three rppd arrays and the six arrays of the reference beta_ref |
+| cells | thirty-three in signoff/opamp.toml, the fourteen MOS arrays (two sizes of each kind and a sweep of unit sizes), two diff pairs, four current mirrors, three cmim arrays, three rppd arrays and the seven arrays of the reference beta_ref |
 
 Everything that is not built or not met yet is a row in signoff/pending, one
 row for each item. The stretch rows of the specification gate nothing, so
@@ -200,7 +200,7 @@ file, and maps every port of the cell to a net of the block.
 ```toml
 kit = "ihp-sg13g2"
 block = "beta_ref"
-ports = ["VDD", "VSS", "VBN", "TAIL", "SINK"]
+ports = ["VDD", "VSS", "VBN", "VBC", "TAIL", "SINK"]
 
 [instances.XRS]
 cell = "beta_ref_rs"
@@ -220,6 +220,17 @@ names that differ only in case, which SPICE takes as one. A block net on a
 single instance port is refused as a likely typo, unless that port joins two
 or more devices inside its MOS array. The series nodes P1 to P3 of
 beta_ref_pull are such ports, and beta_ref leaves them unconnected.
+
+The reference's ports, in the order of its block file:
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | supply | ground and every substrate tie |
+| VBN | output | gate voltage of the diode MB, for the op-amp's NMOS sinks |
+| VBC | output | gate voltage of the op-amp's output-stage cascode M7C |
+| TAIL | output | drain of a 4-unit copy of MB, standing for the op-amp's tail sink |
+| SINK | output | drain of a 4-unit copy of MB, standing for the op-amp's output-stage sink |
 
 ## Sizing engine
 
@@ -492,7 +503,7 @@ in tests/test_tables.py as an expected failure.
 The loop and step decks in benches/ instantiate `miller_opamp` by name with
 its ports in the order VDD VSS INP INN OUT, as a unity follower fed from
 {vdd} with INP at {vcm} and {cload} on OUT. The bias and bias_start decks
-instantiate `beta_ref` with its ports in the order VDD VSS VBN TAIL SINK, fed
+instantiate `beta_ref` with its ports in the order VDD VSS VBN VBC TAIL SINK, fed
 from {vdd}, with sources holding TAIL at 0.3 V and SINK at {vcm}, where the
 op-amp's tail node and its output in the follower would hold them. The decks
 carry no models, parameters or cells, which sign-off supplies. Each prints
@@ -503,8 +514,9 @@ behind it succeeded.
 |---|---|---|
 | loop | dc_gain_db, ugf_mhz, pm_deg | Middlebrook's double injection, a voltage and a current source between OUT and INN, AC from 0.1 Hz to 10 GHz at 100 points a decade |
 | step | overshoot_pct, settle_ns, and each edge's overshoot, settling time and slew | INP steps by vstep around vcm with 1 ns edges, rising at 50 ns and falling at 1050 ns, a 1 us window after each |
-| bias | iref_ua, isink_ua, vbn_mv, idd_ua, istart_ua, icore_ua | operating point without a nodeset, the currents into TAIL, SINK and VDD, the start-up branch's current after start and the core's unit-device branch |
-| bias_start | start_us, start_ramp_us, start_release_us, live_iref_ua, live_vbn_mv, live_idd_ua | an operating point of a live instance, then 12 us of transient with VDD ramped from 0 V in 1 us on a second instance and VBP and VBN released from VDD and 0 V on a third |
+| bias | iref_ua, isink_ua, vbn_mv, vbc_mv, idd_ua, istart_ua, icore_ua | operating point without a nodeset, the currents into TAIL, SINK and VDD, the start-up branch's current after start and the core's unit-device branch |
+| bias, cascoded copy | oc_mv, m7_margin_mv, m7c_margin_mv, icasc_low_ua, icasc_ua, icasc_high_ua, cascode_change_pct, cascode_match_pct | the same operating point with the copy's drain at 0.5 V, then two more with it at vcm and at VDD - 0.2 V |
+| bias_start | start_us, start_ramp_us, start_release_us, live_iref_ua, live_vbn_mv, live_idd_ua | an operating point of a live instance, then 12 us of transient with VDD ramped from 0 V in 1 us on a second instance and VBP, VBN and VBC released from VDD, 0 V and 0 V on a third |
 
 The loop bench takes the loop gain with the sign that gives negative
 feedback a phase of 0 at DC and prints nothing when the phase at 0.1 Hz is
@@ -528,8 +540,19 @@ PMOS and the NMOS that pulls VBP down, and icore_ua is the current of the
 core's unit device, each read from the device by its schematic name. An extracted netlist renumbers the devices, so there the
 deck stops on that line and prints no figure.
 
-The start bench guides its live instance with .nodeset and holds VBP and VBN
-of the released instance with .ic, without uic. The TAIL and SINK sources of
+The bias bench also holds a cascoded copy of MB for the op-amp's output
+stage, four 2u / 3u units with their gates on VBN, each under one 2u / 0.75u
+unit of M7C with its gate on VBC. The copy is a subcircuit of the deck
+itself, so its device names hold after extraction too. Its drain steps from
+0.5 V to vcm and to VDD - 0.2 V by `alter` between three operating points.
+oc_mv is the copy's node OC and m7_margin_mv and m7c_margin_mv each
+device's drain-source voltage above the model's vdss, all three with the
+drain at 0.5 V. cascode_change_pct is the copy's change from 0.5 V to
+VDD - 0.2 V in percent of its current at 0.5 V, and cascode_match_pct its
+current at vcm against iref_ua in percent of iref_ua.
+
+The start bench guides its live instance with .nodeset and holds VBP, VBN
+and VBC of the released instance with .ic, without uic. The TAIL and SINK sources of
 the ramped instance rise with VDD in proportion, so every node starts at
 0 V. Each case's figure is the time from the end of the ramp, or from the
 release, until the TAIL current stays within 2 % of the live value, and 0
@@ -574,3 +597,12 @@ benches on netlists/beta_ref.spice at tt, compares the bias bench's
 operating point with the start bench's live instance, and requires the cell
 without its start-up branch to print no start, or one over 2 us, at ss_wcs
 and -40 C.
+
+For the cascoded copy the test writes a copy of the bias deck whose XCOPY
+line names a stand-in from tests/cases/cascode_copy_known.spice, a current
+source beside a resistor, so that the copy's current at each drain level
+follows from Ohm's law. The cases in tests/cases/cascode_copy_cases.toml
+put the change and the match just past and just inside each limit of the
+rows beta_ref_cascode_change and beta_ref_cascode_match, on both sides. A
+stand-in without node OC or without one of the probed devices, and one
+whose current is zero at 0.5 V, must stop the run.

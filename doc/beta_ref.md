@@ -7,7 +7,10 @@ microamp. Two NMOS devices with a size ratio K = 8 share a PMOS mirror, and
 Rs sits in the source of the larger one. The unit device is diode connected
 on VG, and the PMOS diode on VBP sits on the K device's drain. A third PMOS
 branch of twice the core's current feeds the diode MB, which gives VBN, and
-two copies of MB stand for the op-amp's tail and output-stage sinks.
+two copies of MB stand for the op-amp's tail and output-stage sinks. A
+fourth branch, as large as the core's, feeds a replica of M7C that sits as a
+diode on VBN and gives VBC, the gate voltage of the op-amp's output-stage
+cascode.
 
 The block file designs/beta_ref.toml lists the instances and their nets, and
 `havic netlist` writes netlists/beta_ref.spice from it, every primitive as
@@ -16,21 +19,25 @@ its own subcircuit with one kit line a unit.
 | Instance | Cell | Primitive | Unit | Devices |
 |---|---|---|---|---|
 | XPAIR | beta_ref_pair | mos_array, centre pattern, dummy ring | nmos 4u / 2u, 2 fingers | A unit device in the centre of 3 x 3, B the K = 8 device around it |
-| XPMOS | beta_ref_pmos | current_mirror, dummy ring | pmos 2u / 2u | A diode on VBP 2 units, B to VG 2 units, C to VBN 4 units |
+| XPMOS | beta_ref_pmos | current_mirror, dummy ring | pmos 2u / 2u | A diode on VBP 2 units, B to VG 2 units, C to VBN 4 units, E to VBC 2 units |
 | XRS | beta_ref_rs | rppd_array, series | rppd 1u x 7.8u | Rs, 18 units |
-| XMIRROR | beta_ref_mirror | current_mirror, dummy ring | nmos 2u / 3u | A diode MB on VBN 4 units, B to TAIL 4 units, C to SINK 4 units |
+| XMIRROR | beta_ref_mirror | current_mirror, dummy ring | nmos 2u / 3u | A diode MB on VBN 4 units, B to TAIL 4 units, C to SINK 4 units, E the replica of M7 on VBN 2 units |
+| XCASCODE | beta_ref_cascode | mos_array, dummy ring | nmos 2u / 0.75u | A the replica of M7C, a diode from VBC to VBN, 3 units |
 | XSTART | beta_ref_start | mos_array, dummy ring | nmos 2u / 3u | A with its gate on KICK pulls VBP down, B with its gate on VBN pulls KICK down |
 | XPULL | beta_ref_pull | mos_array, dummy ring | pmos 0.15u / 10u | four devices in series from VDD to KICK, gates on VSS |
 
 MB has the unit and the unit count of the op-amp's design file, which plans
 5 uA in it (Sizing of the Miller op-amp), so M5 and M7 mirror it at about
-1.25 uA a unit.
+1.25 uA a unit. The replica's current joins MB's on VBN, and its two units
+of MB's size keep the density on VBN as it was, so VBN moved by less than
+1 mV when the VBC branch was added.
 
 | Port | Direction | Description |
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground and every substrate tie |
 | VBN | output | gate voltage of MB, for the op-amp's NMOS sinks |
+| VBC | output | gate voltage of the op-amp's output-stage cascode M7C |
 | TAIL | output | drain of a 4-unit copy of MB, standing for the op-amp's tail sink |
 | SINK | output | drain of a 4-unit copy of MB, standing for the op-amp's output-stage sink |
 
@@ -50,59 +57,170 @@ current from VBP. That turns the PMOS mirror on, VBN rises, B pulls KICK to
 a few millivolts and A turns off. After start the branch draws only the
 chain's current of 0.08 to 0.26 uA.
 
+## Cascode bias
+
+M7C sits between OUT and M7 with its gate on VBC (architecture, Operating
+point). VBC must hold node OC, the drain of M7, high enough to keep M7
+saturated and low enough to keep M7C saturated with OUT at 0.5 V, at every
+corner. A plain diode cannot, because its voltage rises with heat while VBN
+falls (DR-13).
+
+E in XPMOS sends the core's current, 2.5 uA at tt, 27 C, into XCASCODE, three
+units of M7C's size wired as a diode from VBC to VBN. The current leaves
+through VBN into MB and into E in XMIRROR, two units of MB's size that stand
+for M7 under the replica. VBC is therefore VBN plus the gate-source voltage
+of an M7C unit at the replica's density, and node OC in the output stage
+sits that voltage less M7C's own below VBC. Both devices carry the same body
+bias, so OC follows VBN over process and temperature.
+
+The replica of M7 has its drain on VBN rather than on a node of its own. A
+free node would sit wherever M7's output conductance balances the feed
+against the replica's current. In a copy of the netlist with that node left
+free, 25 nA more into it (1 % of the feed) raised it by 20 mV at tt, 27 C,
+and it sat 21 mV under VBN without the extra current, because the feed's
+PMOS sees a different drain voltage from MB's.
+
+### Density and length
+
+The bias bench holds a cascoded copy of MB, four 2u / 3u units each under
+one M7C unit, for the output stage. Its rows ask for a change of at most 1 %
+between its drain at 0.5 V and at VDD - 0.2 V, and for a current at vcm
+within 3 % of the TAIL copy's at 0.3 V. We ran the bias bench at the seven
+corners and three temperatures on edited copies of the netlist and the
+bench of commit 1001f81, with M7C's length and the replica's unit count
+changed. These were scratch runs, not kept in the repository.
+
+| M7C unit | Replica units | Worst change | Worst match | Least M7 margin | Least M7C margin |
+|---|---|---|---|---|---|
+| 2u / 0.5u | 2, M7C's density | 1.001 % | 3.16 % | 57 mV | 15 mV |
+| 2u / 0.5u | 3 | 0.998 % | 2.62 % | 40 mV | 33 mV |
+| 2u / 0.75u | 2, M7C's density | 0.904 % | 3.22 % | 57 mV | -7 mV |
+| 2u / 0.75u | 3 | 0.902 % | 2.64 % | 37 mV | 27 mV |
+| 2u / 1u | 2, M7C's density | 0.843 % | 3.25 % | 57 mV | 0 mV |
+
+The margins are node OC above M7's saturation voltage, and OUT at 0.5 V
+above node OC plus M7C's, both as the kit's model reports vdss. The worst
+change falls at ff_bcs, -40 C, the worst match at ss_bcs_lowvdd, -40 C, the
+least M7 margin at ff_bcs_lowvdd, 125 C and the least M7C margin at
+ss_bcs_lowvdd, 125 C, in every line.
+
+At M7C's own density the copy carries more than 3 % above the TAIL copy at
+ss_bcs_lowvdd, -40 C. VBN is 367 mV there, so the TAIL copy's drain sits
+67 mV under MB's while the copy's sits near VBN, and the kit's NMOS output
+conductance turns the difference into current. At 0.5 um the change misses
+1 % at ff_bcs, -40 C. We therefore take M7C's unit at 2u / 0.75u and run the
+replica at two thirds of M7C's density, which lowers node OC by about
+20 mV. That leaves M7 37 mV above its saturation voltage at ff_bcs_lowvdd,
+125 C, short of the 50 mV that the architecture asks. In every line of the
+table, the replica density that buys match margin at the slow cold corner
+costs M7 margin at the fast hot one, and no line meets both the rows and
+50 mV. The re-sizing takes M7C as one 2u / 0.75u unit for each M7 unit, and
+its pending rows carry the M7 margin.
+
 ## Operating point
 
-The figures come from `signoff sim signoff/opamp.toml bias --schematic --at
-temp=-40,27,125` at commit 08de81c. iref is the current into TAIL held at
-0.3 V, isink the current into SINK held at vcm, core the unit device's
-branch, and idd the block's current from VDD.
+The figures come from `signoff sim signoff/opamp.toml bias --schematic
+--samples 0 --corner tt,ss_wcs,ff_bcs,sf,fs,ff_bcs_lowvdd,ss_bcs_lowvdd
+--at temp=-40,27,125` at commit 1001f81. iref is the current into TAIL held
+at 0.3 V, isink the current into SINK held at vcm, core the unit device's
+branch, and idd the block's current from VDD, the VBC branch included.
 
 | Corner | Temp | iref uA | isink uA | core uA | start-up uA | idd uA | VBN mV |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 3.80 | 4.35 | 1.92 | 0.19 | 7.84 | 325 |
-| tt | 27 | 4.96 | 5.55 | 2.49 | 0.14 | 10.08 | 310 |
-| tt | 125 | 6.96 | 7.57 | 3.47 | 0.13 | 13.95 | 293 |
-| ss_wcs | -40 | 3.09 | 3.58 | 1.60 | 0.11 | 6.48 | 356 |
-| ss_wcs | 27 | 4.09 | 4.61 | 2.08 | 0.09 | 8.40 | 339 |
-| ss_wcs | 125 | 5.78 | 6.33 | 2.91 | 0.08 | 11.67 | 317 |
-| ff_bcs | -40 | 4.61 | 5.24 | 2.30 | 0.26 | 9.40 | 295 |
-| ff_bcs | 27 | 5.98 | 6.64 | 2.97 | 0.21 | 12.02 | 283 |
-| ff_bcs | 125 | 8.39 | 9.08 | 4.16 | 0.20 | 16.71 | 271 |
-| sf | -40 | 3.77 | 4.33 | 1.93 | 0.20 | 7.89 | 345 |
-| sf | 27 | 4.94 | 5.54 | 2.51 | 0.16 | 10.14 | 330 |
-| sf | 125 | 6.93 | 7.55 | 3.49 | 0.13 | 14.01 | 314 |
-| fs | -40 | 3.81 | 4.37 | 1.91 | 0.17 | 7.79 | 305 |
-| fs | 27 | 4.98 | 5.57 | 2.48 | 0.13 | 10.01 | 290 |
-| fs | 125 | 6.98 | 7.60 | 3.46 | 0.13 | 13.89 | 273 |
+| tt | -40 | 3.78 | 4.33 | 1.92 | 0.19 | 9.74 | 324 |
+| tt | 27 | 4.95 | 5.54 | 2.49 | 0.14 | 12.54 | 310 |
+| tt | 125 | 6.94 | 7.56 | 3.47 | 0.13 | 17.39 | 292 |
+| ss_wcs | -40 | 3.07 | 3.55 | 1.60 | 0.11 | 8.04 | 356 |
+| ss_wcs | 27 | 4.07 | 4.59 | 2.08 | 0.09 | 10.45 | 338 |
+| ss_wcs | 125 | 5.76 | 6.31 | 2.91 | 0.08 | 14.55 | 317 |
+| ff_bcs | -40 | 4.59 | 5.23 | 2.30 | 0.26 | 11.68 | 295 |
+| ff_bcs | 27 | 5.97 | 6.63 | 2.97 | 0.21 | 14.97 | 283 |
+| ff_bcs | 125 | 8.38 | 9.07 | 4.16 | 0.20 | 20.84 | 271 |
+| sf | -40 | 3.75 | 4.30 | 1.93 | 0.20 | 9.78 | 345 |
+| sf | 27 | 4.92 | 5.51 | 2.51 | 0.16 | 12.62 | 330 |
+| sf | 125 | 6.92 | 7.54 | 3.49 | 0.13 | 17.47 | 313 |
+| fs | -40 | 3.80 | 4.35 | 1.91 | 0.17 | 9.68 | 305 |
+| fs | 27 | 4.96 | 5.55 | 2.48 | 0.13 | 12.46 | 290 |
+| fs | 125 | 6.97 | 7.58 | 3.46 | 0.13 | 17.32 | 273 |
+| ff_bcs_lowvdd | -40 | 4.28 | 4.88 | 2.14 | 0.16 | 10.80 | 291 |
+| ff_bcs_lowvdd | 27 | 5.59 | 6.22 | 2.78 | 0.13 | 13.95 | 278 |
+| ff_bcs_lowvdd | 125 | 7.88 | 8.55 | 3.91 | 0.14 | 19.55 | 265 |
+| ss_bcs_lowvdd | -40 | 3.85 | 4.41 | 2.01 | 0.11 | 10.09 | 367 |
+| ss_bcs_lowvdd | 27 | 5.10 | 5.71 | 2.63 | 0.09 | 13.16 | 353 |
+| ss_bcs_lowvdd | 125 | 7.24 | 7.88 | 3.69 | 0.08 | 18.42 | 339 |
 
-From tt, 27 C the current grows 1.690 times at ff_bcs, 1.32 V, 125 C and
-falls to 0.623 at ss_wcs, 1.08 V, -40 C. Taken one step at a time at tt, the
+From tt, 27 C the TAIL copy grows 1.693 times at ff_bcs, 1.32 V, 125 C and
+falls to 0.620 at ss_wcs, 1.08 V, -40 C. Taken one step at a time at tt, the
 heat from 27 to 125 C gives 1.40, the supply of 1.32 V 1.03, the bcs
-resistor 1.13 and the ff devices 1.04. VBN stays at 271 mV or more, about
-twice 4 UT at 125 C.
+resistor 1.13 and the ff devices 1.04 (runs of commit 08de81c, before the
+VBC branch). VBN stays at 265 mV or more, about twice 4 UT at 125 C.
 
-The copy at vcm carries 8 to 16 % more than the copy at 0.3 V, because of
-its larger drain voltage, the kit's NMOS output conductance that DR-6 also
-meets. M7 sits at vcm in the follower, so the op-amp's output stage draws
-that much more than its design file's 63.75 uA, while M5 near 0.33 V
-follows the TAIL copy.
+The cascoded copy, with the same runs:
+
+| Corner | Temp | VBC mV | OC mV | M7 margin mV | M7C margin mV | icasc uA | change % | match % |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 660 | 307 | 196 | 98 | 3.80 | 0.84 | 0.57 |
+| tt | 27 | 608 | 290 | 145 | 89 | 4.93 | 0.82 | -0.27 |
+| tt | 125 | 535 | 270 | 67 | 69 | 6.88 | 0.76 | -0.90 |
+| ss_wcs | -40 | 736 | 335 | 228 | 72 | 3.14 | 0.74 | 2.27 |
+| ss_wcs | 27 | 680 | 316 | 176 | 66 | 4.11 | 0.72 | 0.97 |
+| ss_wcs | 125 | 600 | 291 | 95 | 51 | 5.75 | 0.66 | -0.14 |
+| ff_bcs | -40 | 588 | 280 | 165 | 124 | 4.55 | 0.90 | -0.88 |
+| ff_bcs | 27 | 540 | 265 | 116 | 112 | 5.89 | 0.87 | -1.32 |
+| ff_bcs | 125 | 477 | 251 | 40 | 85 | 8.25 | 0.86 | -1.55 |
+| sf | -40 | 706 | 325 | 215 | 80 | 3.81 | 0.86 | 1.58 |
+| sf | 27 | 654 | 308 | 163 | 71 | 4.95 | 0.83 | 0.56 |
+| sf | 125 | 583 | 288 | 84 | 50 | 6.90 | 0.77 | -0.24 |
+| fs | -40 | 616 | 289 | 179 | 116 | 3.78 | 0.82 | -0.40 |
+| fs | 27 | 564 | 272 | 128 | 107 | 4.91 | 0.80 | -1.08 |
+| fs | 125 | 491 | 252 | 50 | 87 | 6.86 | 0.76 | -1.55 |
+| ff_bcs_lowvdd | -40 | 582 | 276 | 164 | 128 | 4.24 | 0.64 | -1.07 |
+| ff_bcs_lowvdd | 27 | 532 | 261 | 114 | 117 | 5.50 | 0.61 | -1.53 |
+| ff_bcs_lowvdd | 125 | 466 | 245 | 37 | 92 | 7.74 | 0.61 | -1.78 |
+| ss_bcs_lowvdd | -40 | 755 | 345 | 234 | 60 | 3.95 | 0.70 | 2.64 |
+| ss_bcs_lowvdd | 27 | 706 | 328 | 182 | 51 | 5.18 | 0.67 | 1.47 |
+| ss_bcs_lowvdd | 125 | 638 | 310 | 104 | 27 | 7.28 | 0.61 | 0.54 |
+
+VBC runs from 466 mV at ff_bcs_lowvdd, 125 C to 755 mV at ss_bcs_lowvdd,
+-40 C. The uncascoded SINK copy at vcm carries 8 to 16 % more than the
+TAIL copy at 0.3 V, from the kit's NMOS output conductance. The cascoded
+copy at vcm stays within -1.78 and +2.64 % of the TAIL copy, so an output
+stage under M7C follows the reference as the TAIL copy does. Its drain
+moved from 0.5 V to VDD - 0.2 V changes it by 0.61 to 0.90 %.
 
 ## Budget for the op-amp
 
-With the simulated growth of 1.690 and 5 % for mismatch, the op-amp's
-typical total may be at most 150 uA / (1.05 x 1.690) = 84.5 uA, reference
-and start-up included. The sized design counts 84.25 uA, and fits.
+The VBC branch adds 2.5 uA at tt, 27 C and 4.1 uA at ff_bcs, 125 C, where
+the reference now draws 20.8 uA. M7 under M7C grows 1.672 times from tt,
+27 C to ff_bcs, 1.32 V, 125 C, a little less than the TAIL copy's 1.693, where
+a plain M7 at vcm drew 8 to 16 % more than its design file counts. The
+re-sizing reads these scales from the scale file below and sizes the core
+again with M7C, so the budget of 150 uA at every corner is its to hold
+(DR-14).
 
-Counting M7 at the SINK copy's current, which the design file does not, the
-op-amp with this reference would draw about 149 uA at ff_bcs, 125 C before
-mismatch, from the table above (16.7 uA here, 2 x 8.39 uA in M5 and
-12.75 x 9.08 uA in M7). That leaves no room for the 1.8 % sigma below, so
-the op-amp's schematic work must take current out of M7 or raise its
-output resistance. The supply rows are judged on the whole block.
+## Bias scales
 
-The sizing engine still holds the architecture's planning scales of 0.6 at
-ss_wcs, -40 C and 1.66 at ff_bcs, 125 C, and 1 elsewhere, where the
-simulation gives 0.623, 1.690 and, at ss_wcs, 125 C, 1.164.
+`make scales` runs the bias bench through `signoff sim` at the seven corners
+and three temperatures and writes havic/sizing/bias_scales.toml. Each scale
+is a copy's current over its current at tt, 27 C. M5 takes the TAIL copy's
+scale and M7 the cascoded copy's at vcm. The file in the repository was
+written on the circuit of commit 1001f81, and its currents agree with the
+operating-point tables above.
+
+| Corner | TAIL -40 C | TAIL 27 C | TAIL 125 C | Cascoded -40 C | Cascoded 27 C | Cascoded 125 C |
+|---|---|---|---|---|---|---|
+| tt | 0.764 | 1 | 1.403 | 0.770 | 1 | 1.394 |
+| ss_wcs | 0.620 | 0.822 | 1.164 | 0.636 | 0.833 | 1.165 |
+| ff_bcs | 0.929 | 1.206 | 1.693 | 0.923 | 1.194 | 1.672 |
+| sf | 0.758 | 0.996 | 1.399 | 0.772 | 1.004 | 1.399 |
+| fs | 0.768 | 1.003 | 1.409 | 0.767 | 0.995 | 1.390 |
+| ff_bcs_lowvdd | 0.866 | 1.130 | 1.594 | 0.859 | 1.115 | 1.570 |
+| ss_bcs_lowvdd | 0.778 | 1.032 | 1.464 | 0.800 | 1.050 | 1.476 |
+
+The cascoded copy grows a little less than the TAIL copy at the fast
+corners and a little more at the slow ones, by at most 2.9 %, at
+ss_bcs_lowvdd, -40 C. The planning scales of the sizing engine, 0.6 and
+1.66, lie 3 % under the least and 2 % under the greatest of these.
 
 ## Window
 
@@ -116,12 +234,15 @@ with temperature because gm/Id falls as the silicon heats.
 
 | Temperature | Least scale | Least uA | Most uA | Least simulated uA | Greatest simulated uA |
 |---|---|---|---|---|---|
-| -40 C | 0.5315 | 2.66 | 8.90 | 3.09 | 4.61 |
-| 27 C | 0.7080 | 3.54 | 8.90 | 4.09 | 5.98 |
-| 125 C | 1.0141 | 5.08 | 8.90 | 5.78 | 8.39 |
+| -40 C | 0.5315 | 2.66 | 8.90 | 3.07 | 4.59 |
+| 27 C | 0.7080 | 3.54 | 8.90 | 4.07 | 5.97 |
+| 125 C | 1.0141 | 5.08 | 8.90 | 5.76 | 8.38 |
 
-The rows beta_ref_current_cold, beta_ref_current_room and
-beta_ref_current_hot hold these windows at every corner.
+The window comes from the engine run over the five corners of the earlier
+specification, and the simulated currents from the operating-point runs
+above over all seven. The rows beta_ref_current_cold, beta_ref_current_room
+and beta_ref_current_hot hold these windows at every corner. The re-sizing
+derives them again from the cascoded core.
 
 ## Mismatch
 
@@ -142,34 +263,57 @@ keep about the same margin. The rows beta_ref_current_cold_mismatch and
 beta_ref_current_hot_mismatch each run 30 fixed-seed samples at these two
 points, and every sample must hold.
 
+The cascode rows ran with the same command at commit 1001f81, the figures
+of each sample read from its log.
+
+| Corner | Figure | Nominal | Mean | Sigma | Extreme of 300 | Limit | Samples outside | Margin from nominal |
+|---|---|---|---|---|---|---|---|---|
+| ff_bcs, 125 C | change | 0.861 % | 0.863 % | 0.008 % | 0.888 % | 1 % | 0 | 18 sigma |
+| ss_wcs, -40 C | change | 0.740 % | 0.740 % | 0.006 % | 0.757 % | 1 % | 0 | 41 sigma |
+| ff_bcs, 125 C | match | -1.55 % | -1.54 % | 1.08 % | -4.96 % | -3 % | 25 | 1.3 sigma |
+| ss_wcs, -40 C | match | 2.27 % | 2.35 % | 2.50 % | 8.87 % | 3 % | 116 | 0.3 sigma |
+
+The change row keeps its margin over mismatch, because both of its
+currents come from the same devices. The match row does not. It compares
+two separate 4-unit copies of 2u / 3u, whose currents differ by 1.1 % sigma
+hot and 2.5 % sigma cold, where the devices run deeper in weak inversion.
+That spread belongs to the bench's two copies. The op-amp's M7 has 51
+units and mirrors MB with its replica, six units, so its own current
+spreads with MB as M5's does. Over the same samples node OC moved by
+2.5 mV sigma and VBC by 3.1 to 3.2 mV sigma, and M7 kept at least 32 mV
+above its saturation voltage at ff_bcs, 125 C.
+
 ## Start
 
-The bias_start bench releases the reference from the zero-current state and
-ramps its supply from 0 V, and prints the longer of the two times to within
-2 % of the live current. `signoff sim signoff/opamp.toml bias_start
---schematic --at temp=-40,27,125` on the design of commit af47aae gave 0.096 to 0.124 us at
-every corner and temperature, set each time by the release. The row
-beta_ref_start allows 2 us.
+The bias_start bench releases the reference from the zero-current state, VBP
+at VDD and VBN and VBC at 0 V, and ramps its supply from 0 V, and prints the
+longer of the two times to within 2 % of the live current. `signoff sim
+signoff/opamp.toml bias_start --schematic --samples 0 --corner
+tt,ss_wcs,ff_bcs,sf,fs,ff_bcs_lowvdd,ss_bcs_lowvdd --at temp=-40,27,125` at
+commit 1001f81 gave 0.111 to 0.140 us at every corner and temperature, set
+each time by the release. The row beta_ref_start allows 2 us.
 
-We ran the same command on a copy with the fault startup_removed applied,
-which leaves XSTART and XPULL out.
+We ran the same command on a copy of that commit with the fault
+startup_removed applied, which leaves XSTART and XPULL out.
 
 | Corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | dead, voided | starts by leakage, 4.94 us | 0.35 us |
-| ss_wcs | dead, voided | dead, voided | 0.67 us |
-| ff_bcs | dead, voided | starts by leakage, 1.40 us | 0.22 us |
-| sf | dead, voided | starts by leakage, 7.39 us | 0.40 us |
-| fs | dead, voided | starts by leakage, 3.29 us | 0.31 us |
+| tt | dead, voided | starts by leakage, 5.60 us | 0.40 us |
+| ss_wcs | dead, voided | dead, voided | 0.76 us |
+| ff_bcs | dead, voided | starts by leakage, 1.59 us | 0.25 us |
+| sf | dead, voided | starts by leakage, 8.35 us | 0.46 us |
+| fs | dead, voided | starts by leakage, 3.73 us | 0.35 us |
+| ff_bcs_lowvdd | dead, voided | starts by leakage, 1.78 us | 0.26 us |
+| ss_bcs_lowvdd | dead, voided | dead, voided | 0.74 us |
 
 The zero-current state holds for the whole 12 us run at every corner at
--40 C and at ss_wcs, 27 C, and the fault fails the row at each of them. At
-27 C the junction leakage starts the other corners, after 1.4 to 7.4 us,
-and at 125 C within 0.7 us, so there the zero-current state does not
-persist. The fault passes the 2 us row at ff_bcs, 27 C and at every corner at
-125 C. The power-up ramp alone starts the reference without its branch at
-every corner, after up to 5.4 us at ss_wcs, -40 C, which is why the release
-case is there (DR-2).
+-40 C and at both slow corners at 27 C, and the fault fails the row at each
+of them. At 27 C the junction leakage starts the other corners, after 1.6 to
+8.4 us, and at 125 C within 0.8 us, so there the zero-current state does not
+persist. The fault passes the 2 us row at both fast corners at 27 C and at
+every corner at 125 C. The power-up ramp alone starts the reference without
+its branch at every corner, after up to 7.7 us at the slow corners at
+-40 C, which is why the release case is there (DR-2).
 
 ## Not covered
 
@@ -179,5 +323,13 @@ case is there (DR-2).
   schematic names, which an extracted netlist renumbers.
 - Mismatch samples were run only at the two window ends, and the start row
   runs without mismatch.
+- Over mismatch the match row fails in 25 of 300 samples at ff_bcs, 125 C
+  and 116 of 300 at ss_wcs, -40 C, from the spread between the bench's two
+  4-unit copies. No mismatch row holds it.
+- Node OC keeps M7 37 mV above its saturation voltage at ff_bcs_lowvdd,
+  125 C, short of the architecture's 50 mV.
+- The op-amp's M7C is not built. Its unit of 2u / 0.75u, one for each M7
+  unit, is what the bench's copy and the replica assume, and the re-sizing
+  must keep it or derive VBC again.
 - The TAIL and SINK copies draw about 10 uA at tt from whatever holds their
   drains. How miller_opamp uses them is left to its schematic work.
