@@ -8,7 +8,7 @@ DESIGNS := $(filter-out $(SIZED) $(BLOCKS),$(wildcard designs/*.toml))
 CELLS := $(notdir $(DESIGNS:.toml=))
 BLOCK_CELLS := $(notdir $(BLOCKS:.toml=))
 
-.PHONY: all layouts netlists block-netlists check-layout rules tables size window crosscheck signoff test clean
+.PHONY: all layouts netlists block-netlists check-layout rules tables size window scales crosscheck signoff test clean
 
 all: layouts
 
@@ -51,6 +51,10 @@ size: tables
 # The reference current's window from the sized op-amp's budget
 window: tables
 	$(HAVIC) window --design designs/miller_opamp.toml
+
+# Bias scales of M5 and M7 from the bias bench at every corner and temperature
+scales: $(VENV)/installed
+	$(HAVIC) scales --out havic/sizing/bias_scales.toml
 
 crosscheck: tables
 	$(HAVIC) crosscheck --design designs/miller_opamp.toml --out build/crosscheck

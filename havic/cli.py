@@ -3,7 +3,7 @@ import argparse
 from havic.checks import check_layout
 from havic.compiler import block, build
 from havic.rules import measure
-from havic.sizing import crosscheck, engine, tables, window
+from havic.sizing import crosscheck, engine, scales, tables, window
 
 
 def main(argv=None):
@@ -47,9 +47,15 @@ def main(argv=None):
     bounds.add_argument("--design", default="designs/miller_opamp.toml")
     bounds.add_argument("--tables", default="build/tables")
     bounds.add_argument("--targets", default=str(engine.TARGETS))
+    scale = commands.add_parser(
+        "scales", help="the bias scales of M5 and M7 from the bias bench at every corner")
+    scale.add_argument("--out", default=str(scales.SCALES))
+    scale.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     if args.command == "window":
         return window.run(args.design, args.tables, args.targets)
+    if args.command == "scales":
+        return scales.run(args.out, args.jobs)
     if args.command == "netlist":
         return block.run(args.blocks, args.out)
     if args.command == "size":
