@@ -56,7 +56,7 @@ def check_exit(returncode, stdout, stderr):
     """Refuse every exit of signoff sim but a clean one or one for missed rows.
 
     signoff sim exits 1 when a row misses, and --at judges every row of the
-    bench at all three temperatures, so the room and hot current rows miss at
+    bench at all three temperatures, so the 125 C current row misses at
     -40 C on every run. Exit 1 is taken only when each row line says met or
     missed, since a voided run leaves its rows not measured.
     """

@@ -26,6 +26,7 @@ comes later.
 | device tables | gm/Id tables of sg13_lv_nmos and sg13_lv_pmos at five corners and three temperatures for the sizing engine, with their loader, `make tables` |
 | sizing engine | the op-amp's core sized from the tables for the least Cc, written to designs/miller_opamp.toml, `make size` |
 | comparison with ngspice | the engine's p2, nulling zero, mirror pole, phase margin, overshoot and falling slope against simulation at tt, `make crosscheck` |
+| bias scales | the TAIL copy's and the cascoded copy's currents from the bias bench at every corner and temperature, as M5's and M7's scales against tt, 27 C, written to havic/sizing/bias_scales.toml, `make scales` |
 | beta_ref | the beta-multiplier reference with its start-up branch and the op-amp's NMOS bias diode, a block of six arrays, met on its schematic at every corner and temperature (design note Bias reference) |
 | faults | centroid_broken, guard_ring_deleted and startup_removed, planted by sign-off |
 | benches | loop and step testbenches of the op-amp, bias and start-up testbenches of the reference, and the ngspice runner that runs them at a corner, tested on written waveforms and stand-ins |
@@ -75,6 +76,11 @@ Print the window of the reference current that the sized op-amp allows at
 each temperature:
 
     make window
+
+Write the bias scales of M5 and M7 at every corner and temperature from the
+bias bench into havic/sizing/bias_scales.toml:
+
+    make scales
 
 These commands set up `.venv` with the Python packages the project imports on
 first use. `make` alone builds the layouts into build/gds and the netlists into
@@ -240,6 +246,18 @@ rows, the least bias scale with which the model keeps the 20 MHz row at every
 corner, and the reference current at which the op-amp's supply reaches the
 150 uA row. The reference's current rows take their limits from it (Bias
 reference note, Window).
+
+`havic scales` runs the bias bench on the reference's schematic through
+`signoff sim` at the corners of signoff/opamp.limits.toml and at -40, 27 and
+125 C. M5 takes its scale from iref_ua, the TAIL copy's current, and M7 from
+icasc_ua, the cascoded copy's current with its drain at vcm. Each scale is
+the current over its value at tt, 27 C, rounded to four places, from the
+five significant digits that signoff prints. signoff sim exits with 1 when a
+row misses, and with `--at` every row of the bench is judged at all three
+temperatures, so the 125 C current row misses at -40 C on every run. We take
+that exit when every row was measured and refuse any other, as well as a
+missing, repeated or unreadable point and a current that is not positive,
+before any file is written.
 
 `havic crosscheck` writes the core from the design file with an ideal bias
 and runs the loop and step benches and a pole-zero analysis of a linear
