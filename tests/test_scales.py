@@ -97,7 +97,7 @@ def test_exit_1_without_a_missed_row_is_refused():
 
 def test_exit_2_is_refused():
     with pytest.raises(HavicError, match="exit code 2: SIGNOFF ERROR: there is no corner"):
-        scales.check_exit(2, "", "SIGNOFF ERROR: there is no corner nokit_tt\n")
+        scales.check_exit(2, OUTPUT.read_text(), "SIGNOFF ERROR: there is no corner nokit_tt\n")
 
 
 # COMMAND

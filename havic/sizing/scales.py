@@ -62,7 +62,7 @@ def check_exit(returncode, stdout, stderr):
     """
     if returncode == 0:
         return
-    lines = [line.strip() for line in (stderr + stdout).splitlines() if line.strip()]
+    lines = [line.strip() for line in (stderr or stdout).splitlines() if line.strip()]
     last = lines[-1] if lines else "nothing printed"
     if returncode != 1:
         raise HavicError(f"signoff sim stopped with exit code {returncode}: {last}")
