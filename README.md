@@ -26,7 +26,7 @@ comes later.
 | device tables | gm/Id tables of sg13_lv_nmos and sg13_lv_pmos at five corners and three temperatures for the sizing engine, with their loader, `make tables` |
 | sizing engine | the op-amp's core sized from the tables for the least Cc, written to designs/miller_opamp.toml, `make size` |
 | comparison with ngspice | the engine's p2, nulling zero, mirror pole, phase margin, overshoot and falling slope against simulation at tt, `make crosscheck` |
-| beta_ref | the beta-multiplier reference with its start-up branch and the op-amp's NMOS bias diode, a block of six arrays, met on its schematic at every corner and temperature (design note Bias reference) |
+| bias scales | the TAIL copy's and the cascoded copy's currents from the bias bench at every corner and temperature, as M5's and M7's scales against tt, 27 C, written to havic/sizing/bias_scales.toml, `make scales` |
 | beta_ref | the beta-multiplier reference with its start-up branch, the op-amp's NMOS bias diode and the cascode bias VBC from a replica of M7C, a block of seven arrays, met on its schematic at every corner and temperature (design note Bias reference) |
 | faults | centroid_broken, guard_ring_deleted and startup_removed, planted by sign-off |
 | benches | loop and step testbenches of the op-amp, bias and start-up testbenches of the reference, and the ngspice runner that runs them at a corner, tested on written waveforms and stand-ins |
