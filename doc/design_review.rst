@@ -272,8 +272,8 @@ missing.
        reference's own rows hold a cascoded copy of MB within 1 % between
        its drain at 0.5 V and VDD - 0.2 V and within 3 % of the TAIL copy.
      - XCASCODE, three 2u / 0.75u units as a diode from VBC to VBN, sits on
-       two units of MB's size and takes the core's current from the PMOS
-       mirror. It runs at two thirds of M7C's density, because at M7C's own
+       MB, which has two more units for it, and takes the core's current from
+       the PMOS mirror. It runs at two thirds of M7C's density, because at M7C's own
        density the copy carried 3.16 to 3.25 % more than the TAIL copy at
        ss_bcs_lowvdd, -40 C. The rows ``beta_ref_cascode_change`` and
        ``beta_ref_cascode_match`` pass on the schematic at every corner and

@@ -21,16 +21,16 @@ its own subcircuit with one kit line a unit.
 | XPAIR | beta_ref_pair | mos_array, centre pattern, dummy ring | nmos 4u / 2u, 2 fingers | A unit device in the centre of 3 x 3, B the K = 8 device around it |
 | XPMOS | beta_ref_pmos | current_mirror, dummy ring | pmos 2u / 2u | A diode on VBP 2 units, B to VG 2 units, C to VBN 4 units, E to VBC 2 units |
 | XRS | beta_ref_rs | rppd_array, series | rppd 1u x 7.8u | Rs, 18 units |
-| XMIRROR | beta_ref_mirror | current_mirror, dummy ring | nmos 2u / 3u | A diode MB on VBN 4 units, B to TAIL 4 units, C to SINK 4 units, E the replica of M7 on VBN 2 units |
+| XMIRROR | beta_ref_mirror | current_mirror, dummy ring | nmos 2u / 3u | A diode MB on VBN 6 units, two of them the replica of M7, B to TAIL 4 units, C to SINK 4 units |
 | XCASCODE | beta_ref_cascode | mos_array, dummy ring | nmos 2u / 0.75u | A the replica of M7C, a diode from VBC to VBN, 3 units |
 | XSTART | beta_ref_start | mos_array, dummy ring | nmos 2u / 3u | A with its gate on KICK pulls VBP down, B with its gate on VBN pulls KICK down |
 | XPULL | beta_ref_pull | mos_array, dummy ring | pmos 0.15u / 10u | four devices in series from VDD to KICK, gates on VSS |
 
-MB has the unit and the unit count of the op-amp's design file, which plans
-5 uA in it (Sizing of the Miller op-amp), so M5 and M7 mirror it at about
-1.25 uA a unit. The replica's current joins MB's on VBN, and its two units
-of MB's size keep the density on VBN as it was, so VBN moved by less than
-1 mV when the VBC branch was added.
+MB has the unit of the op-amp's design file at the density that the design
+file plans, 5 uA in four units (Sizing of the Miller op-amp), so M5 and M7
+mirror it at about 1.25 uA a unit. The VBC branch's current joins MB's on
+VBN, and MB has two more units for it, so the density on VBN is as it was
+and VBN moved by less than 1 mV when the VBC branch was added.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -67,14 +67,14 @@ falls (DR-13).
 
 E in XPMOS sends the core's current, 2.5 uA at tt, 27 C, into XCASCODE, three
 units of M7C's size wired as a diode from VBC to VBN. The current leaves
-through VBN into MB and into E in XMIRROR, two units of MB's size that stand
-for M7 under the replica. VBC is therefore VBN plus the gate-source voltage
+through VBN into MB, whose two extra units stand for M7 under the replica.
+VBC is therefore VBN plus the gate-source voltage
 of an M7C unit at the replica's density, and node OC in the output stage
 sits that voltage less M7C's own below VBC. Both devices carry the same body
 bias, so OC follows VBN over process and temperature.
 
-The replica of M7 has its drain on VBN rather than on a node of its own. A
-free node would sit wherever M7's output conductance balances the feed
+The replica of M7 has its drain on VBN rather than on a node of its own, so
+it is part of MB. A free node would sit wherever M7's output conductance balances the feed
 against the replica's current. In a copy of the netlist with that node left
 free, 25 nA more into it (1 % of the feed) raised it by 20 mV at tt, 27 C,
 and it sat 21 mV under VBN without the extra current, because the feed's
@@ -121,8 +121,10 @@ its pending rows carry the M7 margin.
 
 The figures come from `signoff sim signoff/opamp.toml bias --schematic
 --samples 0 --corner tt,ss_wcs,ff_bcs,sf,fs,ff_bcs_lowvdd,ss_bcs_lowvdd
---at temp=-40,27,125` at commit 1001f81. iref is the current into TAIL held
-at 0.3 V, isink the current into SINK held at vcm, core the unit device's
+--at temp=-40,27,125` at commit 1001f81. MB and the replica of M7 were two
+devices on the same nets then and are one six-unit device since, and the
+same command on the merged netlist printed the same figures to every digit.
+iref is the current into TAIL held at 0.3 V, isink the current into SINK held at vcm, core the unit device's
 branch, and idd the block's current from VDD, the VBC branch included.
 
 | Corner | Temp | iref uA | isink uA | core uA | start-up uA | idd uA | VBN mV |
@@ -278,7 +280,7 @@ currents come from the same devices. The match row does not. It compares
 two separate 4-unit copies of 2u / 3u, whose currents differ by 1.1 % sigma
 hot and 2.5 % sigma cold, where the devices run deeper in weak inversion.
 That spread belongs to the bench's two copies. The op-amp's M7 has 51
-units and mirrors MB with its replica, six units, so its own current
+units and mirrors MB, six units, so its own current
 spreads with MB as M5's does. Over the same samples node OC moved by
 2.5 mV sigma and VBC by 3.1 to 3.2 mV sigma, and M7 kept at least 32 mV
 above its saturation voltage at ff_bcs, 125 C.
