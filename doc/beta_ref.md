@@ -123,7 +123,8 @@ The figures come from `signoff sim signoff/opamp.toml bias --schematic
 --samples 0 --corner tt,ss_wcs,ff_bcs,sf,fs,ff_bcs_lowvdd,ss_bcs_lowvdd
 --at temp=-40,27,125` at commit 1001f81. MB and the replica of M7 were two
 devices on the same nets then and are one six-unit device since, and the
-same command on the merged netlist printed the same figures to every digit.
+same command on the merged netlist printed the same figures, all but one to
+every printed digit and that one, a change, 0.00001 % apart.
 iref is the current into TAIL held at 0.3 V, isink the current into SINK held at vcm, core the unit device's
 branch, and idd the block's current from VDD, the VBC branch included.
 
