@@ -10,6 +10,7 @@ from havic.sizing import ngspice, scales
 
 OUTPUT = CASES / "scales_output.txt"
 CORNERS = ("tt", "ss_wcs", "ff_bcs", "sf", "fs", "ff_bcs_lowvdd", "ss_bcs_lowvdd")
+TEMPS = (-40.0, 27.0, 125.0)
 BAD = tomllib.loads((CASES / "scales_bad_outputs.toml").read_text())["case"]
 BIAS = ROOT / "benches" / "bias.spice"
 CELL = ROOT / "netlists" / "beta_ref.spice"
@@ -21,7 +22,7 @@ def committed():
 
 
 def scaled(text):
-    return scales.scale(scales.read(text, CORNERS))
+    return scales.scale(scales.read(text, CORNERS, TEMPS))
 
 
 def stand_in(folder, exit_code):

@@ -102,6 +102,15 @@ def spec_row(limits, name):
     raise HavicError(f"the specification has no row {name!r}")
 
 
+def temperatures(spec):
+    """The temperatures at which the specification holds the engine's rows."""
+    temps = spec_row(spec, "phase_margin")["at"]["temp"]
+    for name in ROWS:
+        if spec_row(spec, name)["at"]["temp"] != temps:
+            raise HavicError(f"row {name} holds at other temperatures than phase_margin")
+    return tuple(float(value) for value in temps)
+
+
 def read_targets(path=TARGETS, limits=ngspice.LIMITS):
     data = read_toml(path, "targets file")
     spec = read_toml(limits, "limits file")
@@ -110,10 +119,7 @@ def read_targets(path=TARGETS, limits=ngspice.LIMITS):
                                         data["choices"])
         corners = ngspice.corners(limits)
         typical = corners["tt"]
-        temps = spec_row(spec, "phase_margin")["at"]["temp"]
-        for name in ROWS:
-            if spec_row(spec, name)["at"]["temp"] != temps:
-                raise HavicError(f"row {name} holds at other temperatures than phase_margin")
+        temps = temperatures(spec)
         return Targets(
             ugf_least=float(target["ugf_least_mhz"]) * 1e6,
             supply_most=float(target["supply_most_ua"]) * 1e-6,
@@ -144,7 +150,7 @@ def read_targets(path=TARGETS, limits=ngspice.LIMITS):
             load_gm_id=float(choices["load_gm_id"]),
             saturation_margin=float(choices["saturation_margin_v"]),
             corners=corners,
-            temps=[float(value) for value in temps],
+            temps=list(temps),
             cload=float(typical.params["cload"]),
             vcm=float(typical.params["vcm"]),
             vstep=float(typical.params["vstep"]),

@@ -8,15 +8,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from havic.errors import HavicError
-from havic.sizing import ngspice
+from havic.sizing import engine, ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 SCALES = Path(__file__).with_name("bias_scales.toml")
 CONFIG = "signoff/opamp.toml"
 BENCH = "bias"
 RUNS = "build/scales"
-# Temperatures of the specification's rows
-TEMPS = (-40.0, 27.0, 125.0)
 TYPICAL = ("tt", 27.0)
 # The TAIL copy gives M5's scale and the cascoded copy M7's
 TAIL = "iref_ua"
@@ -46,7 +44,7 @@ def where(corner, temp):
 
 # SIMULATION
 
-def command(corners, jobs, temps=TEMPS, folder=RUNS):
+def command(corners, temps, jobs, folder=RUNS):
     return ["signoff", "sim", CONFIG, BENCH, "--schematic", "--samples", "0",
             "--corner", ",".join(corners), "--at", "temp=" + ",".join(f"{t:g}" for t in temps),
             "-j", str(jobs), "--out", str(folder)]
@@ -74,12 +72,12 @@ def check_exit(returncode, stdout, stderr):
         raise HavicError(f"signoff sim stopped with exit code 1 and no missed row: {last}")
 
 
-def simulate(corners, jobs, temps=TEMPS, folder=RUNS):
+def simulate(corners, temps, jobs, folder=RUNS):
     """Run the bias bench at every corner and temperature and return what signoff printed."""
     if shutil.which("signoff") is None:
         raise HavicError("signoff is not on PATH")
     try:
-        result = subprocess.run(command(corners, jobs, temps, folder), cwd=ROOT,
+        result = subprocess.run(command(corners, temps, jobs, folder), cwd=ROOT,
                                 capture_output=True, text=True, timeout=ngspice.TIMEOUT,
                                 stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
@@ -109,7 +107,7 @@ def figures(line, point):
     return found
 
 
-def read(text, corners, temps=TEMPS):
+def read(text, corners, temps):
     """Both copies' currents at each corner and temperature, from signoff's printout.
 
     The printout's five significant digits are the most that holds both
@@ -213,11 +211,13 @@ def run(out=SCALES, jobs=2, limits=ngspice.LIMITS):
         corners = list(ngspice.corners(limits))
         if not corners:
             raise HavicError(f"{limits} holds no corner")
-        typical, points = scale(read(simulate(corners, jobs), corners))
+        # The engine's temperatures, so that the file holds every point it sizes at
+        temps = engine.temperatures(engine.read_toml(limits, "limits file"))
+        typical, points = scale(read(simulate(corners, temps, jobs), corners, temps))
         write(render(typical, points), out)
     except HavicError as error:
         print(f"havic: error: {error}", file=sys.stderr)
         return 1
     print(f"havic: wrote the bias scales of {len(corners)} corners at "
-          f"{', '.join(f'{t:g}' for t in TEMPS)} C to {out}")
+          f"{', '.join(f'{t:g}' for t in temps)} C to {out}")
     return 0

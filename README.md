@@ -259,8 +259,9 @@ corner, and the reference current at which the op-amp's supply reaches the
 reference note, Window).
 
 `havic scales` runs the bias bench on the reference's schematic through
-`signoff sim` at the corners of signoff/opamp.limits.toml and at -40, 27 and
-125 C. M5 takes its scale from iref_ua, the TAIL copy's current, and M7 from
+`signoff sim` at the corners of signoff/opamp.limits.toml and at the
+temperatures of its phase margin row, where the sizing engine holds its
+rows. M5 takes its scale from iref_ua, the TAIL copy's current, and M7 from
 icasc_ua, the cascoded copy's current with its drain at vcm. Each scale is
 the current over its value at tt, 27 C, rounded to four places, from the
 five significant digits that signoff prints. signoff sim exits with 1 when a

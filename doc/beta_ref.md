@@ -32,14 +32,8 @@ mirror it at about 1.25 uA a unit. The VBC branch's current joins MB's on
 VBN, and MB has two more units for it, so the density on VBN is as it was
 and VBN moved by less than 1 mV when the VBC branch was added.
 
-| Port | Direction | Description |
-|---|---|---|
-| VDD | supply | 1.08 to 1.32 V |
-| VSS | supply | ground and every substrate tie |
-| VBN | output | gate voltage of MB, for the op-amp's NMOS sinks |
-| VBC | output | gate voltage of the op-amp's output-stage cascode M7C |
-| TAIL | output | drain of a 4-unit copy of MB, standing for the op-amp's tail sink |
-| SINK | output | drain of a 4-unit copy of MB, standing for the op-amp's output-stage sink |
+The README's section Block files lists the block's ports in the order of
+its block file.
 
 The unit device and MB run in moderate inversion at long channels, with
 gm/Id of 17 and 15 at tt, 27 C, and the K device in weak inversion at an
