@@ -122,16 +122,18 @@ missing.
        impossible 2 GHz target requires an error that names DR-5. The
        reference runs in moderate inversion with 4u / 2u and 2u / 3u NMOS
        units, and the row ``beta_ref_vbn`` holds VBN at 138 mV or more at
-       every corner (271 mV least). ``signoff sim`` of the bias bench gives a
-       growth of 1.690 at ff_bcs, 1.32 V, 125 C and 0.623 at ss_wcs, 1.08 V,
-       -40 C, which leaves the op-amp 84.5 uA of typical total, and the rows
+       every corner (265 mV least, at ff_bcs_lowvdd, 125 C). The rows
        ``beta_ref_current_cold``, ``_room`` and ``_hot`` hold the current in
        the window that ``havic window`` derives from the sized op-amp (Bias
        reference note). ``make scales`` writes the TAIL copy's and the
-       cascoded copy's scales at every corner and temperature to
-       havic/sizing/bias_scales.toml, at commit 1001f81 1.693 and 1.672 at
-       ff_bcs, 125 C. The engine still runs at the planning bias, and
-       issue 11 holds the supply and loop rows over corners.
+       cascoded copy's scales at every corner and temperature from the bias
+       bench to havic/sizing/bias_scales.toml. At commit 1001f81 the TAIL
+       copy grows 1.693 times at ff_bcs, 1.32 V, 125 C and falls to 0.620 at
+       ss_wcs, 1.08 V, -40 C, and the cascoded copy grows 1.672 times at
+       ff_bcs, 125 C. The engine does not read that file yet and still runs
+       at the planning bias (``havic:sizing:cascode:scales`` in
+       signoff/pending), and issue 11 holds the supply and loop rows over
+       corners.
    * - DR-6
      - With M1, M2 and M7 at 0.5 um, the kit gives 58.4 dB at tt and 57.0 dB
        at ff, 125 C, under the 60 dB row. The NMOS output conductance
@@ -203,16 +205,18 @@ missing.
        their values at the live operating point. The fault
        ``startup_removed`` must fail the startup row at every corner where
        the dead state exists.
-     - The reference's bias_start bench voids a case whose VBN ends more
-       than 10 mV or whose supply current ends more than 5 % from the live
-       operating point, and both cases when the live current is under ten
-       times the held zero-current state's. Written waveforms just inside
-       and just past each tolerance, on each case, test it. The fault
+     - The reference's bias_start bench releases VBP from VDD and VBN and
+       VBC from 0 V, and voids a case whose VBN ends more than 10 mV or
+       whose supply current ends more than 5 % from the live operating
+       point, and both cases when the live current is under ten times the
+       held zero-current state's. Written waveforms just inside and just
+       past each tolerance, on each case, test it. The fault
        ``startup_removed`` is caught at every corner and temperature where
        the zero-current state holds for the whole run (every corner at
-       -40 C and ss_wcs at 27 C, Bias reference note, Start). Issue 11
-       builds the op-amp's startup bench, whose release case starts OUT at
-       0 V.
+       -40 C, and ss_wcs and ss_bcs_lowvdd at 27 C, in the run of commit
+       1001f81 and in sign-off's fault run, Bias reference note, Start).
+       Issue 11 builds the op-amp's startup bench, whose release case
+       starts OUT at 0 V.
    * - DR-10
      - No binding row was simulated with mismatch. At ff_bcs, 1.32 V, 125 C,
        the plan leaves 85 uA x 1.66 = 141 uA. Rs drops only about 100 mV
