@@ -18,8 +18,9 @@ def two_stage(gm1=100e-6, go4=1e-6, c1=100e-15, gm6=1e-3, go67=20e-6, c2=2e-12,
     """The core with ideal pair and mirror, so its loop gain is worked by hand.
 
     The pair has no output conductance and no body effect, the tail no
-    conductance, the mirror diode is fast, and Cc is negligible, which leaves
-    the poles go4/C1 at X and (go6 + go7)/C2 at OUT.
+    conductance, the mirror diode is fast, the cascode holds node OC at
+    ground, and Cc is negligible, which leaves the poles go4/C1 at X and
+    go67/C2 at OUT, with go67 and C2 on M6.
     """
     tiny = 1e-21
     devices = {
@@ -28,8 +29,9 @@ def two_stage(gm1=100e-6, go4=1e-6, c1=100e-15, gm6=1e-3, go67=20e-6, c2=2e-12,
         "M3": device(gm=1e-3, cdd=tiny),
         "M4": device(gm=1e-3, gds=go4),
         "M5": device(),
-        "M6": device(gm=gm6, cgg=c1),
-        "M7": device(gds=go67, cdd=c2),
+        "M6": device(gm=gm6, gds=go67, cgg=c1, cdd=c2),
+        "M7": device(),
+        "M7C": device(gm=1.0, css=tiny),
     }
     return model.Network(devices=devices, rz=rz, cc=cc, load=0.0)
 
@@ -60,7 +62,7 @@ def test_two_pole_crossover_and_margin_by_hand():
 
 def test_positive_feedback_is_refused():
     network = two_stage()
-    network.devices["M6"] = device(gm=-1e-3, cgg=100e-15)
+    network.devices["M6"] = device(gm=-1e-3, gds=20e-6, cgg=100e-15, cdd=2e-12)
     with pytest.raises(HavicError, match="not a negative feedback gain"):
         model.crossover(network)
 
@@ -114,6 +116,31 @@ def test_an_ambiguous_tag_is_refused():
     after = [before[0] * 1.10, before[1] * 1.06]
     with pytest.raises(HavicError, match="tag is ambiguous"):
         model.most_moved(before, after, "tag")
+
+
+def test_a_mirror_node_without_capacitance_names_the_untagged_root():
+    network = two_stage(cc=300e-15, rz=2000.0)
+    network.devices["M3"] = device(gm=1e-3)
+    found = model.tagged(network)
+    assert found["mirror_pole"] is None
+    assert found["ambiguous"]["mirror_pole"] == (
+        "the mirror pole tag has no mirror node capacitance to move, 0 F")
+    assert found["zero"] is not None
+
+
+def test_a_change_of_root_count_names_the_tag():
+    before = [complex(-1e6), complex(-1e8)]
+    with pytest.raises(HavicError, match="the mirror pole tag has 2 roots before the change "
+                                         "and 1 after"):
+        model.paired(before, before[:1], "mirror pole tag")
+    with pytest.raises(HavicError, match="the p2 tag has 0 roots before the change and 0 after"):
+        model.most_moved([], [], "p2 tag")
+
+
+def test_roots_that_do_not_move_are_not_tagged():
+    before = [complex(-1e6), complex(-1e8)]
+    with pytest.raises(HavicError, match="the p2 tag finds no root that moves"):
+        model.most_moved(before, list(before), "p2 tag")
 
 
 def test_a_complex_pair_appears_once():

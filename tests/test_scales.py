@@ -54,6 +54,13 @@ def test_written_output_gives_the_scales_by_hand():
     assert (found["tt", 27.0].tail_scale, found["tt", 27.0].cascode_scale) == (1.0, 1.0)
 
 
+def test_vbc_and_the_reference_current_are_carried_unscaled():
+    _, points = scaled(OUTPUT.read_text())
+    found = {(point.corner, point.temp): point for point in points}
+    assert (found["ff_bcs", 125.0].vbc_mv, found["ff_bcs", 125.0].reference_ua) == (580, 21.25)
+    assert (found["ss_wcs", -40.0].vbc_mv, found["ss_wcs", -40.0].reference_ua) == (620, 7.75)
+
+
 def test_the_typical_point_is_found_by_name_not_by_position():
     lines = OUTPUT.read_text().splitlines()
     assert not lines[0].startswith("bias tt temp=27.0:")
@@ -117,7 +124,8 @@ def test_the_command_writes_the_file_from_signoff(tmp_path):
     written = tomllib.loads(text)
     assert written["typical"] == {"corner": "tt", "temp": 27, "tail_ua": 5.0, "cascode_ua": 4.0}
     assert {"corner": "ff_bcs", "temp": 125, "tail_ua": 8.5, "cascode_ua": 6.4,
-            "tail_scale": 1.7, "cascode_scale": 1.6} in written["point"]
+            "vbc_mv": 580.0, "reference_ua": 21.25, "tail_scale": 1.7,
+            "cascode_scale": 1.6} in written["point"]
 
 
 def test_a_failed_signoff_leaves_the_file_alone(tmp_path):
@@ -157,7 +165,7 @@ def test_the_committed_file_holds_every_corner_at_every_temperature():
 def test_the_committed_file_matches_the_bench_by_hand(tt, tmp_path):
     # Committed at ff_bcs, 125 C: 8.3764 / 4.9465 = 1.6934 and
     # 8.2466 / 4.9330 = 1.6717, 1.3 % apart, so a swapped pair fails
-    expect = (scales.TAIL, scales.CASCODE)
+    expect = (scales.TAIL, scales.CASCODE, scales.VBC, scales.SUPPLY)
     typical = ngspice.run(BIAS, CELL, tt, tmp_path / "tt", expect=expect)
     hot = ngspice.run(BIAS, CELL, ngspice.corner("ff_bcs"), tmp_path / "ff_bcs", temp=125,
                       expect=expect)
@@ -167,3 +175,5 @@ def test_the_committed_file_matches_the_bench_by_hand(tt, tmp_path):
     assert point["cascode_scale"] == pytest.approx(hot["icasc_ua"] / typical["icasc_ua"], rel=1e-3)
     assert point["tail_ua"] == pytest.approx(hot["iref_ua"], rel=1e-3)
     assert point["cascode_ua"] == pytest.approx(hot["icasc_ua"], rel=1e-3)
+    assert point["vbc_mv"] == pytest.approx(hot["vbc_mv"], rel=1e-3)
+    assert point["reference_ua"] == pytest.approx(hot["idd_ua"], rel=1e-3)

@@ -71,14 +71,17 @@ class Targets:
     alpha_least: float
     cc_units_most: int
     rz_units_most: int
-    reference: float
-    startup: float
-    diode: float
-    diode_units: int
-    scale: dict
+    copy_units: int
+    sigma: dict
+    supply_sigmas: float
+    bias: dict
+    typical_bias: "Bias"
+    scales_path: str
     nmos_w: float
     nmos_lengths: list
     pmos_w: float
+    cascode_w: float
+    cascode_l: float
     cap_w: float
     cap_l: float
     rppd_w: float
@@ -88,11 +91,22 @@ class Targets:
     pmos_lengths: list
     load_gm_id: float
     saturation_margin: float
+    low_level: float
     corners: dict
     temps: list
     cload: float
     vcm: float
     vstep: float
+
+
+@dataclass(frozen=True)
+class Bias:
+    """The reference at one point: current per mirror unit for M5 and M7, VBC and
+    the reference's own supply current, SI units."""
+    tail_unit: float
+    cascode_unit: float
+    vbc: float
+    reference: float
 
 
 def spec_row(limits, name):
@@ -111,6 +125,34 @@ def temperatures(spec):
     return tuple(float(value) for value in temps)
 
 
+def read_bias(path, corners, temps, copy_units):
+    """The reference's bias at every corner and temperature, from the scales file."""
+    data = read_toml(path, "bias scales file")
+    found = {}
+    try:
+        for point in data["point"]:
+            key = (str(point["corner"]), float(point["temp"]))
+            if key in found:
+                raise HavicError(f"{path}: {key[0]}, {key[1]:g} C is given twice")
+            values = [float(point[name]) for name in
+                      ("tail_ua", "cascode_ua", "vbc_mv", "reference_ua")]
+            if not all(math.isfinite(value) and value > 0 for value in values):
+                raise HavicError(f"{path}: a figure at {key[0]}, {key[1]:g} C is not a "
+                                 "positive number")
+            tail, cascode, vbc, reference = values
+            found[key] = Bias(tail * 1e-6 / copy_units, cascode * 1e-6 / copy_units,
+                              vbc * 1e-3, reference * 1e-6)
+    except (KeyError, TypeError, ValueError) as error:
+        raise HavicError(f"{path}: missing or garbled entry {error}") from None
+    missing = [f"{name}, {temp:g} C" for name in corners for temp in temps
+               if (name, temp) not in found]
+    if missing:
+        raise HavicError(f"{path} has no bias for {'; '.join(missing)}")
+    if ("tt", 27.0) not in found:
+        raise HavicError(f"{path} has no bias for the typical point tt, 27 C")
+    return found
+
+
 def read_targets(path=TARGETS, limits=ngspice.LIMITS):
     data = read_toml(path, "targets file")
     spec = read_toml(limits, "limits file")
@@ -120,9 +162,19 @@ def read_targets(path=TARGETS, limits=ngspice.LIMITS):
         corners = ngspice.corners(limits)
         typical = corners["tt"]
         temps = temperatures(spec)
+        copy_units = int(bias["copy_units"])
+        if copy_units < 1:
+            raise HavicError(f"{path}: copy_units is {copy_units}")
+        sigma = {float(key): float(value) / 100 for key, value in bias["sigma_pct"].items()}
+        missing = [f"{temp:g}" for temp in temps if temp not in sigma]
+        if missing:
+            raise HavicError(f"{path}: no sigma_pct at {', '.join(missing)} C")
+        scales_path = str(bias["scales"])
+        found = read_bias(ROOT / scales_path, list(corners), temps, copy_units)
         return Targets(
-            ugf_least=float(target["ugf_least_mhz"]) * 1e6,
-            supply_most=float(target["supply_most_ua"]) * 1e-6,
+            ugf_least=float(spec_row(spec, "ugf")["min"]) * 1e6
+            * (1 + float(target["ugf_model_margin_pct"]) / 100),
+            supply_most=float(spec_row(spec, "supply_current")["max"]) * 1e-6,
             pm_least=float(spec_row(spec, "phase_margin")["min"])
             + float(target["phase_margin_model_margin_deg"]),
             gain_least=float(spec_row(spec, "dc_gain")["min"])
@@ -132,14 +184,17 @@ def read_targets(path=TARGETS, limits=ngspice.LIMITS):
             alpha_least=float(target["alpha_least"]),
             cc_units_most=int(target["cc_units_most"]),
             rz_units_most=int(target["rz_units_most"]),
-            reference=float(bias["reference_ua"]) * 1e-6,
-            startup=float(bias["startup_ua"]) * 1e-6,
-            diode=float(bias["diode_ua"]) * 1e-6,
-            diode_units=int(bias["diode_units"]),
-            scale={key: float(value) for key, value in bias.get("scale", {}).items()},
+            copy_units=copy_units,
+            sigma=sigma,
+            supply_sigmas=float(bias["supply_sigmas"]),
+            bias=found,
+            typical_bias=found[("tt", 27.0)],
+            scales_path=scales_path,
             nmos_w=size_um(units["nmos"]["w"], "nmos unit w"),
             nmos_lengths=[size_um(value, "nmos length") for value in choices["nmos_lengths"]],
             pmos_w=size_um(units["pmos"]["w"], "pmos unit w"),
+            cascode_w=size_um(units["cascode"]["w"], "cascode unit w"),
+            cascode_l=size_um(units["cascode"]["l"], "cascode unit l"),
             cap_w=size_um(units["cap_cmim"]["w"], "cap_cmim unit w"),
             cap_l=size_um(units["cap_cmim"]["l"], "cap_cmim unit l"),
             rppd_w=size_um(units["rppd"]["w"], "rppd unit w"),
@@ -149,13 +204,14 @@ def read_targets(path=TARGETS, limits=ngspice.LIMITS):
             pmos_lengths=[size_um(value, "pmos length") for value in choices["pmos_lengths"]],
             load_gm_id=float(choices["load_gm_id"]),
             saturation_margin=float(choices["saturation_margin_v"]),
+            low_level=float(choices["low_level_v"]),
             corners=corners,
             temps=list(temps),
             cload=float(typical.params["cload"]),
             vcm=float(typical.params["vcm"]),
             vstep=float(typical.params["vstep"]),
         )
-    except (KeyError, TypeError, ValueError) as error:
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise HavicError(f"{path}: missing or garbled entry {error}") from None
 
 
@@ -163,7 +219,8 @@ def read_targets(path=TARGETS, limits=ngspice.LIMITS):
 
 @dataclass
 class Sizing:
-    """Unit counts of a candidate. M1 and M2 share n1, M3 and M4 share n3."""
+    """Unit counts of a candidate. M1 and M2 share n1, M3 and M4 share n3, and M7C
+    has one unit over each unit of M7."""
     n1: int
     n3: int
     n5: int
@@ -180,15 +237,17 @@ class Sizing:
 
 @dataclass
 class Point:
-    """The model at one corner, temperature and bias scale."""
+    """The model at one corner and temperature, with the reference's bias there."""
     corner: str
     temp: float
-    scale: float
+    bias: Bias
     network: model.Network = None
     voltages: dict = field(default_factory=dict)
     currents: dict = field(default_factory=dict)
     devices: dict = field(default_factory=dict)
     failure: str = ""
+    # M7's margin above vdsat + the saturation margin, which VBC sets
+    m7_margin: float = 0.0
 
 
 class Engine:
@@ -205,24 +264,49 @@ class Engine:
         except HavicError as error:
             raise HavicError(f"{what}: {error}") from None
 
-    def point(self, sizing, name, temp, scale=1.0, cc_units=None):
+    def cascode_source(self, corner, temp, vbc, drain, current, width):
+        """Node OC and M7C's table point with M7C's drain at `drain`.
+
+        OC sits a VGS of M7C below VBC, with the body effect added as for
+        the pair.
+        """
+        oc = 0.25
+        for _ in range(4):
+            found = self.lookup(NMOS, corner, temp, self.targets.cascode_l, drain - oc, current,
+                                width, "M7C")
+            oc = (vbc - found.vgs) / (1 + found.gmb_gm)
+        return oc, found
+
+    def bias(self, name, temp, scale=None):
+        """The reference's bias at a point, or the typical currents times `scale`
+        with that point's VBC."""
+        found = self.targets.bias[(name, float(temp))]
+        if scale is None:
+            return found
+        typical = self.targets.typical_bias
+        return replace(found, tail_unit=typical.tail_unit * scale,
+                       cascode_unit=typical.cascode_unit * scale,
+                       reference=typical.reference * scale)
+
+    def point(self, sizing, name, temp, scale=None, cc_units=None):
         t = self.targets
         corner = t.corners[name]
-        result = Point(name, temp, scale)
-        unit = t.diode / t.diode_units * scale
-        tail, out = sizing.n5 * unit, sizing.n7 * unit
+        bias = self.bias(name, temp, scale)
+        result = Point(name, temp, bias)
+        tail, out = sizing.n5 * bias.tail_unit, sizing.n7 * bias.cascode_unit
         half = tail / 2
         widths = {"M1": sizing.n1 * t.nmos_w, "M2": sizing.n1 * t.nmos_w,
                   "M3": sizing.n3 * t.pmos_w, "M4": sizing.n3 * t.pmos_w,
                   "M5": sizing.n5 * t.nmos_w, "M6": sizing.n6 * t.pmos_w,
-                  "M7": sizing.n7 * t.nmos_w}
+                  "M7": sizing.n7 * t.nmos_w, "M7C": sizing.n7 * t.cascode_w}
         lengths = {"M1": sizing.nmos_l, "M2": sizing.nmos_l, "M3": sizing.pmos_l, "M4": sizing.pmos_l,
-                   "M5": sizing.nmos_l, "M6": sizing.pmos_l, "M7": sizing.nmos_l}
+                   "M5": sizing.nmos_l, "M6": sizing.pmos_l, "M7": sizing.nmos_l,
+                   "M7C": t.cascode_l}
         currents = {"M1": half, "M2": half, "M3": half, "M4": half, "M5": tail, "M6": out,
-                    "M7": out}
+                    "M7": out, "M7C": out}
         kinds = {"M1": NMOS, "M2": NMOS, "M3": PMOS, "M4": PMOS, "M5": NMOS, "M6": PMOS,
-                 "M7": NMOS}
-        vdd, vcm = corner.vdd, t.vcm
+                 "M7": NMOS, "M7C": NMOS}
+        vdd, vcm, low = corner.vdd, t.vcm, t.low_level
         found = {}
         try:
             # Diode load, whose source-gate voltage sets the mirror node and X
@@ -246,20 +330,33 @@ class Engine:
                                       widths["M5"], "M5")
             found["M6"] = self.lookup(PMOS, corner, temp, sizing.pmos_l, vdd - vcm, out,
                                       widths["M6"], "M6")
-            found["M7"] = self.lookup(NMOS, corner, temp, sizing.nmos_l, vcm, out, widths["M7"], "M7")
+            oc, found["M7C"] = self.cascode_source(corner, temp, bias.vbc, vcm, out,
+                                                   widths["M7C"])
+            found["M7"] = self.lookup(NMOS, corner, temp, sizing.nmos_l, oc, out, widths["M7"],
+                                      "M7")
         except HavicError as error:
             result.failure = f"headroom: {error}"
             return result
-        # Saturation, M5 at the low level of the step
-        drains = {"M1": mirror - tail_node, "M2": mirror - tail_node, "M3": load.vgs,
-                  "M4": load.vgs, "M5": tail_node - t.vstep / 2, "M6": vdd - vcm - t.vstep / 2,
-                  "M7": vcm - t.vstep / 2}
-        for device, vds in drains.items():
-            least = found[device].vdsat + t.saturation_margin
+        # Saturation at the operating point, and M5 and M7C with OUT and the
+        # inputs at the low level, where the tail falls with the inputs
+        low_tail = tail_node - (vcm - low)
+        checks = [("M1", mirror - tail_node, t.saturation_margin, "at vcm"),
+                  ("M2", mirror - tail_node, t.saturation_margin, "at vcm"),
+                  ("M3", load.vgs, t.saturation_margin, "at vcm"),
+                  ("M4", load.vgs, t.saturation_margin, "at vcm"),
+                  ("M6", vdd - vcm - t.vstep / 2, t.saturation_margin,
+                   "with OUT at the step's high level"),
+                  ("M7C", vcm - oc, t.saturation_margin, "at vcm"),
+                  ("M5", low_tail, 0.0, f"with the inputs at {low:g} V"),
+                  ("M7C", low - oc, 0.0, f"with OUT at {low:g} V"),
+                  ("M7", oc, 0.0, "at vcm")]
+        for device, vds, margin, where in checks:
+            least = found[device].vdsat + margin
             if vds < least:
-                result.failure = (f"headroom: {device} has {vds:.3f} V across it, "
-                                  f"less than vdsat + {t.saturation_margin:g} V = {least:.3f} V")
+                result.failure = (f"headroom: {device} has {vds:.3f} V across it {where}, "
+                                  f"less than vdsat + {margin:g} V = {least:.3f} V")
                 return result
+        result.m7_margin = oc - found["M7"].vdsat
         devices = {}
         for device, p in found.items():
             width = widths[device] * 1e-6
@@ -276,8 +373,10 @@ class Engine:
             cc=units * unit_capacitance(t.cap_w, t.cap_l, corner.cap),
             # INN's gates hang on OUT in the follower
             load=t.cload + devices["M1"].cgg)
-        result.voltages = {"mirror": mirror, "x": mirror, "tail": tail_node, "out": vcm}
-        result.currents = {"tail": tail, "out": out, "unit": unit}
+        result.voltages = {"mirror": mirror, "x": mirror, "tail": tail_node, "out": vcm,
+                           "oc": oc, "vbc": bias.vbc}
+        result.currents = {"tail": tail, "out": out, "tail_unit": bias.tail_unit,
+                           "cascode_unit": bias.cascode_unit}
         result.devices = {name: (found[name], widths[name], lengths[name], currents[name],
                                  kinds[name]) for name in found}
         return result
@@ -300,46 +399,63 @@ class Engine:
             "alpha": alpha,
         }
 
-    def supply(self, sizing):
+    def supply(self, sizing, name, temp):
+        """The block's supply current at a point, with the allowance for the
+        reference's mismatch."""
         t = self.targets
-        unit = t.diode / t.diode_units
-        return (sizing.n5 + sizing.n7) * unit + t.reference + t.startup
+        bias = self.bias(name, temp)
+        nominal = (sizing.n5 * bias.tail_unit + sizing.n7 * bias.cascode_unit
+                   + bias.reference)
+        return nominal * (1 + t.supply_sigmas * t.sigma[float(temp)])
 
     def model_points(self):
-        """Every corner at every temperature, with its bias scale."""
-        points = []
-        for name in self.targets.corners:
-            for temp in self.targets.temps:
-                scale = self.targets.scale.get(f"{name}/{temp:g}", 1.0)
-                points.append((name, temp, scale))
-        return points
+        """Every corner at every temperature."""
+        return [(name, temp) for name in self.targets.corners for temp in self.targets.temps]
+
+    def most_supply(self, sizing):
+        return max((self.supply(sizing, name, temp), f"{name}, {temp:g} C", (name, temp))
+                   for name, temp in self.model_points())
+
+    def least_sink(self, n5, cc):
+        """The least M7 unit count that keeps the slew floor of DR-4 at every point."""
+        t = self.targets
+        cap_bcs = cc * unit_capacitance(t.cap_w, t.cap_l, "bcs")
+        return max(math.ceil(t.slew_factor * n5 * bias.tail_unit * (1 + t.cload / cap_bcs)
+                             / bias.cascode_unit - 1e-9)
+                   for bias in (self.bias(name, temp) for name, temp in self.model_points()))
 
     def judge(self, sizing):
-        """Worst figures over the model's corners, the hard constraints broken, and the misses.
+        """Worst figures over the model's points, the hard constraints broken, and the misses.
 
-        Headroom, the mirror doublet (DR-1) and the nulling zero's rule are
-        hard. The phase margin with its model margin and the DC gain (DR-6)
-        at the worst corner are misses: the search keeps the candidate that
-        misses them least when no candidate meets them.
+        Headroom, the supply row, the mirror doublet (DR-1) and the nulling
+        zero's rule are hard. The unity-gain frequency, phase margin and DC
+        gain with their model margins, and M7's margin above vdsat, are
+        misses: the search keeps the candidate that misses least when no
+        candidate meets them. Misses come as (key, text).
         """
         t = self.targets
         worst = {}
         failures = []
-        for name, temp, scale in self.model_points():
-            point = self.point(sizing, name, temp, scale)
-            where = f"{name}, {temp:g} C, bias x{scale:g}"
-            place = (name, temp, scale)
+        for name, temp in self.model_points():
+            point = self.point(sizing, name, temp)
+            where = f"{name}, {temp:g} C"
             if point.failure:
                 failures.append(f"{point.failure} at {where}")
                 continue
             found = self.figures(point)
-            for key in ("pm", "gain", "doublet", "ugf"):
+            found["m7_margin"] = point.m7_margin
+            for key in ("pm", "gain", "doublet", "ugf", "m7_margin"):
                 if key not in worst or found[key] < worst[key][0]:
-                    worst[key] = (found[key], where, place)
+                    worst[key] = (found[key], where, (name, temp))
         if failures:
             return worst, failures, []
+        worst["supply"] = self.most_supply(sizing)
+        if worst["supply"][0] > t.supply_most:
+            failures.append(f"supply current {worst['supply'][0] * 1e6:.1f} uA with "
+                            f"{t.supply_sigmas:g} sigma of the reference at "
+                            f"{worst['supply'][1]}, above {t.supply_most * 1e6:g} uA")
         typical = self.figures(self.point(sizing, "tt", 27.0))
-        worst["alpha"] = (typical["alpha"], "tt, 27 C, bias x1", ("tt", 27.0, 1.0))
+        worst["alpha"] = (typical["alpha"], "tt, 27 C", ("tt", 27.0))
         if typical["alpha"] < t.alpha_least:
             failures.append(f"nulling zero {typical['alpha']:.3g} times the closed-loop real "
                             f"part at tt, 27 C, below {t.alpha_least:g}")
@@ -348,12 +464,23 @@ class Engine:
             failures.append(f"mirror doublet {value:.3g} times the crossover at {where}, "
                             f"below {t.doublet_factor:g} (DR-1)")
         misses = []
-        for key, least, what, unit in (("pm", t.pm_least, "phase margin", "deg"),
-                                       ("gain", t.gain_least, "DC gain (DR-6)", "dB")):
+        for key, least, what, unit, factor in (
+                ("ugf", t.ugf_least, "unity-gain frequency", "MHz", 1e-6),
+                ("pm", t.pm_least, "phase margin", "deg", 1),
+                ("gain", t.gain_least, "DC gain", "dB", 1),
+                ("m7_margin", t.saturation_margin, "M7 above vdsat, set by VBC,", "mV", 1e3)):
             value, where, _ = worst[key]
             if value < least:
-                misses.append(f"{what} {value:.3g} {unit} at {where}, below {least:g} {unit}")
+                misses.append((key, f"{what} {value * factor:.3g} {unit} at {where}, below "
+                                    f"{least * factor:g} {unit}"))
         return worst, failures, misses
+
+    def shortfall(self, worst):
+        """How far a candidate misses the targets that the core's sizes can move."""
+        t = self.targets
+        return sum(max(0.0, (least - worst[key][0]) / least)
+                   for key, least in (("ugf", t.ugf_least), ("pm", t.pm_least),
+                                      ("gain", t.gain_least)))
 
     # Search
 
@@ -363,8 +490,8 @@ class Engine:
         for count in range(1, self.targets.rz_units_most + 1):
             candidate = sizing.replaced(rz=count)
             margins = []
-            for name, temp, scale in points:
-                point = self.point(candidate, name, temp, scale)
+            for name, temp in points:
+                point = self.point(candidate, name, temp)
                 if point.failure:
                     return sizing.replaced(rz=1)
                 found = self.figures(point)
@@ -394,8 +521,9 @@ class Engine:
 
         For each Cc the lengths are tried shortest NMOS first, then longest
         PMOS first, so the first design that meets every target has the
-        least Cc. When none does, the candidate with the most phase margin at
-        its worst corner stands, and its misses go with it.
+        least Cc. When none does, the candidate that misses least stands,
+        and its misses go with it. M7's margin is set by VBC, not by the
+        core's sizes, so it does not count in that choice.
         """
         t = self.targets
         last, best = "", None
@@ -403,51 +531,57 @@ class Engine:
             for nmos_l in t.nmos_lengths:
                 for pmos_l in t.pmos_lengths:
                     found, reason = self.size_at(cc, nmos_l, pmos_l)
-                    if found and not found[3]:
+                    if found and not self.movable(found[3]):
                         return found
-                    if found and (best is None or found[1]["pm"][0] > best[1]["pm"][0]):
+                    if found and (best is None or self.shortfall(found[1])
+                                  < self.shortfall(best[1])):
                         best = found
+                    texts = [text for _, text in found[3]] if found else []
                     last = (f"with {cc} Cc units, L = {nmos_l:g} um for M1, M2, M5 and M7 "
                             f"and L = {pmos_l:g} um for M3, M4 and M6: "
-                            f"{reason or '; '.join(found[3])}")
+                            f"{reason or '; '.join(texts)}")
                     if log:
                         log(last)
         if best is None:
             raise HavicError(f"no Cc from 1 to {t.cc_units_most} cap_cmim units meets the "
-                             f"targets; the last try failed {last}")
+                             f"hard constraints; the last try failed {last}")
         return best
+
+    @staticmethod
+    def movable(misses):
+        return [key for key, _ in misses if key != "m7_margin"]
 
     def size_at(self, cc, nmos_l, pmos_l):
         """Tail, sink, M6 and Rz for one Cc and one pair of lengths.
 
-        The tail starts at gm1 = 2 pi f Cc at the pair's gm/Id and grows
-        until the typical unity-gain frequency reaches its least. For each
-        tail, M7 starts at the slew floor of DR-4 and grows until the phase
-        margin holds at every corner or the supply budget is spent, and the
-        candidate that misses least stands. Returns (sizing, worst, typical,
-        misses) or None with the reason.
+        The tail starts at gm1 = 2 pi f Cc at the pair's gm/Id and typical
+        bias, and grows until the unity-gain frequency reaches its least at
+        every point. For each tail, M7 starts at the slew floor of DR-4 and
+        grows until the phase margin and gain hold at every point or the
+        supply row is spent. The candidate that misses least stands.
+        Returns (sizing, worst, typical, misses) or None with the reason.
         """
         t = self.targets
-        unit = t.diode / t.diode_units
-        cap_bcs = cc * unit_capacitance(t.cap_w, t.cap_l, "bcs")
+        unit = t.typical_bias.tail_unit
         cc_typ = cc * unit_capacitance(t.cap_w, t.cap_l)
         gm1 = 2 * math.pi * t.ugf_least * cc_typ
         n5 = max(1, math.floor(2 * gm1 / t.pair_gm_id / unit))
         reason = ""
+        best = None
         while True:
-            tail = n5 * unit
-            n7 = max(1, math.ceil(t.slew_factor * tail * (1 + t.cload / cap_bcs) / unit - 1e-9))
-            n1, n3 = self.first_units(tail / 2, nmos_l, pmos_l)
+            n7 = self.least_sink(n5, cc)
+            n1, n3 = self.first_units(n5 * unit / 2, nmos_l, pmos_l)
             sizing = Sizing(n1, n3, n5, 1, n7, cc, 1, pmos_l, nmos_l)
-            if self.supply(sizing) > t.supply_most:
-                return None, (reason or f"typical supply current {self.supply(sizing) * 1e6:.1f} "
-                              f"uA above {t.supply_most * 1e6:g} uA (DR-5) at the slew floor "
-                              f"of DR-4")
-            best = None
+            if self.most_supply(sizing)[0] > t.supply_most:
+                supply, where, _ = self.most_supply(sizing)
+                reason = reason or (f"supply current {supply * 1e6:.1f} uA at {where} above "
+                                    f"{t.supply_most * 1e6:g} uA at the slew floor of DR-4")
+                break
             # Rz is chosen on the typical corner and on each corner that has
             # been the worst so far, which keeps the search to a few points
-            critical = [("tt", 27.0, 1.0)]
-            while self.supply(sizing.replaced(n7=n7)) <= t.supply_most:
+            critical = [("tt", 27.0)]
+            reached = None
+            while self.most_supply(sizing.replaced(n7=n7))[0] <= t.supply_most:
                 sizing = sizing.replaced(n7=n7, n6=max(1, round(n3 * 2 * n7 / n5)))
                 sizing = self.best_rz(sizing, critical)
                 worst, failures, misses = self.judge(sizing)
@@ -456,20 +590,20 @@ class Engine:
                     break
                 if worst["pm"][2] not in critical:
                     critical.append(worst["pm"][2])
-                if best is None or worst["pm"][0] > best[1]["pm"][0]:
+                reached = worst
+                if best is None or self.shortfall(worst) < self.shortfall(best[1]):
                     best = (sizing, worst, misses)
-                if not misses:
+                if not {"pm", "gain"} & set(self.movable(misses)):
                     break
                 n7 += 1
-            if best is None:
-                return None, reason
-            sizing, worst, misses = best
-            typical = self.figures(self.point(sizing, "tt", 27.0))
-            if typical["ugf"] >= t.ugf_least:
-                return (sizing, worst, typical, misses), ""
-            reason = (f"typical unity-gain frequency {typical['ugf'] / 1e6:.1f} MHz below "
-                      f"{t.ugf_least / 1e6:g} MHz within the supply budget (DR-5)")
+            if reached is None or reached["ugf"][0] >= t.ugf_least:
+                break
             n5 += 1
+        if best is None:
+            return None, reason
+        sizing, worst, misses = best
+        typical = self.figures(self.point(sizing, "tt", 27.0))
+        return (sizing, worst, typical, misses), ""
 
 
 # PREDICTIONS
@@ -548,7 +682,7 @@ def predict(engine, sizing, corner="tt", temp=27.0, cc_units=None):
 # DESIGN FILE
 
 ROLES = {
-    "MB": "bias diode, standing for the reference's diode that gives VBN",
+    "MB": "bias diode, fed the TAIL copy's current in the comparison bench",
     "M1": "input pair, gate on INN",
     "M2": "input pair, gate on INP",
     "M3": "mirror load, diode side",
@@ -556,6 +690,7 @@ ROLES = {
     "M5": "tail sink",
     "M6": "second stage",
     "M7": "second-stage sink",
+    "M7C": "cascode of M7, gate on VBC, between OUT and node OC",
 }
 
 
@@ -582,20 +717,23 @@ def design_text(engine, sizing, worst, misses):
     t = engine.targets
     point = engine.point(sizing, "tt", 27.0)
     predicted = predict(engine, sizing)
-    unit = t.diode / t.diode_units
-    counts = {"MB": t.diode_units, "M1": sizing.n1, "M2": sizing.n1, "M3": sizing.n3,
-              "M4": sizing.n3, "M5": sizing.n5, "M6": sizing.n6, "M7": sizing.n7}
+    typical = t.typical_bias
+    counts = {"MB": t.copy_units, "M1": sizing.n1, "M2": sizing.n1, "M3": sizing.n3,
+              "M4": sizing.n3, "M5": sizing.n5, "M6": sizing.n6, "M7": sizing.n7,
+              "M7C": sizing.n7}
     lengths = {"MB": sizing.nmos_l, "M1": sizing.nmos_l, "M2": sizing.nmos_l,
                "M3": sizing.pmos_l, "M4": sizing.pmos_l, "M5": sizing.nmos_l,
-               "M6": sizing.pmos_l, "M7": sizing.nmos_l}
+               "M6": sizing.pmos_l, "M7": sizing.nmos_l, "M7C": t.cascode_l}
     sections = [HEADER,
                 'kit = "ihp-sg13g2"\nblock = "miller_opamp"',
-                toml_table("bias", {"diode_ua": t.diode * 1e6, "unit_ua": unit * 1e6,
-                                    "reference_ua": t.reference * 1e6,
-                                    "startup_ua": t.startup * 1e6})]
+                toml_table("bias", {"scales": t.scales_path, "copy_units": t.copy_units,
+                                    "tail_unit_ua": typical.tail_unit * 1e6,
+                                    "cascode_unit_ua": typical.cascode_unit * 1e6,
+                                    "vbc_v": typical.vbc,
+                                    "reference_ua": typical.reference * 1e6})]
     for name, count in counts.items():
         kind = PMOS if name in ("M3", "M4", "M6") else NMOS
-        width = t.pmos_w if kind == PMOS else t.nmos_w
+        width = {PMOS: t.pmos_w, NMOS: t.nmos_w}[kind] if name != "M7C" else t.cascode_w
         sections.append(toml_table(f"devices.{name}", {
             "device": kind, "w": size_label(width), "l": size_label(lengths[name]),
             "units": count, "role": ROLES[name]}))
@@ -608,13 +746,15 @@ def design_text(engine, sizing, worst, misses):
         "device": "rppd", "w": size_label(t.rppd_w), "l": size_label(t.rppd_l),
         "units": sizing.rz, "strap": "series", "typical_kohm": rz * 1e-3,
         "role": "Rz, from X to Cc"}))
-    supply = engine.supply(sizing)
     sections.append(toml_table("operating_point", {
         "corner": "tt", "temp": 27, "vdd": t.corners["tt"].vdd, "vcm": t.vcm,
-        "supply_ua": supply * 1e6, "tail_ua": point.currents["tail"] * 1e6,
+        "supply_ua": engine.supply(sizing, "tt", 27.0) / (1 + t.supply_sigmas * t.sigma[27.0])
+        * 1e6,
+        "tail_ua": point.currents["tail"] * 1e6,
         "output_ua": point.currents["out"] * 1e6, "tail_v": point.voltages["tail"],
-        "mirror_v": point.voltages["mirror"]}))
-    for name in ("M1", "M3", "M5", "M6", "M7"):
+        "mirror_v": point.voltages["mirror"], "oc_v": point.voltages["oc"],
+        "vbc_v": point.voltages["vbc"]}))
+    for name in ("M1", "M3", "M5", "M6", "M7", "M7C"):
         found, width, length, current, _ = point.devices[name]
         device = point.network.devices[name]
         sections.append(toml_table(f"operating_point.{name}", {
@@ -625,7 +765,8 @@ def design_text(engine, sizing, worst, misses):
     sections.append(toml_table("operating_point.nodes", {
         "r1_kohm": lumped["r1"] * 1e-3, "r2_kohm": lumped["r2"] * 1e-3,
         "c1_ff": lumped["c1"] * 1e15, "cm_ff": lumped["cm"] * 1e15,
-        "c2_ff": lumped["c2"] * 1e15, "cf_ff": lumped["cf"] * 1e15}))
+        "c2_ff": lumped["c2"] * 1e15, "cf_ff": lumped["cf"] * 1e15,
+        "coc_ff": lumped["coc"] * 1e15}))
     sections.append(toml_table("predicted", {
         "corner": "tt", "temp": 27,
         "dc_gain_db": predicted["dc_gain_db"], "ugf_mhz": predicted["ugf_mhz"],
@@ -640,15 +781,21 @@ def design_text(engine, sizing, worst, misses):
         "second_order_settle_ns": predicted["second_order_settle_ns"],
         "slew_rise_vus": predicted["slew_rise_vus"],
         "slew_fall_vus": predicted["slew_fall_vus"]}))
+    places = {}
+    for key, name in (("pm", "pm"), ("gain", "dc_gain"), ("ugf", "ugf"),
+                      ("supply", "supply"), ("m7_margin", "m7_margin")):
+        places[f"{name}_corner"], places[f"{name}_temp"] = worst[key][2]
     sections.append(toml_table("worst", {
         "pm_deg": worst["pm"][0], "pm_at": worst["pm"][1],
         "dc_gain_db": worst["gain"][0], "dc_gain_at": worst["gain"][1],
         "ugf_mhz": worst["ugf"][0] * 1e-6, "ugf_at": worst["ugf"][1],
+        "supply_ua": worst["supply"][0] * 1e6, "supply_at": worst["supply"][1],
+        "m7_margin_mv": worst["m7_margin"][0] * 1e3, "m7_margin_at": worst["m7_margin"][1],
         "doublet_over_crossover": worst["doublet"][0], "doublet_at": worst["doublet"][1],
-        "alpha": worst["alpha"][0], "alpha_at": worst["alpha"][1]}))
+        "alpha": worst["alpha"][0], "alpha_at": worst["alpha"][1], **places}))
     # Targets the model misses, which signoff/pending lists
     sections.append("[misses]\n" + "\n".join(
-        f"{n} = {toml_value(text)}" for n, text in enumerate(misses, 1)))
+        f"{key} = {toml_value(text)}" for key, text in misses))
     return "\n\n".join(sections) + "\n"
 
 
@@ -662,17 +809,21 @@ def read_design(path, targets):
     data = read_toml(path, "design file")
     try:
         devices = data["devices"]
-        for left, right in (("M1", "M2"), ("M3", "M4")):
+        for left, right in (("M1", "M2"), ("M3", "M4"), ("M7", "M7C")):
             if devices[left]["units"] != devices[right]["units"]:
                 raise HavicError(f"{path}: {left} and {right} differ in unit count")
         nmos_l = size_um(devices["M1"]["l"], "M1 l")
         pmos_l = size_um(devices["M3"]["l"], "M3 l")
         for name, device in devices.items():
             width = targets.pmos_w if device["device"] == PMOS else targets.nmos_w
+            if name == "M7C":
+                width = targets.cascode_w
+                if size_um(device["l"], "M7C l") != targets.cascode_l:
+                    raise HavicError(f"{path}: M7C has l = {device['l']}, not the unit's")
             if size_um(device["w"], f"{name} w") != width:
                 raise HavicError(f"{path}: {name} has w = {device['w']}, not the unit's")
-        if data["bias"]["diode_ua"] != targets.diode * 1e6 or \
-                devices["MB"]["units"] != targets.diode_units:
+        if data["bias"]["scales"] != targets.scales_path or \
+                devices["MB"]["units"] != targets.copy_units:
             raise HavicError(f"{path}: the bias differs from the targets")
         sizing = Sizing(n1=devices["M1"]["units"], n3=devices["M3"]["units"],
                         n5=devices["M5"]["units"], n6=devices["M6"]["units"],
@@ -701,7 +852,7 @@ def run(tables_folder, targets_path, out):
     written = out.with_name(out.name + ".part")
     written.write_text(text)
     written.replace(out)
-    for miss in misses:
+    for _, miss in misses:
         print(f"havic: the model misses a target: {miss}")
     print(f"havic: sized the op-amp with {sizing.cc} cap_cmim units for Cc in "
           f"{time.monotonic() - start:.1f} s; wrote {out}")

@@ -8,10 +8,10 @@ import sympy
 from havic.errors import HavicError
 
 
-# Nodes of the core's small-signal network. INP and the bias sit at AC
+# Nodes of the core's small-signal network. INP, the bias and VBC sit at AC
 # ground, and INN is the driven input with the loop broken there.
-NODES = ("tail", "mirror", "x", "rc", "out")
-TAIL, MIRROR, X, RC, OUT = range(len(NODES))
+NODES = ("tail", "mirror", "x", "rc", "out", "oc")
+TAIL, MIRROR, X, RC, OUT, OC = range(len(NODES))
 
 # Drain, gate and source of each device. The bulk is always at AC ground.
 TOPOLOGY = {
@@ -21,7 +21,8 @@ TOPOLOGY = {
     "M4": ("x", "mirror", "ground"),
     "M5": ("tail", "ground", "ground"),
     "M6": ("out", "x", "ground"),
-    "M7": ("out", "ground", "ground"),
+    "M7": ("oc", "ground", "ground"),
+    "M7C": ("out", "ground", "oc"),
 }
 TERMINALS = ("d", "g", "s")
 
@@ -118,18 +119,21 @@ class Network:
     def lumped(self):
         """The values the textbook's two-stage model names."""
         g, c, _, _ = self.matrices()
-        m2, m4, m6, m7 = (self.devices[name] for name in ("M2", "M4", "M6", "M7"))
+        m2, m4, m6, m7, m7c = (self.devices[name] for name in ("M2", "M4", "M6", "M7", "M7C"))
+        # The cascoded sink's output conductance
+        sink = m7.gds * m7c.gds / (m7.gds + m7c.gds + m7c.gm + m7c.gmb)
         return {
             "gm1": self.devices["M1"].gm,
             "gm3": self.devices["M3"].gm,
             "gm6": m6.gm,
             "r1": 1 / (m2.gds + m4.gds),
-            "r2": 1 / (m6.gds + m7.gds),
+            "r2": 1 / (m6.gds + sink),
             # A row sum is the node's capacitance to ground, the couplings cancel
             "c1": c[X].sum(),
             "cm": c[MIRROR, MIRROR],
             "c2": c[OUT].sum(),
             "cf": -c[X, OUT],
+            "coc": c[OC].sum(),
             "cc": self.cc,
             "rz": self.rz,
         }
@@ -234,8 +238,13 @@ def roots(network):
 
 def most_moved(before, after, what):
     """Index of the root that moves most, by log magnitude, between two root sets."""
+    if not before or len(before) != len(after):
+        raise HavicError(f"the {what} has {len(before)} roots before the change and "
+                         f"{len(after)} after, so no root can be followed")
     moves = [abs(math.log(abs(b) / abs(a))) for a, b in zip(before, after)]
     order = sorted(range(len(moves)), key=lambda n: moves[n], reverse=True)
+    if moves[order[0]] == 0:
+        raise HavicError(f"the {what} finds no root that moves")
     if len(order) > 1 and moves[order[0]] < AMBIGUITY * moves[order[1]]:
         raise HavicError(f"the {what} is ambiguous: two roots move by "
                          f"{moves[order[0]]:.3g} and {moves[order[1]]:.3g} in log magnitude")
@@ -246,8 +255,11 @@ def most_moved(before, after, what):
 AMBIGUITY = 2
 
 
-def paired(before, after):
+def paired(before, after, what="tag"):
     """Reorder `after` so that each root follows its nearest one in `before`."""
+    if len(before) != len(after):
+        raise HavicError(f"the {what} has {len(before)} roots before the change and "
+                         f"{len(after)} after, so no root can be followed")
     left = list(after)
     result = []
     for root in before:
@@ -277,7 +289,10 @@ def tagged(network):
                                      ("mirror_pole", poles, mirror_poles, "mirror pole tag"),
                                      ("zero", zeros, nulled_zeros, "nulling zero tag")):
         try:
-            found[key] = before[most_moved(before, paired(before, after), what)]
+            if key == "mirror_pole" and not mirror > 0:
+                raise HavicError(f"the {what} has no mirror node capacitance to move, "
+                                 f"{mirror:.3g} F")
+            found[key] = before[most_moved(before, paired(before, after, what), what)]
         except HavicError as error:
             found[key] = None
             found["ambiguous"][key] = str(error)

@@ -45,7 +45,7 @@ class Grid:
     processes: tuple = ("tt", "ss", "ff", "sf", "fs")
     temps: tuple = (-40, 27, 125)
     lengths_um: tuple = ("0.13", "0.2", "0.3", "0.4", "0.5", "0.75", "1", "1.5", "2", "3", "4")
-    vds: tuple = ("0.1", "0.2", "0.4", "0.6", "0.8")
+    vds: tuple = ("0.1", "0.2", "0.3", "0.4", "0.6", "0.8")
     vgs_stop: str = "1.2"
     vgs_step: str = "0.01"
 

@@ -3,7 +3,7 @@
 
 [[case]]
 name = "missing_point"
-old = "bias fs temp=125.0: iref_ua=7.1, isink_ua=7.7, vbn_mv=290, icasc_ua=5.6, cascode_match_pct=-21.127\n"
+old = "bias fs temp=125.0: iref_ua=7.1, isink_ua=7.7, vbn_mv=290, vbc_mv=580, idd_ua=17.75, icasc_ua=5.6, cascode_match_pct=-21.127\n"
 new = ""
 says = "signoff printed no bias figures for fs, 125 C"
 
@@ -18,6 +18,18 @@ name = "missing_cascode"
 old = "icasc_ua=6.4, "
 new = ""
 says = "icasc_ua is missing at ff_bcs, 125 C"
+
+[[case]]
+name = "missing_vbc"
+old = "bias sf temp=27.0: iref_ua=4.9, isink_ua=5.5, vbn_mv=310, vbc_mv=600, "
+new = "bias sf temp=27.0: iref_ua=4.9, isink_ua=5.5, vbn_mv=310, "
+says = "vbc_mv is missing at sf, 27 C"
+
+[[case]]
+name = "missing_reference_current"
+old = "idd_ua=12.25, "
+new = ""
+says = "idd_ua is missing at sf, 27 C"
 
 [[case]]
 name = "garbled_value"
@@ -51,9 +63,9 @@ says = "icasc_ua at ss_wcs, 125 C is -4.7, not positive"
 
 [[case]]
 name = "point_printed_twice"
-old = "bias tt temp=125.0: iref_ua=7, isink_ua=7.6, vbn_mv=290, icasc_ua=5.4, cascode_match_pct=-22.857\n"
-new = """bias tt temp=125.0: iref_ua=7, isink_ua=7.6, vbn_mv=290, icasc_ua=5.4, cascode_match_pct=-22.857
-bias tt temp=125.0: iref_ua=7.2, isink_ua=7.8, vbn_mv=290, icasc_ua=5.5, cascode_match_pct=-23.611
+old = "bias tt temp=125.0: iref_ua=7, isink_ua=7.6, vbn_mv=290, vbc_mv=580, idd_ua=17.5, icasc_ua=5.4, cascode_match_pct=-22.857\n"
+new = """bias tt temp=125.0: iref_ua=7, isink_ua=7.6, vbn_mv=290, vbc_mv=580, idd_ua=17.5, icasc_ua=5.4, cascode_match_pct=-22.857
+bias tt temp=125.0: iref_ua=7.2, isink_ua=7.8, vbn_mv=290, vbc_mv=580, idd_ua=18, icasc_ua=5.5, cascode_match_pct=-23.611
 """
 says = "tt, 125 C is printed twice"
 
@@ -65,7 +77,7 @@ says = "iref_ua is printed twice at ff_bcs, -40 C"
 
 [[case]]
 name = "voided_run"
-old = "bias tt temp=-40.0: iref_ua=3.8, isink_ua=4.4, vbn_mv=330, icasc_ua=3.2, cascode_match_pct=-15.789"
+old = "bias tt temp=-40.0: iref_ua=3.8, isink_ua=4.4, vbn_mv=330, vbc_mv=620, idd_ua=9.5, icasc_ua=3.2, cascode_match_pct=-15.789"
 new = "bias tt temp=-40.0: ngspice: Error: Transient op failed, timestep too small; see build/scales/spec/bias/tt_temp_-40.0"
 says = "cannot parse the signoff line 'bias tt temp=-40.0: ngspice: Error:"
 
