@@ -4,7 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_havic
 from havic.errors import HavicError
 from havic.sizing import engine, ngspice, tables
 
@@ -57,7 +57,7 @@ def test_the_bias_is_the_copy_current_over_its_units():
     ('{corner = "ff_bcs",        temp = 125,', '{corner = "ff_bcs",        temp = 85,',
      "has no bias for ff_bcs, 125 C"),
     ("vbc_mv = 477.20, ", "", "missing or garbled entry 'vbc_mv'"),
-    ("tail_ua = 8.3764,", 'tail_ua = "8.3764",', "not a positive number"),
+    ("tail_ua = 8.3764,", 'tail_ua = "8.3764 uA",', "missing or garbled entry"),
     ("reference_ua = 20.842,", "reference_ua = -20.842,", "not a positive number"),
     ("reference_ua = 20.842,", "reference_ua = nan,", "not a positive number"),
     ("point = [", "points = [", "missing or garbled entry 'point'"),
@@ -69,7 +69,7 @@ def test_a_bad_scales_file_is_refused(tmp_path, old, new, says):
 
 def test_a_point_given_twice_is_refused(tmp_path):
     line = next(line for line in SCALES.read_text().splitlines()
-                if '"tt",' in line and "temp = 27," in line)
+                if line.startswith('    {corner = "tt",') and "temp = 27," in line)
     path = scales_copy(tmp_path, line, line + "\n" + line)
     with pytest.raises(HavicError, match="tt, 27 C is given twice"):
         read_copy(path)
@@ -87,9 +87,9 @@ def test_supply_at_a_point_by_hand(sizer, design):
     hand = (design.n5 * 8.3764 / 4 + design.n7 * 8.2466 / 4 + 20.842) * 1.054e-6
     assert sizer.supply(design, "ff_bcs", 125.0) == pytest.approx(hand, rel=1e-6)
     # 3.9 % at -40 C
-    hand = (design.n5 * 3.0669 / 4 + design.n7 * 3.1364 / 4 + 7.2994) * 1.117e-6
+    hand = (design.n5 * 3.0669 / 4 + design.n7 * 3.1364 / 4 + 8.0369) * 1.117e-6
     cold = sizer.bias("ss_wcs", -40.0)
-    assert cold.reference == pytest.approx(7.2994e-6, rel=1e-4)
+    assert cold.reference == pytest.approx(8.0369e-6, rel=1e-4)
     assert sizer.supply(design, "ss_wcs", -40.0) == pytest.approx(hand, rel=1e-4)
 
 
@@ -121,15 +121,16 @@ def test_node_oc_matches_the_bias_bench(sizer, tmp_path):
 def test_the_tables_hold_the_cascode_at_every_point(sizer, design):
     grid = tables.Grid()
     assert f"{sizer.targets.cascode_l:g}" in grid.lengths_um
-    steps = [float(b) - float(a) for a, b in zip(grid.vds, grid.vds[1:])]
+    drains = [float(value) for value in grid.vds]
     for name, temp in sizer.model_points():
         point = sizer.point(design, name, temp)
         assert not point.failure, point.failure
         for vds in (sizer.targets.vcm - point.voltages["oc"],
                     sizer.targets.low_level - point.voltages["oc"]):
-            below = max(float(value) for value in grid.vds if float(value) <= vds)
             # The cascode's VDS lies between grid points 0.1 V apart
-            assert vds - below < 0.1 and max(steps[:3]) <= 0.1
+            above = min(value for value in drains if value > vds)
+            below = max(value for value in drains if value <= vds)
+            assert above - below <= 0.1 + 1e-9, (name, temp, vds)
 
 
 # WORST POINTS
@@ -193,3 +194,25 @@ def test_the_committed_design_names_its_worst_points():
     for key in ("pm", "dc_gain", "ugf", "supply", "m7_margin"):
         assert worst[f"{key}_corner"] in corners
         assert worst[f"{key}_temp"] in (-40, 27, 125)
+
+
+# COMMAND
+
+def test_the_engine_reproduces_the_committed_design(tmp_path, built):
+    out = tmp_path / "miller_opamp.toml"
+    run = run_havic("size", "--tables", built, "--out", out)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert out.read_text() == engine.DESIGN.read_text()
+
+
+def test_an_impossible_supply_names_its_constraint_and_writes_nothing(tmp_path, built):
+    targets = tmp_path / "targets.toml"
+    text = engine.TARGETS.read_text()
+    assert "supply_sigmas = 3\n" in text
+    targets.write_text(text.replace("supply_sigmas = 3\n", "supply_sigmas = 300\n"))
+    out = tmp_path / "miller_opamp.toml"
+    run = run_havic("size", "--tables", built, "--targets", targets, "--out", out)
+    assert run.returncode == 1
+    assert "meets the hard constraints" in run.stderr, run.stderr
+    assert "supply current" in run.stderr and "slew floor of DR-4" in run.stderr, run.stderr
+    assert not out.exists() and not list(tmp_path.glob("*.part"))

@@ -16,11 +16,11 @@ class Model:
     the real model does at high bias.
     """
 
-    def __init__(self, laws, headroom=1.5, temps=(27.0,)):
+    def __init__(self, laws, headroom=1.5, temps=(27.0,), draws=None):
         self.laws = laws
         self.headroom = headroom
-        self.targets = SimpleNamespace(diode=5e-6, temps=list(temps),
-                                       corners={name: None for name in laws})
+        self.draws = draws or {}
+        self.targets = SimpleNamespace(temps=list(temps), corners={name: None for name in laws})
 
     def point(self, sizing, corner, temp, scale):
         failure = "headroom" if scale > self.headroom else ""
@@ -30,8 +30,11 @@ class Model:
         full, exponent = self.laws[point.corner]
         return {"ugf": full * point.scale ** exponent}
 
-    def supply(self, sizing):
-        return 84.25e-6
+    def copy_current(self, corner, temp):
+        return 5e-6
+
+    def draw(self, sizing, corner, temp):
+        return self.draws.get(corner, 84.25e-6)
 
 
 # LEAST SCALE
@@ -76,6 +79,17 @@ def test_the_most_is_the_supply_row_over_the_draw_per_microamp():
     assert found[0].most_ua == 8.90
 
 
+@pytest.mark.parametrize("draws", [
+    {"ss_wcs": 84.25e-6, "ff_bcs": 90e-6},
+    {"ff_bcs": 90e-6, "ss_wcs": 84.25e-6},
+])
+def test_the_most_takes_the_corner_that_draws_most(draws):
+    # 90 uA at 5 uA is 18 uA a microamp, and 150 / 18 = 8.333
+    laws = {name: (30e6, 1.0) for name in draws}
+    found = window.bounds(Model(laws, draws=draws), None, 20e6, 150e-6)
+    assert found[0].most_ua == 8.33
+
+
 def test_the_least_is_rounded_up_and_the_most_down():
     # 20 / 30 = 0.66667 gives 3.3333 uA, rounded up to 3.34
     found = window.bounds(Model({"tt": (30e6, 1.0)}), None, 20e6, 150e-6)
@@ -105,6 +119,6 @@ def test_the_sized_design_gives_the_documented_window(tmp_path, capsys):
     tables.build(tmp_path, jobs=2)
     assert window.run(DESIGN, tmp_path, engine.TARGETS) == 0
     text = capsys.readouterr().out
-    assert "| -40 C | ss_wcs | 0.5315 | 2.66 | 8.90 |" in text
-    assert "| 27 C | ss_wcs | 0.7080 | 3.54 | 8.90 |" in text
-    assert "| 125 C | ss_wcs | 1.0141 | 5.08 | 8.90 |" in text
+    assert "| -40 C | ss_wcs | 0.5465 | 2.71 | 8.58 |" in text
+    assert "| 27 C | ss_wcs | 0.7258 | 3.59 | 8.68 |" in text
+    assert "| 125 C | ss_wcs | 1.0363 | 5.13 | 8.76 |" in text

@@ -78,7 +78,8 @@ class Targets:
     typical_bias: "Bias"
     scales_path: str
     nmos_w: float
-    nmos_lengths: list
+    nmos_l: float
+    pair_lengths: list
     pmos_w: float
     cascode_w: float
     cascode_l: float
@@ -191,7 +192,8 @@ def read_targets(path=TARGETS, limits=ngspice.LIMITS):
             typical_bias=found[("tt", 27.0)],
             scales_path=scales_path,
             nmos_w=size_um(units["nmos"]["w"], "nmos unit w"),
-            nmos_lengths=[size_um(value, "nmos length") for value in choices["nmos_lengths"]],
+            nmos_l=size_um(units["nmos"]["l"], "nmos unit l"),
+            pair_lengths=[size_um(value, "pair length") for value in choices["pair_lengths"]],
             pmos_w=size_um(units["pmos"]["w"], "pmos unit w"),
             cascode_w=size_um(units["cascode"]["w"], "cascode unit w"),
             cascode_l=size_um(units["cascode"]["l"], "cascode unit l"),
@@ -220,7 +222,7 @@ def read_targets(path=TARGETS, limits=ngspice.LIMITS):
 @dataclass
 class Sizing:
     """Unit counts of a candidate. M1 and M2 share n1, M3 and M4 share n3, and M7C
-    has one unit over each unit of M7."""
+    has one unit over each unit of M7. M5 and M7 have the reference's length."""
     n1: int
     n3: int
     n5: int
@@ -229,7 +231,7 @@ class Sizing:
     cc: int
     rz: int
     pmos_l: float
-    nmos_l: float
+    pair_l: float
 
     def replaced(self, **changes):
         return replace(self, **changes)
@@ -299,8 +301,8 @@ class Engine:
                   "M3": sizing.n3 * t.pmos_w, "M4": sizing.n3 * t.pmos_w,
                   "M5": sizing.n5 * t.nmos_w, "M6": sizing.n6 * t.pmos_w,
                   "M7": sizing.n7 * t.nmos_w, "M7C": sizing.n7 * t.cascode_w}
-        lengths = {"M1": sizing.nmos_l, "M2": sizing.nmos_l, "M3": sizing.pmos_l, "M4": sizing.pmos_l,
-                   "M5": sizing.nmos_l, "M6": sizing.pmos_l, "M7": sizing.nmos_l,
+        lengths = {"M1": sizing.pair_l, "M2": sizing.pair_l, "M3": sizing.pmos_l, "M4": sizing.pmos_l,
+                   "M5": t.nmos_l, "M6": sizing.pmos_l, "M7": t.nmos_l,
                    "M7C": t.cascode_l}
         currents = {"M1": half, "M2": half, "M3": half, "M4": half, "M5": tail, "M6": out,
                     "M7": out, "M7C": out}
@@ -322,17 +324,17 @@ class Engine:
             # times VSB, the first-order shift of VGS at a fixed current.
             vds, tail_node = 0.4, 0.3
             for _ in range(4):
-                pair = self.lookup(NMOS, corner, temp, sizing.nmos_l, vds, half, widths["M1"], "M1")
+                pair = self.lookup(NMOS, corner, temp, sizing.pair_l, vds, half, widths["M1"], "M1")
                 tail_node = vcm - pair.vgs - pair.gmb_gm * tail_node
                 vds = mirror - tail_node
             found["M1"] = found["M2"] = pair
-            found["M5"] = self.lookup(NMOS, corner, temp, sizing.nmos_l, tail_node, tail,
+            found["M5"] = self.lookup(NMOS, corner, temp, t.nmos_l, tail_node, tail,
                                       widths["M5"], "M5")
             found["M6"] = self.lookup(PMOS, corner, temp, sizing.pmos_l, vdd - vcm, out,
                                       widths["M6"], "M6")
             oc, found["M7C"] = self.cascode_source(corner, temp, bias.vbc, vcm, out,
                                                    widths["M7C"])
-            found["M7"] = self.lookup(NMOS, corner, temp, sizing.nmos_l, oc, out, widths["M7"],
+            found["M7"] = self.lookup(NMOS, corner, temp, t.nmos_l, oc, out, widths["M7"],
                                       "M7")
         except HavicError as error:
             result.failure = f"headroom: {error}"
@@ -399,14 +401,19 @@ class Engine:
             "alpha": alpha,
         }
 
-    def supply(self, sizing, name, temp):
-        """The block's supply current at a point, with the allowance for the
-        reference's mismatch."""
-        t = self.targets
+    def draw(self, sizing, name, temp):
+        """The block's supply current at a point, the reference's own included."""
         bias = self.bias(name, temp)
-        nominal = (sizing.n5 * bias.tail_unit + sizing.n7 * bias.cascode_unit
-                   + bias.reference)
-        return nominal * (1 + t.supply_sigmas * t.sigma[float(temp)])
+        return sizing.n5 * bias.tail_unit + sizing.n7 * bias.cascode_unit + bias.reference
+
+    def supply(self, sizing, name, temp):
+        """The draw with the allowance for the reference's mismatch."""
+        t = self.targets
+        return self.draw(sizing, name, temp) * (1 + t.supply_sigmas * t.sigma[float(temp)])
+
+    def copy_current(self, name, temp):
+        """The reference's TAIL copy current, which its window rows hold."""
+        return self.targets.copy_units * self.bias(name, temp).tail_unit
 
     def model_points(self):
         """Every corner at every temperature."""
@@ -504,11 +511,11 @@ class Engine:
                     best = (min(margins), count)
         return sizing.replaced(rz=best[1] if best else 1)
 
-    def first_units(self, half, nmos_l, pmos_l):
+    def first_units(self, half, pair_l, pmos_l):
         """Pair and load units for half the tail current at their chosen gm/Id."""
         t = self.targets
         corner = t.corners["tt"]
-        pair = self.table.point(NMOS, corner.process, 27, nmos_l * 1e-6, 0.4,
+        pair = self.table.point(NMOS, corner.process, 27, pair_l * 1e-6, 0.4,
                                 gm_id=t.pair_gm_id)
         n1 = max(t.pair_units_least, math.ceil(half / (pair.density * t.nmos_w * 1e-6)))
         load = self.table.point(PMOS, corner.process, 27, pmos_l * 1e-6, 0.4,
@@ -528,16 +535,16 @@ class Engine:
         t = self.targets
         last, best = "", None
         for cc in range(1, t.cc_units_most + 1):
-            for nmos_l in t.nmos_lengths:
+            for pair_l in t.pair_lengths:
                 for pmos_l in t.pmos_lengths:
-                    found, reason = self.size_at(cc, nmos_l, pmos_l)
+                    found, reason = self.size_at(cc, pair_l, pmos_l)
                     if found and not self.movable(found[3]):
                         return found
                     if found and (best is None or self.shortfall(found[1])
                                   < self.shortfall(best[1])):
                         best = found
                     texts = [text for _, text in found[3]] if found else []
-                    last = (f"with {cc} Cc units, L = {nmos_l:g} um for M1, M2, M5 and M7 "
+                    last = (f"with {cc} Cc units, L = {pair_l:g} um for M1 and M2 "
                             f"and L = {pmos_l:g} um for M3, M4 and M6: "
                             f"{reason or '; '.join(texts)}")
                     if log:
@@ -551,7 +558,7 @@ class Engine:
     def movable(misses):
         return [key for key, _ in misses if key != "m7_margin"]
 
-    def size_at(self, cc, nmos_l, pmos_l):
+    def size_at(self, cc, pair_l, pmos_l):
         """Tail, sink, M6 and Rz for one Cc and one pair of lengths.
 
         The tail starts at gm1 = 2 pi f Cc at the pair's gm/Id and typical
@@ -570,8 +577,8 @@ class Engine:
         best = None
         while True:
             n7 = self.least_sink(n5, cc)
-            n1, n3 = self.first_units(n5 * unit / 2, nmos_l, pmos_l)
-            sizing = Sizing(n1, n3, n5, 1, n7, cc, 1, pmos_l, nmos_l)
+            n1, n3 = self.first_units(n5 * unit / 2, pair_l, pmos_l)
+            sizing = Sizing(n1, n3, n5, 1, n7, cc, 1, pmos_l, pair_l)
             if self.most_supply(sizing)[0] > t.supply_most:
                 supply, where, _ = self.most_supply(sizing)
                 reason = reason or (f"supply current {supply * 1e6:.1f} uA at {where} above "
@@ -721,9 +728,9 @@ def design_text(engine, sizing, worst, misses):
     counts = {"MB": t.copy_units, "M1": sizing.n1, "M2": sizing.n1, "M3": sizing.n3,
               "M4": sizing.n3, "M5": sizing.n5, "M6": sizing.n6, "M7": sizing.n7,
               "M7C": sizing.n7}
-    lengths = {"MB": sizing.nmos_l, "M1": sizing.nmos_l, "M2": sizing.nmos_l,
-               "M3": sizing.pmos_l, "M4": sizing.pmos_l, "M5": sizing.nmos_l,
-               "M6": sizing.pmos_l, "M7": sizing.nmos_l, "M7C": t.cascode_l}
+    lengths = {"MB": t.nmos_l, "M1": sizing.pair_l, "M2": sizing.pair_l,
+               "M3": sizing.pmos_l, "M4": sizing.pmos_l, "M5": t.nmos_l,
+               "M6": sizing.pmos_l, "M7": t.nmos_l, "M7C": t.cascode_l}
     sections = [HEADER,
                 'kit = "ihp-sg13g2"\nblock = "miller_opamp"',
                 toml_table("bias", {"scales": t.scales_path, "copy_units": t.copy_units,
@@ -748,8 +755,7 @@ def design_text(engine, sizing, worst, misses):
         "role": "Rz, from X to Cc"}))
     sections.append(toml_table("operating_point", {
         "corner": "tt", "temp": 27, "vdd": t.corners["tt"].vdd, "vcm": t.vcm,
-        "supply_ua": engine.supply(sizing, "tt", 27.0) / (1 + t.supply_sigmas * t.sigma[27.0])
-        * 1e6,
+        "supply_ua": engine.draw(sizing, "tt", 27.0) * 1e6,
         "tail_ua": point.currents["tail"] * 1e6,
         "output_ua": point.currents["out"] * 1e6, "tail_v": point.voltages["tail"],
         "mirror_v": point.voltages["mirror"], "oc_v": point.voltages["oc"],
@@ -812,7 +818,7 @@ def read_design(path, targets):
         for left, right in (("M1", "M2"), ("M3", "M4"), ("M7", "M7C")):
             if devices[left]["units"] != devices[right]["units"]:
                 raise HavicError(f"{path}: {left} and {right} differ in unit count")
-        nmos_l = size_um(devices["M1"]["l"], "M1 l")
+        pair_l = size_um(devices["M1"]["l"], "M1 l")
         pmos_l = size_um(devices["M3"]["l"], "M3 l")
         for name, device in devices.items():
             width = targets.pmos_w if device["device"] == PMOS else targets.nmos_w
@@ -820,6 +826,8 @@ def read_design(path, targets):
                 width = targets.cascode_w
                 if size_um(device["l"], "M7C l") != targets.cascode_l:
                     raise HavicError(f"{path}: M7C has l = {device['l']}, not the unit's")
+            if name in ("MB", "M5", "M7") and size_um(device["l"], f"{name} l") != targets.nmos_l:
+                raise HavicError(f"{path}: {name} has l = {device['l']}, not the reference's")
             if size_um(device["w"], f"{name} w") != width:
                 raise HavicError(f"{path}: {name} has w = {device['w']}, not the unit's")
         if data["bias"]["scales"] != targets.scales_path or \
@@ -828,7 +836,7 @@ def read_design(path, targets):
         sizing = Sizing(n1=devices["M1"]["units"], n3=devices["M3"]["units"],
                         n5=devices["M5"]["units"], n6=devices["M6"]["units"],
                         n7=devices["M7"]["units"], cc=data["capacitor"]["units"],
-                        rz=data["resistor"]["units"], pmos_l=pmos_l, nmos_l=nmos_l)
+                        rz=data["resistor"]["units"], pmos_l=pmos_l, pair_l=pair_l)
     except (KeyError, TypeError) as error:
         raise HavicError(f"{path}: missing or garbled entry {error}") from None
     return data, sizing

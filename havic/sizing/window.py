@@ -61,22 +61,25 @@ def least_scale(sizer, sizing, corner, temp, floor):
 def bounds(sizer, sizing, floor, supply_most):
     """The reference current's window at each temperature of the rows.
 
-    The least current is the diode's typical current times the largest of
-    the corners' least scales at that temperature. The most is the current
-    at which the sized op-amp, reference and start-up included, draws the
-    supply row's maximum.
+    The least current is the TAIL copy's typical current times the largest
+    of the corners' least scales at that temperature. The most is the
+    current at which the sized op-amp, reference included, draws the supply
+    row's maximum, at the corner of that temperature that draws most for
+    each microamp of the copy.
     """
     targets = sizer.targets
-    per_microamp = sizer.supply(sizing) / targets.diode
-    most = supply_most / per_microamp
+    typical = sizer.copy_current("tt", 27.0)
     found = []
     for temp in targets.temps:
         scales = {name: least_scale(sizer, sizing, name, temp, floor)
                   for name in targets.corners}
         corner = max(scales, key=lambda name: (scales[name], name))
         scale = scales[corner]
+        per_microamp = max(sizer.draw(sizing, name, temp) / sizer.copy_current(name, temp)
+                           for name in targets.corners)
+        most = supply_most / per_microamp
         found.append(Bound(temp=temp, corner=corner, scale=scale,
-                           least_ua=math.ceil(round(targets.diode * scale * 1e8, 4)) / 100,
+                           least_ua=math.ceil(round(typical * scale * 1e8, 4)) / 100,
                            most_ua=math.floor(round(most * 1e8, 4)) / 100))
     return found
 

@@ -241,34 +241,39 @@ The reference's ports, in the order of its block file:
 ## Sizing engine
 
 `havic size` reads the device tables, the specification's corners and rows,
-and havic/sizing/miller_targets.toml, which holds the targets of DR-1, DR-4,
-DR-5 and DR-6 and our choices of unit sizes and inversion levels. It writes
-designs/miller_opamp.toml, which names its generator and holds every unit
-count and size, Cc and Rz in units, the operating point it assumed at tt,
-its predicted figures and its worst corners. A target that no candidate
-meets is written under `[misses]`, and a hard constraint that none meets
-stops the engine with an error that names it, before any file is written.
-The compiler does not build this file yet, so the Makefile leaves it out of
-the cells. tests/test_crosscheck.py runs the engine and requires the
-committed file byte for byte.
+havic/sizing/miller_targets.toml, which holds the targets of DR-1, DR-4 and
+DR-6 and our choices of unit sizes and inversion levels, and
+havic/sizing/bias_scales.toml, which gives the reference's bias at every
+corner and temperature. It writes designs/miller_opamp.toml, which names its
+generator and holds every unit count and size, M7C among them, Cc and Rz in
+units, the reference's bias at tt, the operating point it assumed at tt, its
+predicted figures and its worst points. A target that no candidate meets is
+written under `[misses]`, and a hard constraint that none meets stops the
+engine with an error that names it, before any file is written. The compiler
+does not build this file yet, so the Makefile leaves it out of the cells.
+tests/test_engine.py runs the engine and requires the committed file byte for
+byte.
 
 `havic window` takes the sized op-amp and finds, at each temperature of the
 rows, the least bias scale with which the model keeps the 20 MHz row at every
 corner, and the reference current at which the op-amp's supply reaches the
-150 uA row. The reference's current rows take their limits from it (Bias
-reference note, Window).
+150 uA row at the corner that draws most for each microamp of the TAIL copy.
+The reference's current rows take their limits from it (Bias reference note,
+Window).
 
 `havic scales` runs the bias bench on the reference's schematic through
 `signoff sim` at the corners of signoff/opamp.limits.toml and at the
 temperatures of its phase margin row, where the sizing engine holds its
 rows. M5 takes its scale from iref_ua, the TAIL copy's current, and M7 from
-icasc_ua, the cascoded copy's current with its drain at vcm. Each scale is
+icasc_ua, the cascoded copy's current with its drain at vcm. The file also
+keeps vbc_mv, which M7C's gate takes, and idd_ua, the reference's own supply
+current with its VBC branch and start-up. Each scale is
 the current over its value at tt, 27 C, rounded to four places, from the
 five significant digits that signoff prints. signoff sim exits with 1 when a
 row misses, and with `--at` every row of the bench is judged at all three
 temperatures, so the 125 C current row misses at -40 C on every run. We take
 that exit when every row was measured and refuse any other, as well as a
-missing, repeated or unreadable point and a current that is not positive,
+missing, repeated or unreadable point and a figure that is not positive,
 before any file is written.
 
 `havic crosscheck` writes the core from the design file with an ideal bias
@@ -437,7 +442,7 @@ generator.
 | process | tt, ss, ff, sf, fs of cornerMOSlv.lib |
 | temperature | -40, 27, 125 C |
 | L | 0.13, 0.2, 0.3, 0.4, 0.5, 0.75, 1, 1.5, 2, 3, 4 um |
-| \|VDS\| | 0.1, 0.2, 0.4, 0.6, 0.8 V |
+| \|VDS\| | 0.1, 0.2, 0.3, 0.4, 0.6, 0.8 V, with 0.3 V for M7C, whose VDS runs from about 0.2 to 0.35 V |
 | \|VGS\| | 0 to 1.2 V in 10 mV steps |
 
 Each table is one ngspice run. Its deck holds every length at every VDS on
@@ -478,7 +483,9 @@ source, the bulk current when d or s moves.
 The sizing engine's model takes the last seven whole, because the matrix is
 not symmetric. In saturation cdg, the drain current when the gate moves, is
 many times cgd, and M6's cdg forms a path from X to OUT a tenth the size of
-Cc. A model with the five lumped capacitors alone missed the transistor-level
+Cc. The input pair's cdg feeds INN forward into the mirror node, which puts a
+right-half-plane zero near 125 MHz with the pair at 3 um (Sizing of the
+Miller op-amp, Attempts). A model with the five lumped capacitors alone missed the transistor-level
 loop gain of a trial op-amp by 12 degrees at 100 MHz.
 
 PSP's cdb and csb, the drain and source current when the bulk moves, are

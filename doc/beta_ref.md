@@ -222,24 +222,28 @@ ss_bcs_lowvdd, -40 C. The planning scales of the sizing engine, 0.6 and
 ## Window
 
 `havic window` derives the window of the iref rows from the sized op-amp.
-The least current at a temperature is 5 uA times the least bias scale with
-which the engine's model keeps the op-amp's 20 MHz row at every corner. The
-most is the current at which the op-amp as sized, at 16.85 uA of supply for
-each microamp of iref, draws the 150 uA of the supply row. The slow corner
-with wcs passives sets the least at every temperature, and the least grows
-with temperature because gm/Id falls as the silicon heats.
+The least current at a temperature is the TAIL copy's 4.9465 uA at tt,
+27 C times the least bias scale with which the engine's model keeps the
+op-amp's 20 MHz row at every corner. The most is the current at which the
+cascoded op-amp as sized, with the reference's own current, draws the 150 uA
+of the supply row. It takes the corner that draws most for each microamp of
+iref, ss_bcs_lowvdd at every temperature, with 17.11 uA at 125 C against
+16.79 uA at ff_bcs. The slow corner with wcs passives sets the least at every
+temperature, and the least grows with temperature because gm/Id falls as the
+silicon heats.
 
 | Temperature | Least scale | Least uA | Most uA | Least simulated uA | Greatest simulated uA |
 |---|---|---|---|---|---|
-| -40 C | 0.5315 | 2.66 | 8.90 | 3.07 | 4.59 |
-| 27 C | 0.7080 | 3.54 | 8.90 | 4.07 | 5.97 |
-| 125 C | 1.0141 | 5.08 | 8.90 | 5.76 | 8.38 |
+| -40 C | 0.5465 | 2.71 | 8.58 | 3.07 | 4.59 |
+| 27 C | 0.7258 | 3.59 | 8.68 | 4.07 | 5.97 |
+| 125 C | 1.0363 | 5.13 | 8.76 | 5.76 | 8.38 |
 
-The window comes from the engine run over the five corners of the earlier
-specification, and the simulated currents from the operating-point runs
-above over all seven. The rows beta_ref_current_cold, beta_ref_current_room
-and beta_ref_current_hot hold these windows at every corner. The re-sizing
-derives them again from the cascoded core.
+The window comes from `make window` on the design file of the re-sized core
+with M7C, and the simulated currents from the operating-point runs above over
+all seven corners. The rows beta_ref_current_cold, beta_ref_current_room and
+beta_ref_current_hot hold these windows at every corner. The cascoded core
+draws more for each microamp than the core without M7C, whose window ran to
+8.90 uA at 16.85 uA of supply for each microamp.
 
 ## Mismatch
 
@@ -249,14 +253,18 @@ We ran 300 fixed-seed mismatch samples at each end of the window, with
 
 | Corner | Nominal uA | Sigma uA | Sigma % | Extreme of 300 | Bound | Margin from nominal |
 |---|---|---|---|---|---|---|
-| ff_bcs, 125 C | 8.39 | 0.153 | 1.8 | 8.86 | most 8.90 | 3.3 sigma |
-| ss_wcs, -40 C | 3.09 | 0.121 | 3.9 | 2.76 | least 2.66 | 3.6 sigma |
+| ff_bcs, 125 C | 8.39 | 0.153 | 1.8 | 8.86 | most 8.76 | 2.4 sigma |
+| ss_wcs, -40 C | 3.09 | 0.121 | 3.9 | 2.76 | least 2.71 | 3.1 sigma |
 
 The length of the Rs unit sets where the nominal current falls in the
 window. We chose 7.8 um between 8 um and 7.75 um, which would each leave
-2.9 sigma at one end, the low end for 8 um and the high end for 7.75 um,
-from nominal runs at those lengths and the sigmas above. At 7.8 um both ends
-keep about the same margin. The rows beta_ref_current_cold_mismatch and
+2.9 sigma at one end of the earlier window (2.66 to 8.90 uA), the low end
+for 8 um and the high end for 7.75 um, from nominal runs at those lengths
+and the sigmas above. At 7.8 um both ends kept about the same margin. The
+window of the re-sized core leaves 2.4 sigma at the high end, and the
+extreme of the 300 samples at ff_bcs, 125 C lies above its 8.76 uA. We did
+not move Rs for the new window, which havic:block:beta_ref:window_mismatch
+lists. The rows beta_ref_current_cold_mismatch and
 beta_ref_current_hot_mismatch each run 30 fixed-seed samples at these two
 points, and every sample must hold.
 
