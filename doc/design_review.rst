@@ -37,12 +37,11 @@ missing.
        margin, simulation decides the unit count, and the block with one unit
        fewer must fail a row.
      - The engine's model carries the mirror node and holds the doublet
-       gm3 / Cm at five times the crossover at every corner as a hard
-       constraint (6.8 at ff_bcs, -40 C in ``havic size``). ``make
-       crosscheck`` compares the tagged mirror pole with ngspice, and that row
-       is a listed miss, because the engine cannot tag it at the sized design.
-       The model misses the 5 degree margin at the worst corner
-       (``havic:sizing:miller``). Issue 11 decides the count by simulation on
+       gm3 / Cm at five times the crossover at every point as a hard
+       constraint (8.9 at ff_bcs, -40 C in ``havic size``), and proposes Cc
+       with its 5 degree margin (77.7 degrees at worst over 21 points, Sizing
+       of the Miller op-amp). ``make crosscheck`` compares the tagged mirror
+       pole with ngspice at tt. Issue 11 decides the count by simulation on
        the schematic and runs the block with one unit fewer.
    * - DR-2
      - At ss, 1.08 V, -40 C, a reference without its start-up branch still
@@ -115,12 +114,13 @@ missing.
        VBN at or above 4 UT at every corner. The growth factor comes from a
        kit simulation at ff_bcs, 1.32 V, 125 C. The typical total stays at or
        below 85 uA and the typical unity-gain frequency at or above 29 MHz.
-     - ``havic size`` holds the typical supply at 85 uA (84.25 uA sized) and
-       the typical unity-gain frequency at 29 MHz (29.2 MHz sized) as hard
-       constraints, and runs the model at the architecture's planning bias of
-       0.6 and 1.66 times at the two extreme corners. The test of an
-       impossible 2 GHz target requires an error that names DR-5. The
-       reference runs in moderate inversion with 4u / 2u and 2u / 3u NMOS
+     - ``havic size`` takes the bias at each of the 21 points from
+       havic/sizing/bias_scales.toml, holds the 20 MHz row with 10 % of
+       margin at every point (22.5 MHz at worst, ss_wcs, 125 C) and the
+       supply row with 3 sigma of the reference's spread (148.2 uA at worst,
+       ff_bcs, 125 C). tests/test_engine.py checks the supply at two points
+       and the bias read from the file by hand. The typical total is
+       84.1 uA. The reference runs in moderate inversion with 4u / 2u and 2u / 3u NMOS
        units, and the row ``beta_ref_vbn`` holds VBN at 138 mV or more at
        every corner (265 mV least, at ff_bcs_lowvdd, 125 C). The rows
        ``beta_ref_current_cold``, ``_room`` and ``_hot`` hold the current in
@@ -130,10 +130,7 @@ missing.
        bench to havic/sizing/bias_scales.toml. At commit 1001f81 the TAIL
        copy grows 1.693 times at ff_bcs, 1.32 V, 125 C and falls to 0.620 at
        ss_wcs, 1.08 V, -40 C, and the cascoded copy grows 1.672 times at
-       ff_bcs, 125 C. The engine does not read that file yet and still runs
-       at the planning bias (``havic:sizing:cascode:scales`` in
-       signoff/pending), and issue 11 holds the supply and loop rows over
-       corners.
+       ff_bcs, 125 C. Issue 11 holds the supply and loop rows over corners.
    * - DR-6
      - With M1, M2 and M7 at 0.5 um, the kit gives 58.4 dB at tt and 57.0 dB
        at ff, 125 C, under the 60 dB row. The NMOS output conductance
@@ -143,12 +140,13 @@ missing.
        The gain budget is written per stage from kit gm and gds values, and
        the pair's gate capacitance on INN counts in C2.
      - The engine takes gm and gds from the device tables at each device's
-       estimated VDS, puts INN's gate capacitance on OUT, and reports the DC
-       gain at every corner. With 3 um on M1, M2, M5 and M7 the model gives
-       58.5 dB at tt and 55.1 dB at ss_wcs, 125 C, under the row, which
-       ``havic:miss:sizing_dc_gain`` lists. The kit's NMOS reaches a gm/gds of
-       only about 40 at 3 um, well under the 65 dB this finding planned with
-       2 um. Issue 11 holds the dc_gain row over corners.
+       estimated VDS, puts INN's gate capacitance on OUT, and holds the DC
+       gain at 63 dB at every point as a target. With M7C, the pair at
+       1.5 um and M5 and M7 at 3 um the model gives 65.8 dB at tt and
+       60.5 dB at ss_bcs_lowvdd, 125 C, above the row but under the target,
+       which ``havic:miss:sizing_dc_gain`` lists with six attempts (Sizing of
+       the Miller op-amp, Attempts). Issue 11 holds the dc_gain row over
+       corners.
    * - DR-7
      - Pole-zero analysis of the transistor-level core returns 52
        right-half-plane poles with the loop closed for DC, and stops at its
@@ -236,8 +234,8 @@ missing.
        rows ``beta_ref_current_cold_mismatch`` and
        ``beta_ref_current_hot_mismatch`` hold 30 fixed-seed samples each at
        ss_wcs, -40 C and ff_bcs, 125 C, and 300 samples gave a sigma of 3.9 %
-       and 1.8 % there, 3.6 and 3.3 sigma inside the window (Bias reference
-       note, Mismatch). Issue 11 holds every mismatch row on the schematic and runs
+       and 1.8 % there, 3.1 and 2.4 sigma inside the window of the re-sized
+       core (Bias reference note, Mismatch). Issue 11 holds every mismatch row on the schematic and runs
        the supply, loop and step benches with at least 100 samples before
        layout. No issue yet runs the startup bench with the larger sample or
        repeats the samples after extraction.
@@ -254,9 +252,10 @@ missing.
        four 2u / 3u units each under one 2u / 0.75u M7C unit, changes by
        0.61 to 0.90 % between its drain at 0.5 V and at VDD - 0.2 V over the
        seven corners and three temperatures (Bias reference note, Operating
-       point). The sizing model has no M7C and the core is not sized again.
-       Each part that the re-sizing still owes has a
-       ``havic:sizing:cascode`` row in signoff/pending.
+       point). The sizing model carries M7C and node OC, and ``havic size``
+       sized the core again at all 21 points (Sizing of the Miller op-amp).
+       The model's gain at ss_wcs, 125 C is 61.2 dB, against 54.0 dB in the
+       loop bench on the earlier core without M7C.
    * - DR-12
      - The comparison's planted swap of the rising and falling slew rates
        passes, because the 100 mV step stays under both slew rates at the
@@ -301,11 +300,15 @@ missing.
      - The VBC branch draws 2.5 uA at tt, 27 C and the reference 20.8 uA in
        all at ff_bcs, 125 C. With the replica's VBC the cascoded copy grows
        1.672 times there, against 1.693 for the TAIL copy. ``make scales``
-       writes both scales at every corner and temperature to
-       havic/sizing/bias_scales.toml. The engine does not read that file yet,
-       the supply row is not held with the VBC branch, and the window rows
-       are the ones set on the uncascoded core. Each has a
-       ``havic:sizing:cascode`` row in signoff/pending.
+       writes both scales, VBC and the reference's own current at every
+       corner and temperature to havic/sizing/bias_scales.toml, and
+       ``havic size`` holds the supply row from them with 3 sigma of the
+       reference's spread, 148.2 uA at worst (140.6 uA nominal) at ff_bcs,
+       125 C. ``make window`` derived the window rows again at 17.11 uA of
+       block current for each microamp of the TAIL copy at 125 C, and the
+       hot row's most falls from 8.90 to 8.76 uA. That leaves 2.4 sigma of
+       the reference's spread, which
+       ``havic:block:beta_ref:window_mismatch`` lists.
    * - DR-15
      - With bcs passives at 1.08 V and 125 C, the cascoded core gives
        59.9 dB and 54.7 degrees with ff devices and 59.9 dB and 55.0 degrees
@@ -317,10 +320,10 @@ missing.
      - Our copy of the specification holds both corners. Every beta_ref row
        runs at all seven corners and passes on the schematic, and the
        scale file covers them. ``havic size`` runs its model at all seven,
-       where the worst phase margin of the uncascoded design moves to
-       55.0 degrees at ff_bcs_lowvdd, -40 C. The core is not sized again
-       with M7C at the seven corners, and the crossings have not run on the
-       block.
+       and the re-sized core's worst phase margin and gain fall at both
+       crossings (77.7 degrees at ff_bcs_lowvdd, -40 C and 60.5 dB at
+       ss_bcs_lowvdd, 125 C in the model). The remaining crossings have not
+       run on the block.
    * - DR-16
      - At 7 Cc units and tt, 27 C, the falling edge slews at 21.1 V/us on a
        0.2 V step against 27.7 V/us from I7 / (CL + Cc), and a 0.4 V step

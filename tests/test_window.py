@@ -119,6 +119,6 @@ def test_the_sized_design_gives_the_documented_window(tmp_path, capsys):
     tables.build(tmp_path, jobs=2)
     assert window.run(DESIGN, tmp_path, engine.TARGETS) == 0
     text = capsys.readouterr().out
-    assert "| -40 C | ss_wcs | 0.5465 | 2.71 | 8.58 |" in text
-    assert "| 27 C | ss_wcs | 0.7258 | 3.59 | 8.68 |" in text
-    assert "| 125 C | ss_wcs | 1.0363 | 5.13 | 8.76 |" in text
+    assert "| -40 C | ss_wcs | 0.5533 | 2.74 | 8.85 |" in text
+    assert "| 27 C | ss_wcs | 0.7347 | 3.64 | 8.95 |" in text
+    assert "| 125 C | ss_wcs | 1.0503 | 5.20 | 9.03 |" in text

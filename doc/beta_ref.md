@@ -227,23 +227,23 @@ The least current at a temperature is the TAIL copy's 4.9465 uA at tt,
 op-amp's 20 MHz row at every corner. The most is the current at which the
 cascoded op-amp as sized, with the reference's own current, draws the 150 uA
 of the supply row. It takes the corner that draws most for each microamp of
-iref, ss_bcs_lowvdd at every temperature, with 17.11 uA at 125 C against
-16.79 uA at ff_bcs. The slow corner with wcs passives sets the least at every
+iref, ss_bcs_lowvdd at every temperature, with 16.61 uA at 125 C against
+16.30 uA at ff_bcs. The slow corner with wcs passives sets the least at every
 temperature, and the least grows with temperature because gm/Id falls as the
 silicon heats.
 
 | Temperature | Least scale | Least uA | Most uA | Least simulated uA | Greatest simulated uA |
 |---|---|---|---|---|---|
-| -40 C | 0.5465 | 2.71 | 8.58 | 3.07 | 4.59 |
-| 27 C | 0.7258 | 3.59 | 8.68 | 4.07 | 5.97 |
-| 125 C | 1.0363 | 5.13 | 8.76 | 5.76 | 8.38 |
+| -40 C | 0.5533 | 2.74 | 8.85 | 3.07 | 4.59 |
+| 27 C | 0.7347 | 3.64 | 8.95 | 4.07 | 5.97 |
+| 125 C | 1.0503 | 5.20 | 9.03 | 5.76 | 8.38 |
 
 The window comes from `make window` on the design file of the re-sized core
 with M7C, and the simulated currents from the operating-point runs above over
 all seven corners. The rows beta_ref_current_cold, beta_ref_current_room and
-beta_ref_current_hot hold these windows at every corner. The cascoded core
-draws more for each microamp than the core without M7C, whose window ran to
-8.90 uA at 16.85 uA of supply for each microamp.
+beta_ref_current_hot hold these windows at every corner. The window of the
+core without M7C ran from 2.66 to 8.90 uA at -40 C and from 5.08 to 8.90 uA
+at 125 C.
 
 ## Mismatch
 
@@ -253,18 +253,17 @@ We ran 300 fixed-seed mismatch samples at each end of the window, with
 
 | Corner | Nominal uA | Sigma uA | Sigma % | Extreme of 300 | Bound | Margin from nominal |
 |---|---|---|---|---|---|---|
-| ff_bcs, 125 C | 8.39 | 0.153 | 1.8 | 8.86 | most 8.76 | 2.4 sigma |
-| ss_wcs, -40 C | 3.09 | 0.121 | 3.9 | 2.76 | least 2.71 | 3.1 sigma |
+| ff_bcs, 125 C | 8.39 | 0.153 | 1.8 | 8.86 | most 9.03 | 4.2 sigma |
+| ss_wcs, -40 C | 3.09 | 0.121 | 3.9 | 2.76 | least 2.74 | 2.9 sigma |
 
 The length of the Rs unit sets where the nominal current falls in the
 window. We chose 7.8 um between 8 um and 7.75 um, which would each leave
 2.9 sigma at one end of the earlier window (2.66 to 8.90 uA), the low end
 for 8 um and the high end for 7.75 um, from nominal runs at those lengths
 and the sigmas above. At 7.8 um both ends kept about the same margin. The
-window of the re-sized core leaves 2.4 sigma at the high end, and the
-extreme of the 300 samples at ff_bcs, 125 C lies above its 8.76 uA. We did
-not move Rs for the new window, which havic:block:beta_ref:window_mismatch
-lists. The rows beta_ref_current_cold_mismatch and
+window of the re-sized core leaves 2.9 sigma at the low end and 4.2 sigma at
+the high end, and the extremes of the 300 samples lie inside it. We kept
+7.8 um. The rows beta_ref_current_cold_mismatch and
 beta_ref_current_hot_mismatch each run 30 fixed-seed samples at these two
 points, and every sample must hold.
 

@@ -2,101 +2,166 @@
 
 ## Design
 
-`havic size` sizes the core of `miller_opamp` from the device tables and the
-targets in havic/sizing/miller_targets.toml, and writes designs/miller_opamp.toml.
-The figures below come from the run of `havic size` that wrote the committed
-design file, which took 232 s on one core, and from `make crosscheck`, which
-took 53 s with two ngspice jobs. Every array is built from 2 um single-finger
-units, which is what the tables describe.
+`havic size` sizes the core of `miller_opamp` from the device tables, the
+targets in havic/sizing/miller_targets.toml and the reference's bias in
+havic/sizing/bias_scales.toml, and writes designs/miller_opamp.toml. The
+figures below come from the run of `make size` that wrote the committed
+design file, which took 346 s on one core. Every array is built from 2 um
+single-finger units, which is what the tables describe.
 
 | Device | Role | Unit | Units | Current at tt |
 |---|---|---|---|---|
-| MB | bias diode, the reference's VBN in the comparison bench | nmos 2u / 3u | 4 | 5 uA |
-| M1, M2 | input pair | nmos 2u / 3u | 19 each | 5 uA each |
-| M3, M4 | mirror load | pmos 2u / 0.3u | 2 each | 5 uA each |
-| M5 | tail sink | nmos 2u / 3u | 8 | 10 uA |
-| M6 | second stage | pmos 2u / 0.3u | 26 | 63.75 uA |
-| M7 | second-stage sink | nmos 2u / 3u | 51 | 63.75 uA |
-| Cc | Miller capacitor | cap_cmim 5 x 5 um | 14 | 536 fF |
-| Rz | nulling resistor | rppd 1 x 2 um, series | 8 | 4.67 kOhm |
+| MB | bias diode, fed the TAIL copy's current in the comparison bench | nmos 2u / 3u | 4 | 4.95 uA |
+| M1, M2 | input pair | nmos 2u / 1.5u | 8 each | 3.71 uA each |
+| M3, M4 | mirror load | pmos 2u / 0.3u | 2 each | 3.71 uA each |
+| M5 | tail sink | nmos 2u / 3u | 6 | 7.42 uA |
+| M6 | second stage | pmos 2u / 0.3u | 35 | 64.1 uA |
+| M7 | second-stage sink | nmos 2u / 3u | 52 | 64.1 uA |
+| M7C | cascode of M7, gate on VBC | nmos 2u / 0.75u | 52 | 64.1 uA |
+| Cc | Miller capacitor | cap_cmim 5 x 5 um | 12 | 460 fF |
+| Rz | nulling resistor | rppd 1 x 2 um, series | 14 | 8.17 kOhm |
 
-The typical supply current is 84.25 uA with the reference's 10 uA and the
-start-up's 0.5 uA, against the 85 uA of DR-5.
+M5 and M7 take the reference's 2u / 3u mirror unit, and M7C has one unit
+over each unit of M7, the density at which the bias bench's cascoded copy
+runs. The block draws 84.1 uA at tt, 27 C with the reference's 12.5 uA, and
+148.2 uA at ff_bcs, 125 C with 3 sigma of the reference's spread.
 
 ## How the engine sizes
 
-The small-signal model has five nodes, the tail, the mirror's gate node, X,
-the node between Rz and Cc, and OUT, with the loop broken at INN and INN's
-gate capacitance on OUT. Each device enters with gm, gmb, gds and the drain,
-gate and source rows of its capacitance matrix from the tables. The matrix
-is not symmetric, and we keep it whole because a model with five lumped
-capacitors a device missed a trial op-amp's loop gain by 12 degrees at
-100 MHz. sympy expands the two determinants of Cramer's rule once, and the
-engine takes exact roots, the crossover and the phase margin from them. It
-reports the time-constant estimates of the course notes (Miller
-Compensation) beside the exact roots.
+The small-signal model has six nodes, the tail, the mirror's gate node, X,
+the node between Rz and Cc, OUT, and OC between M7 and M7C, with the loop
+broken at INN and INN's gate capacitance on OUT. VBC and VBN sit at AC
+ground. Each device enters with gm, gmb, gds and the drain, gate and source
+rows of its capacitance matrix from the tables. The matrix is not symmetric,
+and we keep it whole because a model with five lumped capacitors a device
+missed a trial op-amp's loop gain by 12 degrees at 100 MHz. sympy expands the
+two determinants of Cramer's rule once, and the engine takes exact roots, the
+crossover and the phase margin from them. It reports the time-constant
+estimates of the course notes (Miller Compensation) beside the exact roots.
+
+The bias at each of the 21 points is the reference's as simulated. M5 takes
+the TAIL copy's current for each unit and M7 the cascoded copy's, whose
+drain sits at vcm on the real VBC. Node OC sits a VGS of M7C below the
+point's simulated VBC, with the body effect added as gmb/gm times VSB. At
+ff_bcs, 125 C with the drain at 0.5 V the model puts OC within 5 mV of the
+bias bench's copy (tests/test_engine.py).
 
 p2, the mirror pole and the nulling zero are each the root that moves most
 when the load, the mirror node's capacitance or Rz grows by 10 %. A tag
-stands only when its root moves at least twice as far as any other. The
-simulated reference tags its roots the same way.
+stands only when its root moves at least twice as far as any other. A tag
+that cannot follow a root, because the root count changes, nothing moves or
+the mirror node has no capacitance, says so and names the tag.
 
 The engine walks the Cc unit count upward. For each count it sets the tail
 from gm1 = 2 pi f Cc with the pair at a gm/Id of 23, starts M7 at the slew
-floor of DR-4, and grows M7 until the phase margin holds or the budget of
-DR-5 is spent. Rz is the unit count with the most phase margin on the
-typical corner and on the worst corners found so far, among those that keep
-the nulling zero at least twice the closed-loop real part away at tt. M6
-has the load's current density times the mirror ratio.
+floor of DR-4 at the point that needs most, and grows M7 until the phase
+margin and gain hold at every point or the supply row is spent. The tail
+grows until the unity-gain frequency holds at every point. Rz is the unit
+count with the most phase margin on the typical corner and on the worst
+corners found so far, among those that keep the nulling zero at least twice
+the closed-loop real part away at tt. M6 has the load's current density
+times the mirror ratio. When no candidate meets every target, the engine
+keeps the one whose relative shortfalls of unity-gain frequency, phase
+margin and gain sum least.
 
 | Constraint | Kind | Where |
 |---|---|---|
-| I7 >= 1.2 I_tail (1 + CL / Cc), Cc at cap bcs (DR-4) | sets the least M7 | every count |
-| typical supply at most 85 uA (DR-5) | hard | tt, 27 C |
-| typical unity-gain frequency at least 29 MHz (DR-5) | hard | tt, 27 C |
-| mirror doublet at least 5 times the crossover (DR-1) | hard | every corner |
+| I7 >= 1.2 I_tail (1 + CL / Cc), Cc at cap bcs (DR-4) | sets the least M7 | every point |
+| supply at most 150 uA with 3 sigma of the reference's spread (DR-14) | hard | every point |
+| mirror doublet at least 5 times the crossover (DR-1) | hard | every point |
 | nulling zero at least twice the closed-loop real part | hard | tt, 27 C |
-| VDS at least vdsat + 50 mV, M5 at the low level of the step | hard | every corner |
-| phase margin at least 60 + 5 degrees | target | every corner |
-| DC gain at least 60 dB (DR-6) | target | every corner |
+| VDS at least vdsat + 50 mV at vcm | hard | every point |
+| M5 and M7C saturated with OUT and the inputs at 0.5 V | hard | every point |
+| unity-gain frequency at least 20 MHz + 10 % | target | every point |
+| phase margin at least 60 + 5 degrees | target | every point |
+| DC gain at least 60 + 3 dB | target | every point |
+| M7 at least 50 mV above vdsat | target, set by VBC | every point |
 
-The model's corners are the seven corners of the specification at -40, 27
-and 125 C, the low-supply crossings ff_bcs_lowvdd and ss_bcs_lowvdd among
-them. The results below come from `make size` with all seven. The bias current is typical everywhere except at ss_wcs, -40 C
-(0.6 times) and ff_bcs, 125 C (1.66 times), the architecture's planning
-figures until the reference is simulated.
+The sigma of the reference's current is 3.9 % at -40 and 27 C and 1.8 % at
+125 C (Bias reference note, Mismatch). The 10 % on the unity-gain frequency
+covers about 8 % of gm1 from that spread at ss_wcs, -40 C and a little
+extracted wiring. The 3 dB on the gain covers the NMOS output resistance
+that mismatch and extraction take.
 
-A target that no candidate meets does not stop the engine. It keeps the
-candidate with the most phase margin at its worst corner, writes each miss
-under `[misses]` in the design file and prints it. A hard constraint that no
-candidate meets stops the engine with an error that names it, and no design
-file is written. A unity-gain frequency of 2 GHz, for example, stops it on the
-typical supply current of DR-5.
+A target that no candidate meets does not stop the engine. It writes each
+miss under `[misses]` in the design file and prints it. A hard constraint
+that no candidate meets stops the engine with an error that names it, and no
+design file is written. Three sigma of 300 %, for example, stops it on the
+supply row at the slew floor of DR-4.
 
 ## Results of the model
 
-| Figure | tt, 27 C | Worst corner |
+| Figure | tt, 27 C | Worst point |
 |---|---|---|
-| DC gain | 58.5 dB | 55.1 dB at ss_wcs, 125 C |
-| unity-gain frequency | 29.2 MHz | 19.8 MHz at ss_wcs, 125 C |
-| phase margin | 61.8 deg | 55.0 deg at ff_bcs_lowvdd, -40 C, bias x1 |
-| mirror doublet over crossover | 8.0 | 6.8 at ff_bcs, -40 C |
-| overshoot, small step | 4.3 % (second order 7.2 %) | |
-| p2, exact and time-constant estimate | -62.3 and -42.5 MHz | |
+| DC gain | 65.8 dB | 60.5 dB at ss_bcs_lowvdd, 125 C |
+| unity-gain frequency | 29.8 MHz | 22.5 MHz at ss_wcs, 125 C |
+| phase margin | 83.8 deg | 77.7 deg at ff_bcs_lowvdd, -40 C |
+| supply with 3 sigma | 84.1 uA nominal | 148.2 uA at ff_bcs, 125 C |
+| M7 above vdsat | 147 mV | 39 mV at ff_bcs_lowvdd, 125 C |
+| mirror doublet over crossover | | 8.9 at ff_bcs, -40 C |
+| p2, exact and time-constant estimate | -84.3 and -55.9 MHz | |
+| nulling zero | -47.4 MHz | |
 
-The model misses three figures that the specification asks at every corner.
+The nulling zero sits below p2 and near the crossover, and gives about 30
+degrees there, so the follower's small step has no overshoot in the model.
+The model misses two targets, which signoff/pending lists.
 
-- No Cc from 1 to 16 units reaches 65 degrees at every corner within 85 uA.
-  The DR-4 floor takes about 1.2 x 2 x 2 pi f CL / (gm/Id), some 50 uA at
-  29 MHz, before the phase margin gets any current.
-- The DC gain stays under 60 dB at ss_wcs, 125 C. At 1.08 V the mirror node
-  sits low and leaves M2 about 0.3 V, and the kit's NMOS reaches a gm/gds of
-  only about 40 at L = 3 um.
-- The unity-gain frequency falls to 19.8 MHz at ss_wcs, 125 C with the bias
-  held at typical.
+- The DC gain stays 2.5 dB under its 63 dB target at ss_bcs_lowvdd, 125 C,
+  though above the 60 dB row. The stages give 25.0 and 35.5 dB there. M2
+  keeps only 0.32 V at 1.08 V, and M6's gds at 0.3 um sets the output node,
+  since the cascode lifts the sink to 0.69 MOhm against M6's 54 kOhm.
+- M7 keeps 39 mV above vdsat at ff_bcs_lowvdd, 125 C, short of 50 mV. Node
+  OC follows the reference's VBC, so no size of the core moves it.
 
-signoff/pending lists all three. The schematic bench of the whole block
-decides all three.
+## Attempts
+
+Each attempt ran `Engine.size` with a copy of the targets file that differs
+from the committed one only in the entries named, on one core each. The
+six attempts ran with 4 pair units at least and the committed file has 6,
+with which `make size` writes the same design as attempt 3.
+
+| Attempt | Change | Cc units | Phase margin | Unity-gain frequency | DC gain | Run time |
+|---|---|---|---|---|---|---|
+| 1 | pair at 3 um, as before the cascode | 11 | 55.0 deg, ff_bcs_lowvdd, 125 C | 21.5 MHz | 61.7 dB | 309 s |
+| 2 | pair at 2 um | 11 | 63.3 deg, ff_bcs_lowvdd, -40 C | 21.5 MHz | 61.0 dB | 346 s |
+| 3 | pair at 1.5 um (committed) | 12 | 77.7 deg, ff_bcs_lowvdd, -40 C | 22.5 MHz | 60.5 dB | 382 s |
+| 4 | pair at 1 um | 6 | 72.6 deg, ff_bcs_lowvdd, -40 C | 22.0 MHz | 59.7 dB | 351 s |
+| 5 | pair at 1.5 um, gm/Id 25 | 13 | 77.2 deg, ff_bcs_lowvdd, -40 C | 22.1 MHz | 60.5 dB | 395 s |
+| 6 | pair at 2 um, gm/Id 25 | 12 | 62.8 deg, ff_bcs_lowvdd, -40 C | 21.2 MHz | 61.0 dB | 370 s |
+
+The unity-gain frequency is worst at ss_wcs, 125 C and the gain at
+ss_bcs_lowvdd, 125 C in every attempt. The pair's length trades phase margin
+against gain. In saturation M1's cdg, the drain charge's response to the
+gate, is several times its cgd, and with the pair at 3 um it feeds INN
+forward into the mirror node strongly enough to put a right-half-plane zero
+at 125 MHz. At ff_bcs_lowvdd, 125 C in attempt 1 that zero costs 14
+degrees, and a scratch run of the model with M1's cdg set to zero gave 69.8
+degrees against 55.0 and moved the zero to 330 MHz. The PMOS at 0.4 um gave
+up to 62.9 dB in attempt 3, but no count of Cc then met the phase margin
+and the unity-gain frequency at once.
+
+M7's margin is set by the reference. A scratch run of the bias bench with
+six M7C units over its four M7 units, the density that a core with 1.5 M7C
+units for each M7 unit would have, gave M7 58 mV at ff_bcs_lowvdd, 125 C but
+took beta_ref_cascode_match to 3.25 % at ss_bcs_lowvdd, -40 C, past its 3 %.
+We kept one M7C unit over each M7 unit.
+
+## Model against the loop bench
+
+On the core without M7C the model sat 3.7 degrees under the loop bench at
+tt, 27 C (61.8 against 65.5 degrees at 14 units of Cc). A nodal model of the
+comparison netlist built from ngspice's operating point gave 65.6 degrees,
+and switching its parts on one at a time split the offset in three.
+
+| Cause | Degrees | Now |
+|---|---|---|
+| M7 at vcm carried 71.0 uA where the model put MB's 63.75 uA, since MB sits at a VDS of 0.31 V | 1.7 | gone, M7 sits on node OC near VBN and takes the cascoded copy's current |
+| VBN, MB's node with 2.4 pF of gates, moved by OUT through M7's gate-drain capacitance | 1.0 | gone, M7's drain is node OC. With VBN as a node the model of the earlier core with M7C added gave 0.14 degrees more at tt |
+| INN's gate load, which the model puts whole on OUT while the bench's tail follows INN | 0.9 | not mended |
+
+The device tables were not a cause. Read at ngspice's currents, M6's gm and
+gds and M7's gds agreed within 0.02 %, and every device's values taken from
+ngspice in place of the tables moved the margin by 0.06 degrees.
 
 ## Comparison with ngspice
 
