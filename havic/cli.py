@@ -35,13 +35,14 @@ def main(argv=None):
     size.add_argument("--targets", default=str(engine.TARGETS))
     size.add_argument("--out", default="designs/miller_opamp.toml")
     compare = commands.add_parser(
-        "crosscheck", help="compare the sizing engine with ngspice at the typical corner")
+        "crosscheck", help="compare the sizing engine with ngspice at tt and its worst points")
     compare.add_argument("--design", default="designs/miller_opamp.toml")
     compare.add_argument("--tables", default="build/tables")
     compare.add_argument("--targets", default=str(engine.TARGETS))
     compare.add_argument("--out", default="build/crosscheck")
     compare.add_argument("--reference",
                          help="simulated figures of an earlier run, in place of simulating")
+    compare.add_argument("--jobs", type=int, default=2)
     bounds = commands.add_parser(
         "window", help="the reference current's window from the sized op-amp's budget")
     bounds.add_argument("--design", default="designs/miller_opamp.toml")
@@ -61,7 +62,8 @@ def main(argv=None):
     if args.command == "size":
         return engine.run(args.tables, args.targets, args.out)
     if args.command == "crosscheck":
-        return crosscheck.run(args.design, args.tables, args.targets, args.out, args.reference)
+        return crosscheck.run(args.design, args.tables, args.targets, args.out, args.reference,
+                              jobs=args.jobs)
     if args.command == "check-layout":
         return check_layout.run(args.designs, args.build, args.jobs)
     if args.command == "tables":

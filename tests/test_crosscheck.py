@@ -1,5 +1,6 @@
 import hashlib
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -11,6 +12,7 @@ import pytest
 from conftest import FIXTURES, ROOT
 from havic.errors import HavicError
 from havic.sizing import crosscheck, schematic, tables
+from havic.sizing.engine import Bias
 
 DESIGN = ROOT / "designs" / "miller_opamp.toml"
 REFERENCE = FIXTURES / "crosscheck_reference.json"
@@ -60,25 +62,101 @@ def test_overshoot_within_30_percent_or_half_a_point(predicted, simulated, passe
     assert crosscheck.compare_overshoot("Cc", predicted, simulated)["pass"] is passes
 
 
+@pytest.mark.parametrize("edge", ["rising", "falling"])
 @pytest.mark.parametrize("predicted, passes", [(13.0, True), (13.01, False), (7.0, True),
                                                (6.99, False)])
-def test_falling_slew_within_30_percent(predicted, passes):
-    assert crosscheck.compare_slew("Cc", predicted, 10.0)["pass"] is passes
+def test_slew_within_30_percent(edge, predicted, passes):
+    row = crosscheck.compare_slew(edge, "Cc/2", predicted, 10.0)
+    assert row["pass"] is passes and row["figure"].startswith(edge)
+
+
+def test_the_slew_row_states_its_step():
+    assert "250 mV step" in crosscheck.compare_slew("rising", "Cc/2", 10.0, 10.0)["figure"]
+
+
+@pytest.mark.parametrize("predicted, passes", [(63.0, True), (63.01, False), (57.0, True),
+                                               (56.99, False), (66.02, False)])
+def test_dc_gain_within_3_db(predicted, passes):
+    assert crosscheck.compare_gain("Cc", predicted, 60.0)["pass"] is passes
+
+
+# SATURATION
+
+def unit(vds, vdss=0.15):
+    return {"vds": vds, "vdss": vdss}
+
+
+@pytest.mark.parametrize("first, second", [("XM7C_1", "XM7C_2"), ("XM7C_2", "XM7C_1")])
+def test_a_unit_just_under_vdss_fails_whichever_comes_first(first, second):
+    units = {first: unit(0.1501), second: unit(0.1499)}
+    row = crosscheck.compare_saturation("M7C", "tt", ["XM7C_1", "XM7C_2"],
+                                        [(0.475, units), (0.725, {first: unit(0.4),
+                                                                   second: unit(0.4)})])
+    assert not row["pass"] and row["simulated"].startswith(second)
+    assert row["error"] == "-0.1 mV" and "0.475 V" in row["case"]
+
+
+@pytest.mark.parametrize("order", [(0.475, 0.725), (0.725, 0.475)])
+def test_the_worse_level_is_picked_in_either_order(order):
+    by_level = {0.475: {"XM5_1": unit(0.1499)}, 0.725: {"XM5_1": unit(0.1501)}}
+    row = crosscheck.compare_saturation("M5", "tt", ["XM5_1"],
+                                        [(level, by_level[level]) for level in order])
+    assert not row["pass"] and "0.475 V" in row["case"]
+    by_level[0.475] = {"XM5_1": unit(0.1502)}
+    row = crosscheck.compare_saturation("M5", "tt", ["XM5_1"],
+                                        [(level, by_level[level]) for level in order])
+    assert row["pass"] and "0.725 V" in row["case"] and row["error"] == "+0.1 mV"
+
+
+def test_a_missing_unit_or_device_fails_the_saturation_row():
+    measured = [(0.475, {"XM7_1": unit(0.3)}), (0.725, {"XM7_1": unit(0.3)})]
+    row = crosscheck.compare_saturation("M7", "tt", ["XM7_1", "XM7_2"], measured)
+    assert not row["pass"] and "XM7_2 missing" in row["simulated"]
+    assert not crosscheck.compare_saturation("M7", "tt", [], measured)["pass"]
 
 
 # REFERENCE FILE
 
+def design_points():
+    return crosscheck.design_points(tomllib.loads(DESIGN.read_text()), DESIGN)
+
+
 def test_the_committed_reference_was_simulated_from_the_committed_design():
     data = json.loads(REFERENCE.read_text())
     assert data["design_sha256"] == hashlib.sha256(DESIGN.read_bytes()).hexdigest()
-    crosscheck.read_reference(REFERENCE)
+    found = crosscheck.read_reference(REFERENCE, design_points())
+    assert set(found["by_point"]) == set(design_points())
+
+
+def entry(data, corner, temp):
+    return next(point for point in data["points"]
+                if (point["corner"], point["temp"]) == (corner, temp))
+
+
+def worst(data):
+    return next(point for point in data["points"] if point["corner"] != "tt")
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda d: d["full"].pop("pm_deg"), "no number for full pm_deg"),
-    (lambda d: d["half"].update(slew_fall_vus="fast"), "no number for half slew_fall_vus"),
-    (lambda d: d["full"].update(p2_hz=[1.0]), "no root for p2_hz"),
+    (lambda d: entry(d, "tt", 27.0)["full"].pop("pm_deg"), "no number for tt, 27 C full pm_deg"),
+    (lambda d: entry(d, "tt", 27.0)["half"].update(slew_fall_vus="fast"),
+     "no number for tt, 27 C half slew_fall_vus"),
+    (lambda d: entry(d, "tt", 27.0)["half"].pop("slew_rise_vus"),
+     "no number for tt, 27 C half slew_rise_vus"),
+    (lambda d: entry(d, "tt", 27.0)["full"].update(p2_hz=[1.0]), "no root for tt, 27 C p2_hz"),
+    (lambda d: worst(d)["full"].update(dc_gain_db=None), "full dc_gain_db"),
+    (lambda d: worst(d)["full"].update(pm_deg=True), "full pm_deg"),
+    (lambda d: worst(d)["saturation"].pop(), "both step levels"),
+    (lambda d: worst(d)["saturation"][0]["units"]["XM7C_1"].pop("vdss"),
+     "no vds and vdss for XM7C_1"),
+    (lambda d: worst(d)["saturation"][1]["units"]["XM5_1"].update(vds="nan"),
+     "no vds and vdss for XM5_1"),
+    (lambda d: worst(d).update(temp=-40.0), "no point"),
+    (lambda d: d["points"].append(dict(entry(d, "tt", 27.0))), "more than one point tt, 27 C"),
+    (lambda d: d["points"].pop(0), "no point tt, 27 C"),
+    (lambda d: d.update(slew_step_v=0.1), "slew step"),
     (lambda d: d["cc_units"].pop("half"), "no Cc unit count"),
+    (lambda d: d.pop("points"), "no list of points"),
 ])
 def test_a_garbled_reference_fails(tmp_path, edit, message):
     data = json.loads(REFERENCE.read_text())
@@ -86,7 +164,19 @@ def test_a_garbled_reference_fails(tmp_path, edit, message):
     path = tmp_path / "reference.json"
     path.write_text(json.dumps(data))
     with pytest.raises(HavicError, match=message):
-        crosscheck.read_reference(path)
+        crosscheck.read_reference(path, design_points())
+
+
+def test_the_points_are_tt_and_the_worst_points_once_each():
+    design = {"worst": {"dc_gain_corner": "ss_wcs", "dc_gain_temp": 125,
+                        "pm_corner": "ss_wcs", "pm_temp": 125}}
+    assert crosscheck.design_points(design, "d") == [("tt", 27.0), ("ss_wcs", 125.0)]
+    design["worst"]["pm_corner"] = "tt"
+    design["worst"]["pm_temp"] = 27
+    assert crosscheck.design_points(design, "d") == [("tt", 27.0), ("ss_wcs", 125.0)]
+    design["worst"].pop("pm_temp")
+    with pytest.raises(HavicError, match="no pm_corner and pm_temp"):
+        crosscheck.design_points(design, "d")
 
 
 def test_a_missing_or_unreadable_reference_fails(tmp_path):
@@ -108,9 +198,12 @@ def test_listed_misses_are_read_from_the_pending_list(tmp_path):
 
 # SCHEMATIC
 
+BIAS = Bias(tail_unit=1.25e-6, cascode_unit=1.2e-6, vbc=0.61, reference=12e-6)
+
+
 def test_the_comparison_netlist_repeats_each_unit():
     design = tomllib.loads(DESIGN.read_text())
-    text = schematic.comparison_netlist(design, "designs/miller_opamp.toml")
+    text = schematic.comparison_netlist(design, "designs/miller_opamp.toml", BIAS)
     for name, device in design["devices"].items():
         lines = [line for line in text.splitlines() if line.startswith(f"X{name}_")]
         assert len(lines) == device["units"], name
@@ -119,6 +212,31 @@ def test_the_comparison_netlist_repeats_each_unit():
         design["capacitor"]["units"]
     assert sum(line.startswith("XRZ") for line in text.splitlines()) == \
         design["resistor"]["units"]
+
+
+def test_the_cascode_sits_between_out_and_oc_with_the_point_s_bias():
+    design = tomllib.loads(DESIGN.read_text())
+    lines = schematic.comparison_netlist(design, "d", BIAS).splitlines()
+    assert all(line.split()[1:5] == ["OC", "VBN", "VSS", "VSS"]
+               for line in lines if line.startswith("XM7_"))
+    assert all(line.split()[1:5] == ["OUT", "VBC", "OC", "VSS"]
+               for line in lines if line.startswith("XM7C_"))
+    copies = design["bias"]["copy_units"]
+    assert f"IBIAS VDD VBN {1.25e-6 * copies:.6g}" in lines
+    assert "VCASCODE VBC VSS 0.61" in lines
+
+
+def test_a_bias_that_does_not_fit_the_design_is_refused():
+    design = tomllib.loads(DESIGN.read_text())
+    design["bias"]["copy_units"] += 1
+    with pytest.raises(HavicError, match="copy_units"):
+        schematic.comparison_netlist(design, "d", BIAS)
+    design = tomllib.loads(DESIGN.read_text())
+    with pytest.raises(HavicError, match="VBC"):
+        schematic.comparison_netlist(design, "d", Bias(1e-6, 1e-6, math.nan, 1e-5))
+    del design["devices"]["M7C"]
+    with pytest.raises(HavicError, match="no device M7C"):
+        schematic.comparison_netlist(design, "d", BIAS)
 
 
 # PLANTED MODEL ERRORS
@@ -143,7 +261,7 @@ def compare_in(copy, built, patch=None):
 def verdicts(output):
     found = {}
     for line in output.splitlines():
-        for figure in ("p2", "nulling zero", "falling slew"):
+        for figure in ("p2", "nulling zero", "rising slew", "falling slew"):
             if line.startswith(figure):
                 found.setdefault(figure, []).append("FAIL" in line)
     return found
@@ -164,13 +282,11 @@ def test_a_planted_model_error_fails_the_comparison(tmp_path, built, patch, figu
     assert any(verdicts(run.stdout)[figure]), run.stdout
 
 
-@pytest.mark.xfail(strict=True, reason="at the design's Cc and at half of it the 100 mV step "
-                   "stays below both slew rates, so the engine's falling slope is the "
-                   "linear one on either edge and a swap of the two rates changes nothing")
 def test_swapped_edges_fail_the_comparison(tmp_path, built):
     run = compare_in(copy_of_project(tmp_path), built, "model_edges_swapped.patch")
     assert run.returncode == 1, run.stdout + run.stderr
-    assert any(verdicts(run.stdout)["falling slew"]), run.stdout
+    found = verdicts(run.stdout)
+    assert found["rising slew"] == [True] and found["falling slew"] == [True], run.stdout
 
 
 # ENGINE

@@ -641,8 +641,11 @@ def steepest_slope(step, zeta, natural):
     return step * natural * math.exp(-zeta * math.atan2(root, zeta) / root)
 
 
-def predict(engine, sizing, corner="tt", temp=27.0, cc_units=None):
-    """The engine's figures for one design at one corner, roots in Hz with their sign."""
+def predict(engine, sizing, corner="tt", temp=27.0, cc_units=None, step=LARGE_STEP):
+    """The engine's figures for one design at one corner, roots in Hz with their sign.
+
+    The slopes are those of a follower step of `step` volts.
+    """
     point = engine.point(sizing, corner, temp, cc_units=cc_units)
     if point.failure:
         raise HavicError(point.failure)
@@ -652,7 +655,7 @@ def predict(engine, sizing, corner="tt", temp=27.0, cc_units=None):
     zeta = model.damping(margin)
     natural = unity / model.crossover_ratio(zeta)
     rising, falling = slew_rates(point)
-    linear = steepest_slope(LARGE_STEP, zeta, natural)
+    linear = steepest_slope(step, zeta, natural)
     overshoot, settle = model.step(network)
     hertz = lambda root: None if root is None else complex(root) / (2 * math.pi)
     return {
