@@ -8,7 +8,7 @@ DESIGNS := $(filter-out $(SIZED) $(BLOCKS),$(wildcard designs/*.toml))
 CELLS := $(notdir $(DESIGNS:.toml=))
 BLOCK_CELLS := $(notdir $(BLOCKS:.toml=))
 
-.PHONY: all layouts netlists block-netlists check-layout rules tables size window scales crosscheck signoff test clean
+.PHONY: all layouts netlists block-netlists check-layout rules tables size window scales crosscheck crosscheck-corners signoff test clean
 
 all: layouts
 
@@ -58,6 +58,10 @@ scales: $(VENV)/installed
 
 crosscheck: tables
 	$(HAVIC) crosscheck --design designs/miller_opamp.toml --out build/crosscheck
+
+# The loop and step benches on the core at all 21 points, outside CI
+crosscheck-corners: tables
+	$(HAVIC) crosscheck --design designs/miller_opamp.toml --out build/crosscheck --corners --jobs 4
 
 # SIGN-OFF
 signoff: layouts

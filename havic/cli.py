@@ -42,6 +42,8 @@ def main(argv=None):
     compare.add_argument("--out", default="build/crosscheck")
     compare.add_argument("--reference",
                          help="simulated figures of an earlier run, in place of simulating")
+    compare.add_argument("--corners", action="store_true",
+                         help="the loop and step benches at all 21 points, outside CI")
     compare.add_argument("--jobs", type=int, default=2)
     bounds = commands.add_parser(
         "window", help="the reference current's window from the sized op-amp's budget")
@@ -63,7 +65,7 @@ def main(argv=None):
         return engine.run(args.tables, args.targets, args.out)
     if args.command == "crosscheck":
         return crosscheck.run(args.design, args.tables, args.targets, args.out, args.reference,
-                              jobs=args.jobs)
+                              corners=args.corners, jobs=args.jobs)
     if args.command == "check-layout":
         return check_layout.run(args.designs, args.build, args.jobs)
     if args.command == "tables":

@@ -392,15 +392,81 @@ def aligned(heads, cells):
     return "\n".join(line.rstrip() for line in lines)
 
 
+# CORNERS OUTSIDE CI
+
+CORNER_FIGURES = ("dc_gain_db", "ugf_mhz", "pm_deg", "overshoot_pct")
+
+
+def corner_runs(design_path, engine, sizing, folder, jobs=4):
+    """The loop and step benches on the core at every corner and temperature.
+
+    Each point takes its own bias, the TAIL copy's current into MB and VBC
+    at its simulated value, the design's Cc and the corner's vstep. Returns
+    the table's lines and the number of points whose runs failed.
+    """
+    folder = Path(folder)
+    design = engines.read_toml(design_path, "design file")
+    points = engine.model_points()
+    runs = []
+    for point in points:
+        where = folder / point_label(point)
+        netlist = where / "miller_opamp.spice"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(schematic.comparison_netlist(design, design_path,
+                                                        engine.bias(*point)))
+        for name, deck, expect in (("loop", "loop.spice", ("dc_gain_db", "ugf_mhz", "pm_deg")),
+                                   ("step", "step.spice", ("overshoot_pct",))):
+            runs.append((point, name, deck, netlist, where / name, expect))
+
+    def one(run):
+        point, _, deck, netlist, where, expect = run
+        try:
+            return ngspice.run(BENCHES / deck, netlist, ngspice.corner(point[0]), where,
+                               temp=point[1], expect=expect)
+        except HavicError as error:
+            return error
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        printed = dict(zip(((run[0], run[1]) for run in runs), pool.map(one, runs)))
+    heads = ("corner", "temp", *(f"{figure} {side}" for figure in CORNER_FIGURES
+                                 for side in ("sim", "model")))
+    cells, failed = [], []
+    for point in points:
+        loop, step = printed[(point, "loop")], printed[(point, "step")]
+        try:
+            model = engines.predict(engine, sizing, *point)
+        except HavicError as error:
+            model = error
+        line = [point[0], f"{point[1]:g}"]
+        for figure in CORNER_FIGURES:
+            found = step if figure == "overshoot_pct" else loop
+            line += ["void" if isinstance(found, HavicError) else f"{found[figure]:.2f}",
+                     "void" if isinstance(model, HavicError) else f"{model[figure]:.2f}"]
+        for found in (loop, step, model):
+            if isinstance(found, HavicError):
+                failed.append(f"{point_name(point)}: {found}")
+        cells.append(line)
+    return aligned(heads, cells), failed
+
+
 # COMMAND
 
-def run(design, tables_folder, targets, folder, reference=None, pending=PENDING, jobs=2):
+def run(design, tables_folder, targets, folder, reference=None, pending=PENDING,
+        corners=False, jobs=2):
     """havic crosscheck: the engine against ngspice; 1 when any figure is out."""
     start = time.monotonic()
     folder = Path(folder)
     try:
         engine = engines.Engine(tables.load(tables_folder), engines.read_targets(targets))
         data, sizing = engines.read_design(design, engine.targets)
+        if corners:
+            text, failed = corner_runs(design, engine, sizing, folder / "corners", jobs)
+            print(text)
+            for line in failed:
+                print(f"havic: {line}")
+            print(f"havic: corners {'FAIL' if failed else 'done'}, {len(failed)} failed "
+                  f"runs, {time.monotonic() - start:.1f} s")
+            return 1 if failed else 0
         points = design_points(data, design)
         if reference is None:
             found = simulate(design, engine, folder, jobs)
