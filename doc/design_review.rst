@@ -11,8 +11,9 @@ and wide-metal measurements, the device tables, the sizing engine and its
 comparison with ngspice on a core with an ideal bias, and the reference
 beta_ref on its schematic with its bias, cascode bias and start benches.
 DR-2, DR-3, DR-7, DR-8 and DR-9 are covered for the reference, DR-1, DR-4,
-DR-5 and DR-6 in the sizing model and the reference only, and DR-11 and
-DR-13 to DR-15 for the reference's part. The parts that the other findings
+DR-5 and DR-6 in the sizing model and the reference only, DR-11 and
+DR-13 to DR-15 for the reference's part, and DR-12 and DR-16 in the
+comparison on a core with an ideal bias. The parts that the other findings
 concern do not exist yet, so each of their coverage entries says what is
 missing.
 
@@ -164,16 +165,17 @@ missing.
        or an iteration-limit warning fails the comparison. The tolerances are
        35 % for p2, the signed zero and the mirror pole, 4 degrees of phase
        margin, 30 % of overshoot (0.5 points at least) at the design's Cc and
-       at half of it, and 30 % of the falling slew rate on a 100 mV step.
+       at half of it, and 30 % of each slew rate at half Cc (DR-12).
      - ``make crosscheck`` in CI compares the engine's exact roots with
        ngspice's pole-zero analysis of a linear netlist written at the
        operating point, which must match the transistor-level AC response
        within 0.5 dB and 3 degrees to 300 MHz. A right-half-plane pole, more
        zeros than poles or an unknown message fails the run. The tolerances
-       are the ones above, at the design's Cc and at half of it.
-       tests/test_polezero.py checks the analysis on networks worked by hand.
-       tests/test_crosscheck.py applies p2 doubled and the zero's sign
-       flipped to a copy of the model, and each fails the comparison.
+       are the ones above at tt, 27 C, and the phase margin and a DC gain
+       within 3 dB also hold at the model's worst points for gain and phase
+       margin. tests/test_polezero.py checks the analysis on networks worked
+       by hand. tests/test_crosscheck.py applies p2 doubled and the zero's
+       sign flipped to a copy of the model, and each fails the comparison.
    * - DR-8
      - The kit's KLayout LVS deck, with its default simplification, merges
        the parallel units of ``diff_pair``. The A and B groups each become one
@@ -264,8 +266,10 @@ missing.
      - Weakens a check
      - The slew rates are compared on a step large enough that both edges
        slew, at half the design's Cc, and the planted swap must fail.
-     - Not covered. ``havic:miss:crosscheck_edges_swapped`` stays listed
-       until the re-sizing mends the comparison.
+     - ``make crosscheck`` compares the rising and falling slew rates of a
+       250 mV step at half Cc. tests/test_crosscheck.py applies the swap to a
+       copy of the model, and both slew rows fail, the rising by 33.4 % and
+       the falling by 56.4 %.
    * - DR-13
      - A 0.3u / 3u diode fed 2.49 uA gives a VBC that rises to 0.73 to
        0.77 V at 125 C while VBN falls, which leaves M7C 21 to 72 mV under
@@ -328,4 +332,9 @@ missing.
      - Minor
      - The comparison states its step size, runs where both edges slew, and
        fails when M5, M7 or M7C leaves saturation at either level.
-     - Not covered. The re-sizing mends the comparison.
+     - ``make crosscheck`` prints its 250 mV step and reads vds and vdss of
+       every unit of M5, M7 and M7C at both levels at each of its points.
+       The least margin is M7C's 2.6 mV at ss_bcs_lowvdd, 125 C, and a
+       300 mV step leaves M7C 21.1 mV out there. tests/test_crosscheck.py
+       checks the pick of the worst unit and level with units just over and
+       under vdss in both orders, and a missing unit.
