@@ -4,6 +4,7 @@ import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 from havic.errors import HavicError
@@ -69,13 +70,17 @@ def levels(vcm):
 
 # SIMULATION
 
+def follower_corner(corner, temp, vcm):
+    """A corner of the limits file as the pole-zero reference takes it."""
+    return polezero.Corner(process=corner.process, resistor=corner.res, capacitor=corner.cap,
+                           vdd=corner.vdd, temperature=temp, vcm=vcm,
+                           cload=float(corner.params["cload"]))
+
+
 def operating_units(netlist, corner, temp, vcm, folder):
     """vds and vdss of every unit of M5, M7 and M7C in the follower with its input at vcm."""
     circuit = polezero.read_circuit(netlist)
-    point = polezero.operating_point(
-        circuit, polezero.Corner(process=corner.process, resistor=corner.res,
-                                 capacitor=corner.cap, vdd=corner.vdd, temperature=temp,
-                                 vcm=vcm, cload=float(corner.params["cload"])), folder)
+    point = polezero.operating_point(circuit, follower_corner(corner, temp, vcm), folder)
     return {name: {"vds": values["vds"], "vdss": values["vdss"]}
             for name, values in point.devices.items()
             if name.split("_")[0][1:] in SATURATED}
@@ -111,17 +116,13 @@ def simulate(design_path, engine, folder, jobs=2):
                 runs.append(("slew", "step.spice", {"vstep": SLEW_STEP},
                              ("slew_rise_vus", "slew_fall_vus")))
             for name, deck, params, expect in runs:
-                jobs_list.append(((point, case, name), lambda deck=deck, netlist=netlist,
-                                  corner=corner, run=where / case / name, params=params,
-                                  temp=temp, expect=expect: ngspice.run(
-                                      BENCHES / deck, netlist, corner, run, params=params,
-                                      temp=temp, expect=expect)))
-        vcm = float(corner.params["vcm"])
-        for index, level in enumerate(levels(vcm)):
-            jobs_list.append(((point, "full", f"level{index}"),
-                              lambda netlist=netlists[(point, "full")], corner=corner,
-                              temp=temp, level=level, run=where / f"level{index}":
-                              operating_units(netlist, corner, temp, level, run)))
+                jobs_list.append(((point, case, name), partial(
+                    ngspice.run, BENCHES / deck, netlist, corner, where / case / name,
+                    params=params, temp=temp, expect=expect)))
+        for index, level in enumerate(levels(float(corner.params["vcm"]))):
+            jobs_list.append(((point, "full", f"level{index}"), partial(
+                operating_units, netlists[(point, "full")], corner, temp, level,
+                where / f"level{index}")))
 
     # Each run has its own folder and one ngspice thread
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -150,10 +151,7 @@ def simulate(design_path, engine, folder, jobs=2):
             # Roots at the design's Cc from the linear netlist at the operating point
             roots = polezero.reference(
                 netlists[(point, "full")],
-                polezero.Corner(process=corner.process, resistor=corner.res,
-                                capacitor=corner.cap, vdd=corner.vdd, temperature=point[1],
-                                vcm=float(corner.params["vcm"]),
-                                cload=float(corner.params["cload"])),
+                follower_corner(corner, point[1], float(corner.params["vcm"])),
                 folder / "polezero", mirror_net="MIRROR",
                 nulling_resistor=tuple(schematic.resistor_names(design)), strict=False)
             for key in ("p2_hz", "zero_hz", "mirror_pole_hz"):
