@@ -8,14 +8,13 @@ MOS unit-array compiler (patterns, netlister, tiler and guard rings), the
 diff_pair and current_mirror primitives on it, the cmim_array and rppd_array
 primitives, thirty-three cells, our centroid and guard-ring checks, our LU.b
 and wide-metal measurements, the device tables, the sizing engine and its
-comparison with ngspice on a core with an ideal bias, and the reference
-beta_ref on its schematic with its bias, cascode bias and start benches.
-DR-2, DR-3, DR-7, DR-8 and DR-9 are covered for the reference, DR-1, DR-4,
-DR-5 and DR-6 in the sizing model and the reference only, DR-11 and
-DR-13 to DR-15 for the reference's part, and DR-12 and DR-16 in the
-comparison on a core with an ideal bias. The parts that the other findings
-concern do not exist yet, so each of their coverage entries says what is
-missing.
+comparison with ngspice on the cascoded core with an ideal bias, and the
+reference beta_ref on its schematic with its bias, cascode bias and start
+benches. DR-2, DR-3, DR-8 and DR-9 are covered for the reference, DR-7,
+DR-12 and DR-16 in the comparison, and DR-1, DR-4 to DR-6, DR-11 and DR-13
+to DR-15 in the sizing model, its comparison and the reference only. The
+op-amp's schematic and layout do not exist yet, so each coverage entry says
+what is missing for them.
 
 .. list-table::
    :header-rows: 1
@@ -39,8 +38,8 @@ missing.
        fewer must fail a row.
      - The engine's model carries the mirror node and holds the doublet
        gm3 / Cm at five times the crossover at every point as a hard
-       constraint (8.9 at ff_bcs, -40 C in ``havic size``), and proposes Cc
-       with its 5 degree margin (77.7 degrees at worst over 21 points, Sizing
+       constraint (7.1 at ff_bcs, -40 C in ``havic size``), and proposes Cc
+       with its 5 degree margin (71.7 degrees at worst over 21 points, Sizing
        of the Miller op-amp). ``make crosscheck`` compares the tagged mirror
        pole with ngspice at tt. Issue 11 decides the count by simulation on
        the schematic and runs the block with one unit fewer.
@@ -95,14 +94,16 @@ missing.
        falling slew rate is compared with a 100 mV ngspice step. The step
        deck's pick of the larger edge is tested with unequal edges in both
        orders.
-     - ``havic size`` starts M7 at the floor with Cc at cap bcs. ``make
-       crosscheck`` compares the engine's falling slope with a 100 mV step
-       at the design's Cc and at half of it, within 30 %. Neither step slews
-       at the sized design, so the planted swap of the edges passes, which
-       ``havic:miss:crosscheck_edges_swapped`` lists. The step bench's
-       larger-edge pick is tested on written waveforms with unequal edges in
-       both orders in tests/test_benches.py. Issue 11 holds the overshoot row
-       over corners.
+     - ``havic size`` starts M7 at the floor with Cc at cap bcs, taking at
+       each of the 21 points that point's tail and sink currents, and
+       tests/test_engine.py checks that the floor takes the point that needs
+       most. ``make crosscheck`` compares the engine's rising and falling
+       slew rates with a 250 mV step at half the design's Cc within 30 %
+       each (DR-12). The step bench's larger-edge pick is tested on written
+       waveforms with unequal edges in both orders in tests/test_benches.py.
+       ``make crosscheck-corners`` ran the step bench at all 21 points
+       outside CI (Sizing of the Miller op-amp). Issue 11 holds the overshoot
+       row over corners.
    * - DR-5
      - At ff with bcs resistors, 1.32 V and 125 C, weak-inversion references
        with 2 um units grow from 101 uA to 281 uA. Even the best case grows
@@ -117,11 +118,11 @@ missing.
        below 85 uA and the typical unity-gain frequency at or above 29 MHz.
      - ``havic size`` takes the bias at each of the 21 points from
        havic/sizing/bias_scales.toml, holds the 20 MHz row with 10 % of
-       margin at every point (22.5 MHz at worst, ss_wcs, 125 C) and the
-       supply row with 3 sigma of the reference's spread (148.2 uA at worst,
+       margin at every point (22.1 MHz at worst, ss_wcs, 125 C) and the
+       supply row with 3 sigma of the reference's spread (143.9 uA at worst,
        ff_bcs, 125 C). tests/test_engine.py checks the supply at two points
        and the bias read from the file by hand. The typical total is
-       84.1 uA. The reference runs in moderate inversion with 4u / 2u and 2u / 3u NMOS
+       81.6 uA. The reference runs in moderate inversion with 4u / 2u and 2u / 3u NMOS
        units, and the row ``beta_ref_vbn`` holds VBN at 138 mV or more at
        every corner (265 mV least, at ff_bcs_lowvdd, 125 C). The rows
        ``beta_ref_current_cold``, ``_room`` and ``_hot`` hold the current in
@@ -143,11 +144,11 @@ missing.
      - The engine takes gm and gds from the device tables at each device's
        estimated VDS, puts INN's gate capacitance on OUT, and holds the DC
        gain at 63 dB at every point as a target. With M7C, the pair at
-       1.5 um and M5 and M7 at 3 um the model gives 65.8 dB at tt and
-       60.5 dB at ss_bcs_lowvdd, 125 C, above the row but under the target,
-       which ``havic:miss:sizing_dc_gain`` lists with six attempts (Sizing of
-       the Miller op-amp, Attempts). Issue 11 holds the dc_gain row over
-       corners.
+       1.5 um, M5 and M7 at 3 um and the load near weak inversion the model
+       gives 68.8 dB at tt and 63.6 dB at ff_bcs_lowvdd, 125 C (Sizing of the
+       Miller op-amp, Attempts). ``make crosscheck`` compares the DC gain with
+       the loop bench within 3 dB at tt and at the model's worst points.
+       Issue 11 holds the dc_gain row over corners.
    * - DR-7
      - Pole-zero analysis of the transistor-level core returns 52
        right-half-plane poles with the loop closed for DC, and stops at its
@@ -236,7 +237,7 @@ missing.
        rows ``beta_ref_current_cold_mismatch`` and
        ``beta_ref_current_hot_mismatch`` hold 30 fixed-seed samples each at
        ss_wcs, -40 C and ff_bcs, 125 C, and 300 samples gave a sigma of 3.9 %
-       and 1.8 % there, 3.1 and 2.4 sigma inside the window of the re-sized
+       and 1.8 % there, 2.9 and 4.2 sigma inside the window of the re-sized
        core (Bias reference note, Mismatch). Issue 11 holds every mismatch row on the schematic and runs
        the supply, loop and step benches with at least 100 samples before
        layout. No issue yet runs the startup bench with the larger sample or
@@ -256,7 +257,7 @@ missing.
        seven corners and three temperatures (Bias reference note, Operating
        point). The sizing model carries M7C and node OC, and ``havic size``
        sized the core again at all 21 points (Sizing of the Miller op-amp).
-       The model's gain at ss_wcs, 125 C is 61.2 dB, against 54.0 dB in the
+       The model's gain at ss_wcs, 125 C is 64.5 dB, against 54.0 dB in the
        loop bench on the earlier core without M7C.
    * - DR-12
      - The comparison's planted swap of the rising and falling slew rates
@@ -307,12 +308,10 @@ missing.
        writes both scales, VBC and the reference's own current at every
        corner and temperature to havic/sizing/bias_scales.toml, and
        ``havic size`` holds the supply row from them with 3 sigma of the
-       reference's spread, 148.2 uA at worst (140.6 uA nominal) at ff_bcs,
-       125 C. ``make window`` derived the window rows again at 17.11 uA of
+       reference's spread, 143.9 uA at worst (136.6 uA nominal) at ff_bcs,
+       125 C. ``make window`` derived the window rows again at 16.61 uA of
        block current for each microamp of the TAIL copy at 125 C, and the
-       hot row's most falls from 8.90 to 8.76 uA. That leaves 2.4 sigma of
-       the reference's spread, which
-       ``havic:block:beta_ref:window_mismatch`` lists.
+       hot row's most moves from 8.90 to 9.03 uA.
    * - DR-15
      - With bcs passives at 1.08 V and 125 C, the cascoded core gives
        59.9 dB and 54.7 degrees with ff devices and 59.9 dB and 55.0 degrees
@@ -324,9 +323,9 @@ missing.
      - Our copy of the specification holds both corners. Every beta_ref row
        runs at all seven corners and passes on the schematic, and the
        scale file covers them. ``havic size`` runs its model at all seven,
-       and the re-sized core's worst phase margin and gain fall at both
-       crossings (77.7 degrees at ff_bcs_lowvdd, -40 C and 60.5 dB at
-       ss_bcs_lowvdd, 125 C in the model). The remaining crossings have not
+       and the re-sized core's worst phase margin and gain fall at the
+       crossings (71.7 degrees at ff_bcs_lowvdd, -40 C and 63.6 dB at
+       ff_bcs_lowvdd, 125 C in the model, 63.7 dB at ss_bcs_lowvdd, 125 C). The remaining crossings have not
        run on the block.
    * - DR-16
      - At 7 Cc units and tt, 27 C, the falling edge slews at 21.1 V/us on a

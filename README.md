@@ -442,7 +442,7 @@ generator.
 | process | tt, ss, ff, sf, fs of cornerMOSlv.lib |
 | temperature | -40, 27, 125 C |
 | L | 0.13, 0.2, 0.3, 0.4, 0.5, 0.75, 1, 1.5, 2, 3, 4 um |
-| \|VDS\| | 0.1, 0.2, 0.3, 0.4, 0.6, 0.8 V, with 0.3 V for M7C, whose VDS runs from about 0.2 to 0.35 V |
+| \|VDS\| | 0.1, 0.2, 0.3, 0.4, 0.6, 0.8 V, with 0.3 V for M7C, whose VDS runs from 0.15 to 0.35 V over the 21 points |
 | \|VGS\| | 0 to 1.2 V in 10 mV steps |
 
 Each table is one ngspice run. Its deck holds every length at every VDS on

@@ -6,25 +6,27 @@
 targets in havic/sizing/miller_targets.toml and the reference's bias in
 havic/sizing/bias_scales.toml, and writes designs/miller_opamp.toml. The
 figures below come from the run of `make size` that wrote the committed
-design file, which took 346 s on one core. Every array is built from 2 um
+design file, which took 187 s on one core. Every array is built from 2 um
 single-finger units, which is what the tables describe.
 
 | Device | Role | Unit | Units | Current at tt |
 |---|---|---|---|---|
 | MB | bias diode, fed the TAIL copy's current in the comparison bench | nmos 2u / 3u | 4 | 4.95 uA |
-| M1, M2 | input pair | nmos 2u / 1.5u | 8 each | 3.71 uA each |
-| M3, M4 | mirror load | pmos 2u / 0.3u | 2 each | 3.71 uA each |
-| M5 | tail sink | nmos 2u / 3u | 6 | 7.42 uA |
-| M6 | second stage | pmos 2u / 0.3u | 35 | 64.1 uA |
-| M7 | second-stage sink | nmos 2u / 3u | 52 | 64.1 uA |
-| M7C | cascode of M7, gate on VBC | nmos 2u / 0.75u | 52 | 64.1 uA |
-| Cc | Miller capacitor | cap_cmim 5 x 5 um | 12 | 460 fF |
-| Rz | nulling resistor | rppd 1 x 2 um, series | 14 | 8.17 kOhm |
+| M1, M2 | input pair | nmos 2u / 1.5u | 10 each | 4.95 uA each |
+| M3, M4 | mirror load | pmos 2u / 0.3u | 7 each | 4.95 uA each |
+| M5 | tail sink | nmos 2u / 3u | 8 | 9.89 uA |
+| M6 | second stage | pmos 2u / 0.3u | 84 | 59.2 uA |
+| M7 | second-stage sink | nmos 2u / 3u | 48 | 59.2 uA |
+| M7C | cascode of M7, gate on VBC | nmos 2u / 0.75u | 48 | 59.2 uA |
+| Cc | Miller capacitor | cap_cmim 5 x 5 um | 15 | 575 fF |
+| Rz | nulling resistor | rppd 1 x 2 um, series | 10 | 5.84 kOhm |
 
 M5 and M7 take the reference's 2u / 3u mirror unit, and M7C has one unit
 over each unit of M7, the density at which the bias bench's cascoded copy
-runs. The block draws 84.1 uA at tt, 27 C with the reference's 12.5 uA, and
-148.2 uA at ff_bcs, 125 C with 3 sigma of the reference's spread.
+runs. The load runs near weak inversion at a gm/Id of 22, and M6 takes its
+current density. The block draws 81.6 uA at tt, 27 C with the reference's
+12.5 uA, and 143.9 uA at ff_bcs, 125 C with 3 sigma of the reference's
+spread.
 
 ## How the engine sizes
 
@@ -93,52 +95,66 @@ supply row at the slew floor of DR-4.
 
 | Figure | tt, 27 C | Worst point |
 |---|---|---|
-| DC gain | 65.8 dB | 60.5 dB at ss_bcs_lowvdd, 125 C |
-| unity-gain frequency | 29.8 MHz | 22.5 MHz at ss_wcs, 125 C |
-| phase margin | 83.8 deg | 77.7 deg at ff_bcs_lowvdd, -40 C |
-| supply with 3 sigma | 84.1 uA nominal | 148.2 uA at ff_bcs, 125 C |
+| DC gain | 68.8 dB | 63.6 dB at ff_bcs_lowvdd, 125 C |
+| unity-gain frequency | 28.9 MHz | 22.1 MHz at ss_wcs, 125 C |
+| phase margin | 77.8 deg | 71.7 deg at ff_bcs_lowvdd, -40 C |
+| supply with 3 sigma | 81.6 uA nominal | 143.9 uA at ff_bcs, 125 C |
 | M7 above vdsat | 147 mV | 39 mV at ff_bcs_lowvdd, 125 C |
-| mirror doublet over crossover | | 8.9 at ff_bcs, -40 C |
-| p2, exact and time-constant estimate | -84.3 and -55.9 MHz | |
-| nulling zero | -47.4 MHz | |
+| mirror doublet over crossover | | 7.1 at ff_bcs, -40 C |
+| p2, exact and time-constant estimate | -72.4 and -57.3 MHz | |
+| nulling zero | -54.1 MHz | |
 
-The nulling zero sits below p2 and near the crossover, and gives about 30
+The nulling zero sits below p2 and near the crossover, and gives about 28
 degrees there, so the follower's small step has no overshoot in the model.
-The model misses two targets, which signoff/pending lists.
+The gain is least at the two hot corners at 1.08 V, where the stages give
+25.3 and 38.5 dB at ff_bcs_lowvdd and M2 keeps 0.40 V.
 
-- The DC gain stays 2.5 dB under its 63 dB target at ss_bcs_lowvdd, 125 C,
-  though above the 60 dB row. The stages give 25.0 and 35.5 dB there. M2
-  keeps only 0.32 V at 1.08 V, and M6's gds at 0.3 um sets the output node,
-  since the cascode lifts the sink to 0.69 MOhm against M6's 54 kOhm.
-- M7 keeps 39 mV above vdsat at ff_bcs_lowvdd, 125 C, short of 50 mV. Node
-  OC follows the reference's VBC, so no size of the core moves it.
+The model meets every target but one, which signoff/pending lists. M7 keeps
+39 mV above vdsat at ff_bcs_lowvdd, 125 C, short of 50 mV. Node OC follows
+the reference's VBC, so no size of the core moves it.
 
 ## Attempts
 
 Each attempt ran `Engine.size` with a copy of the targets file that differs
 from the committed one only in the entries named, on one core each. The
-six attempts ran with 4 pair units at least and the committed file has 6,
-with which `make size` writes the same design as attempt 3.
+first six ran with the load at a gm/Id of 16 and with 4 pair units at least,
+the others with 6, which `make size` showed gives the same design as attempt
+3. The unity-gain frequency is worst at ss_wcs, 125 C in every attempt but
+attempt 4, where it is worst at ss_wcs, -40 C.
 
-| Attempt | Change | Cc units | Phase margin | Unity-gain frequency | DC gain | Run time |
+| Attempt | Change from the committed targets | Cc units | Phase margin | Unity-gain frequency | DC gain | Run time |
 |---|---|---|---|---|---|---|
-| 1 | pair at 3 um, as before the cascode | 11 | 55.0 deg, ff_bcs_lowvdd, 125 C | 21.5 MHz | 61.7 dB | 309 s |
-| 2 | pair at 2 um | 11 | 63.3 deg, ff_bcs_lowvdd, -40 C | 21.5 MHz | 61.0 dB | 346 s |
-| 3 | pair at 1.5 um (committed) | 12 | 77.7 deg, ff_bcs_lowvdd, -40 C | 22.5 MHz | 60.5 dB | 382 s |
-| 4 | pair at 1 um | 6 | 72.6 deg, ff_bcs_lowvdd, -40 C | 22.0 MHz | 59.7 dB | 351 s |
-| 5 | pair at 1.5 um, gm/Id 25 | 13 | 77.2 deg, ff_bcs_lowvdd, -40 C | 22.1 MHz | 60.5 dB | 395 s |
-| 6 | pair at 2 um, gm/Id 25 | 12 | 62.8 deg, ff_bcs_lowvdd, -40 C | 21.2 MHz | 61.0 dB | 370 s |
+| 1 | pair at 3 um, load 16 | 11 | 55.0 deg | 21.5 MHz | 61.7 dB | 309 s |
+| 2 | pair at 2 um, load 16 | 11 | 63.3 deg | 21.5 MHz | 61.0 dB | 346 s |
+| 3 | load 16 | 12 | 77.7 deg | 22.5 MHz | 60.5 dB | 382 s |
+| 4 | pair at 1 um, load 16 | 6 | 72.6 deg | 22.0 MHz | 59.7 dB | 351 s |
+| 5 | pair gm/Id 25, load 16 | 13 | 77.2 deg | 22.1 MHz | 60.5 dB | 395 s |
+| 6 | pair at 2 um and gm/Id 25, load 16 | 12 | 62.8 deg | 21.2 MHz | 61.0 dB | 370 s |
+| 7 | load 14 | 7 | 63.9 deg | 22.7 MHz | 59.5 dB | 389 s |
+| 8 | load 19 | 11 | 69.8 deg | 22.2 MHz | 61.8 dB | 310 s |
+| 9 | load 21 | 11 | 69.7 deg | 22.1 MHz | 62.8 dB | 276 s |
+| 10 | none, load 22 | 15 | 71.7 deg | 22.1 MHz | 63.6 dB | 174 s |
+| 11 | load 23 | 15 | 70.9 deg | 21.8 MHz | 64.0 dB | 159 s |
+| 12 | load 25 | 13 | 67.5 deg | 19.6 MHz | 65.4 dB | 160 s |
 
-The unity-gain frequency is worst at ss_wcs, 125 C and the gain at
-ss_bcs_lowvdd, 125 C in every attempt. The pair's length trades phase margin
-against gain. In saturation M1's cdg, the drain charge's response to the
-gate, is several times its cgd, and with the pair at 3 um it feeds INN
-forward into the mirror node strongly enough to put a right-half-plane zero
-at 125 MHz. At ff_bcs_lowvdd, 125 C in attempt 1 that zero costs 14
-degrees, and a scratch run of the model with M1's cdg set to zero gave 69.8
-degrees against 55.0 and moved the zero to 330 MHz. The PMOS at 0.4 um gave
-up to 62.9 dB in attempt 3, but no count of Cc then met the phase margin
-and the unity-gain frequency at once.
+The phase margin is least at ff_bcs_lowvdd, 125 C in attempt 1 and at
+ff_bcs_lowvdd, -40 C in the others. The gain is least at ss_bcs_lowvdd,
+125 C up to a load gm/Id of 21 and at ff_bcs_lowvdd, 125 C above it. A
+load gm/Id of 22.5 gave the design of attempt 10.
+
+The pair's length trades phase margin against gain. In saturation M1's cdg,
+the drain charge's response to the gate, is several times its cgd, and with
+the pair at 3 um it feeds INN forward into the mirror node strongly enough
+to put a right-half-plane zero at 125 MHz. At ff_bcs_lowvdd, 125 C in
+attempt 1 that zero costs 14 degrees, and a scratch run of the model with
+M1's cdg set to zero gave 69.8 degrees against 55.0 and moved the zero to
+330 MHz.
+
+The load's gm/Id moves the gain at 1.08 V. Near weak inversion the load's
+VSG falls from 0.43 to 0.38 V at tt, which lifts the mirror node and gives M2
+more VDS, and M6's gm/gds rises. Beyond 22 the larger load and M6 bring the
+mirror doublet and p2 down, and the unity-gain frequency misses within the
+supply row.
 
 M7's margin is set by the reference. A scratch run of the bias bench with
 six M7C units over its four M7 units, the density that a core with 1.5 M7C
@@ -157,11 +173,16 @@ and switching its parts on one at a time split the offset in three.
 |---|---|---|
 | M7 at vcm carried 71.0 uA where the model put MB's 63.75 uA, since MB sits at a VDS of 0.31 V | 1.7 | gone, M7 sits on node OC near VBN and takes the cascoded copy's current |
 | VBN, MB's node with 2.4 pF of gates, moved by OUT through M7's gate-drain capacitance | 1.0 | gone, M7's drain is node OC. With VBN as a node the model of the earlier core with M7C added gave 0.14 degrees more at tt |
-| INN's gate load, which the model puts whole on OUT while the bench's tail follows INN | 0.9 | not mended |
+| INN's gate load, which the model puts whole on OUT while the bench's tail follows INN | 0.9 | left as it is |
 
 The device tables were not a cause. Read at ngspice's currents, M6's gm and
 gds and M7's gds agreed within 0.02 %, and every device's values taken from
 ngspice in place of the tables moved the margin by 0.06 degrees.
+
+On the re-sized core the model sits 0.23 to 0.57 degrees under the loop
+bench over the 21 points (All 21 points, below). We left INN's gate load as
+it is, since the rest of the offset errs on the safe side and is well inside
+the comparison's 4 degrees.
 
 ## Comparison with ngspice
 
@@ -293,21 +314,47 @@ digest of the design file it was simulated from.
 
 ### All 21 points
 
-`havic crosscheck --corners --jobs 4`, which `make crosscheck-corners` runs
-outside CI, puts the loop and step benches on the core at every corner at
--40, 27 and 125 C. Each point has its own bias, the design's Cc and the
-corner's 100 mV vstep, and the table prints the benches' figures beside the
-model's. On the committed design it took 245 s with four ngspice jobs, and
-every run printed its figures.
+`havic crosscheck --corners`, which `make crosscheck-corners` runs outside
+CI, puts the loop and step benches on the core at every corner at -40, 27
+and 125 C. Each point has its own bias, the design's Cc and the corner's
+100 mV vstep, and the table prints the benches' figures beside the model's.
+On the committed design `havic crosscheck --corners --jobs 3` took 309 s,
+and every run printed its figures.
+
+| Corner | Temperature | DC gain, bench / model | Unity-gain frequency, bench / model | Phase margin, bench / model | Overshoot, bench / model |
+|---|---|---|---|---|---|
+| tt | -40 C | 69.96 / 70.63 dB | 29.19 / 29.52 MHz | 77.94 / 77.55 deg | 0.02 / 0.00 % |
+| tt | 27 C | 67.93 / 68.82 dB | 29.22 / 28.93 MHz | 78.14 / 77.82 deg | 0.01 / 0.00 % |
+| tt | 125 C | 65.25 / 66.28 dB | 28.96 / 28.13 MHz | 79.02 / 78.71 deg | 0.01 / 0.00 % |
+| ss_wcs | -40 C | 68.28 / 68.74 dB | 21.44 / 22.53 MHz | 81.47 / 81.18 deg | 0.01 / 0.00 % |
+| ss_wcs | 27 C | 66.20 / 66.90 dB | 22.04 / 22.42 MHz | 81.55 / 81.27 deg | 0.01 / 0.00 % |
+| ss_wcs | 125 C | 63.61 / 64.52 dB | 22.41 / 22.10 MHz | 82.23 / 81.94 deg | 0.01 / 0.00 % |
+| ff_bcs | -40 C | 71.25 / 71.96 dB | 39.00 / 38.20 MHz | 72.76 / 72.48 deg | 0.23 / 0.00 % |
+| ff_bcs | 27 C | 69.22 / 70.13 dB | 38.19 / 36.99 MHz | 73.31 / 73.07 deg | 0.02 / 0.00 % |
+| ff_bcs | 125 C | 66.16 / 67.15 dB | 37.24 / 35.77 MHz | 74.61 / 74.36 deg | 0.01 / 0.00 % |
+| sf | -40 C | 70.30 / 70.86 dB | 28.39 / 29.30 MHz | 77.89 / 77.49 deg | 0.02 / 0.00 % |
+| sf | 27 C | 68.19 / 68.98 dB | 28.58 / 28.76 MHz | 78.19 / 77.85 deg | 0.01 / 0.00 % |
+| sf | 125 C | 65.34 / 66.36 dB | 28.39 / 27.93 MHz | 79.14 / 78.83 deg | 0.01 / 0.00 % |
+| fs | -40 C | 69.66 / 70.41 dB | 30.04 / 29.78 MHz | 77.97 / 77.62 deg | 0.01 / 0.00 % |
+| fs | 27 C | 67.69 / 68.66 dB | 29.89 / 29.13 MHz | 78.07 / 77.77 deg | 0.01 / 0.00 % |
+| fs | 125 C | 65.10 / 66.16 dB | 29.59 / 28.38 MHz | 78.89 / 78.60 deg | 0.01 / 0.00 % |
+| ff_bcs_lowvdd | -40 C | 67.56 / 68.28 dB | 34.86 / 34.12 MHz | 72.05 / 71.72 deg | 0.80 / 0.00 % |
+| ff_bcs_lowvdd | 27 C | 65.62 / 66.51 dB | 34.63 / 33.49 MHz | 72.58 / 72.32 deg | 0.02 / 0.00 % |
+| ff_bcs_lowvdd | 125 C | 62.74 / 63.64 dB | 34.32 / 32.82 MHz | 73.86 / 73.63 deg | 0.02 / 0.00 % |
+| ss_bcs_lowvdd | -40 C | 67.43 / 67.82 dB | 29.24 / 30.78 MHz | 73.65 / 73.08 deg | 0.02 / 0.00 % |
+| ss_bcs_lowvdd | 27 C | 65.42 / 66.04 dB | 29.82 / 30.54 MHz | 73.67 / 73.24 deg | 0.02 / 0.00 % |
+| ss_bcs_lowvdd | 125 C | 62.93 / 63.74 dB | 30.10 / 30.03 MHz | 74.37 / 74.05 deg | 0.02 / 0.00 % |
 
 | Figure | Model minus ngspice, over the 21 points |
 |---|---|
-| DC gain | +0.42 to +0.97 dB |
-| unity-gain frequency | -5.0 to +3.2 % |
-| phase margin | -1.27 to -0.49 deg |
-| overshoot | -1.73 to +0.58 points |
+| DC gain | +0.39 to +1.06 dB |
+| unity-gain frequency | -4.4 to +5.3 % |
+| phase margin | -0.57 to -0.23 deg |
+| overshoot | -0.80 to -0.01 points |
 
-The model's overshoot is that of a small step, while the bench steps 100 mV
-and partly slews at the fast corners. The least simulated phase margin and
-DC gain, 55.54 deg and 60.94 dB, and the largest overshoot, 12.11 %, are all
-at ff_bcs_lowvdd, 125 C.
+The least simulated DC gain is 62.74 dB at ff_bcs_lowvdd, 125 C, the least
+unity-gain frequency 21.44 MHz at ss_wcs, -40 C, and the least phase margin
+72.05 deg with the largest overshoot, 0.80 %, at ff_bcs_lowvdd, -40 C. The
+model's overshoot is that of a small step, while the bench steps 100 mV. The
+bias comes from ideal sources at the reference's simulated values, so
+mismatch and extraction are not in these figures.
