@@ -288,28 +288,3 @@ def test_swapped_edges_fail_the_comparison(tmp_path, built):
     found = verdicts(run.stdout)
     assert found["rising slew"] == [True] and found["falling slew"] == [True], run.stdout
 
-
-# ENGINE
-
-def test_the_engine_reproduces_the_committed_design(tmp_path, built):
-    out = tmp_path / "miller_opamp.toml"
-    run = subprocess.run([sys.executable, "-m", "havic", "size", "--tables", str(built),
-                          "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert out.read_text() == DESIGN.read_text()
-
-
-def test_an_impossible_specification_names_its_constraint_and_writes_nothing(tmp_path, built):
-    targets = tmp_path / "targets.toml"
-    text = (ROOT / "havic" / "sizing" / "miller_targets.toml").read_text()
-    # A unity-gain frequency of about 2 GHz, the spec's 20 MHz with its margin
-    impossible = text.replace("ugf_model_margin_pct = 10\n", "ugf_model_margin_pct = 9000\n")
-    assert impossible != text
-    targets.write_text(impossible)
-    out = tmp_path / "miller_opamp.toml"
-    run = subprocess.run([sys.executable, "-m", "havic", "size", "--tables", str(built),
-                          "--targets", str(targets), "--out", str(out)],
-                         cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode == 1
-    assert "supply current" in run.stderr and "above 150 uA" in run.stderr, run.stderr
-    assert not out.exists() and not list(tmp_path.glob("*.part"))

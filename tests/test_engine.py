@@ -216,3 +216,18 @@ def test_an_impossible_supply_names_its_constraint_and_writes_nothing(tmp_path, 
     assert "meets the hard constraints" in run.stderr, run.stderr
     assert "supply current" in run.stderr and "slew floor of DR-4" in run.stderr, run.stderr
     assert not out.exists() and not list(tmp_path.glob("*.part"))
+
+
+def test_an_impossible_unity_gain_frequency_names_the_supply_and_writes_nothing(tmp_path, built):
+    targets = tmp_path / "targets.toml"
+    text = engine.TARGETS.read_text()
+    # About 2 GHz, the row's 20 MHz with its margin, puts the first tail
+    # over the supply row at every Cc
+    impossible = text.replace("ugf_model_margin_pct = 10\n", "ugf_model_margin_pct = 9000\n")
+    assert impossible != text
+    targets.write_text(impossible)
+    out = tmp_path / "miller_opamp.toml"
+    run = run_havic("size", "--tables", built, "--targets", targets, "--out", out)
+    assert run.returncode == 1
+    assert "supply current" in run.stderr and "above 150 uA" in run.stderr, run.stderr
+    assert not out.exists() and not list(tmp_path.glob("*.part"))
