@@ -25,7 +25,7 @@ comes later.
 | rule measurements | LU.b and the spacing beside wide metal on every built cell, `make rules` |
 | device tables | gm/Id tables of sg13_lv_nmos and sg13_lv_pmos at five corners and three temperatures for the sizing engine, with their loader, `make tables` |
 | sizing engine | the op-amp's core sized from the tables for the least Cc, written to designs/miller_opamp.toml, `make size` |
-| comparison with ngspice | the engine's p2, nulling zero, mirror pole, phase margin, overshoot and falling slope against simulation at tt, `make crosscheck` |
+| comparison with ngspice | the engine's p2, nulling zero, mirror pole, DC gain, phase margin, overshoot and both slew edges against simulation at tt and the model's worst points, `make crosscheck`, and the loop and step benches at all 21 points, `make crosscheck-corners` |
 | bias scales | the TAIL copy's and the cascoded copy's currents from the bias bench at every corner and temperature, as M5's and M7's scales against tt, 27 C, written to havic/sizing/bias_scales.toml, `make scales` |
 | beta_ref | the beta-multiplier reference with its start-up branch, the op-amp's NMOS bias diode and the cascode bias VBC from a replica of M7C, a block of seven arrays, met on its schematic at every corner and temperature (design note Bias reference) |
 | faults | centroid_broken, guard_ring_deleted and startup_removed, planted by sign-off |
@@ -276,19 +276,26 @@ that exit when every row was measured and refuse any other, as well as a
 missing, repeated or unreadable point and a figure that is not positive,
 before any file is written.
 
-`havic crosscheck` writes the core from the design file with an ideal bias
-and runs the loop and step benches and a pole-zero analysis of a linear
-netlist at tt. It prints each figure beside its tolerance and fails on one
+`havic crosscheck` writes the cascoded core from the design file with an
+ideal bias current into MB and an ideal VBC at each point's simulated
+values, and runs the loop and step benches and a pole-zero analysis of a
+linear netlist at tt, 27 C and at the model's worst points for DC gain and
+phase margin. It prints each figure beside its tolerance and fails on one
 out of tolerance, unless signoff/pending lists it as
-`havic:miss:crosscheck_KEY`. The design note Sizing of the Miller op-amp
-gives the design, the model and the figures of both commands.
+`havic:miss:crosscheck_KEY`. A key at a point other than tt ends in the
+point's corner and temperature. `make crosscheck-corners` runs the loop and
+step benches at all 21 points beside the model, outside CI. The design note
+Sizing of the Miller op-amp gives the design, the model and the figures of
+these commands.
 
 | Key | Figure | Tolerance |
 |---|---|---|
-| p2, nulling_zero, mirror_pole | tagged root at the design's Cc | 35 %, in the same half plane |
-| phase_margin_cc, phase_margin_half_cc | loop bench | 4 degrees |
-| overshoot_cc, overshoot_half_cc | 10 mV follower step | 30 %, at least 0.5 points |
-| falling_slew_cc, falling_slew_half_cc | 100 mV follower step | 30 % |
+| p2, nulling_zero, mirror_pole | tagged root at the design's Cc, at tt | 35 %, in the same half plane |
+| dc_gain | loop bench, at every point | 3 dB |
+| phase_margin_cc, phase_margin_half_cc | loop bench, Cc at every point and Cc/2 at tt | 4 degrees |
+| overshoot_cc, overshoot_half_cc | 10 mV follower step at tt | 30 %, at least 0.5 points |
+| rising_slew_half_cc, falling_slew_half_cc | 250 mV follower step at Cc/2, at tt | 30 % each |
+| saturation_m5, saturation_m7, saturation_m7c | every unit's vds over vdss at both levels of the 250 mV step, at every point | 0 V |
 
 ## Layout of a MOS array
 
