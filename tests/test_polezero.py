@@ -454,3 +454,18 @@ def test_parallel_units_enter_as_one_device_of_summed_values(tmp_path):
     total = point.devices["XM1"]["gm"] + point.devices["XM2"]["gm"]
     assert transconductances[0].value == pytest.approx(total, rel=1e-6)
     polezero.compare_ac(circuit, STAGE, linear.text(), linear.replica, tmp_path, THREE_POINTS)
+
+
+def test_merged_units_carry_the_gate_capacitance_of_each_unit(tmp_path):
+    circuit = polezero.read_circuit(CASES / "common_source_sixteen_units.spice")
+    point = polezero.operating_point(circuit, STAGE, tmp_path)
+    passives = polezero.passive_values(circuit, STAGE, point, tmp_path)
+    linear = polezero.linearise(circuit, point, passives)
+    unit = point.devices["XM1"]
+    assert unit["nf"] == 1
+    # By hand, every unit's gate charge with its overlaps, counted 16 times
+    gate = unit["cgg"] + unit["cgsol"] + unit["cgdol"] + unit["nf"] * unit["lp_cgbov"]
+    assert linear.capacitance("INN") == pytest.approx(16 * gate, rel=1e-6)
+    bulk = [part for part in linear.parts if part.name == "CGB_XM1"]
+    assert bulk[0].value == pytest.approx(16 * (unit["cgb"] + unit["lp_cgbov"]), rel=1e-6)
+

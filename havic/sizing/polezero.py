@@ -482,14 +482,17 @@ def linearise(circuit, point, passives):
             if name not in merged:
                 continue
             drain, gate, source, bulk = element.nodes
-            values = {key: value * merged[name]
-                      for key, value in point.devices[name].items()}
-            add(f"GM_{name}", (drain, source, gate, source), values["gm"])
-            add(f"GMB_{name}", (drain, source, bulk, source), values["gmb"])
-            add(f"GDS_{name}", (drain, source, drain, source), values["gds"])
+            # Work from one unit and scale the elements. Scaling the op values
+            # instead would count nf times lp_cgbov once per unit squared, 44 fF
+            # too much on the gate of 84 units of 2u/0.3u
+            count = merged[name]
+            values = point.devices[name]
+            add(f"GM_{name}", (drain, source, gate, source), count * values["gm"])
+            add(f"GMB_{name}", (drain, source, bulk, source), count * values["gmb"])
+            add(f"GDS_{name}", (drain, source, drain, source), count * values["gds"])
             terminals = {"G": gate, "D": drain, "S": source, "B": bulk}
             for pair, value in lumped_capacitances(values).items():
-                add(f"C{pair}_{name}", (terminals[pair[0]], terminals[pair[1]]), value)
+                add(f"C{pair}_{name}", (terminals[pair[0]], terminals[pair[1]]), count * value)
             # Each transcapacitance is a capacitor from a copy of its control
             # voltage to a 0 V sense source, whose current an F source carries
             # into the row, because ngspice's pz takes no s-dependent source
@@ -504,7 +507,8 @@ def linearise(circuit, point, passives):
                     copy = auxiliary(f"QS_{name}_{row}{index}")
                     parts.append(Part(f"EQS_{name}_{row}{index}", (copy, "0", plus, minus),
                                       math.copysign(1.0, value)))
-                    parts.append(Part(f"CQS_{name}_{row}{index}", (copy, sense), abs(value)))
+                    parts.append(Part(f"CQS_{name}_{row}{index}", (copy, sense),
+                                      count * abs(value)))
                 parts.append(Part(f"FQS_{name}_{row}", (start, end, f"VQS_{name}_{row}"), 1.0))
         elif element.kind == "rppd":
             # Only the resistance goes in. The kit's unit also holds about
