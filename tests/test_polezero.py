@@ -469,3 +469,12 @@ def test_merged_units_carry_the_gate_capacitance_of_each_unit(tmp_path):
     bulk = [part for part in linear.parts if part.name == "CGB_XM1"]
     assert bulk[0].value == pytest.approx(16 * (unit["cgb"] + unit["lp_cgbov"]), rel=1e-6)
 
+
+def test_resistors_in_series_join_where_only_they_touch_a_net():
+    parts = [polezero.Part("R_XA", ("X", "N1"), 100.0),
+             polezero.Part("R_XB", ("N1", "N2"), 200.0),
+             polezero.Part("R_XC", ("N2", "N3"), 300.0),
+             polezero.Part("C_XD", ("N3", "OUT"), 1e-12),
+             polezero.Part("R_XE", ("N3", "OUT"), 400.0)]
+    joined = polezero.series_joined(parts)
+    assert joined == [polezero.Part("R_XA", ("X", "N3"), 600.0), parts[3], parts[4]]

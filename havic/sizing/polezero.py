@@ -521,11 +521,41 @@ def linearise(circuit, point, passives):
             add(f"C_{name}", element.nodes, passives[name])
         elif element.kind == "voltage":
             add(f"V_{name}", element.nodes, 0.0)
-    linear = Linearisation(parts)
+    linear = Linearisation(series_joined(parts))
     # The gates on INN load OUT once the loop closes; a cap from INN to OUT vanishes then
     linear.replica = sum(part.value for part in parts if part.name.startswith("C")
                          and "INN" in part.nodes and "OUT" not in part.nodes)
     return linear
+
+
+def series_joined(parts):
+    """Resistors in series joined as one, named after the first, where only they touch a net.
+
+    ngspice's pz loses its way on nets that only two resistors touch. On
+    the core with Rz as a chain of 10 rppd units it returned 98 poles, 60 of
+    them in the right half plane from 0.04 Hz up, where the matrices of the
+    same netlist hold seven, all in the left half plane. Joined, the same
+    run gives those seven.
+    """
+    parts = list(parts)
+    while True:
+        touching = {}
+        for index, part in enumerate(parts):
+            for node in set(part.nodes):
+                touching.setdefault(node, []).append(index)
+        inner = [node for node, users in touching.items() if node not in PORTS + ("0",)
+                 and len(users) == 2 and all(parts[user].name.startswith("R_") and
+                                             len(parts[user].nodes) == 2 for user in users)]
+        if not inner:
+            return parts
+        first, second = touching[inner[0]]
+        ends = [node for index in (first, second) for node in parts[index].nodes
+                if node != inner[0]]
+        if ends[0] == ends[1]:
+            raise HavicError(f"two resistors close a loop on net {ends[0]} alone")
+        joined = Part(parts[first].name, tuple(ends), parts[first].value + parts[second].value)
+        parts = [joined if index == first else part for index, part in enumerate(parts)
+                 if index != second]
 
 
 def linear_bench(title, text, corner, replica, extra=()):
@@ -809,9 +839,11 @@ def reference(netlist, corner, folder, mirror_net="MIRROR",
     poles_out, _ = pole_zero(base + [f"CPERTURB OUT 0 {out_extra:.10g}"], folder, "pz_out")
     poles_mirror, _ = pole_zero(base + [f"CPERTURB {mirror_net} 0 {mirror_extra:.10g}"],
                                 folder, "pz_mirror")
-    nulling_names = {f"R_{element.name}" for element in resistors}
-    larger = Linearisation([Part(part.name, part.nodes, part.value * (1 + PERTURBATION))
-                            if part.name in nulling_names else part for part in linear.parts])
+    # The nulling resistor grows before its units join in series
+    nulling_names = {element.name for element in resistors}
+    larger = linearise(circuit, point, {
+        name: value * (1 + PERTURBATION) if name in nulling_names else value
+        for name, value in passives.items()})
     nulling = linear_bench("pole-zero analysis with a larger nulling resistor", larger.text(),
                            corner, linear.replica)
     _, zeros_nulling = pole_zero(nulling, folder, "pz_nulling")
