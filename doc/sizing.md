@@ -181,8 +181,8 @@ temperature and bias. A point that holds two roles runs once.
 | least DC gain of the model | dc_gain_corner and dc_gain_temp under [worst] | DC gain, phase margin, saturation |
 | least phase margin of the model | pm_corner and pm_temp under [worst] | DC gain, phase margin, saturation |
 
-For the committed design these are tt, 27 C, ss_bcs_lowvdd, 125 C and
-ff_bcs_lowvdd, 125 C.
+For the committed design these are tt, 27 C, ff_bcs_lowvdd, 125 C and
+ff_bcs_lowvdd, -40 C.
 
 The loop bench gives the DC gain and the phase margin, and the step bench
 the overshoot of a 10 mV step and both slew rates of a 250 mV step. The
@@ -192,6 +192,33 @@ transcapacitance elements. That netlist must match the transistor-level AC
 response within 0.5 dB and 3 degrees up to 300 MHz, and a right-half-plane
 pole, an extra zero or any message that the parser does not know fails the
 run.
+
+### Linear netlist
+
+Identical units in parallel enter the linear netlist as one device. Each of
+its elements is one unit's value times the unit count. Scaling the op values
+first would count the gate-bulk overlap, nf times lp_cgbov, once per unit
+squared. On the committed design that put 44 fF too much on node X from
+M6's 84 units, as the admittances of 84 kit units at M6's operating point
+showed against the linear elements at 100 MHz. `make crosscheck` then
+refused the linear netlist at 100 MHz, 3.6 degrees and 0.5 dB behind the
+transistor level. The earlier design, with 32 units of M6, carried 6 fF too
+much and passed.
+
+The rppd units of Rz join as one resistor in the linear netlist, because
+ngspice's pz goes astray on nets that only two resistors touch. With the 10
+units of the committed design apart, the run with the larger nulling
+resistor returned 98 poles, 60 of them in the right half plane from 0.04 Hz
+up. The same netlist's matrices, solved with numpy, hold seven poles, all in
+the left half plane, and the joined netlist gives those seven in ngspice.
+The nulling resistor is enlarged unit by unit before the units join, so its
+tag works as before.
+
+Each rppd unit's capacitance to its bulk stays out, because its pole-zero
+pairs near 200 GHz would make the nulling zero's tag ambiguous. In the
+transistor-level bench with only Rz replaced by its resistance, the loop
+gain moves by +0.02 dB and +0.15 deg at 100 MHz, which is the whole of what
+the linear netlist now differs there.
 
 ### Slew step
 
@@ -242,33 +269,29 @@ slew rows replace it.
 
 ### Results
 
-`make crosscheck` took 89 s, of which 11 s built the device tables and 73 s
+`make crosscheck` took 104 s, of which 10 s built the device tables and 89 s
 simulated with two ngspice jobs. Every figure is within tolerance.
 
 | Figure | Case | Engine | ngspice | Error |
 |---|---|---|---|---|
-| p2 | tt, Cc | -64.7 MHz | -64.8 MHz | 0.2 % |
-| nulling zero | tt, Cc | -81.8 MHz | -77.0 MHz | 6.2 % |
-| mirror pole | tt, Cc | -261.4 MHz | -268.4 MHz | 2.6 % |
-| DC gain | tt, Cc | 66.89 dB | 66.06 dB | +0.83 dB |
-| phase margin | tt, Cc | 62.10 deg | 62.89 deg | -0.79 deg |
-| overshoot, 10 mV | tt, Cc | 3.98 % | 3.30 % | +0.69 points |
-| phase margin | tt, Cc/2 | 28.34 deg | 29.02 deg | -0.68 deg |
-| overshoot, 10 mV | tt, Cc/2 | 46.4 % | 44.4 % | +2.07 points |
-| rising slew, 250 mV | tt, Cc/2 | 33.52 V/us | 31.00 V/us | +8.1 % |
-| falling slew, 250 mV | tt, Cc/2 | 20.63 V/us | 21.44 V/us | -3.7 % |
-| DC gain | ss_bcs_lowvdd, 125 C | 61.69 dB | 60.95 dB | +0.73 dB |
-| phase margin | ss_bcs_lowvdd, 125 C | 55.80 deg | 56.60 deg | -0.80 deg |
-| DC gain | ff_bcs_lowvdd, 125 C | 61.75 dB | 60.94 dB | +0.81 dB |
-| phase margin | ff_bcs_lowvdd, 125 C | 55.05 deg | 55.54 deg | -0.50 deg |
+| p2 | tt, Cc | -72.37 MHz | -72.59 MHz | 0.2 % |
+| nulling zero | tt, Cc | -54.14 MHz | -54.04 MHz | 0.2 % |
+| mirror pole | tt, Cc | -227.4 MHz | -229.9 MHz | 1.1 % |
+| DC gain | tt, Cc | 68.82 dB | 67.93 dB | +0.89 dB |
+| phase margin | tt, Cc | 77.82 deg | 78.14 deg | -0.32 deg |
+| overshoot, 10 mV | tt, Cc | 0.00 % | 0.01 % | -0.01 points |
+| phase margin | tt, Cc/2 | 47.63 deg | 47.98 deg | -0.35 deg |
+| overshoot, 10 mV | tt, Cc/2 | 20.39 % | 20.13 % | +0.26 points |
+| rising slew, 250 mV | tt, Cc/2 | 28.61 V/us | 27.27 V/us | +4.9 % |
+| falling slew, 250 mV | tt, Cc/2 | 21.41 V/us | 19.84 V/us | +7.9 % |
+| DC gain | ff_bcs_lowvdd, 125 C | 63.64 dB | 62.74 dB | +0.90 dB |
+| phase margin | ff_bcs_lowvdd, 125 C | 73.63 deg | 73.86 deg | -0.23 deg |
+| DC gain | ff_bcs_lowvdd, -40 C | 68.28 dB | 67.56 dB | +0.72 dB |
+| phase margin | ff_bcs_lowvdd, -40 C | 71.72 deg | 72.05 deg | -0.32 deg |
 
-The least margin above vdss in the same run is M7C's 2.6 mV at
-ss_bcs_lowvdd, 125 C with the input at 0.475 V. At tt M7C keeps 65.3 mV and
-M5 82.6 mV there, and M7 keeps at least 34.8 mV at every point.
-
-With M7C and node OC in the model, the mirror pole is tagged on both sides
-and the overshoot at Cc falls within its window, so neither is a listed miss
-any more.
+The least margin above vdss in the same run is M7's 34.8 mV at
+ff_bcs_lowvdd, 125 C with the input at 0.475 V. At tt M7C keeps 65.3 mV and
+M5 72.6 mV there.
 
 ### Listed misses and planted errors
 
@@ -289,7 +312,13 @@ digest of the design file it was simulated from.
 |---|---|---|
 | p2 reported at twice its root | p2 | fails |
 | nulling zero in the other half plane | nulling zero | fails |
-| rising and falling slew rates swapped | both slew rows | fails, rising -33.4 % and falling +56.4 % |
+| rising and falling slew rates swapped | both slew rows | falling +44.2 % fails, rising -21.5 % passes |
+
+On the committed design the engine's rates at half Cc lie only 1.34 times
+apart, so the swap moves the rising row by less than its 30 %. The command
+still fails on the falling row, but test_swapped_edges_fail_the_comparison,
+which asks for both rows, fails in `pytest tests/test_crosscheck.py` against
+this reference.
 
 ### All 21 points
 
