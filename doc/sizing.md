@@ -202,7 +202,7 @@ squared. On the committed design that put 44 fF too much on node X from
 M6's 84 units, as the admittances of 84 kit units at M6's operating point
 showed against the linear elements at 100 MHz. `make crosscheck` then
 refused the linear netlist at 100 MHz, 3.6 degrees and 0.5 dB behind the
-transistor level. The earlier design, with 32 units of M6, carried 6 fF too
+transistor level. The earlier design, with 32 units of M6, carried about 6 fF too
 much and passed.
 
 The rppd units of Rz join as one resistor in the linear netlist, because
