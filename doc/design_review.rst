@@ -267,9 +267,12 @@ what is missing for them.
      - The slew rates are compared on a step large enough that both edges
        slew, at half the design's Cc, and the planted swap must fail.
      - ``make crosscheck`` compares the rising and falling slew rates of a
-       250 mV step at half Cc. tests/test_crosscheck.py applies the swap to a
-       copy of the model, and both slew rows fail, the rising by 33.4 % and
-       the falling by 56.4 %.
+       250 mV step at half Cc, 28.6 and 21.4 V/us in the engine against 27.3
+       and 19.8 V/us simulated on the committed design.
+       tests/test_crosscheck.py applies the swap to a copy of the model, and
+       the comparison fails on the falling row by 44.2 %. The rising row
+       moves by only 21.5 %, inside its 30 %, because the two rates lie 1.34
+       times apart, which ``havic:miss:swap_rising_edge`` lists.
    * - DR-13
      - A 0.3u / 3u diode fed 2.49 uA gives a VBC that rises to 0.73 to
        0.77 V at 125 C while VBN falls, which leaves M7C 21 to 72 mV under
@@ -336,7 +339,9 @@ what is missing for them.
        fails when M5, M7 or M7C leaves saturation at either level.
      - ``make crosscheck`` prints its 250 mV step and reads vds and vdss of
        every unit of M5, M7 and M7C at both levels at each of its points.
-       The least margin is M7C's 2.6 mV at ss_bcs_lowvdd, 125 C, and a
-       300 mV step leaves M7C 21.1 mV out there. tests/test_crosscheck.py
+       On the committed design the least margin is M7's 34.8 mV at
+       ff_bcs_lowvdd, 125 C. On the first cascoded design a 300 mV step left
+       M7C 21.1 mV out at ss_bcs_lowvdd, 125 C, which set the step at
+       250 mV. tests/test_crosscheck.py
        checks the pick of the worst unit and level with units just over and
        under vdss in both orders, and a missing unit.

@@ -337,9 +337,10 @@ digest of the design file it was simulated from.
 
 On the committed design the engine's rates at half Cc lie only 1.34 times
 apart, so the swap moves the rising row by less than its 30 %. The command
-still fails on the falling row, but test_swapped_edges_fail_the_comparison,
-which asks for both rows, fails in `pytest tests/test_crosscheck.py` against
-this reference.
+fails on the falling row, which test_swapped_edges_fail_the_comparison
+requires. test_swapped_edges_fail_both_slew_rows asks for both rows, fails
+against this reference, and stays in as an expected failure that
+signoff/pending lists as havic:miss:swap_rising_edge.
 
 ### All 21 points
 
