@@ -328,8 +328,10 @@ what is missing for them.
        scale file covers them. ``havic size`` runs its model at all seven,
        and the re-sized core's worst phase margin and gain fall at the
        crossings (71.7 degrees at ff_bcs_lowvdd, -40 C and 63.6 dB at
-       ff_bcs_lowvdd, 125 C in the model, 63.7 dB at ss_bcs_lowvdd, 125 C). The remaining crossings have not
-       run on the block.
+       ff_bcs_lowvdd, 125 C in the model). ``make crosscheck-corners`` gave
+       72.05 degrees and 62.74 dB at those points on the comparison core
+       (Sizing of the Miller op-amp, All 21 points). The remaining crossings
+       have not run, and the block is not built.
    * - DR-16
      - At 7 Cc units and tt, 27 C, the falling edge slews at 21.1 V/us on a
        0.2 V step against 27.7 V/us from I7 / (CL + Cc), and a 0.4 V step

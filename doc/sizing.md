@@ -254,9 +254,11 @@ reads. Simulation agrees within 9 %, so the slew model stands as it was.
 
 The step is 250 mV, SLEW_STEP in the comparison, and the table prints it.
 It must slew on both edges and keep M5, M7 and M7C saturated at both levels
-at every point (DR-16). The step bench on the comparison netlist at tt and
-half Cc, run through havic.sizing.ngspice with vstep set for each row, gave
-these rates. The engine predicts 33.5 V/us rising and 20.6 V/us falling.
+at every point (DR-16). We chose it on the first cascoded sizing of this
+work, with the pair at 3 um and 11 units of Cc. The step bench on that
+comparison netlist at tt and half Cc, run through havic.sizing.ngspice with
+vstep set for each row, gave these rates, where the engine predicted
+33.5 V/us rising and 20.6 V/us falling.
 
 | Step | Rising | Falling |
 |---|---|---|
@@ -266,10 +268,10 @@ these rates. The engine predicts 33.5 V/us rising and 20.6 V/us falling.
 | 300 mV | 32.0 V/us | 21.9 V/us |
 | 400 mV | 33.2 V/us | 22.4 V/us |
 
-At 300 mV the low level of 0.45 V left M7C 21.1 mV under its saturation
-voltage at ss_bcs_lowvdd, 125 C in a run of `havic crosscheck` with
-SLEW_STEP at 0.3 V, so we took 250 mV. For saturation the comparison runs the follower's
-operating point with the input at each level, 0.475 and 0.725 V, and reads
+On that sizing a 300 mV step's low level of 0.45 V left M7C 21.1 mV under
+its saturation voltage at ss_bcs_lowvdd, 125 C in a run of `havic
+crosscheck` with SLEW_STEP at 0.3 V, so we took 250 mV. For saturation the
+comparison runs the follower's operating point with the input at each level, 0.475 and 0.725 V, and reads
 vds and vdss of every unit of M5, M7 and M7C from ngspice. A unit below its
 vdss fails the row, and so does a unit or a value that is missing.
 
