@@ -191,18 +191,20 @@ The VBC branch adds 2.5 uA at tt, 27 C and 4.1 uA at ff_bcs, 125 C, where
 the reference now draws 20.8 uA. M7 under M7C grows 1.672 times from tt,
 27 C to ff_bcs, 1.32 V, 125 C, a little less than the TAIL copy's 1.693, where
 a plain M7 at vcm drew 8 to 16 % more than its design file counts. The
-re-sizing reads these scales from the scale file below and sizes the core
-again with M7C, so the budget of 150 uA at every corner is its to hold
-(DR-14).
+sizing engine reads these scales, VBC and the reference's own current from
+the scale file below, and holds the 150 uA of the supply row at every corner
+with 3 sigma of the reference's spread, 143.9 uA at worst at ff_bcs, 125 C
+(Sizing of the Miller op-amp).
 
 ## Bias scales
 
 `make scales` runs the bias bench through `signoff sim` at the seven corners
 and three temperatures and writes havic/sizing/bias_scales.toml. Each scale
 is a copy's current over its current at tt, 27 C. M5 takes the TAIL copy's
-scale and M7 the cascoded copy's at vcm. The file in the repository was
-written on the circuit of commit 1001f81, and its currents agree with the
-operating-point tables above.
+scale and M7 the cascoded copy's at vcm. The file also keeps VBC and the
+reference's own supply current at each point. The file in the repository
+was written on the circuit of commit ea32aef, and its currents agree with
+the operating-point tables above.
 
 | Corner | TAIL -40 C | TAIL 27 C | TAIL 125 C | Cascoded -40 C | Cascoded 27 C | Cascoded 125 C |
 |---|---|---|---|---|---|---|
@@ -216,8 +218,9 @@ operating-point tables above.
 
 The cascoded copy grows a little less than the TAIL copy at the fast
 corners and a little more at the slow ones, by at most 2.9 %, at
-ss_bcs_lowvdd, -40 C. The planning scales of the sizing engine, 0.6 and
-1.66, lie 3 % under the least and 2 % under the greatest of these.
+ss_bcs_lowvdd, -40 C. The planning scales that the sizing engine held
+before it read this file, 0.6 and 1.66, lie 3 % under the least and 2 %
+under the greatest of these.
 
 ## Window
 
