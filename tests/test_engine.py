@@ -231,3 +231,38 @@ def test_an_impossible_unity_gain_frequency_names_the_supply_and_writes_nothing(
     assert run.returncode == 1
     assert "supply current" in run.stderr and "above 150 uA" in run.stderr, run.stderr
     assert not out.exists() and not list(tmp_path.glob("*.part"))
+
+
+class Drawing(engine.Engine):
+    """An engine whose supply at each point is given."""
+
+    def __init__(self, targets, supplies):
+        super().__init__(None, targets)
+        self.supplies = supplies
+
+    def supply(self, sizing, name, temp):
+        return self.supplies[name]
+
+
+@pytest.mark.parametrize("order", [("ss_wcs", "ff_bcs"), ("ff_bcs", "ss_wcs")])
+def test_the_most_supply_is_picked_in_either_order(order):
+    targets = SimpleNamespace(corners={name: None for name in order}, temps=[125.0])
+    supplies = {"ss_wcs": 98e-6, "ff_bcs": 141e-6}
+    value, where, place = Drawing(targets, supplies).most_supply(None)
+    assert (value, where, place) == (141e-6, "ff_bcs, 125 C", ("ff_bcs", 125.0))
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('"125" = 1.8}', '"85" = 1.8}', "no sigma_pct at 125 C"),
+    ("copy_units = 4", "copy_units = 0", "copy_units is 0"),
+    ('scales = "havic/sizing/bias_scales.toml"', 'scales = "havic/sizing/absent.toml"',
+     "bias scales file .* not found"),
+    ("ugf_model_margin_pct = 10", "ugf_model_margin_pct = ten", r"targets\.toml: "),
+])
+def test_a_bad_targets_file_is_refused(tmp_path, old, new, says):
+    text = engine.TARGETS.read_text()
+    assert old in text
+    path = tmp_path / "targets.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(HavicError, match=says):
+        engine.read_targets(path)
