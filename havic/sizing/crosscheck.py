@@ -9,7 +9,7 @@ from pathlib import Path
 
 from havic.errors import HavicError
 from havic.sizing import engine as engines
-from havic.sizing import ngspice, polezero, schematic, tables
+from havic.sizing import ngspice, polezero, scales, schematic, tables
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
@@ -31,11 +31,6 @@ TYPICAL = ("tt", 27.0)
 
 
 # POINTS
-
-def point_name(point):
-    corner, temp = point
-    return f"{corner}, {temp:g} C"
-
 
 def point_label(point):
     """A point as a word for keys and folders, -40 C as m40."""
@@ -173,7 +168,7 @@ def finite(value):
 
 def reference_point(data, point, path):
     """The reference's entry for one point, its figures checked."""
-    name = point_name(point)
+    name = scales.where(*point)
     entries = [entry for entry in data.get("points", []) if isinstance(entry, dict)
                and (entry.get("corner"), entry.get("temp")) == point]
     if len(entries) != 1:
@@ -318,7 +313,7 @@ def comparison(engine, sizing, design, reference, source="design"):
     half_units = reference["cc_units"]["half"]
     rows = []
     for point in points:
-        simulated, suffix, where = by_point[point], point_suffix(point), point_name(point)
+        simulated, suffix, where = by_point[point], point_suffix(point), scales.where(*point)
         full = engines.predict(engine, sizing, *point)
         if point == TYPICAL:
             roots = simulated["full"]
@@ -442,7 +437,7 @@ def corner_runs(design_path, engine, sizing, folder, jobs=4):
                      "void" if isinstance(model, HavicError) else f"{model[figure]:.2f}"]
         for found in (loop, step, model):
             if isinstance(found, HavicError):
-                failed.append(f"{point_name(point)}: {found}")
+                failed.append(f"{scales.where(*point)}: {found}")
         cells.append(line)
     return aligned(heads, cells), failed
 
@@ -479,7 +474,7 @@ def run(design, tables_folder, targets, folder, reference=None, pending=PENDING,
     except HavicError as error:
         print(f"havic: error: {error}", file=sys.stderr)
         return 1
-    print(f"havic: points {'; '.join(point_name(point) for point in points)}, slew step "
+    print(f"havic: points {'; '.join(scales.where(*point) for point in points)}, slew step "
           f"{SLEW_STEP * 1e3:g} mV at half Cc, DC gain within {GAIN_TOLERANCE_DB:g} dB")
     print(table(rows, listed))
     estimates = engines.predict(engine, sizing)["estimates_hz"]

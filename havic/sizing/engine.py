@@ -579,8 +579,8 @@ class Engine:
             n7 = self.least_sink(n5, cc)
             n1, n3 = self.first_units(n5 * unit / 2, pair_l, pmos_l)
             sizing = Sizing(n1, n3, n5, 1, n7, cc, 1, pmos_l, pair_l)
-            if self.most_supply(sizing)[0] > t.supply_most:
-                supply, where, _ = self.most_supply(sizing)
+            supply, where, _ = self.most_supply(sizing)
+            if supply > t.supply_most:
                 reason = reason or (f"supply current {supply * 1e6:.1f} uA at {where} above "
                                     f"{t.supply_most * 1e6:g} uA at the slew floor of DR-4")
                 break

@@ -236,11 +236,16 @@ def roots(network):
     return upper(poles), upper(zeros)
 
 
-def most_moved(before, after, what):
-    """Index of the root that moves most, by log magnitude, between two root sets."""
+def followable(before, after, what):
+    """Refuse root sets whose roots cannot be followed one by one."""
     if not before or len(before) != len(after):
         raise HavicError(f"the {what} has {len(before)} roots before the change and "
                          f"{len(after)} after, so no root can be followed")
+
+
+def most_moved(before, after, what):
+    """Index of the root that moves most, by log magnitude, between two root sets."""
+    followable(before, after, what)
     moves = [abs(math.log(abs(b) / abs(a))) for a, b in zip(before, after)]
     order = sorted(range(len(moves)), key=lambda n: moves[n], reverse=True)
     if moves[order[0]] == 0:
@@ -257,9 +262,7 @@ AMBIGUITY = 2
 
 def paired(before, after, what="tag"):
     """Reorder `after` so that each root follows its nearest one in `before`."""
-    if len(before) != len(after):
-        raise HavicError(f"the {what} has {len(before)} roots before the change and "
-                         f"{len(after)} after, so no root can be followed")
+    followable(before, after, what)
     left = list(after)
     result = []
     for root in before:
