@@ -1,10 +1,11 @@
 PYTHON ?= python3
 VENV := .venv
 HAVIC := $(VENV)/bin/python -m havic
-# The sizing engine writes this file, and the compiler does not build it yet
+# The sizing engine writes the op-amp's file, which the netlister reads as a
+# block with its core's arrays. Its layout comes with the block's.
 SIZED := designs/miller_opamp.toml
-BLOCKS := designs/beta_ref.toml
-DESIGNS := $(filter-out $(SIZED) $(BLOCKS),$(wildcard designs/*.toml))
+BLOCKS := designs/beta_ref.toml $(SIZED)
+DESIGNS := $(filter-out $(BLOCKS),$(wildcard designs/*.toml))
 CELLS := $(notdir $(DESIGNS:.toml=))
 BLOCK_CELLS := $(notdir $(BLOCKS:.toml=))
 

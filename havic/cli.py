@@ -1,7 +1,7 @@
 import argparse
 
 from havic.checks import check_layout
-from havic.compiler import block, build
+from havic.compiler import block, build, core
 from havic.rules import measure
 from havic.sizing import crosscheck, engine, scales, tables, window
 
@@ -60,7 +60,7 @@ def main(argv=None):
     if args.command == "scales":
         return scales.run(args.out, args.jobs)
     if args.command == "netlist":
-        return block.run(args.blocks, args.out)
+        return block.run(args.blocks, args.out, core.load)
     if args.command == "size":
         return engine.run(args.tables, args.targets, args.out)
     if args.command == "crosscheck":

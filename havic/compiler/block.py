@@ -15,7 +15,7 @@ class Instance:
 
     def connections(self):
         """Block nets in the primitive's port order."""
-        return [self.nets[port] for port in self.cell.ports()]
+        return [self.nets[port] for port in cell_ports(self.cell)]
 
 
 @dataclass
@@ -26,16 +26,37 @@ class Block:
     ports: list
     instances: list
 
+    @property
+    def cell(self):
+        return self.block
+
     def primitives(self):
         """Each primitive cell once, in the order first used."""
         cells = {}
         for instance in self.instances:
-            cells.setdefault(instance.cell.cell, instance.cell)
+            if isinstance(instance.cell, Block):
+                for cell in instance.cell.primitives():
+                    cells.setdefault(cell.cell, cell)
+            else:
+                cells.setdefault(instance.cell.cell, instance.cell)
         return list(cells.values())
+
+    def blocks(self):
+        """Each block below this one once, the deepest first."""
+        found = {}
+        for instance in self.instances:
+            if isinstance(instance.cell, Block):
+                for inner in instance.cell.blocks() + [instance.cell]:
+                    found.setdefault(inner.block, inner)
+        return list(found.values())
 
 
 def load(path):
     return design.load_with(parse_block, path, "block file")
+
+
+def cell_ports(cell):
+    return list(cell.ports) if isinstance(cell, Block) else cell.ports()
 
 
 def plain_name(name, what):
@@ -114,7 +135,7 @@ def parse_instance(name, entry, kit, folder):
 
 def inner_node(cell, port):
     """True when a MOS array's port joins terminals of two or more of its devices."""
-    if cell.primitive in design.PASSIVE_PRIMITIVES:
+    if isinstance(cell, Block) or cell.primitive in design.PASSIVE_PRIMITIVES:
         return False
     devices = {label for label, table in cell.nets.items() if port in table.values()}
     return len(devices) > 1
@@ -160,22 +181,27 @@ def header(block):
             f"from {block.source}; do not edit")
 
 
-def write(block):
-    """Every primitive's .subckt once, then the block's .subckt."""
+def subcircuit(block):
     lines = [f".subckt {block.block} {' '.join(block.ports)}"]
     for instance in block.instances:
         lines.append(f"{instance.name} {' '.join(instance.connections())} "
                      f"{instance.cell.cell}")
     lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def write(block):
+    """Every primitive's .subckt once, then each inner block's, then the block's."""
     parts = [header(block) + "\n"]
     parts += [netlist.subcircuit(cell) for cell in block.primitives()]
-    parts.append("\n".join(lines) + "\n")
+    parts += [f"* block {inner.block}\n" + subcircuit(inner) for inner in block.blocks()]
+    parts.append(subcircuit(block))
     return "\n".join(parts)
 
 
-def run(sources, out):
+def run(sources, out, loader=load):
     try:
-        blocks = [load(source) for source in sources]
+        blocks = [loader(source) for source in sources]
         names = [block.block for block in blocks]
         if len(set(names)) != len(names):
             raise HavicError("two block files name the same block")

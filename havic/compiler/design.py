@@ -171,7 +171,31 @@ def from_table(data, path):
     data = dict(data)
     check_keys(data, ("kit", "primitive", "device", "w", "l", "nets"),
                ("ng", "pattern", "pattern_file"))
+    common = check_sizes(data, path)
+    if ("pattern" in data) == ("pattern_file" in data):
+        raise HavicError("give either a pattern table or a pattern_file")
+    if "pattern" in data:
+        grid = patterns.generate(data["pattern"])
+        generator = data["pattern"]["generator"]
+        order = list(data["pattern"].get("devices", grid.labels()))
+    else:
+        grid = patterns.read(path.parent / data["pattern_file"])
+        generator = None
+        order = grid.labels()
+    return with_pattern(data, path, common, grid, generator, order)
 
+
+def from_grid(data, path, grid, source):
+    """A MOS array whose pattern another stage of the compiler chose."""
+    data = dict(data)
+    check_keys(data, ("kit", "primitive", "device", "w", "l", "nets"), ("ng",))
+    common = check_sizes(data, path)
+    made = with_pattern(data, path, common, grid, None, grid.labels())
+    made.source = source
+    return made
+
+
+def check_sizes(data, path):
     kit = data["kit"]
     kit_folder(kit)
     if data["primitive"] not in PRIMITIVES:
@@ -194,18 +218,11 @@ def from_table(data, path):
     if finger < CONTACT_WIDTH and finger % FINGER_GRID:
         raise HavicError(
             f"finger width {finger} um is under 0.3 um and off the 10 nm grid")
+    return cell, kit, device, w, l, ng
 
-    if ("pattern" in data) == ("pattern_file" in data):
-        raise HavicError("give either a pattern table or a pattern_file")
-    if "pattern" in data:
-        grid = patterns.generate(data["pattern"])
-        generator = data["pattern"]["generator"]
-        order = list(data["pattern"].get("devices", grid.labels()))
-    else:
-        grid = patterns.read(path.parent / data["pattern_file"])
-        generator = None
-        order = grid.labels()
 
+def with_pattern(data, path, common, grid, generator, order):
+    cell, kit, device, w, l, ng = common
     nets = {}
     for label, table in data["nets"].items():
         if set(table) != set(TERMINALS):

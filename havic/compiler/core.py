@@ -1,0 +1,179 @@
+import math
+from pathlib import Path
+
+from havic.compiler import block, design
+from havic.compiler import pattern as patterns
+from havic.errors import HavicError
+
+REFERENCE = "beta_ref"
+CORE_PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VBN", "VBC"]
+BLOCK_PORTS = ["VDD", "VSS", "INP", "INN", "OUT"]
+
+# Drain, gate and source of each device of the core
+TERMINALS = {
+    "M1": ("MIRROR", "INN", "TAIL"),
+    "M2": ("X", "INP", "TAIL"),
+    "M3": ("MIRROR", "MIRROR", "VDD"),
+    "M4": ("X", "MIRROR", "VDD"),
+    "M5": ("TAIL", "VBN", "VSS"),
+    "M6": ("OUT", "X", "VDD"),
+    "M7": ("OC", "VBN", "VSS"),
+    "M7C": ("OUT", "VBC", "OC"),
+}
+DEVICE = {"M1": "sg13_lv_nmos", "M2": "sg13_lv_nmos", "M3": "sg13_lv_pmos",
+          "M4": "sg13_lv_pmos", "M5": "sg13_lv_nmos", "M6": "sg13_lv_pmos",
+          "M7": "sg13_lv_nmos", "M7C": "sg13_lv_nmos"}
+
+# Instance, cell and the devices it holds, labelled A and B in this order
+ARRAYS = [
+    ("XPAIR", "miller_core_pair", ["M1", "M2"]),
+    ("XLOAD", "miller_core_load", ["M3", "M4"]),
+    ("XTAIL", "miller_core_tail", ["M5"]),
+    ("XDRIVE", "miller_core_drive", ["M6"]),
+    ("XSINK", "miller_core_sink", ["M7"]),
+    ("XCASCODE", "miller_core_cascode", ["M7C"]),
+]
+RESISTOR = ("XRZ", "miller_core_rz", {"a": "X", "b": "RC"})
+CAPACITOR = ("XCC", "miller_core_cc", {"top": "OUT", "bottom": "RC"})
+
+
+def is_sized(data):
+    """A sizing engine's output, as opposed to a block file."""
+    return isinstance(data, dict) and "devices" in data
+
+
+def load(path):
+    """A block file, or the sizing engine's file of the op-amp."""
+    return design.load_with(parse_any, path, "block file")
+
+
+def parse_any(data, path):
+    if is_sized(data):
+        return parse_sized(data, path)
+    return block.parse_block(data, path)
+
+
+def parse_sized(data, path):
+    for key in ("kit", "block", "devices", "capacitor", "resistor"):
+        if key not in data:
+            raise HavicError(f"missing key {key!r}")
+    kit = data["kit"]
+    name = block.plain_name(data["block"], "block name")
+    if name != path.stem:
+        raise HavicError(f"block {name!r} differs from the file name's stem {path.stem!r}")
+    devices = data["devices"]
+    if not isinstance(devices, dict):
+        raise HavicError("devices is not a table")
+    for label, kind in DEVICE.items():
+        entry = devices.get(label)
+        if not isinstance(entry, dict):
+            raise HavicError(f"no device {label}")
+        if entry.get("device") != kind:
+            raise HavicError(f"device {label} is {entry.get('device')!r}, not {kind}")
+        units = entry.get("units")
+        if not isinstance(units, int) or isinstance(units, bool) or units < 1:
+            raise HavicError(f"device {label} has units {units!r}, not a whole number")
+    for one, other in (("M1", "M2"), ("M3", "M4")):
+        for key in ("w", "l", "units"):
+            if devices[one].get(key) != devices[other].get(key):
+                raise HavicError(f"{one} and {other} differ in {key}")
+
+    source = path.as_posix()
+    folder = path.parent
+    instances = []
+    for instance, cell, labels in ARRAYS:
+        array = mos_cell(cell, source, kit, labels, devices)
+        nets = {port: port for port in array.ports()}
+        instances.append(block.Instance(name=instance, cell=array, nets=nets))
+    for (instance, cell, nets), table, primitive in (
+            (RESISTOR, data["resistor"], "rppd_array"),
+            (CAPACITOR, data["capacitor"], "cmim_array")):
+        array = passive_cell(cell, source, kit, primitive, table, nets)
+        instances.append(block.Instance(name=instance, cell=array,
+                                        nets={port: port for port in array.ports()}))
+    block.check_nets(CORE_PORTS, instances)
+    core = block.Block(block="miller_core", source=source, kit=kit, ports=list(CORE_PORTS),
+                       instances=instances)
+
+    reference = block.load(folder / f"{REFERENCE}.toml")
+    if reference.kit != kit:
+        raise HavicError(f"{REFERENCE} is in kit {reference.kit}, not {kit}")
+    # The reference's two 4-unit copies serve its own bias bench. In the
+    # op-amp their drains sit on VSS, so that they carry no current.
+    reference_nets = {"VDD": "VDD", "VSS": "VSS", "VBN": "VBN", "VBC": "VBC",
+                      "TAIL": "VSS", "SINK": "VSS"}
+    if set(reference.ports) != set(reference_nets):
+        raise HavicError(f"{REFERENCE} has the ports {' '.join(reference.ports)}, "
+                         f"not {' '.join(reference_nets)}")
+    top = [
+        block.Instance(name="XCORE", cell=core, nets={port: port for port in CORE_PORTS}),
+        block.Instance(name="XREF", cell=reference, nets=reference_nets),
+    ]
+    block.check_nets(BLOCK_PORTS, top)
+    return block.Block(block=name, source=source, kit=kit, ports=list(BLOCK_PORTS),
+                       instances=top)
+
+
+def mos_cell(cell, source, kit, labels, devices):
+    entries = [devices[label] for label in labels]
+    first = entries[0]
+    table = {
+        "kit": kit,
+        "primitive": "mos_array",
+        "device": DEVICE[labels[0]],
+        "w": first.get("w"),
+        "l": first.get("l"),
+        "ng": 1,
+        "nets": {},
+    }
+    for letter, label in zip("AB", labels):
+        drain, gate, source_net = TERMINALS[label]
+        table["nets"][letter] = {"d": drain, "g": gate, "s": source_net}
+    units = first["units"]
+    if labels == ["M1", "M2"]:
+        table["primitive"] = "diff_pair"
+        grid = centroid_rows(units)
+    elif len(labels) == 2:
+        grid = patterns.interdigitated(["A", "B"], units)
+    else:
+        rows = row_count(units)
+        grid = patterns.interdigitated(["A"], units // rows, rows)
+    try:
+        return design.from_grid(table, Path(source).with_name(f"{cell}.toml"),
+                                patterns.dummy_ring(grid), source)
+    except HavicError as error:
+        raise HavicError(f"{cell}: {error}") from None
+
+
+def centroid_rows(units):
+    """Two rows of the repeated ABBA, the second with A and B swapped.
+
+    Each row holds half of each device, and a column's two units always
+    belong to both devices, so the centroids coincide for any even count.
+    """
+    if units % 2:
+        raise HavicError(f"the input pair needs an even number of units a side, not {units}")
+    forward = ["ABBA"[k % 4] for k in range(units)]
+    backward = ["B" if label == "A" else "A" for label in forward]
+    return patterns.Pattern([backward, forward])
+
+
+def row_count(units):
+    """The most rows up to the square root that divide the count evenly."""
+    return max(rows for rows in range(1, math.isqrt(units) + 1) if units % rows == 0)
+
+
+def passive_cell(cell, source, kit, primitive, table, nets):
+    data = {key: table.get(key) for key in ("device", "w", "l", "units")}
+    data.update(kit=kit, primitive=primitive, nets=dict(nets))
+    if primitive == "rppd_array":
+        data["strap"] = table.get("strap")
+    missing = [key for key, value in data.items() if value is None]
+    if missing:
+        raise HavicError(f"{cell}: missing key {missing[0]!r}")
+    try:
+        array = design.parse_design(data, Path(source).with_name(f"{cell}.toml"))
+    except HavicError as error:
+        raise HavicError(f"{cell}: {error}") from None
+    array.source = source
+    return array
