@@ -546,7 +546,7 @@ behind it succeeded.
 | Bench | Figures | Method |
 |---|---|---|
 | loop | dc_gain_db, ugf_mhz, pm_deg | Middlebrook's double injection, a voltage and a current source between OUT and INN, AC from 0.1 Hz to 10 GHz at 100 points a decade |
-| step | overshoot_pct, settle_ns, and each edge's overshoot, settling time and slew | INP steps by vstep around vcm with 1 ns edges, rising at 50 ns and falling at 1050 ns, a 1 us window after each |
+| step | overshoot_pct, settle_ns, and each edge's overshoot, settling time and slew | INP steps by vstep around vcm with 1 ns edges, rising at 50 ns and falling at 550 ns, a 500 ns window after each |
 | bias | iref_ua, isink_ua, vbn_mv, vbc_mv, idd_ua, istart_ua, icore_ua | operating point without a nodeset, the currents into TAIL, SINK and VDD, the start-up branch's current after start and the core's unit-device branch |
 | bias, cascoded copy | oc_mv, m7_margin_mv, m7c_margin_mv, icasc_low_ua, icasc_ua, icasc_high_ua, cascode_change_pct, cascode_match_pct | the same operating point with the copy's drain at 0.5 V, then two more with it at vcm and at VDD - 0.2 V |
 | bias_start | start_us, start_ramp_us, start_release_us, live_iref_ua, live_vbn_mv, live_idd_ua | an operating point of a live instance, then 12 us of transient with VDD ramped from 0 V in 1 us on a second instance and VBP, VBN and VBC released from VDD, 0 V and 0 V on a third |
