@@ -58,12 +58,14 @@ def parse_sized(data, path):
         if key not in data:
             raise HavicError(f"missing key {key!r}")
     kit = data["kit"]
+    design.kit_folder(kit)
     name = block.plain_name(data["block"], "block name")
     if name != path.stem:
         raise HavicError(f"block {name!r} differs from the file name's stem {path.stem!r}")
+    for key in ("devices", "capacitor", "resistor"):
+        if not isinstance(data[key], dict):
+            raise HavicError(f"{key} is not a table")
     devices = data["devices"]
-    if not isinstance(devices, dict):
-        raise HavicError("devices is not a table")
     for label, kind in DEVICE.items():
         entry = devices.get(label)
         if not isinstance(entry, dict):

@@ -1,0 +1,288 @@
+import re
+import shutil
+import tomllib
+
+import pytest
+
+from conftest import ROOT, run_havic
+from havic.compiler import block, core
+from havic.compiler import pattern as patterns
+from havic.errors import HavicError
+
+SIZED = ROOT / "designs" / "miller_opamp.toml"
+
+# Drain, gate, source and bulk of every unit, on the nets of miller_core
+UNIT_NETS = {
+    "M1": ("MIRROR", "INN", "TAIL", "VSS"),
+    "M2": ("X", "INP", "TAIL", "VSS"),
+    "M3": ("MIRROR", "MIRROR", "VDD", "VDD"),
+    "M4": ("X", "MIRROR", "VDD", "VDD"),
+    "M5": ("TAIL", "VBN", "VSS", "VSS"),
+    "M6": ("OUT", "X", "VDD", "VDD"),
+    "M7": ("OC", "VBN", "VSS", "VSS"),
+    "M7C": ("OUT", "VBC", "OC", "VSS"),
+}
+# Instance of miller_core holding each device, and the device's letter there
+PLACE = {
+    "M1": ("XPAIR", "A"), "M2": ("XPAIR", "B"),
+    "M3": ("XLOAD", "A"), "M4": ("XLOAD", "B"),
+    "M5": ("XTAIL", "A"), "M6": ("XDRIVE", "A"),
+    "M7": ("XSINK", "A"), "M7C": ("XCASCODE", "A"),
+}
+
+
+@pytest.fixture(scope="module")
+def sized():
+    with open(SIZED, "rb") as handle:
+        return tomllib.load(handle)
+
+
+# EDITED COPIES
+
+def sections(text):
+    """The file's text, cut before each table header."""
+    return re.split(r"(?m)^(?=\[)", text)
+
+
+def edit(text, header, old=None, new=None):
+    """Replace the pattern old by new in one table, or drop the table when old is None."""
+    parts = sections(text)
+    for number, part in enumerate(parts):
+        if part.startswith(f"[{header}]\n"):
+            if old is None:
+                parts[number] = ""
+            else:
+                parts[number], found = re.subn(old, new, part)
+                assert found == 1, f"{old!r} in [{header}]"
+            return "".join(parts)
+    raise AssertionError(f"no table [{header}]")
+
+
+def with_units(text, header, units):
+    return edit(text, header, r"(?m)^units = .*$", f"units = {units}")
+
+
+def copy(folder, text, name="miller_opamp.toml", reference=True):
+    """A sized file in its own folder, with the reference's files beside it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    if reference:
+        for path in (ROOT / "designs").glob("beta_ref*.toml"):
+            shutil.copy(path, folder / path.name)
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def pair_units(text, units):
+    return with_units(with_units(text, "devices.M1", units), "devices.M2", units)
+
+
+def pair_file(folder, count):
+    """The committed file for no count, else a copy with that many units a side."""
+    if count is None:
+        return SIZED
+    return copy(folder, pair_units(SIZED.read_text(), count))
+
+
+# NETLIST READING
+
+def subcircuits(text):
+    """Each .subckt as its name, ports and body lines, in file order."""
+    found = {}
+    for match in re.finditer(r"(?ms)^\.subckt (\S+) ([^\n]*)\n(.*?)^\.ends$", text):
+        found[match.group(1)] = (match.group(2).split(), match.group(3).splitlines())
+    return found
+
+
+def units(text, instance, letter, device):
+    """Every unit of one device inside an instance of miller_core, on the core's nets.
+
+    A line's nets are mapped through the instance line, so that a port
+    wired to the wrong core net shows up as a wrong terminal.
+    """
+    cells = subcircuits(text)
+    line = next(line.split() for line in cells["miller_core"][1] if line.split()[0] == instance)
+    ports, body = cells[line[-1]]
+    nets = dict(zip(ports, line[1:-1]))
+    found = []
+    for unit in body:
+        fields = unit.split()
+        if fields[0].startswith(f"X{letter}_") and device in fields:
+            terminals = fields[1:fields.index(device)]
+            found.append(tuple(nets[terminal] if terminal in nets else terminal
+                               for terminal in terminals))
+    return found
+
+
+@pytest.fixture(scope="module")
+def written():
+    return block.write(core.load(SIZED))
+
+
+# SUBCIRCUITS AND PORTS
+
+def test_primitives_once_then_core_reference_and_block(written):
+    names = [line.split()[1] for line in written.splitlines() if line.startswith(".subckt")]
+    assert len(names) == len(set(names))
+    core_cells = ["miller_core_pair", "miller_core_load", "miller_core_tail",
+                  "miller_core_drive", "miller_core_sink", "miller_core_cascode",
+                  "miller_core_rz", "miller_core_cc"]
+    reference_cells = ["beta_ref_pair", "beta_ref_pmos", "beta_ref_rs", "beta_ref_mirror",
+                       "beta_ref_cascode", "beta_ref_start", "beta_ref_pull"]
+    assert names == core_cells + reference_cells + ["miller_core", "beta_ref", "miller_opamp"]
+
+
+def test_block_and_core_ports(written):
+    lines = written.splitlines()
+    assert ".subckt miller_opamp VDD VSS INP INN OUT" in lines
+    assert ".subckt miller_core VDD VSS INP INN OUT VBN VBC" in lines
+
+
+def test_reference_copies_sit_on_vss(written):
+    cells = subcircuits(written)
+    line = next(line.split() for line in cells["miller_opamp"][1] if line.startswith("XREF "))
+    nets = dict(zip(cells["beta_ref"][0], line[1:-1]))
+    assert nets == {"VDD": "VDD", "VSS": "VSS", "VBN": "VBN", "VBC": "VBC",
+                    "TAIL": "VSS", "SINK": "VSS"}
+
+
+def test_no_multiplier(written):
+    assert not [token for token in written.lower().split() if token.startswith("m=")]
+
+
+# UNIT COUNTS
+
+@pytest.mark.parametrize("label", list(PLACE))
+def test_mos_unit_count_is_the_sized_count(written, sized, label):
+    instance, letter = PLACE[label]
+    entry = sized["devices"][label]
+    assert len(units(written, instance, letter, entry["device"])) == entry["units"]
+
+
+def test_dummies_are_counted_apart(written, sized):
+    pair = subcircuits(written)["miller_core_pair"][1]
+    dummies = [line for line in pair if line.startswith("XDUMMY_")]
+    active = [line for line in pair if line.startswith(("XA_", "XB_"))]
+    assert len(dummies) + len(active) == len(pair)
+    assert all(line.split()[1:5] == ["VSS"] * 4 for line in dummies)
+    assert len(active) == 2 * sized["devices"]["M1"]["units"]
+
+
+def test_capacitor_unit_count_is_the_sized_count(written, sized):
+    lines = [line for line in written.splitlines() if " cap_cmim " in line]
+    assert len(lines) == sized["capacitor"]["units"]
+
+
+def test_resistor_unit_count_is_the_sized_count(written, sized):
+    assert len(units(written, "XRZ", "R", "rppd")) == sized["resistor"]["units"]
+
+
+# TERMINALS
+
+@pytest.mark.parametrize("label", list(PLACE))
+def test_every_mos_unit_on_its_nets(written, sized, label):
+    instance, letter = PLACE[label]
+    found = units(written, instance, letter, sized["devices"][label]["device"])
+    assert found and set(found) == {UNIT_NETS[label]}
+
+
+def test_resistor_runs_in_series_from_x_to_rc(written):
+    found = units(written, "XRZ", "R", "rppd")
+    assert {bulk for _, _, bulk in found} == {"VSS"}
+    remaining = [(low, high) for low, high, _ in found]
+    node = "X"
+    while remaining:
+        step = next(ends for ends in remaining if node in ends)
+        remaining.remove(step)
+        node = step[1] if step[0] == node else step[0]
+    assert node == "RC"
+
+
+def test_capacitor_top_plate_on_out(written):
+    found = units(written, "XCC", "C", "cap_cmim")
+    assert found and set(found) == {("OUT", "RC")}
+
+
+# INPUT PAIR PATTERN
+
+def pair_pattern(path):
+    loaded = core.load(path)
+    inner = next(instance.cell for instance in loaded.instances if instance.name == "XCORE")
+    return next(instance.cell for instance in inner.instances
+                if instance.name == "XPAIR").pattern
+
+
+@pytest.mark.parametrize("count", [None, 2, 12])
+def test_pair_centroids_coincide(tmp_path, sized, count):
+    grid = pair_pattern(pair_file(tmp_path, count))
+    assert grid.count("A") == grid.count("B") == (count or sized["devices"]["M1"]["units"])
+    assert grid.centroid("A") == grid.centroid("B")
+
+
+@pytest.mark.parametrize("count", [None, 12])
+def test_pair_has_dummies_on_every_edge(tmp_path, count):
+    rows = pair_pattern(pair_file(tmp_path, count)).rows
+    edge = rows[0] + rows[-1] + [row[0] for row in rows] + [row[-1] for row in rows]
+    assert set(edge) == {patterns.DUMMY}
+
+
+# CAPACITOR COUNT
+
+def test_capacitor_count_follows_the_file(tmp_path):
+    text = with_units(SIZED.read_text(), "capacitor", 7)
+    written = block.write(core.load(copy(tmp_path, text)))
+    assert len([line for line in written.splitlines() if " cap_cmim " in line]) == 7
+
+
+# REFUSED FILES
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: edit(text, "devices.M7C"), "no device M7C"),
+    (lambda text: edit(text, "devices.M6", '"sg13_lv_pmos"', '"sg13_lv_nmos"'),
+     "device M6 is 'sg13_lv_nmos', not sg13_lv_pmos"),
+    (lambda text: with_units(text, "devices.M2", 12), "M1 and M2 differ in units"),
+    (lambda text: pair_units(text, 9),
+     "the input pair needs an even number of units a side, not 9"),
+    (lambda text: with_units(text, "devices.M5", 8.5),
+     "device M5 has units 8.5, not a whole number"),
+    (lambda text: with_units(text, "devices.M5", "8.0"),
+     "device M5 has units 8.0, not a whole number"),
+    (lambda text: with_units(text, "devices.M7", '"48"'),
+     "device M7 has units '48', not a whole number"),
+    (lambda text: with_units(text, "capacitor", 7.5),
+     "miller_core_cc: units 7.5 is not a whole number of units"),
+    (lambda text: edit(text, "capacitor"), "missing key 'capacitor'"),
+    (lambda text: edit(text, "capacitor").replace("kit = ", "capacitor = 15\nkit = "),
+     "capacitor is not a table"),
+    (lambda text: text.replace('block = "miller_opamp"', 'block = "other_opamp"'),
+     "block 'other_opamp' differs from the file name's stem 'miller_opamp'"),
+    (lambda text: text.replace('kit = "ihp-sg13g2"', 'kit = "nokit"'), "unknown kit 'nokit'"),
+    (lambda text: edit(text, "capacitor", r"units = ", "units = = "),
+     "block file is not valid TOML"),
+])
+def test_bad_sized_file_is_refused(tmp_path, change, message):
+    path = copy(tmp_path, change(SIZED.read_text()))
+    with pytest.raises(HavicError, match=f"miller_opamp.toml: {re.escape(message)}"):
+        core.load(path)
+
+
+def test_reference_must_sit_beside_the_file(tmp_path):
+    path = copy(tmp_path, SIZED.read_text(), reference=False)
+    with pytest.raises(HavicError, match="miller_opamp.toml: .*beta_ref.toml: block file not found"):
+        core.load(path)
+
+
+def test_file_named_apart_from_its_block_is_refused(tmp_path):
+    path = copy(tmp_path, SIZED.read_text(), name="opamp_copy.toml")
+    with pytest.raises(HavicError, match="block 'miller_opamp' differs from the file "
+                                         "name's stem 'opamp_copy'"):
+        core.load(path)
+
+
+# COMMAND
+
+def test_command_writes_the_committed_netlist(tmp_path):
+    result = run_havic("netlist", "designs/miller_opamp.toml", "--out", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "miller_opamp.spice").read_text() == \
+        (ROOT / "netlists" / "miller_opamp.spice").read_text()
