@@ -84,6 +84,25 @@ def test_primitive_used_twice_is_written_once(cases):
                          ".ends\n")
 
 
+def test_inner_block_used_twice_is_written_once(cases):
+    inner = block.load(cases / "two_nmos_block.toml")
+    halves = [block.Instance(name=f"X{side}", cell=inner,
+                             nets={"OUT1": f"{side}1", "OUT2": f"{side}2", "G": "G",
+                                   "VSS": "VSS"})
+              for side in ("UPPER", "LOWER")]
+    outer = block.Block(block="two_halves", source="two_halves.toml", kit=inner.kit,
+                        ports=["UPPER1", "UPPER2", "LOWER1", "LOWER2", "G", "VSS"],
+                        instances=halves)
+    text = block.write(outer)
+    assert subcircuits(text) == ["small_nmos", "resistor_series", "two_nmos_block",
+                                 "two_halves"]
+    assert text.count("* block two_nmos_block\n") == 1
+    assert text.endswith(".subckt two_halves UPPER1 UPPER2 LOWER1 LOWER2 G VSS\n"
+                         "XUPPER UPPER1 UPPER2 G VSS two_nmos_block\n"
+                         "XLOWER LOWER1 LOWER2 G VSS two_nmos_block\n"
+                         ".ends\n")
+
+
 # REFUSED BLOCKS
 
 def table(cases):
