@@ -6,15 +6,16 @@ as a tile pattern, and from that one pattern the tiler draws the layout with the
 kit's SG13_dev PCells and the netlister writes the matching SPICE. Its sizing
 engine turns the pole-splitting arithmetic of a two-stage Miller op-amp into
 device sizes, and is compared with ngspice. Block files join the cells into
-one netlist, so far for the beta-multiplier reference. The op-amp as a block
-comes later.
+one netlist, as for the beta-multiplier reference, and the netlister reads the
+sizing engine's file as the op-amp block miller_opamp. Neither block is laid
+out yet.
 
 ## What is built
 
 | Part | State |
 |---|---|
 | tile patterns | interdigitated rows, common-centroid grids (ABBA over BAAB), mirror rows with the reference in the centre, a square with one device in the centre, dummy rings, centroids |
-| netlister | one kit-device line per unit, dummies tied to their rail, and a block's netlist from its block file |
+| netlister | one kit-device line per unit, dummies tied to their rail, a block's netlist from its block file, and the op-amp's from the sizing engine's file |
 | tiler | SG13_dev nmos and pmos PCells, gate contacts, Metal1 stubs, Metal2 row tracks, Metal3 trunks, pin labels |
 | guard rings | closed ptap ring on VSS around NMOS arrays, n-well with a closed ntap ring on VDD around PMOS arrays |
 | diff_pair | a common-centroid MOS array of two devices on one source net, inside a ring of dummies |
@@ -28,6 +29,7 @@ comes later.
 | comparison with ngspice | the engine's p2, nulling zero, mirror pole, DC gain, phase margin, overshoot and both slew edges against simulation at tt and the model's worst points, `make crosscheck`, and the loop and step benches at all 21 points, `make crosscheck-corners` |
 | bias scales | the TAIL copy's and the cascoded copy's currents from the bias bench at every corner and temperature, as M5's and M7's scales against tt, 27 C, written to havic/sizing/bias_scales.toml, `make scales` |
 | beta_ref | the beta-multiplier reference with its start-up branch, the op-amp's NMOS bias diode and the cascode bias VBC from a replica of M7C, a block of seven arrays, met on its schematic at every corner and temperature (design note Bias reference) |
+| miller_opamp | the op-amp as a block, its core's eight arrays built from designs/miller_opamp.toml with beta_ref beside them, as a netlist without layout, `make block-netlists` |
 | faults | centroid_broken, guard_ring_deleted and startup_removed, planted by sign-off |
 | benches | loop and step testbenches of the op-amp, bias and start-up testbenches of the reference, and the ngspice runner that runs them at a corner, tested on written waveforms and stand-ins |
 | cells | thirty-three in signoff/opamp.toml, the fourteen MOS arrays (two sizes of each kind and a sweep of unit sizes), two diff pairs, four current mirrors, three cmim arrays, three rppd arrays and the seven arrays of the reference beta_ref |
@@ -237,6 +239,46 @@ The reference's ports, in the order of its block file:
 | VBC | output | gate voltage of the op-amp's output-stage cascode M7C |
 | TAIL | output | drain of a 4-unit copy of MB, standing for the op-amp's tail sink |
 | SINK | output | drain of a 4-unit copy of MB, standing for the op-amp's output-stage sink |
+
+The netlister reads the sizing engine's file designs/miller_opamp.toml as the
+block miller_opamp. A file with a `devices` table is taken as a sized file
+rather than a block file. The block holds two instances. XCORE is the block
+miller_core, which the netlister builds from the file's devices and passives
+with one array each:
+
+- miller_core_pair, a diff_pair of M1 and M2 in two rows of repeated ABBA,
+  the lower row with A and B swapped. Every column holds one unit of each
+  device, so the centroids coincide for any even count, and an odd count is
+  refused.
+- miller_core_load, M3 and M4 interdigitated in one ABAB row.
+- miller_core_tail, miller_core_drive, miller_core_sink and
+  miller_core_cascode, which hold M5, M6, M7 and M7C. Each takes the most
+  rows that divide its unit count evenly without passing the count's square
+  root.
+- miller_core_rz, Rz as an rppd_array in series from X to RC.
+- miller_core_cc, Cc as a cmim_array with its top plate on OUT and its
+  bottom plate on RC.
+
+Every MOS array has one gate a unit and a ring of dummies. XREF is beta_ref,
+read from beta_ref.toml beside the sized file. Its TAIL and SINK copies serve
+the reference's own bias bench, so in the op-amp their drains sit on VSS and
+carry no current. The netlist holds the primitives once, then miller_core,
+beta_ref and miller_opamp.
+
+The loader refuses a missing device, a device of the wrong type, M1 and M2 or
+M3 and M4 of unequal size, an odd pair count, a unit count that is not a whole
+number, a missing capacitor or resistor table, a missing beta_ref.toml and a
+block name other than the file's stem.
+
+The op-amp's ports, in the order of its .subckt:
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | supply | ground and every substrate tie |
+| INP | input | non-inverting input |
+| INN | input | inverting input |
+| OUT | output | drives 2 pF |
 
 ## Sizing engine
 
