@@ -9,7 +9,7 @@ DESIGNS := $(filter-out $(BLOCKS),$(wildcard designs/*.toml))
 CELLS := $(notdir $(DESIGNS:.toml=))
 BLOCK_CELLS := $(notdir $(BLOCKS:.toml=))
 
-.PHONY: all layouts netlists block-netlists check-layout rules tables size window scales crosscheck crosscheck-corners signoff test clean
+.PHONY: all layouts netlists block-netlists check-layout rules tables size window scales crosscheck crosscheck-corners least-cc signoff test clean
 
 all: layouts
 
@@ -63,6 +63,29 @@ crosscheck: tables
 # The loop and step benches on the core at all 21 points, outside CI
 crosscheck-corners: tables
 	$(HAVIC) crosscheck --design designs/miller_opamp.toml --out build/crosscheck --corners --jobs 4
+
+# LEAST CC
+# The block with one cap_cmim unit fewer than the design file's count, in a
+# copy of the project, through the loop and step benches at every corner
+# and temperature, outside CI. signoff sim exits with 1 when a row misses,
+# which is the result this run looks for.
+CORNERS := tt,ss_wcs,ff_bcs,sf,fs,ff_bcs_lowvdd,ss_bcs_lowvdd
+CC_DESIGN := $(shell awk '/^\[capacitor\]/{c=1} c && /^units/{print $$3; exit}' $(SIZED))
+CC_UNITS ?= $(shell echo $$(($(CC_DESIGN) - 1)))
+JOBS ?= 2
+LEAST_CC := build/least_cc/cc_$(CC_UNITS)
+least-cc: $(VENV)/installed
+	rm -rf $(LEAST_CC)
+	mkdir -p $(LEAST_CC)
+	git ls-files designs signoff benches | xargs cp --parents -t $(LEAST_CC)
+	sed -i '/^\[capacitor\]/,/^units/ s/^units = .*/units = $(CC_UNITS)/' $(LEAST_CC)/$(SIZED)
+	$(HAVIC) netlist $(addprefix $(LEAST_CC)/,$(BLOCKS)) --out $(LEAST_CC)/netlists
+	grep -c ' cap_cmim ' $(LEAST_CC)/netlists/miller_opamp.spice
+	cd $(LEAST_CC) && for bench in loop step; do \
+	    signoff sim signoff/opamp.toml $$bench --schematic --samples 0 --corner $(CORNERS) \
+	        --at temp=-40,27,125 -j $(JOBS) --out runs_$$bench > $$bench.txt; \
+	    status=$$?; grep -v "^$$bench " $$bench.txt; [ $$status -le 1 ] || exit 1; \
+	done
 
 # SIGN-OFF
 signoff: layouts

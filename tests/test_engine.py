@@ -258,6 +258,9 @@ def test_the_most_supply_is_picked_in_either_order(order):
     ('scales = "havic/sizing/bias_scales.toml"', 'scales = "havic/sizing/absent.toml"',
      "bias scales file .* not found"),
     ("ugf_model_margin_pct = 10", "ugf_model_margin_pct = ten", r"targets\.toml: "),
+    ("cc_units = 11", "cc_units = 0", "cc_units 0 is not a unit count"),
+    ("cc_units = 11", "cc_units = 17", "cc_units 17 is not a unit count"),
+    ("cc_units = 11", "cc_units = 10.5", "cc_units 10.5 is not a unit count"),
 ])
 def test_a_bad_targets_file_is_refused(tmp_path, old, new, says):
     text = engine.TARGETS.read_text()
@@ -266,3 +269,50 @@ def test_a_bad_targets_file_is_refused(tmp_path, old, new, says):
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(HavicError, match=says):
         engine.read_targets(path)
+
+
+# COUNT DECIDED BY SIMULATION
+
+class Judged(engine.Engine):
+    """An engine whose judgement of any sizing is given."""
+
+    def __init__(self, targets, judgement):
+        super().__init__(None, targets)
+        self.judgement = judgement
+        self.judged = []
+
+    def judge(self, sizing):
+        self.judged.append(sizing)
+        return self.judgement
+
+
+def proposal():
+    return engine.Sizing(n1=10, n3=7, n5=8, n6=84, n7=48, cc=15, rz=10, pmos_l=0.3,
+                         pair_l=1.5)
+
+
+def test_the_decided_count_replaces_the_proposal_and_keeps_broken_rules_as_misses():
+    targets = SimpleNamespace(cc_units_decided=11)
+    worst = {"supply": (100e-6, "tt, 27 C", ("tt", 27.0))}
+    judged = Judged(targets, (worst, ["nulling zero 1.45 times the closed-loop real part"],
+                              [("pm", "phase margin 59.1 deg")]))
+    sizing, found, misses = engine.decide(judged, proposal())
+    assert sizing.cc == 11 and judged.judged == [sizing]
+    assert sizing.n7 == 48 and sizing.rz == 10
+    assert found is worst
+    assert misses == [("pm", "phase margin 59.1 deg"),
+                      ("rule_1", "nulling zero 1.45 times the closed-loop real part")]
+
+
+def test_a_decided_count_the_model_cannot_judge_is_refused():
+    targets = SimpleNamespace(cc_units_decided=11)
+    judged = Judged(targets, ({}, ["no headroom for M5 at ss_wcs, -40 C"], []))
+    with pytest.raises(HavicError, match="decided 11 cap_cmim units .* no headroom"):
+        engine.decide(judged, proposal())
+
+
+def test_the_committed_design_keeps_the_proposed_count_beside_the_decided_one():
+    with open(engine.DESIGN, "rb") as handle:
+        capacitor = tomllib.load(handle)["capacitor"]
+    assert capacitor["units"] == engine.read_targets().cc_units_decided
+    assert capacitor["proposed_units"] > capacitor["units"]

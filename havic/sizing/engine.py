@@ -98,6 +98,7 @@ class Targets:
     cload: float
     vcm: float
     vstep: float
+    cc_units_decided: int | None = None
 
 
 @dataclass(frozen=True)
@@ -172,6 +173,11 @@ def read_targets(path=TARGETS, limits=ngspice.LIMITS):
             raise HavicError(f"{path}: no sigma_pct at {', '.join(missing)} C")
         scales_path = str(bias["scales"])
         found = read_bias(ROOT / scales_path, list(corners), temps, copy_units)
+        decided = choices.get("cc_units")
+        if decided is not None and (not isinstance(decided, int) or isinstance(decided, bool)
+                                    or not 1 <= decided <= int(target["cc_units_most"])):
+            raise HavicError(f"{path}: cc_units {decided!r} is not a unit count from 1 to "
+                             f"cc_units_most")
         return Targets(
             ugf_least=float(spec_row(spec, "ugf")["min"]) * 1e6
             * (1 + float(target["ugf_model_margin_pct"]) / 100),
@@ -212,6 +218,7 @@ def read_targets(path=TARGETS, limits=ngspice.LIMITS):
             cload=float(typical.params["cload"]),
             vcm=float(typical.params["vcm"]),
             vstep=float(typical.params["vstep"]),
+            cc_units_decided=decided,
         )
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise HavicError(f"{path}: missing or garbled entry {error}") from None
@@ -722,7 +729,24 @@ def toml_table(name, values):
     return "\n".join(lines)
 
 
-def design_text(engine, sizing, worst, misses):
+def decide(engine, proposal):
+    """The proposal with the Cc count that simulation decided, judged again.
+
+    The model's own rules that the decided count breaks are written as
+    misses, since the specification's rows on the block's schematic, not the
+    model, settle the count.
+    """
+    count = engine.targets.cc_units_decided
+    sizing = replace(proposal, cc=count)
+    worst, failures, misses = engine.judge(sizing)
+    if "supply" not in worst:
+        raise HavicError(f"with the decided {count} cap_cmim units the model fails "
+                         f"{'; '.join(failures)}")
+    rules = [(f"rule_{number}", text) for number, text in enumerate(failures, 1)]
+    return sizing, worst, misses + rules
+
+
+def design_text(engine, sizing, worst, misses, proposed=None):
     """The design file of a sized op-amp."""
     t = engine.targets
     point = engine.point(sizing, "tt", 27.0)
@@ -749,9 +773,12 @@ def design_text(engine, sizing, worst, misses):
             "units": count, "role": ROLES[name]}))
     cc = sizing.cc * unit_capacitance(t.cap_w, t.cap_l)
     rz = sizing.rz * unit_resistance(t.rppd_w, t.rppd_l)
-    sections.append(toml_table("capacitor", {
+    capacitor = {
         "device": "cap_cmim", "w": size_label(t.cap_w), "l": size_label(t.cap_l),
-        "units": sizing.cc, "typical_ff": cc * 1e15, "role": "Cc, top plate on OUT"}))
+        "units": sizing.cc, "typical_ff": cc * 1e15, "role": "Cc, top plate on OUT"}
+    if proposed is not None:
+        capacitor["proposed_units"] = proposed
+    sections.append(toml_table("capacitor", capacitor))
     sections.append(toml_table("resistor", {
         "device": "rppd", "w": size_label(t.rppd_w), "l": size_label(t.rppd_l),
         "units": sizing.rz, "strap": "series", "typical_kohm": rz * 1e-3,
@@ -855,7 +882,11 @@ def run(tables_folder, targets_path, out):
         targets = read_targets(targets_path)
         engine = Engine(tables.load(tables_folder), targets)
         sizing, worst, _, misses = engine.size()
-        text = design_text(engine, sizing, worst, misses)
+        proposed = None
+        if targets.cc_units_decided is not None:
+            proposed = sizing.cc
+            sizing, worst, misses = decide(engine, sizing)
+        text = design_text(engine, sizing, worst, misses, proposed)
     except HavicError as error:
         print(f"havic: error: {error}", file=sys.stderr)
         return 1
@@ -865,6 +896,9 @@ def run(tables_folder, targets_path, out):
     written.replace(out)
     for _, miss in misses:
         print(f"havic: the model misses a target: {miss}")
+    if proposed is not None:
+        print(f"havic: the search proposed {proposed} cap_cmim units for Cc, and the file "
+              f"takes the {sizing.cc} that simulation decided")
     print(f"havic: sized the op-amp with {sizing.cc} cap_cmim units for Cc in "
           f"{time.monotonic() - start:.1f} s; wrote {out}")
     return 0
