@@ -19,8 +19,9 @@ TIMEOUT = 1800
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 # ngspice exits 0 after most of these, and some only warn, such as an
-# instance line that it drops, a vector that print cannot find or an .ic or
-# .nodeset on a node that the circuit lacks
+# instance line that it drops, a vector that print cannot find, an .ic or
+# .nodeset on a node that the circuit lacks or a voltage source's PWL whose
+# time goes back
 FAILURES = [re.compile(text, re.IGNORECASE) for text in (
     r"\berror\b",
     r"pperror",
@@ -35,6 +36,7 @@ FAILURES = [re.compile(text, re.IGNORECASE) for text in (
     r"cannot compute",
     r"can't find model",
     r"on non-existent node",
+    r"non-increasing pwl time points",
 )]
 
 

@@ -565,8 +565,9 @@ the kit's MOS, resistor and capacitor corner libraries, the parameters and
 the temperature after the deck's title line, runs `ngspice -b` with one
 thread, and returns every figure printed. It raises on a non-zero exit, an
 ngspice error line, a failed measure, an .ic or .nodeset on a node that the
-circuit lacks, a value it cannot read and an expected figure that is
-missing, since ngspice exits with 0 after most of these.
+circuit lacks, a voltage source's PWL whose time goes back, a value it
+cannot read and an expected figure that is missing, since ngspice exits
+with 0 after most of these.
 
 The bias bench's istart_ua adds the currents of the pull-up chain's first
 PMOS and the NMOS that pulls VBP down, and icore_ua is the current of the
