@@ -29,7 +29,7 @@ comes later.
 | bias scales | the TAIL copy's and the cascoded copy's currents from the bias bench at every corner and temperature, as M5's and M7's scales against tt, 27 C, written to havic/sizing/bias_scales.toml, `make scales` |
 | beta_ref | the beta-multiplier reference with its start-up branch, the op-amp's NMOS bias diode and the cascode bias VBC from a replica of M7C, a block of seven arrays, met on its schematic at every corner and temperature (design note Bias reference) |
 | faults | centroid_broken, guard_ring_deleted and startup_removed, planted by sign-off |
-| benches | loop and step testbenches of the op-amp, bias and start-up testbenches of the reference, and the ngspice runner that runs them at a corner, tested on written waveforms and stand-ins |
+| benches | loop, step, supply and startup testbenches of the op-amp, bias and start-up testbenches of the reference, and the ngspice runner that runs them at a corner, tested on written waveforms and stand-ins |
 | cells | thirty-three in signoff/opamp.toml, the fourteen MOS arrays (two sizes of each kind and a sweep of unit sizes), two diff pairs, four current mirrors, three cmim arrays, three rppd arrays and the seven arrays of the reference beta_ref |
 
 Everything that is not built or not met yet is a row in signoff/pending, one
@@ -101,7 +101,7 @@ tests/test_stages.py holds it to that.
 | havic/checks/ | the kit extraction, the centroid and guard-ring checks and `havic check-layout` |
 | havic/rules/ | the LU.b and wide-metal measurements and `havic rules` |
 | havic/sizing/ | the device tables, the small-signal model, the sizing engine, the ngspice runner and the comparison with simulation |
-| benches/ | the loop, step, bias and start-up testbenches, plain ngspice decks that sign-off also runs |
+| benches/ | the loop, step, supply, startup, bias and bias_start testbenches, plain ngspice decks that sign-off also runs |
 | havic/cli.py | the `havic` command, which parses arguments and calls the stages |
 | havic/paths.py, havic/errors.py | build paths and the error type, shared by every stage |
 
@@ -533,9 +533,10 @@ in tests/test_tables.py as an expected failure.
 
 ## Benches
 
-The loop and step decks in benches/ instantiate `miller_opamp` by name with
-its ports in the order VDD VSS INP INN OUT, as a unity follower fed from
-{vdd} with INP at {vcm} and {cload} on OUT. The bias and bias_start decks
+The loop, step, supply and startup decks in benches/ instantiate
+`miller_opamp` by name with its ports in the order VDD VSS INP INN OUT, as a
+unity follower fed from {vdd} with INP at {vcm} and {cload} on OUT. The
+startup deck holds three such followers. The bias and bias_start decks
 instantiate `beta_ref` with its ports in the order VDD VSS VBN VBC TAIL SINK, fed
 from {vdd}, with sources holding TAIL at 0.3 V and SINK at {vcm}, where the
 op-amp's tail node and its output in the follower would hold them. The decks
@@ -547,6 +548,8 @@ behind it succeeded.
 |---|---|---|
 | loop | dc_gain_db, ugf_mhz, pm_deg | Middlebrook's double injection, a voltage and a current source between OUT and INN, AC from 0.1 Hz to 10 GHz at 100 points a decade |
 | step | overshoot_pct, settle_ns, and each edge's overshoot, settling time and slew | INP steps by vstep around vcm with 1 ns edges, rising at 50 ns and falling at 1050 ns, a 1 us window after each |
+| supply | idd_ua | operating point of the follower, the current drawn from VDD by the whole block, reference and start-up included |
+| startup | settle_us, settle_ramp_us, settle_release_us, live_vbn_mv, live_idd_ua | 14 us of transient on three followers, one live at its operating point, one with VDD ramped from 0 V in 1 us, and one with VBP, VBN, VBC and OUT released from VDD, 0 V, 0 V and 0 V |
 | bias | iref_ua, isink_ua, vbn_mv, vbc_mv, idd_ua, istart_ua, icore_ua | operating point without a nodeset, the currents into TAIL, SINK and VDD, the start-up branch's current after start and the core's unit-device branch |
 | bias, cascoded copy | oc_mv, m7_margin_mv, m7c_margin_mv, icasc_low_ua, icasc_ua, icasc_high_ua, cascode_change_pct, cascode_match_pct | the same operating point with the copy's drain at 0.5 V, then two more with it at vcm and at VDD - 0.2 V |
 | bias_start | start_us, start_ramp_us, start_release_us, live_iref_ua, live_vbn_mv, live_idd_ua | an operating point of a live instance, then 12 us of transient with VDD ramped from 0 V in 1 us on a second instance and VBP, VBN and VBC released from VDD, 0 V and 0 V on a third |
@@ -557,7 +560,34 @@ more than 90 degrees away. With several 0 dB crossings, ugf_mhz is the last
 and pm_deg the least margin over all of them. The step bench takes the
 final value at the end of each window, and an edge that is still outside
 the band of 1 % of vstep within the last 200 ns of its window prints no
-settling time and no overshoot.
+settling time and no overshoot. The supply bench prints nothing when its
+operating point fails.
+
+The startup bench guides its live follower with .nodeset and holds the
+released follower's VBP, VBN, VBC and OUT with .ic, without uic. INP of the
+ramped follower rises with VDD in proportion, so every node starts at 0 V.
+Each case's figure is the time from the end of the ramp, or from the
+release, until OUT stays within 10 mV of vcm, and 0 when that happens before
+the ramp ends. settle_us is the longer of the two. A case prints nothing,
+and settle_us is not printed, when
+
+- OUT starts inside the window, so no start was seen,
+- OUT is outside the window anywhere in the last 2 us,
+- its VBN ends more than 20 mV or its supply current more than 20 % from
+  the live follower's, or
+- the transient or its measure fails.
+
+The third keeps a reference held near zero from passing through the
+follower's feedback (DR-9). Its tolerances are wide because each follower
+draws its own mismatch, which put the cases up to 4.3 mV and 8.5 % from the
+live follower over 10 samples at ss_wcs and ff_bcs, -40 and 125 C. A live
+follower caught in the zero-current state voids the ramped case, which
+starts without the start-up branch. Starts up to 11 us after the ramp and
+12 us after the release are measured. The transient uses Gear integration
+with steps of at most 50 ns and takes about 14 s at tt on one core. With
+the trapezoidal rule OUT of the released follower rang and entered the
+window about 100 ns late, and with 100 ns steps the block without its start-up
+branch stopped on a time step too small at ss_wcs, -40 C.
 
 `havic.sizing.ngspice.run` runs a deck on a DUT netlist at one of the
 corners of signoff/opamp.limits.toml in a run folder of its own. It writes
@@ -640,3 +670,19 @@ put the change and the match just past and just inside each limit of the
 rows beta_ref_cascode_change and beta_ref_cascode_match, on both sides. A
 stand-in without node OC or without one of the probed devices, and one
 whose current is zero at 0.5 V, must stop the run.
+
+tests/test_opamp_benches.py runs the startup bench on stand-ins whose OUT,
+VBN and supply current follow the written waveforms of
+tests/cases/startup_waveforms.toml, each with its figures worked by hand,
+in a copy of the deck whose three instance lines name the stand-ins. The
+cases hold a start before and after the end of the ramp, unequal starts in
+both orders, starts just inside and just past 10 us, outputs that never
+settle, leave the window or start inside it, VBN and supply currents just
+inside and just past each tolerance, a dead live follower, and stand-ins
+that are missing or garbled, which must stop the run. Each void must give
+its reason in the log. The test runs the supply bench on a load whose
+current follows from Ohm's law and on one whose operating point fails. It
+also runs both benches on netlists/miller_opamp.spice at tt, requires the
+supply bench's current within 1 % of the live follower's, and requires the
+block without its start-up branch to print no start, or one over 10 us, at
+ss_wcs and -40 C.
