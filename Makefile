@@ -67,13 +67,16 @@ crosscheck-corners: tables
 # LEAST CC
 # The block with one cap_cmim unit fewer than the design file's count, in a
 # copy of the project, through the loop and step benches at every corner
-# and temperature, outside CI. signoff sim exits with 1 when a row misses,
-# which is the result this run looks for.
-CORNERS := tt,ss_wcs,ff_bcs,sf,fs,ff_bcs_lowvdd,ss_bcs_lowvdd
+# and temperature, outside CI. SAMPLES adds that many mismatch samples at
+# CORNERS and TEMPS. signoff sim exits with 1 when a row misses, which is
+# the result this run looks for.
+CORNERS ?= tt,ss_wcs,ff_bcs,sf,fs,ff_bcs_lowvdd,ss_bcs_lowvdd
+TEMPS ?= -40,27,125
+SAMPLES ?= 0
 CC_DESIGN := $(shell awk '/^\[capacitor\]/{c=1} c && /^units/{print $$3; exit}' $(SIZED))
 CC_UNITS ?= $(shell echo $$(($(CC_DESIGN) - 1)))
 JOBS ?= 2
-LEAST_CC := build/least_cc/cc_$(CC_UNITS)
+LEAST_CC := build/least_cc/cc_$(CC_UNITS)_samples_$(SAMPLES)
 least-cc: $(VENV)/installed
 	rm -rf $(LEAST_CC)
 	mkdir -p $(LEAST_CC)
@@ -82,8 +85,8 @@ least-cc: $(VENV)/installed
 	$(HAVIC) netlist $(addprefix $(LEAST_CC)/,$(BLOCKS)) --out $(LEAST_CC)/netlists
 	grep -c ' cap_cmim ' $(LEAST_CC)/netlists/miller_opamp.spice
 	cd $(LEAST_CC) && for bench in loop step; do \
-	    signoff sim signoff/opamp.toml $$bench --schematic --samples 0 --corner $(CORNERS) \
-	        --at temp=-40,27,125 -j $(JOBS) --out runs_$$bench > $$bench.txt; \
+	    signoff sim signoff/opamp.toml $$bench --schematic --corner $(CORNERS) \
+	        --at temp=$(TEMPS) --samples $(SAMPLES) -j $(JOBS) --out runs_$$bench > $$bench.txt; \
 	    status=$$?; grep -v "^$$bench " $$bench.txt; [ $$status -le 1 ] || exit 1; \
 	done
 
