@@ -10,11 +10,13 @@ primitives, thirty-three cells, our centroid and guard-ring checks, our LU.b
 and wide-metal measurements, the device tables, the sizing engine and its
 comparison with ngspice on the cascoded core with an ideal bias, and the
 reference beta_ref on its schematic with its bias, cascode bias and start
-benches. DR-2, DR-3, DR-8 and DR-9 are covered for the reference, DR-7,
-DR-12 and DR-16 in the comparison, and DR-1, DR-4 to DR-6, DR-11 and DR-13
-to DR-15 in the sizing model, its comparison and the reference only. The
-op-amp's schematic and layout do not exist yet, so each coverage entry says
-what is missing for them.
+benches, and the op-amp miller_opamp on its schematic with its loop,
+step, supply, startup and operating-point benches. DR-1, DR-4, DR-6, DR-9
+and DR-10 are covered on the block's schematic at every corner and over
+mismatch, DR-2, DR-3 and DR-8 for the reference, DR-7, DR-12 and DR-16 in
+the comparison, and DR-5, DR-11 and DR-13 to DR-15 in the sizing model, its
+comparison and the reference. No block is laid out yet, so nothing is
+covered after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -38,11 +40,15 @@ what is missing for them.
        fewer must fail a row.
      - The engine's model carries the mirror node and holds the doublet
        gm3 / Cm at five times the crossover at every point as a hard
-       constraint (7.1 at ff_bcs, -40 C in ``havic size``), and proposes Cc
-       with its 5 degree margin (71.7 degrees at worst over 21 points, Sizing
-       of the Miller op-amp). ``make crosscheck`` compares the tagged mirror
-       pole with ngspice at tt. Issue 11 decides the count by simulation on
-       the schematic and runs the block with one unit fewer.
+       constraint (6.3 at ff_bcs, -40 C at the design's 12 units of Cc in
+       ``havic size``), and proposed 15 units with its 5 degree margin.
+       ``make crosscheck`` compares the tagged mirror pole with ngspice at
+       tt. Simulation of the block's schematic decided 12 units. The phase
+       margin row holds at all 21 points (63.8 degrees at worst) and over
+       the mismatch rows, and ``make least-cc`` shows the block with 11 units
+       under 60 degrees at ff_bcs_lowvdd, -40 C in 27 of 100 mismatch
+       samples and with 10 units at 9 of the 21 points (Miller op-amp note,
+       Least Cc). The proof is repeated after extraction.
    * - DR-2
      - At ss, 1.08 V, -40 C, a reference without its start-up branch still
        starts on a 1 us power-up ramp, because VBP begins low. Released from
@@ -62,7 +68,8 @@ what is missing for them.
        or more. The ramp alone starts the reference without its branch at
        every corner. The fault passes at ff_bcs, 27 C and at every corner at
        125 C, where leakage ends the zero-current state within 1.4 us (Bias
-       reference note, Start). Issue 11 builds the op-amp's startup bench.
+       reference note, Start). The op-amp's startup bench runs the same two
+       starts on the block (DR-9).
    * - DR-3
      - At tt, 27 C, the follower settles at about 0.85 us, before the 1 us
        ramp ends. A deck that subtracts the ramp prints -0.15 us, which
@@ -80,8 +87,10 @@ what is missing for them.
        after it (prints 3), never (voided), leave the window and come back
        (the later entry) or leave for good (voided), with unequal times in
        both orders, just inside and just past each tolerance, and with
-       missing or garbled stand-ins, which stop the run. Issue 11 builds the
-       op-amp's startup deck to the same rule.
+       missing or garbled stand-ins, which stop the run. The op-amp's
+       startup deck keeps the same rule, and tests/test_opamp_benches.py
+       runs it on written waveforms that start before and after the ramp
+       ends, never, or leave the window.
    * - DR-4
      - At ff_bcs, -40 C, with a 10 uA tail, 40 uA in the output stage and Cc
        at 0.49 pF, M6 turns off on the falling 100 mV step. OUT can then fall
@@ -101,9 +110,11 @@ what is missing for them.
        slew rates with a 250 mV step at half the design's Cc within 30 %
        each (DR-12). The step bench's larger-edge pick is tested on written
        waveforms with unequal edges in both orders in tests/test_benches.py.
-       ``make crosscheck-corners`` ran the step bench at all 21 points
-       outside CI (Sizing of the Miller op-amp). Issue 11 holds the overshoot
-       row over corners.
+       Sign-off holds the overshoot row on the block's schematic at every
+       corner and temperature (7.77 % at worst, at ff_bcs_lowvdd, -40 C)
+       and over the mismatch row's samples (8.04 %), and 100 samples at
+       ff_bcs_lowvdd, -40 C stay under OS_100 % (Miller op-amp note). The
+       fault ``cc_half`` must fail that row.
    * - DR-5
      - At ff with bcs resistors, 1.32 V and 125 C, weak-inversion references
        with 2 um units grow from 101 uA to 281 uA. Even the best case grows
@@ -132,7 +143,9 @@ what is missing for them.
        bench to havic/sizing/bias_scales.toml. At commit 1001f81 the TAIL
        copy grows 1.693 times at ff_bcs, 1.32 V, 125 C and falls to 0.620 at
        ss_wcs, 1.08 V, -40 C, and the cascoded copy grows 1.672 times at
-       ff_bcs, 125 C. Issue 11 holds the supply and loop rows over corners.
+       ff_bcs, 125 C. On the block's schematic the supply row holds at every
+       point (137.1 uA at worst at ff_bcs, 125 C) and the ugf row too
+       (25.3 MHz at worst at ss_wcs, -40 C).
    * - DR-6
      - With M1, M2 and M7 at 0.5 um, the kit gives 58.4 dB at tt and 57.0 dB
        at ff, 125 C, under the 60 dB row. The NMOS output conductance
@@ -143,12 +156,12 @@ what is missing for them.
        the pair's gate capacitance on INN counts in C2.
      - The engine takes gm and gds from the device tables at each device's
        estimated VDS, puts INN's gate capacitance on OUT, and holds the DC
-       gain at 63 dB at every point as a target. With M7C, the pair at
-       1.5 um, M5 and M7 at 3 um and the load near weak inversion the model
-       gives 68.8 dB at tt and 63.6 dB at ff_bcs_lowvdd, 125 C (Sizing of the
-       Miller op-amp, Attempts). ``make crosscheck`` compares the DC gain with
-       the loop bench within 3 dB at tt and at the model's worst points.
-       Issue 11 holds the dc_gain row over corners.
+       gain at 63 dB at every point as a target. ``make crosscheck``
+       compares the DC gain with the loop bench within 3 dB at tt and at the
+       model's worst points. On the block's schematic the dc_gain row holds
+       at every point, 62.78 dB at worst at ff_bcs_lowvdd, 125 C, where the
+       operating-point bench gives 24.19 dB for the first stage and
+       38.59 dB for the second (Miller op-amp note, Gain budget).
    * - DR-7
      - Pole-zero analysis of the transistor-level core returns 52
        right-half-plane poles with the loop closed for DC, and stops at its
@@ -209,15 +222,16 @@ what is missing for them.
      - The reference's bias_start bench releases VBP from VDD and VBN and
        VBC from 0 V, and voids a case whose VBN ends more than 10 mV or
        whose supply current ends more than 5 % from the live operating
-       point, and both cases when the live current is under ten times the
-       held zero-current state's. Written waveforms just inside and just
-       past each tolerance, on each case, test it. The fault
-       ``startup_removed`` is caught at every corner and temperature where
-       the zero-current state holds for the whole run (every corner at
-       -40 C, and ss_wcs and ss_bcs_lowvdd at 27 C, in the run of commit
-       1001f81 and in sign-off's fault run, Bias reference note, Start).
-       Issue 11 builds the op-amp's startup bench, whose release case
-       starts OUT at 0 V.
+       point. The fault ``startup_removed`` is caught at every corner at
+       -40 C and at ss_wcs and ss_bcs_lowvdd at 27 C (Bias reference note,
+       Start). The op-amp's startup bench releases VBP, VBN, VBC and OUT
+       from VDD, 0 V, 0 V and 0 V and voids a case whose VBN ends more than
+       20 mV or whose supply current ends more than 20 % from a live
+       follower, wider than the reference's because each of the bench's
+       three followers draws its own mismatch. Written waveforms test each
+       void in tests/test_opamp_benches.py, and the block without its
+       start-up branch prints no start under 10 us at ss_wcs, -40 C there.
+       Sign-off's fault entry still names the reference's row only.
    * - DR-10
      - No binding row was simulated with mismatch. At ff_bcs, 1.32 V, 125 C,
        the plan leaves 85 uA x 1.66 = 141 uA. Rs drops only about 100 mV
@@ -231,17 +245,17 @@ what is missing for them.
        Before layout the supply, loop, step and startup benches run with more
        samples at each row's worst corner, the current and bandwidth margins
        are sized from that spread, and the run is repeated after extraction.
-     - The op-amp's part is not built yet. The six mismatch rows are in our
-       copy of the specification, each with a pending row of its own. The
-       reference's
-       rows ``beta_ref_current_cold_mismatch`` and
-       ``beta_ref_current_hot_mismatch`` hold 30 fixed-seed samples each at
-       ss_wcs, -40 C and ff_bcs, 125 C, and 300 samples gave a sigma of 3.9 %
-       and 1.8 % there, 2.9 and 4.2 sigma inside the window of the re-sized
-       core (Bias reference note, Mismatch). Issue 11 holds every mismatch row on the schematic and runs
-       the supply, loop and step benches with at least 100 samples before
-       layout. No issue yet runs the startup bench with the larger sample or
-       repeats the samples after extraction.
+     - Every mismatch row holds on the block's schematic with its 10
+       fixed-seed samples at ss_wcs and ff_bcs, -40 and 125 C. 100 samples
+       at each row's worst point ran for the supply, loop and step benches:
+       the supply reaches 140.9 uA at ff_bcs, 125 C (sigma 2.25 uA), the
+       unity-gain frequency falls to 22.7 MHz at ss_wcs, -40 C (sigma
+       0.94 MHz) and the phase margin to 62.2 degrees at ff_bcs_lowvdd,
+       -40 C (sigma 0.60 degrees), which set Cc at 12 units (Miller op-amp
+       note, Margins). The reference's rows hold 30 samples each, and 300
+       gave a sigma of 3.9 % and 1.8 % (Bias reference note, Mismatch). The
+       startup bench ran with the rows' 10 samples only, and no sample has
+       run after extraction.
    * - DR-11
      - The kit's lv NMOS reaches a gm/gds of only about 35 at 4 um (ss,
        125 C, VDS 0.4 V). The sized core of commit 4b27020 in the loop bench,

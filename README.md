@@ -7,8 +7,9 @@ kit's SG13_dev PCells and the netlister writes the matching SPICE. Its sizing
 engine turns the pole-splitting arithmetic of a two-stage Miller op-amp into
 device sizes, and is compared with ngspice. Block files join the cells into
 one netlist, as for the beta-multiplier reference, and the netlister reads the
-sizing engine's file as the op-amp block miller_opamp. Neither block is laid
-out yet.
+sizing engine's file as the op-amp block miller_opamp, which meets every
+binding row of the specification on its schematic at every corner and over
+mismatch (design note Miller op-amp). Neither block is laid out yet.
 
 ## What is built
 
@@ -25,13 +26,13 @@ out yet.
 | layout checks | centroid order and guard rings on the kit's extraction of every built MOS cell, `make check-layout` |
 | rule measurements | LU.b and the spacing beside wide metal on every built cell, `make rules` |
 | device tables | gm/Id tables of sg13_lv_nmos and sg13_lv_pmos at five corners and three temperatures for the sizing engine, with their loader, `make tables` |
-| sizing engine | the op-amp's core sized from the tables for the least Cc, written to designs/miller_opamp.toml, `make size` |
+| sizing engine | the op-amp's core sized from the tables, with the Cc count that simulation decided, written to designs/miller_opamp.toml, `make size` |
 | comparison with ngspice | the engine's p2, nulling zero, mirror pole, DC gain, phase margin, overshoot and both slew edges against simulation at tt and the model's worst points, `make crosscheck`, and the loop and step benches at all 21 points, `make crosscheck-corners` |
 | bias scales | the TAIL copy's and the cascoded copy's currents from the bias bench at every corner and temperature, as M5's and M7's scales against tt, 27 C, written to havic/sizing/bias_scales.toml, `make scales` |
 | beta_ref | the beta-multiplier reference with its start-up branch, the op-amp's NMOS bias diode and the cascode bias VBC from a replica of M7C, a block of seven arrays, met on its schematic at every corner and temperature (design note Bias reference) |
-| miller_opamp | the op-amp as a block, its core's eight arrays built from designs/miller_opamp.toml with beta_ref beside them, as a netlist without layout, `make block-netlists` |
-| faults | centroid_broken, guard_ring_deleted and startup_removed, planted by sign-off |
-| benches | loop, step, supply and startup testbenches of the op-amp, bias and start-up testbenches of the reference, and the ngspice runner that runs them at a corner, tested on written waveforms and stand-ins |
+| miller_opamp | the op-amp as a block, its core's eight arrays built from designs/miller_opamp.toml with beta_ref beside them, as a netlist without layout, `make block-netlists`, met on its schematic at every corner and over mismatch (design note Miller op-amp) |
+| faults | centroid_broken, guard_ring_deleted, startup_removed and cc_half, planted by sign-off |
+| benches | loop, step, supply, startup and operating-point testbenches of the op-amp, bias and start-up testbenches of the reference, and the ngspice runner that runs them at a corner, tested on written waveforms and stand-ins |
 | cells | thirty-three in signoff/opamp.toml, the fourteen MOS arrays (two sizes of each kind and a sweep of unit sizes), two diff pairs, four current mirrors, three cmim arrays, three rppd arrays and the seven arrays of the reference beta_ref |
 
 Everything that is not built or not met yet is a row in signoff/pending, one
@@ -83,6 +84,14 @@ Write the bias scales of M5 and M7 at every corner and temperature from the
 bias bench into havic/sizing/bias_scales.toml:
 
     make scales
+
+Run the block with one cap_cmim unit fewer than the design file's through
+the loop and step benches at every corner and temperature, outside CI, in a
+copy of the project under build/least_cc. `CC_UNITS` sets another count,
+and `SAMPLES`, `CORNERS` and `TEMPS` add mismatch samples at chosen points:
+
+    make least-cc
+    make least-cc CC_UNITS=11 SAMPLES=100 CORNERS=ff_bcs_lowvdd TEMPS=-40
 
 These commands set up `.venv` with the Python packages the project imports on
 first use. `make` alone builds the layouts into build/gds and the netlists into
@@ -291,8 +300,13 @@ generator and holds every unit count and size, M7C among them, Cc and Rz in
 units, the reference's bias at tt, the operating point it assumed at tt, its
 predicted figures and its worst points. A target that no candidate meets is
 written under `[misses]`, and a hard constraint that none meets stops the
-engine with an error that names it, before any file is written. The compiler
-does not build this file yet, so the Makefile leaves it out of the cells.
+engine with an error that names it, before any file is written. When the
+targets file gives `cc_units`, the count that simulation of the block
+decided, the file takes that count with the search's own as
+`proposed_units`, the figures are the model's at that count, and any rule
+of the model that the count breaks is written under `[misses]` too. The
+netlister reads this file as the block miller_opamp, whose layout comes
+later, so the Makefile leaves it out of the cells that it tiles.
 tests/test_engine.py runs the engine and requires the committed file byte for
 byte.
 
@@ -592,6 +606,7 @@ behind it succeeded.
 | step | overshoot_pct, settle_ns, and each edge's overshoot, settling time and slew | INP steps by vstep around vcm with 1 ns edges, rising at 50 ns and falling at 550 ns, a 500 ns window after each |
 | supply | idd_ua | operating point of the follower, the current drawn from VDD by the whole block, reference and start-up included |
 | startup | settle_us, settle_ramp_us, settle_release_us, live_vbn_mv, live_idd_ua | 14 us of transient on three followers, one live at its operating point, one with VDD ramped from 0 V in 1 us, and one with VBP, VBN, VBC and OUT released from VDD, 0 V, 0 V and 0 V |
+| operating_point | vbn_mv, vbc_mv, tail_mv, mirror_mv, x_mv, oc_mv, out_mv, idd_ua, first_stage_db, second_stage_db | operating point of the follower with the inner nodes read through the hierarchy, then 1 V injected between OUT and INN at 1 Hz for the two stages' gains; no row reads it |
 | bias | iref_ua, isink_ua, vbn_mv, vbc_mv, idd_ua, istart_ua, icore_ua | operating point without a nodeset, the currents into TAIL, SINK and VDD, the start-up branch's current after start and the core's unit-device branch |
 | bias, cascoded copy | oc_mv, m7_margin_mv, m7c_margin_mv, icasc_low_ua, icasc_ua, icasc_high_ua, cascode_change_pct, cascode_match_pct | the same operating point with the copy's drain at 0.5 V, then two more with it at vcm and at VDD - 0.2 V |
 | bias_start | start_us, start_ramp_us, start_release_us, live_iref_ua, live_vbn_mv, live_idd_ua | an operating point of a live instance, then 12 us of transient with VDD ramped from 0 V in 1 us on a second instance and VBP, VBN and VBC released from VDD, 0 V and 0 V on a third |

@@ -1,0 +1,192 @@
+# Miller op-amp
+
+## Design
+
+`miller_opamp` is the two-stage Miller op-amp with a nulling resistor and
+its beta-multiplier reference. The netlister reads the sizing engine's file
+designs/miller_opamp.toml and writes netlists/miller_opamp.spice, which holds
+the block `miller_core`, the reference `beta_ref` beside it, and every array
+of both as its own subcircuit with one kit-device line a unit.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | supply | ground and every substrate tie |
+| INP | input | non-inverting input |
+| INN | input | inverting input |
+| OUT | output | drives 2 pF |
+
+| Array | Devices | Unit | Units | Pattern |
+|---|---|---|---|---|
+| miller_core_pair | M1 (INN), M2 (INP) | nmos 2u / 1.5u | 10 each | two rows of ABBA repeated, the second row swapped, in a ring of dummies |
+| miller_core_load | M3 (diode), M4 | pmos 2u / 0.3u | 7 each | one row ABAB |
+| miller_core_tail | M5 | nmos 2u / 3u | 8 | 2 rows |
+| miller_core_drive | M6 | pmos 2u / 0.3u | 84 | 7 rows |
+| miller_core_sink | M7 | nmos 2u / 3u | 48 | 6 rows |
+| miller_core_cascode | M7C, gate on VBC | nmos 2u / 0.75u | 48 | 6 rows |
+| miller_core_rz | Rz, from X to RC | rppd 1 x 2 um, series | 10 | one row between two dummies |
+| miller_core_cc | Cc, top plate on OUT | cap_cmim 5 x 5 um | 11 | 4 columns |
+
+M5 and M7 are mirrored from the reference's VBN, and M7C takes VBC. The
+reference's two 4-unit copies, TAIL and SINK, serve its own bias bench, and
+in the op-amp their drains sit on VSS so that they carry no current. The
+sizes come from `make size` (Sizing of the Miller op-amp), except the Cc
+count, which simulation decided (Least Cc below).
+
+## Benches
+
+Sign-off runs five decks on the block. The first four hold the binding
+rows. The operating-point deck holds no row and gives the figures of the
+next two sections.
+
+| Bench | Figures | Rows |
+|---|---|---|
+| loop | dc_gain_db, ugf_mhz, pm_deg | dc_gain, ugf, phase_margin and their mismatch rows |
+| step | overshoot_pct, settle_ns | overshoot, overshoot_mismatch, settling (stretch) |
+| supply | idd_ua | supply_current, supply_current_mismatch |
+| startup | settle_us | startup, startup_mismatch |
+| operating_point | node voltages, idd_ua, first_stage_db, second_stage_db | none |
+
+## Operating point
+
+At tt, 27 C the follower draws 81.7 uA, reference and start-up included,
+and sits at the node voltages below. The branch currents are the sizing
+engine's, from the reference's simulated bias (Sizing of the Miller op-amp,
+Design). The voltages come from the operating-point bench in the run named
+under Rows over corners.
+
+| Node | tt, 27 C | ss_wcs, -40 C | ff_bcs, 125 C |
+|---|---|---|---|
+| VBN | 309.5 mV | 355.6 mV | 271.1 mV |
+| VBC | 608.0 mV | 735.6 mV | 477.2 mV |
+| TAIL | 324.0 mV | 255.2 mV | 404.1 mV |
+| MIRROR | 816.0 mV | 626.6 mV | 1034 mV |
+| X | 818.7 mV | 625.3 mV | 1041 mV |
+| OC | 294.0 mV | 339.2 mV | 255.5 mV |
+| OUT | 600.1 mV | 600.0 mV | 600.4 mV |
+| supply current | 81.7 uA | 51.6 uA | 137.1 uA |
+
+| Branch | Current at tt, 27 C |
+|---|---|
+| reference with its VBC branch and start-up | 12.5 uA |
+| tail, M5 | 9.9 uA |
+| output stage, M6, M7 and M7C | 59.2 uA |
+
+X sits within 8 mV of the mirror node at every point, so M3 and M4 see
+nearly the same VDS and the systematic offset stays small. OUT follows vcm
+within 0.5 mV at all 21 points.
+
+## Gain budget
+
+The operating-point bench injects 1 V between OUT and INN at 1 Hz with INP
+held, and reads the first stage as X over INN and the second as OUT over
+X. The sum is the loop bench's DC gain within 0.01 dB at tt.
+
+| Point | First stage | Second stage | Sum |
+|---|---|---|---|
+| tt, 27 C | 27.25 dB | 40.67 dB | 67.92 dB |
+| ss_wcs, 125 C | 24.55 dB | 39.05 dB | 63.60 dB |
+| ff_bcs, -40 C | 29.53 dB | 41.73 dB | 71.26 dB |
+| ff_bcs_lowvdd, 125 C | 24.19 dB | 38.59 dB | 62.78 dB |
+| ss_bcs_lowvdd, 125 C | 24.47 dB | 38.42 dB | 62.89 dB |
+
+Over the 21 points the first stage spans 24.2 to 29.5 dB and the second
+38.4 to 41.7 dB. The gain is least at the hot points at 1.08 V, where M2
+keeps the least VDS and the NMOS output resistance is lowest. The cascode holds
+the second stage near 39 dB there (DR-11).
+
+## Rows over corners
+
+`signoff sim signoff/opamp.toml loop step supply startup operating_point
+--schematic --samples 10 -j 4` ran every binding row at the seven corners
+and -40, 27 and 125 C, and every mismatch row with its 10 fixed-seed
+samples at ss_wcs and ff_bcs, -40 and 125 C, on netlists/miller_opamp.spice
+with 12 units of Cc. The operating-point figures come from the same command
+for that bench alone with `--samples 0` at all seven corners. Every row is
+met on the schematic.
+
+| Row | Limit | Worst at 21 points | Point | Worst over mismatch | Point and sample |
+|---|---|---|---|---|---|
+| dc_gain | at least 60 dB | 62.78 dB | ff_bcs_lowvdd, 125 C | 63.56 dB | ss_wcs, 125 C, 1 |
+| ugf | at least 20 MHz | 25.25 MHz | ss_wcs, -40 C | 23.93 MHz | ss_wcs, -40 C, 9 |
+| phase_margin | at least 60 deg | 63.78 deg | ff_bcs_lowvdd, -40 C | 63.79 deg | ff_bcs, -40 C, 3 |
+| overshoot | at most 15 % | 7.77 % | ff_bcs_lowvdd, -40 C | 8.04 % | ff_bcs, -40 C, 5 |
+| supply_current | at most 150 uA | 137.08 uA | ff_bcs, 125 C | 138.12 uA | ff_bcs, 125 C, 7 |
+| startup | at most 10 us | 0.037 us | ss_bcs_lowvdd, 125 C | 0.053 us | ff_bcs, 125 C, 5 |
+| settling (stretch) | at most 100 ns | 27.2 ns | ss_wcs, -40 C | | |
+
+The unity-gain frequency runs from 25.3 to 42.8 MHz over the 21 points and
+the supply current from 51.6 to 137.1 uA. The longer start is the release
+from the zero-current state at every point. The power-up ramp settles
+before the ramp ends, except at ss_wcs and ss_bcs_lowvdd, 27 C.
+
+## Margins
+
+Before layout we ran the supply, loop and step benches with 100 fixed-seed
+mismatch samples at each row's worst point, with `signoff sim ...
+--samples 100 --corner CORNER --at temp=T`. The table gives the mean,
+standard deviation and worst of the 100 samples from each run's
+spec/values.csv, and the margin to the limit in standard deviations from
+the mean.
+
+MARGINS_TABLE
+
+The phase margin and the unity-gain frequency keep the least margin, and
+both are set by Cc and the tail. The supply row keeps 9.1 uA over its worst
+sample. The engine's allowance of 3 sigma of the reference's spread put
+143.9 uA there (Sizing of the Miller op-amp), which this run shows to be
+on the safe side. No startup sample larger than the rows' 10 ran.
+
+## Least Cc
+
+The engine's search proposed 15 units of Cc. With the proposal's other
+sizes the model keeps its 65 degree target down to 13 units, and only its
+rule that the nulling zero lie twice the closed-loop real part away fails
+below 15 units (1.92 at 14). Simulation decides the count. `make least-cc CC_UNITS=N`
+writes the block with N units in a copy of the project and runs the loop
+and step benches at all 21 points, and with `SAMPLES`, `CORNERS` and
+`TEMPS` it adds mismatch samples. The scan from 14 to 10 units ran on the
+design file of commit 1b4a287, whose devices other than Cc are those of the
+committed design. The runs at 11 and 10 units were repeated on the
+committed design with the same figures.
+
+| Cc units | Least phase margin | Largest overshoot | Verdict |
+|---|---|---|---|
+| 15 | 72.78 deg | 0.54 % | met |
+| 14 | 70.01 deg | 2.63 % | met |
+| 13 | 67.01 deg | 5.05 % | met |
+| 12 | 63.78 deg | 7.77 % | met, and 62.24 deg in 200 samples at ff_bcs_lowvdd and ff_bcs, -40 C |
+| 11 | 60.29 deg | 10.85 % | met at 21 points, missed in 27 of 100 samples at ff_bcs_lowvdd, -40 C, least 58.97 deg |
+| 10 | 56.54 deg | 14.28 % | missed at 9 of the 21 points |
+| 6 (cc_half) | CC_HALF_PM | CC_HALF_OS | missed at every point |
+
+Every least phase margin and largest overshoot lies at ff_bcs_lowvdd,
+-40 C. We take 12 units. At 11 the block meets every row at the 21 points
+and the 10 fixed-seed samples of the mismatch rows, but the phase margin at
+its worst point falls under 60 degrees in 27 of 100 samples, so the row
+does not hold over mismatch there. The record of the proof is the run
+`make least-cc CC_UNITS=11 SAMPLES=100 CORNERS=ff_bcs_lowvdd TEMPS=-40`.
+Extraction adds capacitance to X and OUT, and the proof is run again on
+the extracted block.
+
+The targets file carries the decided count as `cc_units`, and the design
+file keeps the proposal as `proposed_units`. At 12 units the model gives
+62.6 degrees at ff_bcs_lowvdd, -40 C against the bench's 63.8, and the
+nulling zero lies 1.65 times the closed-loop real part away at tt. Both
+are written under `[misses]` of the design file.
+
+## Fault cc_half
+
+tests/faults/cc_half.patch halves the Cc count in the design file to 6
+units, and sign-off plants it with `make block-netlists` and runs the
+overshoot row alone. CC_HALF_TEXT
+
+## Not run
+
+- Nothing here is extracted. The binding rows hold on the schematic only,
+  and every row keeps a pending row until the block is laid out.
+- The startup bench ran with the rows' 10 samples, not with 100.
+- The crossings outside the seven corners (slow and cold at 1.32 V, fast
+  devices with wcs passives, sf and fs at either supply) did not run.
+- The mismatch samples at 11 units ran for the loop and step benches at
+  ff_bcs_lowvdd, -40 C only.
