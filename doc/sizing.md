@@ -129,9 +129,9 @@ lists.
 - M7 keeps 39 mV above vdsat at ff_bcs_lowvdd, 125 C, short of 50 mV. Node
   OC follows the reference's VBC, so no size of the core moves it.
 - The phase margin is 62.6 degrees at ff_bcs_lowvdd, -40 C, short of the
-  65 degree target. The loop bench on the block gives PM_BLOCK degrees there.
+  65 degree target. The loop bench on the block gives 63.8 degrees there.
 - The nulling zero lies 1.65 times the closed-loop real part away at tt,
-  under the rule of 2. The step bench on the block shows OS_BLOCK % of
+  under the rule of 2. The step bench on the block shows 7.8 % of
   overshoot at worst, inside the 15 % row.
 
 ## Attempts
