@@ -257,7 +257,7 @@ def test_capacitor_count_follows_the_file(tmp_path):
     (lambda text: text.replace('block = "miller_opamp"', 'block = "other_opamp"'),
      "block 'other_opamp' differs from the file name's stem 'miller_opamp'"),
     (lambda text: text.replace('kit = "ihp-sg13g2"', 'kit = "nokit"'), "unknown kit 'nokit'"),
-    (lambda text: edit(text, "capacitor", r"units = ", "units = = "),
+    (lambda text: edit(text, "capacitor", r"(?m)^units = ", "units = = "),
      "block file is not valid TOML"),
 ])
 def test_bad_sized_file_is_refused(tmp_path, change, message):

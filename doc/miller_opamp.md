@@ -158,10 +158,11 @@ committed design with the same figures.
 | 12 | 63.78 deg | 7.77 % | met, and 62.24 deg in 200 samples at ff_bcs_lowvdd and ff_bcs, -40 C |
 | 11 | 60.29 deg | 10.85 % | met at 21 points, missed in 27 of 100 samples at ff_bcs_lowvdd, -40 C, least 58.97 deg |
 | 10 | 56.54 deg | 14.28 % | missed at 9 of the 21 points |
-| 6 (cc_half) | CC_HALF_PM | CC_HALF_OS | missed at every point |
+| 6 (cc_half) | 38.23 deg | 33.29 % | missed at every point |
 
-Every least phase margin and largest overshoot lies at ff_bcs_lowvdd,
--40 C. We take 12 units. At 11 the block meets every row at the 21 points
+From 15 to 10 units every least phase margin and largest overshoot lies at
+ff_bcs_lowvdd, -40 C. At 6 units they lie at ff_bcs, -40 C and ff_bcs,
+27 C. We take 12 units. At 11 the block meets every row at the 21 points
 and the 10 fixed-seed samples of the mismatch rows, but the phase margin at
 its worst point falls under 60 degrees in 27 of 100 samples, so the row
 does not hold over mismatch there. The record of the proof is the run
@@ -179,7 +180,10 @@ are written under `[misses]` of the design file.
 
 tests/faults/cc_half.patch halves the Cc count in the design file to 6
 units, and sign-off plants it with `make block-netlists` and runs the
-overshoot row alone. CC_HALF_TEXT
+overshoot row alone. `make least-cc CC_UNITS=6` on the committed design
+gives 22.1 to 33.3 % of overshoot over the 21 points, so every point fails
+the 15 % row, and 38.2 to 48.4 degrees of phase margin. The sign-off run of
+CI catches the fault on that row (Runs).
 
 ## Not run
 
