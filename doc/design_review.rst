@@ -113,7 +113,7 @@ covered after extraction.
        Sign-off holds the overshoot row on the block's schematic at every
        corner and temperature (7.77 % at worst, at ff_bcs_lowvdd, -40 C)
        and over the mismatch row's samples (8.04 %), and 100 samples at
-       ff_bcs_lowvdd, -40 C stay under OS_100 % (Miller op-amp note). The
+       ff_bcs_lowvdd, -40 C stay under 10.1 % (Miller op-amp note). The
        fault ``cc_half`` must fail that row.
    * - DR-5
      - At ff with bcs resistors, 1.32 V and 125 C, weak-inversion references
@@ -231,7 +231,9 @@ covered after extraction.
        three followers draws its own mismatch. Written waveforms test each
        void in tests/test_opamp_benches.py, and the block without its
        start-up branch prints no start under 10 us at ss_wcs, -40 C there.
-       Sign-off's fault entry still names the reference's row only.
+       Sign-off plants ``startup_removed`` twice, once on the reference's
+       row and once, as ``startup_removed_opamp``, on the op-amp's startup
+       row, which fails at every corner at -40 C.
    * - DR-10
      - No binding row was simulated with mismatch. At ff_bcs, 1.32 V, 125 C,
        the plan leaves 85 uA x 1.66 = 141 uA. Rs drops only about 100 mV

@@ -129,7 +129,17 @@ standard deviation and worst of the 100 samples from each run's
 spec/values.csv, and the margin to the limit in standard deviations from
 the mean.
 
-MARGINS_TABLE
+| Row | Point | Mean | Sigma | Worst sample | Limit | Margin of the mean |
+|---|---|---|---|---|---|---|
+| supply_current | ff_bcs, 125 C | 136.34 uA | 2.25 uA | 140.89 uA | at most 150 uA | 6.1 sigma |
+| dc_gain | ff_bcs_lowvdd, 125 C | 62.79 dB | 0.05 dB | 62.67 dB | at least 60 dB | 53 sigma |
+| ugf | ss_wcs, -40 C | 25.07 MHz | 0.94 MHz | 22.67 MHz | at least 20 MHz | 5.4 sigma |
+| phase_margin | ff_bcs_lowvdd, -40 C | 63.84 deg | 0.60 deg | 62.24 deg | at least 60 deg | 6.5 sigma |
+| overshoot | ff_bcs_lowvdd, -40 C | 7.74 % | 0.85 % | 10.05 % | at most 15 % | 8.6 sigma |
+
+The loop bench's run at ff_bcs_lowvdd took both -40 and 125 C, and its
+unity-gain frequency and phase margin at the other temperature stay further
+from their limits.
 
 The phase margin and the unity-gain frequency keep the least margin, and
 both are set by Cc and the tail. The supply row keeps 9.1 uA over its worst
@@ -142,10 +152,10 @@ on the safe side. No startup sample larger than the rows' 10 ran.
 The engine's search proposed 15 units of Cc. With the proposal's other
 sizes the model keeps its 65 degree target down to 13 units, and only its
 rule that the nulling zero lie twice the closed-loop real part away fails
-below 15 units (1.92 at 14). Simulation decides the count. `make least-cc CC_UNITS=N`
-writes the block with N units in a copy of the project and runs the loop
-and step benches at all 21 points, and with `SAMPLES`, `CORNERS` and
-`TEMPS` it adds mismatch samples. The scan from 14 to 10 units ran on the
+below 15 units (1.92 at 14). Simulation decides the count.
+`make least-cc CC_UNITS=N` writes the block with N units in a copy of the
+project and runs the loop and step benches at all 21 points, and with
+`SAMPLES`, `CORNERS` and `TEMPS` it adds mismatch samples. The scan from 14 to 10 units ran on the
 design file of commit 1b4a287, whose devices other than Cc are those of the
 committed design. The runs at 11 and 10 units were repeated on the
 committed design with the same figures.
@@ -182,8 +192,23 @@ tests/faults/cc_half.patch halves the Cc count in the design file to 6
 units, and sign-off plants it with `make block-netlists` and runs the
 overshoot row alone. `make least-cc CC_UNITS=6` on the committed design
 gives 22.1 to 33.3 % of overshoot over the 21 points, so every point fails
-the 15 % row, and 38.2 to 48.4 degrees of phase margin. The sign-off run of
-CI catches the fault on that row (Runs).
+the 15 % row, and 38.2 to 48.4 degrees of phase margin. Sign-off's fault
+run in CI catches it on that row (Runs).
+
+## Runs
+
+Every run below used netlists/miller_opamp.spice with 12 units of Cc unless
+its row says otherwise, on the schematic, with signoff's fixed seeds.
+
+| Run | Command | Wall time |
+|---|---|---|
+| rows | `signoff sim signoff/opamp.toml loop step supply startup operating_point --schematic --samples 10 -j 4` | not timed |
+| operating point | `signoff sim signoff/opamp.toml operating_point --schematic --samples 0 --corner` with the seven corners `--at temp=-40,27,125 -j 2` | not timed |
+| supply margin | `signoff sim signoff/opamp.toml supply --schematic --samples 100 --corner ff_bcs --at temp=125 -j 4` | not timed |
+| loop margins | the same for loop at ff_bcs_lowvdd, -40 and 125 C, and at ss_wcs, -40 C | not timed |
+| step margin | the same for step at ff_bcs_lowvdd, -40 C | not timed |
+| least Cc | `make least-cc` with CC_UNITS from 14 to 10 and 6, and 11 with 100 samples | not timed |
+| CI | `.ci/run` on a clean clone with an empty HOME on two cores | CI_TIME |
 
 ## Not run
 
