@@ -258,9 +258,9 @@ def test_the_most_supply_is_picked_in_either_order(order):
     ('scales = "havic/sizing/bias_scales.toml"', 'scales = "havic/sizing/absent.toml"',
      "bias scales file .* not found"),
     ("ugf_model_margin_pct = 10", "ugf_model_margin_pct = ten", r"targets\.toml: "),
-    ("cc_units = 11", "cc_units = 0", "cc_units 0 is not a unit count"),
-    ("cc_units = 11", "cc_units = 17", "cc_units 17 is not a unit count"),
-    ("cc_units = 11", "cc_units = 10.5", "cc_units 10.5 is not a unit count"),
+    ("cc_units = 12", "cc_units = 0", "cc_units 0 is not a unit count"),
+    ("cc_units = 12", "cc_units = 17", "cc_units 17 is not a unit count"),
+    ("cc_units = 12", "cc_units = 10.5", "cc_units 10.5 is not a unit count"),
 ])
 def test_a_bad_targets_file_is_refused(tmp_path, old, new, says):
     text = engine.TARGETS.read_text()

@@ -1,3 +1,4 @@
+import tomllib
 from types import SimpleNamespace
 
 import pytest
@@ -119,6 +120,15 @@ def test_the_sized_design_gives_the_documented_window(tmp_path, capsys):
     tables.build(tmp_path, jobs=2)
     assert window.run(DESIGN, tmp_path, engine.TARGETS) == 0
     text = capsys.readouterr().out
-    assert "| -40 C | ss_wcs | 0.5533 | 2.74 | 8.85 |" in text
-    assert "| 27 C | ss_wcs | 0.7347 | 3.64 | 8.95 |" in text
-    assert "| 125 C | ss_wcs | 1.0503 | 5.20 | 9.03 |" in text
+    assert "| -40 C | ss_wcs | 0.4723 | 2.34 | 8.85 |" in text
+    assert "| 27 C | ss_wcs | 0.6247 | 3.09 | 8.95 |" in text
+    assert "| 125 C | ss_wcs | 0.8865 | 4.39 | 9.03 |" in text
+    # The rows keep the window of the search's proposal of 15 units of Cc,
+    # which lies inside this one
+    rows = {spec["name"]: spec for spec in tomllib.loads(
+        (ROOT / "signoff" / "opamp.toml").read_text())["spec"]}
+    for line, name in zip(text.splitlines()[2:5], ("beta_ref_current_cold",
+                                                    "beta_ref_current_room",
+                                                    "beta_ref_current_hot")):
+        least, most = (float(cell) for cell in line.strip("|").split("|")[3:5])
+        assert least <= rows[name]["min"] and rows[name]["max"] <= most, name

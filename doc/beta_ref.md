@@ -242,9 +242,22 @@ silicon heats.
 | 125 C | 1.0503 | 5.20 | 9.03 | 5.76 | 8.38 |
 
 The window comes from `make window` on the design file of the re-sized core
-with M7C, and the simulated currents from the operating-point runs above over
-all seven corners. The rows beta_ref_current_cold, beta_ref_current_room and
-beta_ref_current_hot hold these windows at every corner. The window of the
+with M7C and the search's 15 units of Cc, and the simulated currents from the
+operating-point runs above over all seven corners. The rows
+beta_ref_current_cold, beta_ref_current_room and beta_ref_current_hot hold
+these windows at every corner.
+
+Simulation of the block then decided 12 units of Cc (Miller op-amp note,
+Least Cc). The smaller Cc needs less gm1 for 20 MHz, so `make window` on
+that design file lowers the least current and leaves the most as it was.
+We keep the rows at the narrower window above, which lies inside the new
+one, and tests/test_window.py holds them inside it.
+
+| Temperature | Least scale | Least uA | Most uA |
+|---|---|---|---|
+| -40 C | 0.4723 | 2.34 | 8.85 |
+| 27 C | 0.6247 | 3.09 | 8.95 |
+| 125 C | 0.8865 | 4.39 | 9.03 | The window of the
 core without M7C ran from 2.66 to 8.90 uA at -40 C and from 5.08 to 8.90 uA
 at 125 C.
 
