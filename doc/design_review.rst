@@ -249,15 +249,15 @@ covered after extraction.
        are sized from that spread, and the run is repeated after extraction.
      - Every mismatch row holds on the block's schematic with its 10
        fixed-seed samples at ss_wcs and ff_bcs, -40 and 125 C. 100 samples
-       at each row's worst point ran for the supply, loop and step benches:
-       the supply reaches 140.9 uA at ff_bcs, 125 C (sigma 2.25 uA), the
-       unity-gain frequency falls to 22.7 MHz at ss_wcs, -40 C (sigma
-       0.94 MHz) and the phase margin to 62.2 degrees at ff_bcs_lowvdd,
-       -40 C (sigma 0.60 degrees), which set Cc at 12 units (Miller op-amp
-       note, Margins). The reference's rows hold 30 samples each, and 300
-       gave a sigma of 3.9 % and 1.8 % (Bias reference note, Mismatch). The
-       startup bench ran with the rows' 10 samples only, and no sample has
-       run after extraction.
+       at each row's worst point ran for the supply, loop, step and startup
+       benches. The supply reaches 140.9 uA at ff_bcs, 125 C (sigma
+       2.25 uA), the unity-gain frequency falls to 22.7 MHz at ss_wcs,
+       -40 C (sigma 0.94 MHz), the phase margin to 62.2 degrees at
+       ff_bcs_lowvdd, -40 C (sigma 0.60 degrees), which set Cc at 12 units
+       (Miller op-amp note, Margins), and the start takes at most 0.092 us
+       at ss_bcs_lowvdd, 125 C. The reference's rows hold 30
+       samples each, and 300 gave a sigma of 3.9 % and 1.8 % (Bias
+       reference note, Mismatch). No sample has run after extraction.
    * - DR-11
      - The kit's lv NMOS reaches a gm/gds of only about 35 at 4 um (ss,
        125 C, VDS 0.4 V). The sized core of commit 4b27020 in the loop bench,

@@ -122,8 +122,8 @@ before the ramp ends, except at ss_wcs and ss_bcs_lowvdd, 27 C.
 
 ## Margins
 
-Before layout we ran the supply, loop and step benches with 100 fixed-seed
-mismatch samples at each row's worst point, with `signoff sim ...
+Before layout we ran the supply, loop, step and startup benches with 100
+fixed-seed mismatch samples at each row's worst point, with `signoff sim ...
 --samples 100 --corner CORNER --at temp=T`. The table gives the mean,
 standard deviation and worst of the 100 samples from each run's
 spec/values.csv, and the margin to the limit in standard deviations from
@@ -136,6 +136,7 @@ the mean.
 | ugf | ss_wcs, -40 C | 25.07 MHz | 0.94 MHz | 22.67 MHz | at least 20 MHz | 5.4 sigma |
 | phase_margin | ff_bcs_lowvdd, -40 C | 63.84 deg | 0.60 deg | 62.24 deg | at least 60 deg | 6.5 sigma |
 | overshoot | ff_bcs_lowvdd, -40 C | 7.74 % | 0.85 % | 10.05 % | at most 15 % | 8.6 sigma |
+| startup | ss_bcs_lowvdd, 125 C | 0.037 us | 0.006 us | 0.092 us | at most 10 us | over 1000 sigma |
 
 The loop bench's run at ff_bcs_lowvdd took both -40 and 125 C, and its
 unity-gain frequency and phase margin at the other temperature stay further
@@ -145,7 +146,8 @@ The phase margin and the unity-gain frequency keep the least margin, and
 both are set by Cc and the tail. The supply row keeps 9.1 uA over its worst
 sample. The engine's allowance of 3 sigma of the reference's spread put
 143.9 uA there (Sizing of the Miller op-amp), which this run shows to be
-on the safe side. No startup sample larger than the rows' 10 ran.
+on the safe side. The start takes under 0.1 us in every sample, a hundredth
+of its row.
 
 ## Least Cc
 
@@ -207,6 +209,7 @@ its row says otherwise, on the schematic, with signoff's fixed seeds.
 | supply margin | `signoff sim signoff/opamp.toml supply --schematic --samples 100 --corner ff_bcs --at temp=125 -j 4` | not timed |
 | loop margins | the same for loop at ff_bcs_lowvdd, -40 and 125 C, and at ss_wcs, -40 C | not timed |
 | step margin | the same for step at ff_bcs_lowvdd, -40 C | not timed |
+| startup margin | the same for startup at ss_bcs_lowvdd, 125 C, `-j 2` | not timed |
 | least Cc | `make least-cc` with CC_UNITS from 14 to 10 and 6, and 11 with 100 samples | not timed |
 | CI | `.ci/run` on a clean clone with an empty HOME on two cores | CI_TIME |
 
@@ -214,7 +217,6 @@ its row says otherwise, on the schematic, with signoff's fixed seeds.
 
 - Nothing here is extracted. The binding rows hold on the schematic only,
   and every row keeps a pending row until the block is laid out.
-- The startup bench ran with the rows' 10 samples, not with 100.
 - The crossings outside the seven corners (slow and cold at 1.32 V, fast
   devices with wcs passives, sf and fs at either supply) did not run.
 - The mismatch samples at 11 units ran for the loop and step benches at
