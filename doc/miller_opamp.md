@@ -25,7 +25,7 @@ of both as its own subcircuit with one kit-device line a unit.
 | miller_core_sink | M7 | nmos 2u / 3u | 48 | 6 rows |
 | miller_core_cascode | M7C, gate on VBC | nmos 2u / 0.75u | 48 | 6 rows |
 | miller_core_rz | Rz, from X to RC | rppd 1 x 2 um, series | 10 | one row between two dummies |
-| miller_core_cc | Cc, top plate on OUT | cap_cmim 5 x 5 um | 11 | 4 columns |
+| miller_core_cc | Cc, top plate on OUT | cap_cmim 5 x 5 um | 12 | 4 columns |
 
 M5 and M7 are mirrored from the reference's VBN, and M7C takes VBC. The
 reference's two 4-unit copies, TAIL and SINK, serve its own bias bench, and
@@ -35,9 +35,9 @@ count, which simulation decided (Least Cc below).
 
 ## Benches
 
-Sign-off runs five decks on the block. The first four hold the binding
-rows. The operating-point deck holds no row and gives the figures of the
-next two sections.
+Five decks run on the block. The first four hold the binding rows, which
+sign-off judges. The operating-point deck holds no row and gives the
+figures of the next two sections.
 
 | Bench | Figures | Rows |
 |---|---|---|
