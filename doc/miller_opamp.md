@@ -188,14 +188,18 @@ file keeps the proposal as `proposed_units`. At 12 units the model gives
 nulling zero lies 1.65 times the closed-loop real part away at tt. Both
 are written under `[misses]` of the design file.
 
-## Fault cc_half
+## Faults
 
 tests/faults/cc_half.patch halves the Cc count in the design file to 6
 units, and sign-off plants it with `make block-netlists` and runs the
 overshoot row alone. `make least-cc CC_UNITS=6` on the committed design
 gives 22.1 to 33.3 % of overshoot over the 21 points, so every point fails
-the 15 % row, and 38.2 to 48.4 degrees of phase margin. Sign-off's fault
-run in CI catches it on that row (Runs).
+the 15 % row, and 38.2 to 48.4 degrees of phase margin. In the CI run
+(Runs) sign-off caught the fault on that row with the same 21 points
+outside. The fault startup_removed_opamp plants the reference without its
+start-up branch and is caught on the startup row, where 9 of the 21 runs
+give no start, every corner at -40 C and ss_wcs and ss_bcs_lowvdd at
+27 C.
 
 ## Runs
 
@@ -211,7 +215,7 @@ its row says otherwise, on the schematic, with signoff's fixed seeds.
 | step margin | the same for step at ff_bcs_lowvdd, -40 C | not timed |
 | startup margin | the same for startup at ss_bcs_lowvdd, 125 C, `-j 2` | not timed |
 | least Cc | `make least-cc` with CC_UNITS from 14 to 10 and 6, and 11 with 100 samples | not timed |
-| CI | `.ci/run` on a clean clone with an empty HOME on two cores | CI_TIME |
+| CI | `.ci/run` on a clean clone of commit 7b3d9d1 with an empty HOME on two cores | 2659 s, of which `signoff run` took 2047 s, its spec rows 1392 s and its faults 654 s |
 
 ## Not run
 
