@@ -342,12 +342,15 @@ covered after extraction.
      - Our copy of the specification holds both corners. Every beta_ref row
        runs at all seven corners and passes on the schematic, and the
        scale file covers them. ``havic size`` runs its model at all seven,
-       and the re-sized core's worst phase margin and gain fall at the
-       crossings (71.7 degrees at ff_bcs_lowvdd, -40 C and 63.6 dB at
-       ff_bcs_lowvdd, 125 C in the model). ``make crosscheck-corners`` gave
-       72.05 degrees and 62.74 dB at those points on the comparison core
-       (Sizing of the Miller op-amp, All 21 points). The remaining crossings
-       have not run, and the block is not built.
+       and the core's worst phase margin and gain fall at the crossings
+       (62.6 degrees at ff_bcs_lowvdd, -40 C and 63.6 dB at ff_bcs_lowvdd,
+       125 C in the model at 12 units of Cc). On the block's schematic the
+       phase_margin and dc_gain rows are least there too, 63.8 degrees and
+       62.8 dB. The remaining crossings, slow devices at 1.32 V, sf and fs
+       at either supply and fast devices with wcs passives, ran once on the
+       block's schematic and met every binding row, none worse than the
+       seven corners (Miller op-amp note, Crossings). They have not run
+       after extraction.
    * - DR-16
      - At 7 Cc units and tt, 27 C, the falling edge slews at 21.1 V/us on a
        0.2 V step against 27.7 V/us from I7 / (CL + Cc), and a 0.4 V step

@@ -201,6 +201,27 @@ start-up branch and is caught on the startup row, where 9 of the 21 runs
 give no start, every corner at -40 C and ss_wcs and ss_bcs_lowvdd at
 27 C.
 
+## Crossings
+
+The specification's ranges allow crossings beside its seven corners. We ran
+each once on the schematic with the loop, step, supply and startup benches
+at -40, 27 and 125 C, without mismatch. Slow devices at 1.32 V and sf and fs
+at either supply come from the seven corners with `--at vdd`, and fast
+devices with wcs passives from signoff/crossings.toml, a configuration for
+this run only that adds the corners ff_wcs at 1.32 V and ff_wcs_lowvdd at
+1.08 V. Every row is met at all 24 points.
+
+| Crossing | Least DC gain | Least unity-gain frequency | Least phase margin | Largest overshoot | Largest supply current |
+|---|---|---|---|---|---|
+| ss_wcs at 1.32 V | 67.18 dB | 28.31 MHz | 75.16 deg | 0.17 % | 102.5 uA |
+| ss_bcs_lowvdd at 1.32 V | 66.50 dB | 37.47 MHz | 66.50 deg | 5.06 % | 129.9 uA |
+| sf and fs at 1.08 and 1.32 V | 63.13 dB | 30.69 MHz | 69.33 deg | 3.41 % | 118.0 uA |
+| ff_wcs at 1.08 and 1.32 V | 63.43 dB | 28.92 MHz | 72.49 deg | 1.27 % | 108.9 uA |
+
+The start takes at most 0.035 us at any of them. None of these points is
+worse than the seven corners for any row, so no crossing is added as a
+corner.
+
 ## Runs
 
 Every run below used netlists/miller_opamp.spice with 12 units of Cc unless
@@ -215,13 +236,13 @@ its row says otherwise, on the schematic, with signoff's fixed seeds.
 | step margin | the same for step at ff_bcs_lowvdd, -40 C | not timed |
 | startup margin | the same for startup at ss_bcs_lowvdd, 125 C, `-j 2` | not timed |
 | least Cc | `make least-cc` with CC_UNITS from 14 to 10 and 6, and 11 with 100 samples | not timed |
+| crossings | `signoff sim CONFIG loop step supply startup --schematic --samples 0` with `--at vdd` on signoff/opamp.toml and with the two ff_wcs corners on signoff/crossings.toml | not timed |
 | CI | `.ci/run` on a clean clone of commit 7b3d9d1 with an empty HOME on two cores | 2659 s, of which `signoff run` took 2047 s, its spec rows 1392 s and its faults 654 s |
 
 ## Not run
 
 - Nothing here is extracted. The binding rows hold on the schematic only,
   and every row keeps a pending row until the block is laid out.
-- The crossings outside the seven corners (slow and cold at 1.32 V, fast
-  devices with wcs passives, sf and fs at either supply) did not run.
+- The crossings ran once, on the schematic and without mismatch.
 - The mismatch samples at 11 units ran for the loop and step benches at
   ff_bcs_lowvdd, -40 C only.
