@@ -1,4 +1,6 @@
 import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +14,6 @@ FIXTURES = Path(__file__).resolve().parent / "fixtures"
 
 
 def run_havic(*args, env=None):
-    import subprocess
     return subprocess.run([sys.executable, "-m", "havic", *map(str, args)],
                           cwd=ROOT, env=env, capture_output=True, text=True)
 
@@ -31,3 +32,27 @@ def kit_present():
 @pytest.fixture(scope="module")
 def tt():
     return ngspice.corner("tt")
+
+
+def deck_with_stand_ins(deck, cell, stand_ins, path):
+    """A copy of a deck whose instances of the cell name the given stand-ins."""
+    lines = deck.read_text().splitlines(keepends=True)
+    copy = []
+    for line in lines:
+        words = line.split()
+        if words and words[0] in stand_ins:
+            assert words[-1] == cell, line
+            line = line.replace(f" {cell}\n", f" {stand_ins[words[0]]}\n")
+        copy.append(line)
+    assert sum(old != new for old, new in zip(lines, copy)) == len(stand_ins)
+    path.write_text("".join(copy))
+    return path
+
+
+def netlist_with_patch(patch, block_file, load, write, folder):
+    """The block's netlist from a copy of designs/ with a fault patch applied."""
+    shutil.copytree(ROOT / "designs", folder / "designs")
+    subprocess.run(["git", "apply", str(patch)], cwd=folder, check=True)
+    dut = folder / f"{Path(block_file).stem}.spice"
+    dut.write_text(write(load(folder / "designs" / block_file)))
+    return dut

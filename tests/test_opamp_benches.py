@@ -1,11 +1,9 @@
 import re
-import shutil
-import subprocess
 import tomllib
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, deck_with_stand_ins, netlist_with_patch
 from havic.compiler import block, core
 from havic.errors import HavicError
 from havic.sizing import ngspice
@@ -23,19 +21,8 @@ PORTS = "VDD VSS INP INN OUT"
 
 # STARTUP BENCH ON WRITTEN WAVEFORMS
 
-def deck_with_stand_ins(path):
-    """A copy of the startup bench whose three instances name stand-ins."""
-    lines = STARTUP.read_text().splitlines(keepends=True)
-    copy = []
-    for line in lines:
-        words = line.split()
-        if words and words[0] in STAND_INS:
-            assert words[-1] == "miller_opamp", line
-            line = line.replace(" miller_opamp\n", f" {STAND_INS[words[0]]}\n")
-        copy.append(line)
-    assert sum(old != new for old, new in zip(lines, copy)) == len(STAND_INS)
-    path.write_text("".join(copy))
-    return path
+def stand_in_deck(path):
+    return deck_with_stand_ins(STARTUP, "miller_opamp", STAND_INS, path)
 
 
 def pwl(points, unit=""):
@@ -77,7 +64,7 @@ def stand_ins(case, path):
 
 @pytest.mark.parametrize("case", WAVEFORMS["case"], ids=[case["name"] for case in WAVEFORMS["case"]])
 def test_startup_figures_match_the_hand_figures(case, tt, tmp_path):
-    deck = deck_with_stand_ins(tmp_path / STARTUP.name)
+    deck = stand_in_deck(tmp_path / STARTUP.name)
     dut = stand_ins(case, tmp_path / "stand_ins.spice")
     found = ngspice.run(deck, dut, tt, tmp_path / "run", expect=LIVE_FIGURES)
     absent = case.get("absent", [])
@@ -95,7 +82,7 @@ def test_startup_figures_match_the_hand_figures(case, tt, tmp_path):
 @pytest.mark.parametrize("case", WAVEFORMS["broken"],
                          ids=[case["name"] for case in WAVEFORMS["broken"]])
 def test_broken_stand_in_stops_the_run(case, tt, tmp_path):
-    deck = deck_with_stand_ins(tmp_path / STARTUP.name)
+    deck = stand_in_deck(tmp_path / STARTUP.name)
     dut = stand_ins(case, tmp_path / "stand_ins.spice")
     with pytest.raises(HavicError, match=case["message"]):
         ngspice.run(deck, dut, tt, tmp_path / "run")
@@ -159,10 +146,7 @@ def test_cell_starts_within_10_us(cell_startup):
 def test_cell_without_its_start_up_branch_does_not_start_cold(tmp_path):
     # The netlist of the block file with sign-off's fault startup_removed
     # applied, released at the corner where the dead state holds (DR-9)
-    shutil.copytree(ROOT / "designs", tmp_path / "designs")
-    subprocess.run(["git", "apply", str(FAULT)], cwd=tmp_path, check=True)
-    dut = tmp_path / "miller_opamp.spice"
-    dut.write_text(block.write(core.load(tmp_path / "designs" / "miller_opamp.toml")))
+    dut = netlist_with_patch(FAULT, "miller_opamp.toml", core.load, block.write, tmp_path)
     assert "XSTART" not in dut.read_text() and "XPULL" not in dut.read_text()
     found = ngspice.run(STARTUP, dut, ngspice.corner("ss_wcs"), tmp_path / "run", temp=-40,
                         expect=LIVE_FIGURES)

@@ -117,8 +117,7 @@ def parse_sized(data, path):
 
 
 def mos_cell(cell, source, kit, labels, devices):
-    entries = [devices[label] for label in labels]
-    first = entries[0]
+    first = devices[labels[0]]
     table = {
         "kit": kit,
         "primitive": "mos_array",

@@ -1,19 +1,13 @@
 import math
 
+from havic.compiler import core, design
 from havic.errors import HavicError
 
-# Drain, gate, source and bulk of each device of the core, and the bias diode
-NETS = {
-    "MB": ("VBN", "VBN", "VSS", "VSS"),
-    "M1": ("MIRROR", "INN", "TAIL", "VSS"),
-    "M2": ("X", "INP", "TAIL", "VSS"),
-    "M3": ("MIRROR", "MIRROR", "VDD", "VDD"),
-    "M4": ("X", "MIRROR", "VDD", "VDD"),
-    "M5": ("TAIL", "VBN", "VSS", "VSS"),
-    "M6": ("OUT", "X", "VDD", "VDD"),
-    "M7": ("OC", "VBN", "VSS", "VSS"),
-    "M7C": ("OUT", "VBC", "OC", "VSS"),
-}
+# Drain, gate, source and bulk of the bias diode and of each device of the
+# core, on the nets that the compiler gives the core
+NETS = {"MB": ("VBN", "VBN", "VSS", "VSS")} | {
+    name: (*terminals, design.MOS_DEVICES[core.DEVICE[name]]["rail"])
+    for name, terminals in core.TERMINALS.items()}
 
 
 def resistor_names(design):
