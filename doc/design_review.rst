@@ -283,11 +283,11 @@ covered after extraction.
      - The slew rates are compared on a step large enough that both edges
        slew, at half the design's Cc, and the planted swap must fail.
      - ``make crosscheck`` compares the rising and falling slew rates of a
-       250 mV step at half Cc, 28.6 and 21.4 V/us in the engine against 27.3
-       and 19.8 V/us simulated on the committed design.
+       250 mV step at half Cc, 6 units, 32.2 and 21.4 V/us in the engine
+       against 29.9 and 20.8 V/us simulated on the committed design.
        tests/test_crosscheck.py applies the swap to a copy of the model, and
-       the comparison fails on the falling row by 44.2 %. The rising row
-       moves by only 21.5 %, inside its 30 %, because the two rates lie 1.34
+       the comparison fails on the falling row by 54.7 %. The rising row
+       moves by only 28.4 %, inside its 30 %, because the two rates lie 1.50
        times apart, which ``havic:miss:swap_rising_edge`` lists.
    * - DR-13
      - A 0.3u / 3u diode fed 2.49 uA gives a VBC that rises to 0.73 to
