@@ -1,7 +1,8 @@
 import argparse
 
+from havic.blocks import block, core
 from havic.checks import check_layout
-from havic.compiler import block, build, core
+from havic.compiler import build
 from havic.rules import measure
 from havic.sizing import crosscheck, engine, scales, tables, window
 

@@ -5,7 +5,7 @@ import tomllib
 import pytest
 
 from conftest import ROOT, run_havic
-from havic.compiler import block, core
+from havic.blocks import block, core
 from havic.compiler import pattern as patterns
 from havic.errors import HavicError
 

@@ -4,7 +4,7 @@ import tomllib
 import pytest
 
 from conftest import CASES, ROOT, deck_with_stand_ins, netlist_with_patch
-from havic.compiler import block, core
+from havic.blocks import block, core
 from havic.errors import HavicError
 from havic.sizing import ngspice
 

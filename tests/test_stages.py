@@ -3,7 +3,7 @@ import ast
 from conftest import ROOT
 
 # Flow order of the stages, shared modules first
-STAGES = ["havic.errors", "havic.paths", "havic.compiler", "havic.checks", "havic.rules",
+STAGES = ["havic.errors", "havic.paths", "havic.compiler", "havic.blocks", "havic.checks", "havic.rules",
           "havic.sizing", "havic.cli", "havic.__main__"]
 
 

@@ -1,6 +1,7 @@
 import math
 
-from havic.compiler import core, design
+from havic.blocks import core
+from havic.compiler import design
 from havic.errors import HavicError
 
 # Drain, gate, source and bulk of the bias diode and of each device of the

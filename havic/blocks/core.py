@@ -1,7 +1,8 @@
 import math
 from pathlib import Path
 
-from havic.compiler import block, design
+from havic.blocks import block
+from havic.compiler import design
 from havic.compiler import pattern as patterns
 from havic.errors import HavicError
 

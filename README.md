@@ -108,7 +108,8 @@ tests/test_stages.py holds it to that.
 
 | Path | Stage |
 |---|---|
-| havic/compiler/ | tile patterns, design and block files, netlister, tilers, guard rings, `havic build`, `havic netlist` and the script that klayout runs |
+| havic/compiler/ | tile patterns, design files, netlister, tilers, guard rings, `havic build` and the script that klayout runs |
+| havic/blocks/ | block files, the block netlister, the op-amp core's description and `havic netlist` |
 | havic/checks/ | the kit extraction, the centroid and guard-ring checks and `havic check-layout` |
 | havic/rules/ | the LU.b and wide-metal measurements and `havic rules` |
 | havic/sizing/ | the device tables, the small-signal model, the sizing engine, the ngspice runner and the comparison with simulation |
