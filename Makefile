@@ -5,11 +5,13 @@ HAVIC := $(VENV)/bin/python -m havic
 # block with its core's arrays. Its layout comes with the block's.
 SIZED := designs/miller_opamp.toml
 BLOCKS := designs/beta_ref.toml $(SIZED)
+# Blocks whose files carry a floorplan, which the composer lays out
+LAID_BLOCKS := designs/beta_ref.toml
 DESIGNS := $(filter-out $(BLOCKS),$(wildcard designs/*.toml))
 CELLS := $(notdir $(DESIGNS:.toml=))
 BLOCK_CELLS := $(notdir $(BLOCKS:.toml=))
 
-.PHONY: all layouts netlists block-netlists check-layout rules tables size window scales crosscheck crosscheck-corners least-cc signoff test clean
+.PHONY: all layouts block-layouts netlists block-netlists check-layout rules tables size window scales crosscheck crosscheck-corners least-cc signoff test clean
 
 all: layouts
 
@@ -22,7 +24,12 @@ $(VENV)/installed: pyproject.toml
 # LAYOUTS AND NETLISTS
 layouts: $(VENV)/installed
 	$(HAVIC) build $(DESIGNS) --out build
+	$(HAVIC) compose $(LAID_BLOCKS) --build build
 	$(HAVIC) netlist $(BLOCKS) --out build/netlist
+
+# Blocks alone, from arrays already built, for a fault that patches a block file
+block-layouts: $(VENV)/installed
+	$(HAVIC) compose $(LAID_BLOCKS) --build build
 
 # Rewrite the committed schematics from the design and block files
 netlists: layouts

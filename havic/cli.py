@@ -1,6 +1,6 @@
 import argparse
 
-from havic.blocks import block, core
+from havic.blocks import block, composer, core
 from havic.checks import check_layout
 from havic.compiler import build
 from havic.rules import measure
@@ -17,6 +17,10 @@ def main(argv=None):
         "netlist", help="write the netlist of each block file, its primitives included")
     write.add_argument("blocks", nargs="+")
     write.add_argument("--out", default="build/netlist")
+    compose = commands.add_parser(
+        "compose", help="place each block's built arrays and join them into the block's GDS")
+    compose.add_argument("blocks", nargs="+")
+    compose.add_argument("--build", default="build")
     check = commands.add_parser(
         "check-layout", help="centroid and guard-ring checks on the built layouts")
     check.add_argument("designs", nargs="+")
@@ -60,6 +64,8 @@ def main(argv=None):
         return window.run(args.design, args.tables, args.targets)
     if args.command == "scales":
         return scales.run(args.out, args.jobs)
+    if args.command == "compose":
+        return composer.run(args.blocks, args.build, core.load)
     if args.command == "netlist":
         return block.run(args.blocks, args.out, core.load)
     if args.command == "size":

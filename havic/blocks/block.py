@@ -12,6 +12,8 @@ class Instance:
     name: str
     cell: design.Array
     nets: dict
+    place: object = None
+    orientation: object = None
 
     def connections(self):
         """Block nets in the primitive's port order."""
@@ -25,6 +27,7 @@ class Block:
     kit: str
     ports: list
     instances: list
+    layout: object = None
 
     @property
     def cell(self):
@@ -66,7 +69,7 @@ def plain_name(name, what):
 
 
 def parse_block(data, path):
-    design.check_keys(data, ("kit", "block", "ports", "instances"))
+    design.check_keys(data, ("kit", "block", "ports", "instances"), ("layout",))
     kit = data["kit"]
     if not isinstance(kit, str):
         raise HavicError(f"kit {kit!r} is not a kit name")
@@ -91,7 +94,7 @@ def parse_block(data, path):
 
     check_nets(ports, instances)
     return Block(block=name, source=path.as_posix(), kit=kit, ports=list(ports),
-                 instances=instances)
+                 instances=instances, layout=data.get("layout"))
 
 
 def parse_instance(name, entry, kit, folder):
@@ -102,7 +105,7 @@ def parse_instance(name, entry, kit, folder):
     if not isinstance(entry, dict):
         raise HavicError(f"instance {name} is not a table")
     try:
-        design.check_keys(entry, ("cell", "nets"))
+        design.check_keys(entry, ("cell", "nets"), ("place", "orientation"))
     except HavicError as error:
         raise HavicError(f"instance {name}: {error}") from None
 
@@ -130,7 +133,8 @@ def parse_instance(name, entry, kit, folder):
     for port in ports:
         if port not in nets:
             raise HavicError(f"instance {name}: port {port} of {cell_name} is not mapped")
-    return Instance(name=name, cell=cell, nets=dict(nets))
+    return Instance(name=name, cell=cell, nets=dict(nets), place=entry.get("place"),
+                    orientation=entry.get("orientation"))
 
 
 def inner_node(cell, port):

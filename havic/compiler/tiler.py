@@ -22,6 +22,8 @@ LAYERS = {
     "metal3_text": (30, 25),
     "via3": (49, 0),
     "metal4": (50, 0),
+    "metal4_pin": (50, 2),
+    "metal4_text": (50, 25),
     "via4": (66, 0),
     "metal5": (67, 0),
     "metal5_pin": (67, 2),
