@@ -9,7 +9,10 @@ device sizes, and is compared with ngspice. Block files join the cells into
 one netlist, as for the beta-multiplier reference, and the netlister reads the
 sizing engine's file as the op-amp block miller_opamp, which meets every
 binding row of the specification on its schematic at every corner and over
-mismatch (design note Miller op-amp). Neither block is laid out yet.
+mismatch (design note Miller op-amp). The layout composer places a block's
+built arrays from a floorplan in its block file and joins them, and beta_ref
+is laid out whole and signed off after extraction. The op-amp is not laid out
+yet.
 
 ## What is built
 
@@ -31,6 +34,7 @@ mismatch (design note Miller op-amp). Neither block is laid out yet.
 | bias scales | the TAIL copy's and the cascoded copy's currents from the bias bench at every corner and temperature, as M5's and M7's scales against tt, 27 C, written to havic/sizing/bias_scales.toml, `make scales` |
 | beta_ref | the beta-multiplier reference with its start-up branch, the op-amp's NMOS bias diode and the cascode bias VBC from a replica of M7C, a block of seven arrays, met on its schematic at every corner and temperature (design note Bias reference) |
 | miller_opamp | the op-amp as a block, its core's eight arrays built from designs/miller_opamp.toml with beta_ref beside them, as a netlist without layout, `make block-netlists`, met on its schematic at every corner and over mismatch (design note Miller op-amp) |
+| layout composer | a block's arrays placed as instances from the floorplan in its block file, supply straps in every channel and along the outline, each net's trunks joined on Metal4, pins and net labels, `havic compose` |
 | faults | centroid_broken, guard_ring_deleted, startup_removed and cc_half, planted by sign-off |
 | benches | loop, step, supply, startup and operating-point testbenches of the op-amp, bias and start-up testbenches of the reference, and the ngspice runner that runs them at a corner, tested on written waveforms and stand-ins |
 | cells | thirty-three in signoff/opamp.toml, the fourteen MOS arrays (two sizes of each kind and a sweep of unit sizes), two diff pairs, four current mirrors, three cmim arrays, three rppd arrays and the seven arrays of the reference beta_ref |
@@ -48,7 +52,10 @@ We need these on PATH, with the kit ihp-sg13g2 under `$PDK_ROOT`:
 - `signoff`, the machine's sign-off command, which runs the kit's DRC, Magic
   and netgen LVS, extraction and the benches. Only a run whose last line is
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-  failed is listed in signoff/pending.
+  failed is listed in signoff/pending. Its LVS, Magic's extraction matched by
+  netgen, is the one that signs a layout off. The kit's KLayout LVS script
+  runs only as the extraction that our own layout checks read, and its own
+  comparison is not read.
 - KLayout, which runs the tiler as `klayout -zz -r`.
 - Python 3.11 or later and GNU make.
 
@@ -211,8 +218,8 @@ shorted, and the ptap ring. `b` may be VSS itself, as for the reference's Rs.
 
 ### Block files
 
-A block file in designs/ joins cells into one block, so far as a netlist
-alone. Each instance names a cell, whose design file sits beside the block
+A block file in designs/ joins cells into one block, as a netlist and, with
+a floorplan, as a layout (Layout of a block). Each instance names a cell, whose design file sits beside the block
 file, and maps every port of the cell to a net of the block.
 
 ```toml
@@ -353,6 +360,56 @@ these commands.
 | overshoot_cc, overshoot_half_cc | 10 mV follower step at tt | 30 %, at least 0.5 points |
 | rising_slew_half_cc, falling_slew_half_cc | 250 mV follower step at Cc/2, at tt | 30 % each |
 | saturation_m5, saturation_m7, saturation_m7c | every unit's vds over vdss at both levels of the 250 mV step, at every point | 0 V |
+
+## Layout of a block
+
+`havic compose BLOCK.toml --build build` writes build/gds/BLOCK.gds from the
+arrays that `havic build` wrote into build/gds, and `make layouts` runs it on
+every block whose file has a floorplan (LAID_BLOCKS in the Makefile). Each
+array is a cell of its own, placed as an instance, and its unit cells are
+renamed after it, because every array names its PCell's cell alike. The
+composer draws only what joins the arrays.
+
+The floorplan lives in the block file. Each instance gives `place`, the lower
+left corner of its outline in um, and `orientation`, one of R0, R180, MX and
+MY. The `[layout]` table declares where each row of arrays starts, and the
+channel of every signal port's pin. Channel 0 lies below row 0, channel k
+between rows k - 1 and k, and the last one above the top row. Rows stay
+numbered when an instance is left out, as under the startup_removed fault.
+
+```toml
+[layout]
+rows = [0, 19.5, 44, 67]
+pins = {VBN = 2, VBC = 2, TAIL = 2, SINK = 2}
+joins = {RS = 3}          # optional, forces a net's channel
+```
+
+| Layer | Use |
+|---|---|
+| Metal1 | a 1 um tab from each ring to its rail's strap in the channel below and above the array |
+| Metal2 | a VSS and a VDD strap, 1 um wide, in every channel, from side to side |
+| Metal3 | the VSS side strap left of the arrays and the VDD side strap right of them, with the supply pins, and the risers that carry each trunk into its channel |
+| Metal4 | one track a net in each channel it uses, with the net's label, and a pin shape for a port |
+| Metal5 | a bridge between a net's tracks in two channels, over the arrays |
+
+A terminal joins in the channel above its row, the top row's in the channel
+below, so that a net in two neighbouring rows meets in the channel between
+them. A net in rows further apart gets a track in each channel and a Metal5
+bridge. A resistor head gets a via stack up to Metal3. A trunk on VSS or VDD
+lands on its strap with a via. Every net that the composer joins is labelled
+in the top cell, which names it in sign-off's extraction and lets a bench
+set or probe it after extraction, without making it a port. Inner nets of an
+array that reach no other instance, such as P1 to P3 of the pull-up chain,
+are left alone.
+
+The composer refuses a plan, naming the instances or the net, when two
+outlines overlap or lie closer than 0.62 um (NW.b, the widest space the
+arrays' outer layers need), an array brings no labelled terminal for a port
+that must be joined, a forced channel does not border a terminal's row, a
+signal port has no pin channel, a channel between two rows is too low for
+its straps and tracks, a place or orientation is missing or garbled, or two
+of its own shapes of different nets touch or come closer than the kit's
+space (the wide space beside wide lines).
 
 ## Layout of a MOS array
 
