@@ -11,7 +11,7 @@ DESIGNS := $(filter-out $(BLOCKS),$(wildcard designs/*.toml))
 CELLS := $(notdir $(DESIGNS:.toml=))
 BLOCK_CELLS := $(notdir $(BLOCKS:.toml=))
 
-.PHONY: all layouts block-layouts netlists block-netlists check-layout rules tables size window scales crosscheck crosscheck-corners least-cc signoff test clean
+.PHONY: all layouts block-layouts pictures netlists block-netlists check-layout rules tables size window scales crosscheck crosscheck-corners least-cc signoff test clean
 
 all: layouts
 
@@ -38,6 +38,10 @@ netlists: layouts
 # Block netlists alone, without klayout
 block-netlists: $(VENV)/installed
 	$(HAVIC) netlist $(BLOCKS) --out netlists
+
+# Pictures of the laid-out blocks for the design notes, drawn by KLayout
+pictures: layouts
+	$(foreach cell,$(notdir $(LAID_BLOCKS:.toml=)),$(HAVIC) picture $(cell) --out doc/$(cell)_layout.png;)
 
 # OWN LAYOUT CHECKS
 check-layout: layouts

@@ -1,6 +1,6 @@
 import argparse
 
-from havic.blocks import block, composer, core
+from havic.blocks import block, composer, core, picture
 from havic.checks import check_layout
 from havic.compiler import build
 from havic.rules import measure
@@ -21,6 +21,10 @@ def main(argv=None):
         "compose", help="place each block's built arrays and join them into the block's GDS")
     compose.add_argument("blocks", nargs="+")
     compose.add_argument("--build", default="build")
+    draw = commands.add_parser("picture", help="draw a built cell's layout into a PNG")
+    draw.add_argument("cell")
+    draw.add_argument("--gds", help="default build/gds/CELL.gds")
+    draw.add_argument("--out", required=True)
     check = commands.add_parser(
         "check-layout", help="centroid and guard-ring checks on the built layouts")
     check.add_argument("designs", nargs="+")
@@ -66,6 +70,8 @@ def main(argv=None):
         return scales.run(args.out, args.jobs)
     if args.command == "compose":
         return composer.run(args.blocks, args.build, core.load)
+    if args.command == "picture":
+        return picture.run(args.gds or f"build/gds/{args.cell}.gds", args.cell, args.out)
     if args.command == "netlist":
         return block.run(args.blocks, args.out, core.load)
     if args.command == "size":
