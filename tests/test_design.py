@@ -170,3 +170,52 @@ def test_bad_current_mirror_is_refused(cases, change, message):
 ])
 def test_matched_arrays(cases, name, change, matched):
     assert load_case(cases, name, change).matched is matched
+
+
+# DUMMY OPTIONS
+
+def ends_instead_of_ring(rows):
+    def change(data):
+        del data["pattern"]["dummy_ring"]
+        data["pattern"].update(dummy_ends=1, rows=rows)
+    return change
+
+
+@pytest.mark.parametrize("rows", [1, 3])
+def test_dummy_ends_take_no_dummy_rows(cases, rows):
+    cell = load_case(cases, "small_nmos.toml", ends_instead_of_ring(rows))
+    assert cell.pattern.text() == "DABD\n" * rows
+    assert not cell.matched
+
+
+def test_current_mirror_takes_dummy_ends(cases):
+    cell = load_case(cases, "current_mirror.toml", ends_instead_of_ring(1))
+    assert cell.pattern.text() == "DBABD\n"
+    assert cell.matched
+
+
+def test_diff_pair_with_dummy_ends_is_refused(cases):
+    def change(data):
+        del data["pattern"]["dummy_ring"]
+        data["pattern"]["dummy_ends"] = 1
+    with pytest.raises(HavicError, match="dummy on every edge unit"):
+        load_case(cases, "diff_pair.toml", change)
+
+
+@pytest.mark.parametrize("option, message", [
+    ({"dummy_ends": 1}, "dummy_ring or dummy_ends, not both"),
+    ({"dummy_ring": "one"}, "dummy_ring 'one' is not a whole number of dummies"),
+])
+def test_bad_dummy_options_are_refused(cases, option, message):
+    with pytest.raises(HavicError, match=message):
+        load_case(cases, "small_nmos.toml", lambda data: data["pattern"].update(option))
+
+
+@pytest.mark.parametrize("value", ['"1"', "0.5", "false", "-1"])
+def test_garbled_dummy_ends_is_refused_with_the_file_name(cases, tmp_path, value):
+    text = (cases / "small_nmos.toml").read_text()
+    text = text.replace("dummy_ring = 1", f"dummy_ends = {value}")
+    path = tmp_path / "garbled.toml"
+    path.write_text(text)
+    with pytest.raises(HavicError, match=r"garbled.toml: dummy_ends .* is not a whole number"):
+        design.load(path)

@@ -27,6 +27,17 @@ def test_dummy_ring_surrounds_pattern():
     assert grid.count("D") == 10
 
 
+def test_dummy_ends_on_one_row():
+    grid = pattern.dummy_ends(pattern.interdigitated(["A", "B"], 1))
+    assert grid.text() == "DABD\n"
+
+
+def test_dummy_ends_add_no_dummy_rows():
+    grid = pattern.dummy_ends(pattern.interdigitated(["A", "B"], 2, rows=3))
+    assert grid.text() == "DABABD\n" * 3
+    assert grid.count("D") == 6
+
+
 def test_centroids_of_common_centroid_coincide():
     grid = pattern.dummy_ring(pattern.common_centroid(["A", "B"], 2))
     assert grid.centroid("A") == grid.centroid("B") == (Fraction(3, 2), Fraction(5, 2))
@@ -61,6 +72,17 @@ def test_centroids_of_mirror_coincide(devices, units, rows):
     assert [grid.count(label) for label in devices] == units
 
 
+@pytest.mark.parametrize("devices, units, rows", [
+    (["A", "B", "C", "E"], [2, 2, 4, 2], 1),
+    (["A", "B", "C"], [6, 4, 4], 1),
+    (["A", "B"], [2, 4], 2),
+])
+def test_centroids_of_mirror_with_dummy_ends_coincide(devices, units, rows):
+    grid = pattern.dummy_ends(pattern.mirror(devices, units, rows))
+    assert len({grid.centroid(label) for label in devices}) == 1
+    assert all(row[0] == row[-1] == "D" for row in grid.rows)
+
+
 def test_centre_square():
     grid = pattern.centre(["A", "B"], 3)
     assert grid.text() == "BBB\nBAB\nBBB\n"
@@ -83,6 +105,31 @@ def test_generate_from_design_table():
     grid = pattern.generate({"generator": "common_centroid", "devices": ["A", "B"],
                              "units": 2, "dummy_ring": 1})
     assert grid.size == (4, 6)
+
+
+def test_generate_with_dummy_ends():
+    grid = pattern.generate({"generator": "interdigitated", "devices": ["A", "B"],
+                             "units": 1, "rows": 2, "dummy_ends": 1})
+    assert grid.text() == "DABD\nDABD\n"
+
+
+@pytest.mark.parametrize("options", [
+    {"dummy_ring": 1, "dummy_ends": 1},
+    {"dummy_ends": 1, "dummy_ring": 1},
+    {"dummy_ring": 0, "dummy_ends": 1},
+])
+def test_both_dummy_options_are_refused(options):
+    spec = {"generator": "interdigitated", "devices": ["A"], "units": 2, **options}
+    with pytest.raises(HavicError, match="dummy_ring or dummy_ends, not both"):
+        pattern.generate(spec)
+
+
+@pytest.mark.parametrize("key", ["dummy_ends", "dummy_ring"])
+@pytest.mark.parametrize("value", ["1", "yes", 1.0, 1.5, -1, True, [1]])
+def test_garbled_dummy_option_is_refused(key, value):
+    spec = {"generator": "interdigitated", "devices": ["A"], "units": 2, key: value}
+    with pytest.raises(HavicError, match=f"{key} .* is not a whole number of dummies"):
+        pattern.generate(spec)
 
 
 @pytest.mark.parametrize("text, message", [

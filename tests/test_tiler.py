@@ -9,6 +9,8 @@ from havic.compiler.build import ECHOED_LINES, tiler_error
 
 TOP_ONLY = {"activ": (1, 0), "nwell": (31, 0), "psd": (14, 0)}
 TEXT_LAYERS = [(8, 25), (30, 25)]
+# ends_rows and ends_mirror have a dummy at each end of every row and no dummy rows
+CELLS = ["small_nmos", "small_pmos", "current_mirror", "ends_rows", "ends_mirror"]
 
 
 @pytest.fixture(scope="module")
@@ -18,8 +20,7 @@ def built(tmp_path_factory):
         pytest.fail("PDK_ROOT is not set; the tiler tests need the kit")
     out = tmp_path_factory.mktemp("build")
     from conftest import CASES
-    result = run_havic("build", CASES / "small_nmos.toml", CASES / "small_pmos.toml",
-                       CASES / "current_mirror.toml", "--out", out)
+    result = run_havic("build", *[CASES / f"{cell}.toml" for cell in CELLS], "--out", out)
     assert result.returncode == 0, result.stderr
     return out
 
@@ -36,7 +37,7 @@ def top_region(layout, cell, layer):
     return region.merged()
 
 
-@pytest.mark.parametrize("cell", ["small_nmos", "small_pmos", "current_mirror"])
+@pytest.mark.parametrize("cell", CELLS)
 def test_every_unit_is_placed_once(built, cases, cell):
     layout, top = read(built, cell)
     units = design.load(cases / f"{cell}.toml").pattern.units()
@@ -47,7 +48,7 @@ def test_every_unit_is_placed_once(built, cases, cell):
     assert len({x for x, _ in places}) * len({y for _, y in places}) == len(units)
 
 
-@pytest.mark.parametrize("cell", ["small_nmos", "small_pmos", "current_mirror"])
+@pytest.mark.parametrize("cell", CELLS)
 def test_ring_is_closed_around_every_unit(built, cell):
     layout, top = read(built, cell)
     ring = top_region(layout, top, TOP_ONLY["activ"])
@@ -70,7 +71,7 @@ def test_nmos_ring_is_p_plus_and_pmos_sits_in_one_well(built):
     assert (ring & top_region(layout, top, TOP_ONLY["psd"])).is_empty()
 
 
-@pytest.mark.parametrize("cell", ["small_nmos", "small_pmos", "current_mirror"])
+@pytest.mark.parametrize("cell", CELLS)
 def test_every_port_is_labelled_once(built, cases, cell):
     layout, top = read(built, cell)
     labels = []

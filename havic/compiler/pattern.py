@@ -182,6 +182,14 @@ def dummy_ring(pattern, width=1):
                    + [list(edge) for _ in range(width)])
 
 
+def dummy_ends(pattern, width=1):
+    """Put `width` dummies at each end of every row, with no dummy rows."""
+    return Pattern([[DUMMY] * width + row + [DUMMY] * width for row in pattern.rows])
+
+
+# Options of a design file's [pattern] table that add dummies
+DUMMY_OPTIONS = {"dummy_ring": dummy_ring, "dummy_ends": dummy_ends}
+
 GENERATORS = {
     "interdigitated": interdigitated,
     "common_centroid": common_centroid,
@@ -194,13 +202,19 @@ def generate(spec):
     """Build a pattern from a design file's [pattern] table."""
     spec = dict(spec)
     name = spec.pop("generator", None)
-    ring = spec.pop("dummy_ring", 0)
+    options = {key: spec.pop(key) for key in DUMMY_OPTIONS if key in spec}
+    if len(options) > 1:
+        raise HavicError("a pattern takes dummy_ring or dummy_ends, not both")
+    for key, width in options.items():
+        if not isinstance(width, int) or isinstance(width, bool) or width < 0:
+            raise HavicError(f"{key} {width!r} is not a whole number of dummies")
     if name not in GENERATORS:
         raise HavicError(f"unknown pattern generator {name!r}")
     try:
         pattern = GENERATORS[name](**spec)
     except TypeError as error:
         raise HavicError(f"pattern generator {name}: {error}") from None
-    if ring:
-        pattern = dummy_ring(pattern, int(ring))
+    for key, width in options.items():
+        if width:
+            pattern = DUMMY_OPTIONS[key](pattern, width)
     return pattern

@@ -115,3 +115,49 @@ name = "ring_contacts_removed"
 design = "check_pair.toml"
 drop_ring_contacts = true
 fails = "ptap ring at (-1.005, -1.675) um is split over nets $1, VSS"
+
+# ends_rows reads D A B A B D in both rows and ends_mirror D B B A A B B D in
+# its one row, each with a dummy at both ends and no dummy rows
+[[case]]
+name = "ends_rows_clean"
+design = "ends_rows.toml"
+
+[[case]]
+name = "ends_rows_top_end_dummy_deleted"
+design = "ends_rows.toml"
+delete = [1, 5]
+fails = "ends in an active gate"
+
+[[case]]
+name = "ends_mirror_clean"
+design = "ends_mirror.toml"
+spread_nm = 0
+
+# One A unit of two moved 2 nm puts the A centroid 1 nm off
+[[case]]
+name = "ends_mirror_one_dbu_apart"
+design = "ends_mirror.toml"
+move = {unit = [0, 3], by = [2, 0]}
+spread_nm = 1
+
+[[case]]
+name = "ends_mirror_a_past_one_dbu"
+design = "ends_mirror.toml"
+move = {unit = [0, 3], by = [3, 0]}
+spread_nm = 1.5
+fails = "centroid: devices A and B have centroids 1.5 nm apart"
+
+# 5 nm over four B units is 1.25 nm
+[[case]]
+name = "ends_mirror_b_past_one_dbu"
+design = "ends_mirror.toml"
+move = {unit = [0, 6], by = [-5, 0]}
+spread_nm = 1.25
+fails = "centroid: devices A and B have centroids 1.2 nm apart"
+
+# The ring's bottom side runs right under the only row of units
+[[case]]
+name = "ends_mirror_ntap_ring_gap"
+design = "ends_mirror.toml"
+cut_ring = 5
+fails = "guard ring: 8 of 8 sg13_lv_pmos gates lie inside no closed ntap ring in their n-well"
