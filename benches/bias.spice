@@ -42,7 +42,7 @@ let vbc_mv = v(vbc)*1000
 let idd_ua = -i(vdd)*1e6
 * The device names hold on the schematic only, since extraction renumbers
 * devices
-let istart_ua = (abs(@n.xdut.xpull.xa_r1c1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xstart.xa_r1c1.nsg13_lv_nmos[ids]))*1e6
+let istart_ua = (abs(@n.xdut.xpull.xa_r0c1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xstart.xa_r0c1.nsg13_lv_nmos[ids]))*1e6
 * Unit device of the core, whose branch the PMOS mirror copies
 let icore_ua = abs(@n.xdut.xpair.xa_r2c2.nsg13_lv_nmos[ids])*1e6
 

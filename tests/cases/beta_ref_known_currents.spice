@@ -4,11 +4,11 @@
 * istart_ua = 0.1 + 0.05 = 0.15, icore_ua = 2.5 and
 * idd_ua = 7 + 0.1 + 0.05 + 2.5 = 9.65
 .subckt known_pull KICK VSS VDD
-XA_R1C1 KICK VSS VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XA_R0C1 KICK VSS VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 IPULL KICK VSS 0.1u
 .ends
 .subckt known_start VBP VSS VDD
-XA_R1C1 VBP VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XA_R0C1 VBP VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 ISTART VDD VBP 0.05u
 .ends
 .subckt known_pair VG VSS VDD

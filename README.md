@@ -15,7 +15,7 @@ mismatch (design note Miller op-amp). Neither block is laid out yet.
 
 | Part | State |
 |---|---|
-| tile patterns | interdigitated rows, common-centroid grids (ABBA over BAAB), mirror rows with the reference in the centre, a square with one device in the centre, dummy rings, centroids |
+| tile patterns | interdigitated rows, common-centroid grids (ABBA over BAAB), mirror rows with the reference in the centre, a square with one device in the centre, dummy rings, a dummy at each end of every row, centroids |
 | netlister | one kit-device line per unit, dummies tied to their rail, a block's netlist from its block file, and the op-amp's from the sizing engine's file |
 | tiler | SG13_dev nmos and pmos PCells, gate contacts, Metal1 stubs, Metal2 row tracks, Metal3 trunks, pin labels |
 | guard rings | closed ptap ring on VSS around NMOS arrays, n-well with a closed ntap ring on VDD around PMOS arrays |
@@ -176,6 +176,21 @@ could not be symmetric otherwise.
 The centre generator puts the first device in the centre unit of a square
 and the second in every other unit, as for the reference's unit device and
 its K = 8 partner in beta_ref_pair.
+
+Two options of the pattern table add dummies around what the generator
+gives, and a pattern takes one of them at most.
+
+| Option | Adds |
+|---|---|
+| dummy_ring = N | N rings of dummies around the whole grid |
+| dummy_ends = N | N dummies at each end of every row, and no dummy rows |
+
+A ring of dummies around a few units is mostly ring, so we keep it for the
+matched arrays of more than one row, such as beta_ref_pair. The single-row
+mirrors and the arrays whose devices have no matching role take
+`dummy_ends = 1`, which still gives every unit a neighbour on both sides
+in its row. A value that is not a whole number, or both options together,
+is refused.
 
 ### Passive arrays
 
@@ -444,7 +459,10 @@ tests/cases/check_layouts.toml are built by the tiler and then edited, and
 they cover a centroid one database unit off (passes) and 1.25 units off
 (fails) for each device, a unit missing from each device, a row without end
 dummies, a 5 nm gap in a ptap and in an ntap ring, and a ring whose VSS label
-is gone.
+is gone. Two of them have a dummy at each end of every row and no dummy rows,
+a two-row NMOS array and a one-row PMOS mirror, and they cover a top row
+that lost its end dummy, the mirror's centroids just inside and just past
+one database unit, and a gap in the ring right under the mirror's row.
 
 ## Rule measurements
 

@@ -19,12 +19,29 @@ its own subcircuit with one kit line a unit.
 | Instance | Cell | Primitive | Unit | Devices |
 |---|---|---|---|---|
 | XPAIR | beta_ref_pair | mos_array, centre pattern, dummy ring | nmos 4u / 2u, 2 fingers | A unit device in the centre of 3 x 3, B the K = 8 device around it |
-| XPMOS | beta_ref_pmos | current_mirror, dummy ring | pmos 2u / 2u | A diode on VBP 2 units, B to VG 2 units, C to VBN 4 units, E to VBC 2 units |
+| XPMOS | beta_ref_pmos | current_mirror, a dummy at each end | pmos 2u / 2u | A diode on VBP 2 units, B to VG 2 units, C to VBN 4 units, E to VBC 2 units |
 | XRS | beta_ref_rs | rppd_array, series | rppd 1u x 7.8u | Rs, 18 units |
-| XMIRROR | beta_ref_mirror | current_mirror, dummy ring | nmos 2u / 3u | A diode MB on VBN 6 units, two of them the replica of M7, B to TAIL 4 units, C to SINK 4 units |
-| XCASCODE | beta_ref_cascode | mos_array, dummy ring | nmos 2u / 0.75u | A the replica of M7C, a diode from VBC to VBN, 3 units |
-| XSTART | beta_ref_start | mos_array, dummy ring | nmos 2u / 3u | A with its gate on KICK pulls VBP down, B with its gate on VBN pulls KICK down |
-| XPULL | beta_ref_pull | mos_array, dummy ring | pmos 0.15u / 10u | four devices in series from VDD to KICK, gates on VSS |
+| XMIRROR | beta_ref_mirror | current_mirror, a dummy at each end | nmos 2u / 3u | A diode MB on VBN 6 units, two of them the replica of M7, B to TAIL 4 units, C to SINK 4 units |
+| XCASCODE | beta_ref_cascode | mos_array, a dummy at each end | nmos 2u / 0.75u | A the replica of M7C, a diode from VBC to VBN, 3 units |
+| XSTART | beta_ref_start | mos_array, a dummy at each end | nmos 2u / 3u | A with its gate on KICK pulls VBP down, B with its gate on VBN pulls KICK down |
+| XPULL | beta_ref_pull | mos_array, a dummy at each end | pmos 0.15u / 10u | four devices in series from VDD to KICK, gates on VSS |
+
+Only the pair keeps a ring of dummies, since it is the one matched array of
+more than one row. Every other MOS array is one row with a dummy at each
+end, which keeps a neighbour on both sides of every unit and takes 45 to
+51 % of the height that the ring took. The outlines below are the GDS
+bounding boxes from `make layouts`, guard rings included.
+
+| Cell | Outline, um | Area, um2 |
+|---|---|---|
+| beta_ref_pair | 31.86 x 30.67 | 977.1 |
+| beta_ref_pmos | 43.235 x 9.23 | 399.1 |
+| beta_ref_rs | 41.76 x 11.38 | 475.2 |
+| beta_ref_mirror | 70.06 x 8.27 | 579.4 |
+| beta_ref_start | 20.86 x 8.27 | 172.5 |
+| beta_ref_pull | 73.515 x 7.53 | 553.6 |
+| beta_ref_cascode | 13.19 x 7.75 | 102.2 |
+| all seven | | 3,259.1 |
 
 MB has the unit of the op-amp's design file at the density that the design
 file plans, 5 uA in four units (Sizing of the Miller op-amp), so M5 and M7
