@@ -33,7 +33,7 @@ mismatch (design note Miller op-amp). Neither block is laid out yet.
 | miller_opamp | the op-amp as a block, its core's eight arrays built from designs/miller_opamp.toml with beta_ref beside them, as a netlist without layout, `make block-netlists`, met on its schematic at every corner and over mismatch (design note Miller op-amp) |
 | faults | centroid_broken, guard_ring_deleted, startup_removed and cc_half, planted by sign-off |
 | benches | loop, step, supply, startup and operating-point testbenches of the op-amp, bias and start-up testbenches of the reference, and the ngspice runner that runs them at a corner, tested on written waveforms and stand-ins |
-| cells | thirty-three in signoff/opamp.toml, the fourteen MOS arrays (two sizes of each kind and a sweep of unit sizes), two diff pairs, four current mirrors, three cmim arrays, three rppd arrays and the seven arrays of the reference beta_ref |
+| cells | thirty-four in signoff/opamp.toml, the fifteen MOS arrays (two sizes of each kind, a sweep of unit sizes and two rows with a dummy at each end), two diff pairs, four current mirrors, three cmim arrays, three rppd arrays and the seven arrays of the reference beta_ref |
 
 Everything that is not built or not met yet is a row in signoff/pending, one
 row for each item. The stretch rows of the specification gate nothing, so
