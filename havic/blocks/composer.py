@@ -17,15 +17,15 @@ ORIENTATIONS = {"R0": (0, False), "R180": (2, False), "MX": (0, True), "MY": (2,
 # NW.b is the largest space that the arrays' outer layers (NWell, pSD,
 # ptap and ntap Activ, ring Metal1) need between two outlines
 OUTLINE_SPACE = 620
-STRAP = 1000           # supply strap width, Metal2 in a channel, Metal3 at a side
-STRAP_GAP = 600
-CLEARANCE = 600        # outline to the first strap or track of a channel
+STRAP = 800            # supply strap width, Metal2 in a channel, Metal3 at a side
+STRAP_GAP = 400
+CLEARANCE = 500        # outline to the first strap or track of a channel
 SIDE_CLEARANCE = 1000  # outline to a side strap
 TAB = 1000             # Metal1 from a ring to its strap
 TAB_STEP = 500
 RING_BAND = 400        # a tab's overlap of its ring, the ring's width
 CORNER = 1000          # tabs stay this far from a ring's corners
-VIA_OFFSET = 250       # 2 x 2 vias in a tab's landing or a side strap's
+VIA_OFFSET = 210       # 2 x 2 vias in a tab's landing or a side strap's
 MIN_TRACK = 800
 HEAD_PAD = 500         # Metal2 pad long enough for M2.d
 SPACE = {"metal1": 180, "metal2": 210, "metal3": 210, "metal4": 210, "metal5": 210}
