@@ -9,7 +9,7 @@ DESIGNS := $(filter-out $(BLOCKS),$(wildcard designs/*.toml))
 CELLS := $(notdir $(DESIGNS:.toml=))
 BLOCK_CELLS := $(notdir $(BLOCKS:.toml=))
 
-.PHONY: all layouts netlists block-netlists check-layout rules tables size window scales crosscheck crosscheck-corners least-cc signoff test clean
+.PHONY: all layouts netlists block-netlists check-layout rules antenna tables size window scales crosscheck crosscheck-corners least-cc signoff test clean
 
 all: layouts
 
@@ -39,6 +39,11 @@ check-layout: layouts
 # OWN RULE MEASUREMENTS
 rules: layouts
 	$(HAVIC) rules $(DESIGNS) --build build
+
+# The kit's antenna deck, which sign-off does not run, on every cell that
+# the sign-off configuration lists with a layout
+antenna: layouts
+	$(HAVIC) antenna signoff/opamp.toml --out build/antenna
 
 # DEVICE TABLES FOR THE SIZING ENGINE
 tables: $(VENV)/installed

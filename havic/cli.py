@@ -3,7 +3,7 @@ import argparse
 from havic.blocks import block, core
 from havic.checks import check_layout
 from havic.compiler import build
-from havic.rules import measure
+from havic.rules import antenna, measure
 from havic.sizing import crosscheck, engine, scales, tables, window
 
 
@@ -26,6 +26,11 @@ def main(argv=None):
         "rules", help="LU.b and wide-metal spacing measured on the built layouts")
     rules.add_argument("designs", nargs="+")
     rules.add_argument("--build", default="build")
+    antennas = commands.add_parser(
+        "antenna", help="the kit's antenna deck on every signed-off cell with a layout")
+    antennas.add_argument("config", help="sign-off configuration that lists the cells")
+    antennas.add_argument("--out", default="build/antenna")
+    antennas.add_argument("--jobs", type=int, default=2)
     sweep = commands.add_parser(
         "tables", help="sweep the kit's MOS devices in ngspice and write the sizing tables")
     sweep.add_argument("--out", default="build/tables")
@@ -73,4 +78,6 @@ def main(argv=None):
         return tables.run(args.out, args.jobs)
     if args.command == "rules":
         return measure.run(args.designs, args.build)
+    if args.command == "antenna":
+        return antenna.run(args.config, args.out, args.jobs)
     return build.run(args.designs, args.out)

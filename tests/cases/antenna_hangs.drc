@@ -1,0 +1,2 @@
+# Stand-in for the antenna deck that never ends
+sleep(3600)

@@ -1,0 +1,6 @@
+kind = "analog"
+kit = "nokit"
+
+[library]
+cells = ["first"]
+layout = "build/gds/{cell}.gds"

@@ -1,0 +1,2 @@
+kind = "analog"
+kit = "ihp-sg13g2"

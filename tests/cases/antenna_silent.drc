@@ -1,0 +1,2 @@
+# Stand-in for the antenna deck that ends without a report
+$stdout.puts("stand-in deck ran on #{$input}")

@@ -1,0 +1,6 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[cell]]
+name = "block"
+layout = ""

@@ -1,0 +1,6 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[library]
+cells = ["first"]
+layout = "$PDK_ROOT/gds/{cell}.gds"

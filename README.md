@@ -25,6 +25,7 @@ mismatch (design note Miller op-amp). Neither block is laid out yet.
 | rppd_array | rppd units in a row between two dummies, strapped in series or in parallel, inside a ptap ring |
 | layout checks | centroid order and guard rings on the kit's extraction of every built MOS cell, `make check-layout` |
 | rule measurements | LU.b and the spacing beside wide metal on every built cell, `make rules` |
+| antenna rules | the kit's antenna deck on every signed-off cell with a layout, `make antenna` |
 | device tables | gm/Id tables of sg13_lv_nmos and sg13_lv_pmos at five corners and three temperatures for the sizing engine, with their loader, `make tables` |
 | sizing engine | the op-amp's core sized from the tables, with the Cc count that simulation decided, written to designs/miller_opamp.toml, `make size` |
 | comparison with ngspice | the engine's p2, nulling zero, mirror pole, DC gain, phase margin, overshoot and both slew edges against simulation at tt and the model's worst points, `make crosscheck`, and the loop and step benches at all 21 points, `make crosscheck-corners` |
@@ -62,10 +63,12 @@ Run the tests:
 
     make test
 
-Run our own layout checks and rule measurements on every built cell:
+Run our own layout checks and rule measurements on every built cell, and
+the kit's antenna deck on every signed-off cell with a layout:
 
     make check-layout
     make rules
+    make antenna
 
 Build the device tables of the sizing engine into build/tables, size the
 op-amp anew into designs/miller_opamp.toml, and compare the engine with
@@ -111,7 +114,7 @@ tests/test_stages.py holds it to that.
 | havic/compiler/ | tile patterns, design files, netlister, tilers, guard rings, `havic build` and the script that klayout runs |
 | havic/blocks/ | block files, the block netlister, the op-amp core's description and `havic netlist` |
 | havic/checks/ | the kit extraction, the centroid and guard-ring checks and `havic check-layout` |
-| havic/rules/ | the LU.b and wide-metal measurements and `havic rules` |
+| havic/rules/ | the LU.b and wide-metal measurements, `havic rules`, and the kit's antenna deck, `havic antenna` |
 | havic/sizing/ | the device tables, the small-signal model, the sizing engine, the ngspice runner and the comparison with simulation |
 | benches/ | the loop, step, supply, startup, bias and bias_start testbenches, plain ngspice decks that sign-off also runs |
 | havic/cli.py | the `havic` command, which parses arguments and calls the stages |
@@ -490,6 +493,34 @@ written layouts in tests/cases/latchup_layouts.toml and
 tests/cases/wide_metal_layouts.toml hold a case 0.01 um on either side of
 every limit, width and run, unequal figures in both orders, and one layout of
 each kind with a figure worked by hand.
+
+### Antenna rules
+
+Sign-off does not run the kit's antenna rules, so `make antenna` runs the
+kit's own antenna deck, rule_decks/antenna.drc of its KLayout DRC, with
+`klayout -b` on every cell that signoff/opamp.toml lists with a layout. These
+are the cells of [library] at its layout pattern and each [[cell]] whose
+layout is not empty. The deck is read in place from the kit and runs in deep
+mode with one thread. Two cells run at a time, each in build/antenna/CELL
+with a temporary folder of its own. We count the items of each rule in the
+deck's report database, and a cell passes only with none.
+
+The output is one line a cell with its error count and the rule with the
+most errors, then a line for each failing cell with every rule's count and
+where the first marker of its worst rule lies, and a verdict line
+`antenna: PASS` or `antenna: FAIL`. The deck reports Ant.b once for each
+level from the antenna's metal up to TopMetal2, so one gate on a long Metal1
+line counts as seven errors. It takes a gate's protection diode from the
+whole net, so a diode that only an upper metal reaches also lifts the limit
+of the levels below from a ratio of 200 to 20000.
+
+A missing deck or GDS, a klayout run that stops or takes more than 600 s,
+and a report that is missing, unreadable, made for another top cell, or
+holding an item under none of its rules fail the cell. The written layouts in
+tests/cases/antenna_layouts.toml hold a gate on 200 um of Metal1, GatPoly
+over field at ratios of 201 and 199 against the limit of 200 of Ant.a, and a
+clean gate. Stand-in decks beside them stop, write no report, write half a
+report and never end.
 
 ## Device tables
 
