@@ -2,11 +2,13 @@ beta_ref operating point with TAIL at 0.3 V and SINK at vcm, and a cascoded copy
 
 * REFERENCE
 * VTAIL and VSINK stand for the op-amp's tail node and its output in the
-* follower
+* follower. VSTART holds the start-up branch's own ground pin at 0 V, and
+* the branch's current after start flows through it.
 VDD vdd 0 {vdd}
+VSTART vss_start 0 0
 VTAIL tail 0 0.3
 VSINK sink 0 {vcm}
-XDUT vdd 0 vbn vbc tail sink beta_ref
+XDUT vdd 0 vss_start vbn vbc tail sink beta_ref
 
 * CASCODED COPY
 * Stands for the output stage. VCASC stands for OUT and is moved to 0.5 V,
@@ -34,17 +36,14 @@ set low_run = $curplot
 
 * FIGURES
 * A source's current flows from its positive node through the source, so
-* the current into the cell is minus the current of its source
+* the current into the cell is minus the current of its source, and the
+* current out of the cell's VSS_START is plus the current of VSTART
 let iref_ua = -i(vtail)*1e6
 let isink_ua = -i(vsink)*1e6
 let vbn_mv = v(vbn)*1000
 let vbc_mv = v(vbc)*1000
 let idd_ua = -i(vdd)*1e6
-* The device names hold on the schematic only, since extraction renumbers
-* devices
-let istart_ua = (abs(@n.xdut.xpull.xa_r1c1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xstart.xa_r1c1.nsg13_lv_nmos[ids]))*1e6
-* Unit device of the core, whose branch the PMOS mirror copies
-let icore_ua = abs(@n.xdut.xpair.xa_r2c2.nsg13_lv_nmos[ids])*1e6
+let istart_ua = i(vstart)*1e6
 
 * COPY AT THE STEP'S LOW LEVEL
 * Node OC and each device's drain-source voltage above its saturation
@@ -79,7 +78,6 @@ print vbn_mv
 print vbc_mv
 print idd_ua
 print istart_ua
-print icore_ua
 print oc_mv
 print m7_margin_mv
 print m7c_margin_mv

@@ -5,7 +5,7 @@ beta_ref start-up from a ramped supply and from release of the zero-current stat
 VDDLIVE vdd_live 0 {vdd}
 VTAILLIVE tail_live 0 0.3
 VSINKLIVE sink_live 0 {vcm}
-XLIVE vdd_live 0 vbn_live vbc_live tail_live sink_live beta_ref
+XLIVE vdd_live 0 0 vbn_live vbc_live tail_live sink_live beta_ref
 .nodeset v(xlive.vbp)={vdd-0.55} v(vbn_live)=0.3
 
 * RAMPED SUPPLY
@@ -15,7 +15,7 @@ XLIVE vdd_live 0 vbn_live vbc_live tail_live sink_live beta_ref
 VDDRAMP vdd_ramp 0 pwl(0 0 1u {vdd})
 VTAILRAMP tail_ramp 0 pwl(0 0 1u 0.3)
 VSINKRAMP sink_ramp 0 pwl(0 0 1u {vcm})
-XRAMP vdd_ramp 0 vbn_ramp vbc_ramp tail_ramp sink_ramp beta_ref
+XRAMP vdd_ramp 0 0 vbn_ramp vbc_ramp tail_ramp sink_ramp beta_ref
 
 * RELEASE
 * Without uic the initial operating point holds VBP at VDD and VBN and VBC
@@ -23,7 +23,7 @@ XRAMP vdd_ramp 0 vbn_ramp vbc_ramp tail_ramp sink_ramp beta_ref
 VDDRELEASE vdd_release 0 {vdd}
 VTAILRELEASE tail_release 0 0.3
 VSINKRELEASE sink_release 0 {vcm}
-XRELEASE vdd_release 0 vbn_release vbc_release tail_release sink_release beta_ref
+XRELEASE vdd_release 0 0 vbn_release vbc_release tail_release sink_release beta_ref
 .ic v(xrelease.vbp)={vdd} v(vbn_release)=0 v(vbc_release)=0
 
 .control

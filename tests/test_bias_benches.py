@@ -12,7 +12,7 @@ BIAS = ROOT / "benches" / "bias.spice"
 START = ROOT / "benches" / "bias_start.spice"
 CELL = ROOT / "netlists" / "beta_ref.spice"
 FAULT = ROOT / "tests" / "faults" / "startup_removed.patch"
-BIAS_FIGURES = ("iref_ua", "isink_ua", "vbn_mv", "vbc_mv", "idd_ua", "istart_ua", "icore_ua",
+BIAS_FIGURES = ("iref_ua", "isink_ua", "vbn_mv", "vbc_mv", "idd_ua", "istart_ua",
                 "oc_mv", "m7_margin_mv", "m7c_margin_mv", "icasc_low_ua", "icasc_ua",
                 "icasc_high_ua", "cascode_change_pct", "cascode_match_pct")
 START_FIGURES = ("start_us", "start_ramp_us", "start_release_us")
@@ -28,14 +28,60 @@ CASCODE_ROWS = {"cascode_change_pct": "beta_ref_cascode_change",
 
 # BIAS BENCH ON KNOWN CURRENTS
 
+KNOWN = CASES / "beta_ref_known_currents.spice"
+
+
+def run_known(stand_in, tmp_path, corner):
+    """The bias bench with its reference named as a stand-in of the known-currents file."""
+    deck = deck_with_stand_ins(BIAS, "beta_ref", {"XDUT": stand_in}, tmp_path / BIAS.name)
+    return ngspice.run(deck, KNOWN, corner, tmp_path / "run", expect=BIAS_FIGURES)
+
+
 def test_bias_figures_match_the_known_currents(tt, tmp_path):
     # Hand values from the sources of the stand-in
-    found = ngspice.run(BIAS, CASES / "beta_ref_known_currents.spice", tt, tmp_path,
-                        expect=BIAS_FIGURES)
-    hand = {"iref_ua": 4, "isink_ua": 6, "vbn_mv": 310, "vbc_mv": 615, "idd_ua": 9.65,
-            "istart_ua": 0.15, "icore_ua": 2.5}
+    found = ngspice.run(BIAS, KNOWN, tt, tmp_path, expect=BIAS_FIGURES)
+    hand = {"iref_ua": 4, "isink_ua": 6, "vbn_mv": 310, "vbc_mv": 615, "idd_ua": 7.15,
+            "istart_ua": 0.15}
     for name, value in hand.items():
         assert found[name] == pytest.approx(value, rel=1e-4), name
+    assert "icore_ua" not in found
+
+
+@pytest.mark.parametrize("istart_ua, side", [
+    (0.15, "inside"),
+    (0.495, "inside"),
+    (0.505, "above"),
+    # Drawn into the cell through VSS_START. Sign-off fails a figure that
+    # meets a lone max only by being negative, so the sign must be right.
+    (-0.15, "below"),
+])
+def test_start_up_current_is_the_current_out_of_its_ground_pin(istart_ua, side, tt, tmp_path):
+    found = run_known(f"beta_ref istart={istart_ua}u", tmp_path, tt)
+    assert found["istart_ua"] == pytest.approx(istart_ua, rel=1e-5)
+    assert found["idd_ua"] == pytest.approx(7 + istart_ua, rel=1e-5)
+    row = ROWS["beta_ref_startup_current"]
+    assert row["figure"] == "bias.istart_ua" and "min" not in row
+    where = ("below" if found["istart_ua"] < 0 else
+             "above" if found["istart_ua"] > row["max"] else "inside")
+    assert where == side
+
+
+def test_open_start_up_ground_gives_no_start_up_current(tt, tmp_path):
+    found = run_known("beta_ref_open_start", tmp_path, tt)
+    assert found["istart_ua"] == 0
+    assert found["idd_ua"] == pytest.approx(7, rel=1e-5)
+
+
+@pytest.mark.parametrize("stand_in, log", [
+    ("beta_ref_without_start_ground",
+     "Too many parameters for subcircuit type \"beta_ref_without_start_ground\""),
+    ("beta_ref istart=fifteen", r"Undefined parameter \[fifteen\]"),
+    ("beta_ref_absent", "unknown subckt: xdut .* beta_ref_absent"),
+])
+def test_broken_reference_stops_the_bias_run(stand_in, log, tt, tmp_path):
+    with pytest.raises(HavicError, match="exit code 1"):
+        run_known(stand_in, tmp_path, tt)
+    assert re.search(log, (tmp_path / "run" / "bias.log").read_text())
 
 
 # CASCODED COPY ON KNOWN CURRENTS
@@ -100,9 +146,11 @@ def pwl(points, unit):
     return "pwl(" + " ".join(f"{time}u {value}{unit}" for time, value in points) + ")"
 
 
-def stand_in(name, iref, vbn, idd, vbp=True, vbc=True):
+def stand_in(name, iref, vbn, idd, vbp=True, vbc=True, vss_start=True):
     """A beta_ref stand-in whose TAIL current, VBN and supply current follow points."""
-    ports = "VDD VSS VBN VBC TAIL SINK" if vbc else "VDD VSS VBN TAIL SINK"
+    ports = " ".join(port for port, kept in (
+        ("VDD", True), ("VSS", True), ("VSS_START", vss_start), ("VBN", True),
+        ("VBC", vbc), ("TAIL", True), ("SINK", True)) if kept)
     lines = [f".subckt {name} {ports}",
              f"ITAIL TAIL VSS {pwl(iref, 'u')}",
              f"IDD VDD VSS {pwl(idd, 'u')}",
@@ -121,7 +169,8 @@ def stand_ins(case, path):
     steady = {key: [[0, value]] for key, value in live.items()}
     lines = stand_in("live_case", steady["iref_ua"], steady["vbn_mv"], steady["idd_ua"],
                      vbp=case.get("no_vbp") != "live_case",
-                     vbc=case.get("no_vbc") != "live_case")
+                     vbc=case.get("no_vbc") != "live_case",
+                     vss_start=case.get("no_vss_start") != "live_case")
     for name in ("ramp", "release"):
         if case.get("drop") == f"{name}_case":
             continue
@@ -129,7 +178,8 @@ def stand_ins(case, path):
                           case.get(f"{name}_vbn", steady["vbn_mv"]),
                           case.get(f"{name}_idd", steady["idd_ua"]),
                           vbp=case.get("no_vbp") != f"{name}_case",
-                          vbc=case.get("no_vbc") != f"{name}_case")
+                          vbc=case.get("no_vbc") != f"{name}_case",
+                          vss_start=case.get("no_vss_start") != f"{name}_case")
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -184,7 +234,6 @@ def cell_start(cell, tt, tmp_path_factory):
     ("vbc_mv", 500, 700),
     ("idd_ua", 10, 15),
     ("istart_ua", 0, 0.5),
-    ("icore_ua", 2, 3),
     ("oc_mv", 200, 400),
     ("m7_margin_mv", 50, 250),
     ("m7c_margin_mv", 40, 150),
@@ -194,6 +243,27 @@ def cell_start(cell, tt, tmp_path_factory):
 ])
 def test_cell_bias_figures_are_in_the_expected_range(cell_bias, name, low, high):
     assert low < cell_bias[name] < high
+
+
+def test_cell_start_up_current_is_that_of_the_start_up_devices(cell, tt, tmp_path):
+    # On the schematic the devices' names resolve, so a copy of the deck can
+    # add up the drain currents of the start-up array's active units, which
+    # carry the pull chain's current and VBP's. Their names come from the
+    # netlist, since they follow the array's pattern.
+    body = re.search(r"(?ms)^\.subckt beta_ref_start .*?^\.ends$", cell.read_text()).group(0)
+    units = [line.split()[0].lower() for line in body.splitlines()
+             if re.match(r"X[AB]_", line)]
+    assert len(units) == 2
+    total = " + ".join(f"abs(@n.xdut.xstart.{unit}.nsg13_lv_nmos[ids])" for unit in units)
+    text = BIAS.read_text().replace(
+        "print istart_ua\n",
+        f"print istart_ua\nlet istart_devices_ua = ({total})*1e6\nprint istart_devices_ua\n")
+    assert text.count("istart_devices_ua") == 2
+    deck = tmp_path / BIAS.name
+    deck.write_text(text)
+    found = ngspice.run(deck, cell, tt, tmp_path / "run",
+                        expect=("istart_ua", "istart_devices_ua"))
+    assert 0 < found["istart_ua"] == pytest.approx(found["istart_devices_ua"], rel=1e-3)
 
 
 def test_cell_copy_current_lies_between_its_low_and_high_levels(cell_bias):
@@ -211,6 +281,12 @@ def test_cell_starts_within_2_us(cell_start):
     assert 0 < cell_start["start_us"] < 2
     assert cell_start["start_us"] == max(cell_start["start_ramp_us"],
                                          cell_start["start_release_us"])
+
+
+def test_cell_without_its_start_up_branch_draws_nothing_from_its_open_ground(tt, tmp_path):
+    dut = netlist_with_patch(FAULT, "beta_ref.toml", block.load, block.write, tmp_path)
+    found = ngspice.run(BIAS, dut, tt, tmp_path / "run", expect=BIAS_FIGURES)
+    assert found["istart_ua"] == 0
 
 
 def test_cell_without_its_start_up_branch_does_not_start_cold_and_slow(tmp_path):

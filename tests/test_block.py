@@ -3,13 +3,14 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, run_havic
+from conftest import ROOT, netlist_with_patch, run_havic
 from havic import cli
 from havic.blocks import block
 from havic.compiler import design, netlist
 from havic.errors import HavicError
 
 BETA_REF = ROOT / "designs" / "beta_ref.toml"
+FAULT = ROOT / "tests" / "faults" / "startup_removed.patch"
 
 
 def written(path):
@@ -24,7 +25,7 @@ def subcircuits(text):
 
 def test_reference_ports_in_file_order():
     lines = written(BETA_REF).splitlines()
-    assert ".subckt beta_ref VDD VSS VBN VBC TAIL SINK" in lines
+    assert ".subckt beta_ref VDD VSS VSS_START VBN VBC TAIL SINK" in lines
 
 
 def test_reference_header_names_generator_and_source():
@@ -51,7 +52,7 @@ def test_reference_instances_follow_the_primitive_port_order():
         "XRS RS VSS beta_ref_rs",
         "XMIRROR VBN TAIL SINK VSS beta_ref_mirror",
         "XCASCODE VBC VBN VSS beta_ref_cascode",
-        "XSTART VBP KICK VBN VSS beta_ref_start",
+        "XSTART VBP KICK VSS_START VBN VSS beta_ref_start",
         "XPULL P1 VSS P2 P3 KICK VDD beta_ref_pull",
         ".ends",
     ]
@@ -140,8 +141,6 @@ def left(data):
      "instance XLEFT: DC is no port of small_nmos"),
     (lambda data: left(data)["nets"].update(DA="OUT 1"), "net 'OUT 1' is not a plain name"),
     (lambda data: left(data)["nets"].update(DA="1OUT"), "net '1OUT' is not a plain name"),
-    (lambda data: data.update(ports=["OUT1", "OUT2", "G", "VSS", "SPARE"]),
-     "port SPARE reaches no instance"),
     (lambda data: data["instances"]["XRIGHT"]["nets"].update(DA="MDI"),
      "net MDI reaches only port DA of instance XRIGHT, a likely typo"),
     (lambda data: data["instances"]["XLOAD"]["nets"].update(B="VSX"),
@@ -163,6 +162,35 @@ def left(data):
 ])
 def test_bad_block_is_refused(cases, change, message):
     refused(cases, change, message)
+
+
+def test_port_that_reaches_no_instance_is_an_open_pin(cases):
+    data = table(cases)
+    data["ports"] = ["OUT1", "OUT2", "G", "VSS", "SPARE"]
+    loaded = block.parse_block(data, cases / "two_nmos_block.toml")
+    assert loaded.open_ports() == ["SPARE"]
+    assert block.write(loaded).endswith(".subckt two_nmos_block OUT1 OUT2 G VSS SPARE\n"
+                                        "* SPARE is an open pin\n"
+                                        "XLEFT OUT1 G MID VSS small_nmos\n"
+                                        "XLOAD MID VSS VSS resistor_series\n"
+                                        "XRIGHT MID G OUT2 VSS small_nmos\n"
+                                        ".ends\n")
+
+
+def test_block_with_every_port_reached_has_no_open_pin():
+    assert block.load(BETA_REF).open_ports() == []
+    assert " is an open pin" not in written(BETA_REF)
+
+
+def test_reference_without_its_start_up_branch_keeps_vss_start_open(tmp_path):
+    dut = netlist_with_patch(FAULT, "beta_ref.toml", block.load, block.write, tmp_path)
+    text = dut.read_text()
+    block_part = text[text.index(".subckt beta_ref "):]
+    assert block_part.splitlines()[:2] == [".subckt beta_ref VDD VSS VSS_START VBN VBC TAIL SINK",
+                                           "* VSS_START is an open pin"]
+    assert "VSS_START" not in block_part.split("\n", 2)[2]
+    assert "XSTART" not in text and "XPULL" not in text
+    assert "beta_ref_start" not in text and "beta_ref_pull" not in text
 
 
 def test_series_node_of_a_primitive_may_stay_unconnected():
@@ -195,6 +223,16 @@ def test_command_writes_the_netlist(tmp_path, cases):
     assert [path.name for path in tmp_path.iterdir()] == ["two_nmos_block.spice"]
     assert (tmp_path / "two_nmos_block.spice").read_text() == \
         written(cases / "two_nmos_block.toml")
+
+
+def test_command_names_each_open_pin(tmp_path, capsys):
+    netlist_with_patch(FAULT, "beta_ref.toml", block.load, block.write, tmp_path)
+    assert cli.main(["netlist", str(tmp_path / "designs" / "beta_ref.toml"),
+                     "--out", str(tmp_path / "out")]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "havic: wrote beta_ref",
+        "havic: beta_ref: port VSS_START reaches no instance and is an open pin",
+    ]
 
 
 def test_command_needs_no_klayout(tmp_path, cases):

@@ -138,12 +138,25 @@ def test_block_and_core_ports(written):
     assert ".subckt miller_core VDD VSS INP INN OUT VBN VBC" in lines
 
 
-def test_reference_copies_sit_on_vss(written):
+def test_reference_copies_and_start_up_ground_sit_on_vss(written):
     cells = subcircuits(written)
     line = next(line.split() for line in cells["miller_opamp"][1] if line.startswith("XREF "))
     nets = dict(zip(cells["beta_ref"][0], line[1:-1]))
-    assert nets == {"VDD": "VDD", "VSS": "VSS", "VBN": "VBN", "VBC": "VBC",
-                    "TAIL": "VSS", "SINK": "VSS"}
+    assert nets == {"VDD": "VDD", "VSS": "VSS", "VSS_START": "VSS", "VBN": "VBN",
+                    "VBC": "VBC", "TAIL": "VSS", "SINK": "VSS"}
+
+
+def test_reference_without_its_start_up_ground_is_refused(tmp_path):
+    path = copy(tmp_path, SIZED.read_text())
+    reference = tmp_path / "beta_ref.toml"
+    # The branch's ground back on VSS, and VSS_START gone from the ports
+    text = reference.read_text().replace('VSS_START = "VSS_START"', 'VSS_START = "VSS"')
+    text = text.replace('"VSS", "VSS_START", ', '"VSS", ')
+    assert text.count("VSS_START") == 1
+    reference.write_text(text)
+    with pytest.raises(HavicError, match="beta_ref has the ports VDD VSS VBN VBC TAIL SINK, "
+                                         "not VDD VSS VSS_START VBN VBC TAIL SINK"):
+        core.load(path)
 
 
 def test_no_multiplier(written):

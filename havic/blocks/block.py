@@ -41,6 +41,11 @@ class Block:
                 cells.setdefault(instance.cell.cell, instance.cell)
         return list(cells.values())
 
+    def open_ports(self):
+        """Ports that reach no instance, in port order."""
+        reached = {net for instance in self.instances for net in instance.nets.values()}
+        return [port for port in self.ports if port not in reached]
+
     def blocks(self):
         """Each block below this one once, the deepest first."""
         found = {}
@@ -159,9 +164,6 @@ def check_nets(ports, instances):
         if other != instance.name:
             raise HavicError(f"instances {other} and {instance.name} differ only in case")
 
-    for port in ports:
-        if port not in reaches:
-            raise HavicError(f"port {port} reaches no instance")
     # A net on one instance port is a likely typo. A series node inside a
     # primitive, such as a junction of its devices brought out as a port, is
     # already joined there and may stay unconnected in the block.
@@ -183,6 +185,9 @@ def header(block):
 
 def subcircuit(block):
     lines = [f".subckt {block.block} {' '.join(block.ports)}"]
+    # A port that reaches no instance stays a pin, so that a block with a
+    # branch left out keeps the pins of the whole block
+    lines += [f"* {port} is an open pin" for port in block.open_ports()]
     for instance in block.instances:
         lines.append(f"{instance.name} {' '.join(instance.connections())} "
                      f"{instance.cell.cell}")
@@ -226,4 +231,6 @@ def run(sources, out, loader=load):
         os.replace(partial, final)
     for block in blocks:
         print(f"havic: wrote {block.block}")
+        for port in block.open_ports():
+            print(f"havic: {block.block}: port {port} reaches no instance and is an open pin")
     return 0

@@ -102,9 +102,11 @@ def parse_sized(data, path):
     if reference.kit != kit:
         raise HavicError(f"{REFERENCE} is in kit {reference.kit}, not {kit}")
     # The reference's two 4-unit copies serve its own bias bench. In the
-    # op-amp their drains sit on VSS, so that they carry no current.
-    reference_nets = {"VDD": "VDD", "VSS": "VSS", "VBN": "VBN", "VBC": "VBC",
-                      "TAIL": "VSS", "SINK": "VSS"}
+    # op-amp their drains sit on VSS, so that they carry no current. The
+    # start-up branch's own ground pin, which the bias bench measures, joins
+    # VSS too.
+    reference_nets = {"VDD": "VDD", "VSS": "VSS", "VSS_START": "VSS", "VBN": "VBN",
+                      "VBC": "VBC", "TAIL": "VSS", "SINK": "VSS"}
     if set(reference.ports) != set(reference_nets):
         raise HavicError(f"{REFERENCE} has the ports {' '.join(reference.ports)}, "
                          f"not {' '.join(reference_nets)}")

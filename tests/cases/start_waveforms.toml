@@ -311,8 +311,8 @@ absent = ["start_ramp_us", "start_release_us", "start_us"]
 
 # Stand-ins that must stop the run, with the runner's message and a line of
 # ngspice's log. drop leaves a stand-in out, no_vbp leaves one stand-in
-# without its VBP net, no_vbc gives one stand-in the ports of the reference
-# before VBC, and a waveform may hold a garbled point.
+# without its VBP net, no_vbc and no_vss_start leave VBC or VSS_START out of
+# one stand-in's ports, and a waveform may hold a garbled point.
 
 [[broken]]
 name = "release_stand_in_missing"
@@ -349,3 +349,9 @@ name = "release_without_the_vbc_port"
 no_vbc = "release_case"
 message = "exit code 1"
 log = "Too many parameters for subcircuit type \"release_case\""
+
+[[broken]]
+name = "live_without_the_start_up_ground"
+no_vss_start = "live_case"
+message = "exit code 1"
+log = "Too many parameters for subcircuit type \"live_case\""

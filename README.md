@@ -218,7 +218,7 @@ file, and maps every port of the cell to a net of the block.
 ```toml
 kit = "ihp-sg13g2"
 block = "beta_ref"
-ports = ["VDD", "VSS", "VBN", "VBC", "TAIL", "SINK"]
+ports = ["VDD", "VSS", "VSS_START", "VBN", "VBC", "TAIL", "SINK"]
 
 [instances.XRS]
 cell = "beta_ref_rs"
@@ -233,11 +233,18 @@ instance's nets in the cell's port order. The block takes the file's name,
 and its cells must all be in the block's kit.
 
 The loader refuses a cell port left unmapped, a mapped name that is no port
-of the cell, a block port that no instance reaches, and two nets or instance
-names that differ only in case, which SPICE takes as one. A block net on a
-single instance port is refused as a likely typo, unless that port joins two
-or more devices inside its MOS array. The series nodes P1 to P3 of
-beta_ref_pull are such ports, and beta_ref leaves them unconnected.
+of the cell, and two nets or instance names that differ only in case, which
+SPICE takes as one. A block net on a single instance port is refused as a
+likely typo, unless that port joins two or more devices inside its MOS
+array. The series nodes P1 to P3 of beta_ref_pull are such ports, and
+beta_ref leaves them unconnected.
+
+A block port that no instance reaches is kept as an open pin, so that a
+block with a branch left out, as under the fault startup_removed, keeps the
+pins of the whole block and its benches still fit it. The netlister writes
+a comment line `* PORT is an open pin` under the block's .subckt line and
+names each open pin when it writes the block. A misspelt port is therefore
+not refused but shows up as an open pin.
 
 The reference's ports, in the order of its block file:
 
@@ -245,6 +252,7 @@ The reference's ports, in the order of its block file:
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground and every substrate tie |
+| VSS_START | supply | ground of the start-up branch's two NMOS sources alone, so that its current can be measured |
 | VBN | output | gate voltage of the diode MB, for the op-amp's NMOS sinks |
 | VBC | output | gate voltage of the op-amp's output-stage cascode M7C |
 | TAIL | output | drain of a 4-unit copy of MB, standing for the op-amp's tail sink |
@@ -272,7 +280,7 @@ with one array each:
 Every MOS array has one gate a unit and a ring of dummies. XREF is beta_ref,
 read from beta_ref.toml beside the sized file. Its TAIL and SINK copies serve
 the reference's own bias bench, so in the op-amp their drains sit on VSS and
-carry no current. The netlist holds the primitives once, then miller_core,
+carry no current. Its VSS_START joins VSS there too. The netlist holds the primitives once, then miller_core,
 beta_ref and miller_opamp.
 
 The loader refuses a missing device, a device of the wrong type, M1 and M2 or
@@ -594,9 +602,10 @@ The loop, step, supply and startup decks in benches/ instantiate
 `miller_opamp` by name with its ports in the order VDD VSS INP INN OUT, as a
 unity follower fed from {vdd} with INP at {vcm} and {cload} on OUT. The
 startup deck holds three such followers. The bias and bias_start decks
-instantiate `beta_ref` with its ports in the order VDD VSS VBN VBC TAIL SINK, fed
-from {vdd}, with sources holding TAIL at 0.3 V and SINK at {vcm}, where the
-op-amp's tail node and its output in the follower would hold them. The decks
+instantiate `beta_ref` with its ports in the order VDD VSS VSS_START VBN VBC
+TAIL SINK, fed from {vdd}, with VSS_START at 0 V and sources holding TAIL at
+0.3 V and SINK at {vcm}, where the op-amp's tail node and its output in the
+follower would hold them. The decks
 carry no models, parameters or cells, which sign-off supplies. Each prints
 its figures as `name = number` lines, and a figure only when every measure
 behind it succeeded.
@@ -608,7 +617,7 @@ behind it succeeded.
 | supply | idd_ua | operating point of the follower, the current drawn from VDD by the whole block, reference and start-up included |
 | startup | settle_us, settle_ramp_us, settle_release_us, live_vbn_mv, live_idd_ua | 14 us of transient on three followers, one live at its operating point, one with VDD ramped from 0 V in 1 us, and one with VBP, VBN, VBC and OUT released from VDD, 0 V, 0 V and 0 V |
 | operating_point | vbn_mv, vbc_mv, tail_mv, mirror_mv, x_mv, oc_mv, out_mv, idd_ua, first_stage_db, second_stage_db | operating point of the follower with the inner nodes read through the hierarchy, then 1 V injected between OUT and INN at 1 Hz for the two stages' gains; no row reads it |
-| bias | iref_ua, isink_ua, vbn_mv, vbc_mv, idd_ua, istart_ua, icore_ua | operating point without a nodeset, the currents into TAIL, SINK and VDD, the start-up branch's current after start and the core's unit-device branch |
+| bias | iref_ua, isink_ua, vbn_mv, vbc_mv, idd_ua, istart_ua | operating point without a nodeset, the currents into TAIL, SINK and VDD, and the start-up branch's current after start, out of VSS_START |
 | bias, cascoded copy | oc_mv, m7_margin_mv, m7c_margin_mv, icasc_low_ua, icasc_ua, icasc_high_ua, cascode_change_pct, cascode_match_pct | the same operating point with the copy's drain at 0.5 V, then two more with it at vcm and at VDD - 0.2 V |
 | bias_start | start_us, start_ramp_us, start_release_us, live_iref_ua, live_vbn_mv, live_idd_ua | an operating point of a live instance, then 12 us of transient with VDD ramped from 0 V in 1 us on a second instance and VBP, VBN and VBC released from VDD, 0 V and 0 V on a third |
 
@@ -657,10 +666,14 @@ circuit lacks, a voltage source's PWL whose time goes back, a value it
 cannot read and an expected figure that is missing, since ngspice exits
 with 0 after most of these.
 
-The bias bench's istart_ua adds the currents of the pull-up chain's first
-PMOS and the NMOS that pulls VBP down, and icore_ua is the current of the
-core's unit device, each read from the device by its schematic name. An extracted netlist renumbers the devices, so there the
-deck stops on that line and prints no figure.
+The start-up branch has a ground pin of its own, VSS_START, which carries
+the sources of both of its NMOS devices. The pull-up chain's current leaves
+through the device that senses VBN and VBP's through the device that pulls
+it down, so after start every microamp the branch draws leaves the cell
+through VSS_START. The bias bench holds VSS_START at 0 V with a source of
+its own, VSTART, and istart_ua is that source's current, positive out of
+the cell. The bench reads no device of the cell by name, since extraction
+renumbers them, and in the op-amp VSS_START joins VSS.
 
 The bias bench also holds a cascoded copy of MB for the op-amp's output
 stage, four 2u / 3u units with their gates on VBN, each under one 2u / 0.75u
@@ -705,9 +718,13 @@ also runs both benches at tt on a provisional transistor-level op-amp with
 ideal bias, tests/cases/two_stage_opamp.spice, and compares its loop gain at
 1 Hz with the product of its two stages' gm/gds from the operating point.
 
-tests/test_bias_benches.py runs the bias bench on a stand-in whose currents
-are set by ideal sources in series with kit devices of the same names as the
-reference's, and the start bench on stand-ins whose TAIL current, VBN and
+tests/test_bias_benches.py runs the bias bench on stand-ins whose currents
+are set by ideal sources, tests/cases/beta_ref_known_currents.spice. A
+start-up current sent out of VSS_START must come out as istart_ua with its
+sign, just inside and just past the 0.5 uA of beta_ref_startup_current and
+negative when it flows into the cell, an open VSS_START must give zero, and
+a stand-in without VSS_START, a garbled current and a missing stand-in must
+stop the run. The start bench runs on stand-ins whose TAIL current, VBN and
 supply current follow the written waveforms of
 tests/cases/start_waveforms.toml, each with its figures worked by hand. The
 test writes a copy of the start deck whose three instance lines name the
@@ -716,9 +733,11 @@ and after the end of the ramp, unequal starts in both orders, currents that
 never settle or leave the window, a case just past each limit and stand-ins
 that are missing or garbled, which must stop the run. It also runs both
 benches on netlists/beta_ref.spice at tt, compares the bias bench's
-operating point with the start bench's live instance, and requires the cell
-without its start-up branch to print no start, or one over 2 us, at ss_wcs
-and -40 C.
+operating point with the start bench's live instance, and compares
+istart_ua with the drain currents of the start-up array's two devices, which
+a copy of the deck reads by their schematic names. It requires the cell
+without its start-up branch to draw nothing from its open VSS_START and to
+print no start, or one over 2 us, at ss_wcs and -40 C.
 
 For the cascoded copy the test writes a copy of the bias deck whose XCOPY
 line names a stand-in from tests/cases/cascode_copy_known.spice, a current
