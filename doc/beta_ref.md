@@ -23,7 +23,7 @@ its own subcircuit with one kit line a unit.
 | XRS | beta_ref_rs | rppd_array, series | rppd 1u x 7.8u | Rs, 18 units |
 | XMIRROR | beta_ref_mirror | current_mirror, dummy ring | nmos 2u / 3u | A diode MB on VBN 6 units, two of them the replica of M7, B to TAIL 4 units, C to SINK 4 units |
 | XCASCODE | beta_ref_cascode | mos_array, dummy ring | nmos 2u / 0.75u | A the replica of M7C, a diode from VBC to VBN, 3 units |
-| XSTART | beta_ref_start | mos_array, dummy ring | nmos 2u / 3u | A with its gate on KICK pulls VBP down, B with its gate on VBN pulls KICK down |
+| XSTART | beta_ref_start | mos_array, dummy ring | nmos 2u / 3u | A with its gate on KICK pulls VBP down, B with its gate on VBN pulls KICK down, both with their sources on VSS_START |
 | XPULL | beta_ref_pull | mos_array, dummy ring | pmos 0.15u / 10u | four devices in series from VDD to KICK, gates on VSS |
 
 MB has the unit of the op-amp's design file at the density that the design
@@ -50,6 +50,14 @@ There XSTART's B is off, so XPULL holds KICK high and XSTART's A sinks
 current from VBP. That turns the PMOS mirror on, VBN rises, B pulls KICK to
 a few millivolts and A turns off. After start the branch draws only the
 chain's current of 0.08 to 0.26 uA.
+
+The sources of A and B go to a ground pin of their own, VSS_START, while
+their bulk, the dummies and the ptap ring stay on VSS. The chain's current
+leaves through B and VBP's through A, so after start the branch's current
+leaves the cell through VSS_START, and the bias bench measures it there
+with a source that holds the pin at 0 V. A bench that read the devices by
+name would stop on an extracted netlist, which renumbers them. In the
+op-amp VSS_START joins VSS.
 
 ## Cascode bias
 
@@ -119,32 +127,38 @@ The figures come from `signoff sim signoff/opamp.toml bias --schematic
 devices on the same nets then and are one six-unit device since, and the
 same command on the merged netlist printed the same figures, all but one to
 every printed digit and that one, a change, 0.00001 % apart.
-iref is the current into TAIL held at 0.3 V, isink the current into SINK held at vcm, core the unit device's
-branch, and idd the block's current from VDD, the VBC branch included.
+iref is the current into TAIL held at 0.3 V, isink the current into SINK
+held at vcm, start-up the current out of VSS_START and idd the block's
+current from VDD, the VBC branch included. The start-up column comes from
+`signoff sim signoff/opamp.toml bias --schematic -j 2` on commit 45bae83,
+which printed the other figures of the table to the last digit as on commit
+d42853b. There the bench added the currents of the chain's first device and
+of A, read by name, and gave 0.02 to 0.26 % more. The most is at ff_bcs,
+125 C, where the chain loses 0.55 nA between its first and its last device.
 
-| Corner | Temp | iref uA | isink uA | core uA | start-up uA | idd uA | VBN mV |
-|---|---|---|---|---|---|---|---|
-| tt | -40 | 3.78 | 4.33 | 1.92 | 0.19 | 9.74 | 324 |
-| tt | 27 | 4.95 | 5.54 | 2.49 | 0.14 | 12.54 | 310 |
-| tt | 125 | 6.94 | 7.56 | 3.47 | 0.13 | 17.39 | 292 |
-| ss_wcs | -40 | 3.07 | 3.55 | 1.60 | 0.11 | 8.04 | 356 |
-| ss_wcs | 27 | 4.07 | 4.59 | 2.08 | 0.09 | 10.45 | 338 |
-| ss_wcs | 125 | 5.76 | 6.31 | 2.91 | 0.08 | 14.55 | 317 |
-| ff_bcs | -40 | 4.59 | 5.23 | 2.30 | 0.26 | 11.68 | 295 |
-| ff_bcs | 27 | 5.97 | 6.63 | 2.97 | 0.21 | 14.97 | 283 |
-| ff_bcs | 125 | 8.38 | 9.07 | 4.16 | 0.20 | 20.84 | 271 |
-| sf | -40 | 3.75 | 4.30 | 1.93 | 0.20 | 9.78 | 345 |
-| sf | 27 | 4.92 | 5.51 | 2.51 | 0.16 | 12.62 | 330 |
-| sf | 125 | 6.92 | 7.54 | 3.49 | 0.13 | 17.47 | 313 |
-| fs | -40 | 3.80 | 4.35 | 1.91 | 0.17 | 9.68 | 305 |
-| fs | 27 | 4.96 | 5.55 | 2.48 | 0.13 | 12.46 | 290 |
-| fs | 125 | 6.97 | 7.58 | 3.46 | 0.13 | 17.32 | 273 |
-| ff_bcs_lowvdd | -40 | 4.28 | 4.88 | 2.14 | 0.16 | 10.80 | 291 |
-| ff_bcs_lowvdd | 27 | 5.59 | 6.22 | 2.78 | 0.13 | 13.95 | 278 |
-| ff_bcs_lowvdd | 125 | 7.88 | 8.55 | 3.91 | 0.14 | 19.55 | 265 |
-| ss_bcs_lowvdd | -40 | 3.85 | 4.41 | 2.01 | 0.11 | 10.09 | 367 |
-| ss_bcs_lowvdd | 27 | 5.10 | 5.71 | 2.63 | 0.09 | 13.16 | 353 |
-| ss_bcs_lowvdd | 125 | 7.24 | 7.88 | 3.69 | 0.08 | 18.42 | 339 |
+| Corner | Temp | iref uA | isink uA | start-up uA | idd uA | VBN mV |
+|---|---|---|---|---|---|---|
+| tt | -40 | 3.78 | 4.33 | 0.186 | 9.74 | 324 |
+| tt | 27 | 4.95 | 5.54 | 0.145 | 12.54 | 310 |
+| tt | 125 | 6.94 | 7.56 | 0.128 | 17.39 | 292 |
+| ss_wcs | -40 | 3.07 | 3.55 | 0.114 | 8.04 | 356 |
+| ss_wcs | 27 | 4.07 | 4.59 | 0.088 | 10.45 | 338 |
+| ss_wcs | 125 | 5.76 | 6.31 | 0.075 | 14.55 | 317 |
+| ff_bcs | -40 | 4.59 | 5.23 | 0.264 | 11.68 | 295 |
+| ff_bcs | 27 | 5.97 | 6.63 | 0.210 | 14.97 | 283 |
+| ff_bcs | 125 | 8.38 | 9.07 | 0.203 | 20.84 | 271 |
+| sf | -40 | 3.75 | 4.30 | 0.199 | 9.78 | 345 |
+| sf | 27 | 4.92 | 5.51 | 0.156 | 12.62 | 330 |
+| sf | 125 | 6.92 | 7.54 | 0.132 | 17.47 | 313 |
+| fs | -40 | 3.80 | 4.35 | 0.172 | 9.68 | 305 |
+| fs | 27 | 4.96 | 5.55 | 0.134 | 12.46 | 290 |
+| fs | 125 | 6.97 | 7.58 | 0.127 | 17.32 | 273 |
+| ff_bcs_lowvdd | -40 | 4.28 | 4.88 | 0.165 | 10.80 | 291 |
+| ff_bcs_lowvdd | 27 | 5.59 | 6.22 | 0.132 | 13.95 | 278 |
+| ff_bcs_lowvdd | 125 | 7.88 | 8.55 | 0.139 | 19.55 | 265 |
+| ss_bcs_lowvdd | -40 | 3.85 | 4.41 | 0.114 | 10.09 | 367 |
+| ss_bcs_lowvdd | 27 | 5.10 | 5.71 | 0.088 | 13.16 | 353 |
+| ss_bcs_lowvdd | 125 | 7.24 | 7.88 | 0.075 | 18.42 | 339 |
 
 From tt, 27 C the TAIL copy grows 1.693 times at ff_bcs, 1.32 V, 125 C and
 falls to 0.620 at ss_wcs, 1.08 V, -40 C. Taken one step at a time at tt, the
@@ -311,9 +325,12 @@ longer of the two times to within 2 % of the live current. `signoff sim
 signoff/opamp.toml bias_start --schematic --samples 0 --corner
 tt,ss_wcs,ff_bcs,sf,fs,ff_bcs_lowvdd,ss_bcs_lowvdd --at temp=-40,27,125` at
 commit 1001f81 gave 0.111 to 0.140 us at every corner and temperature, set
-each time by the release. The row beta_ref_start allows 2 us.
+each time by the release. The row beta_ref_start allows 2 us. With the
+branch on VSS_START, `signoff sim signoff/opamp.toml bias_start --schematic
+-j 2` on commit 45bae83 printed every figure as on commit d42853b, to the
+last digit.
 
-We ran the same command on a copy of that commit with the fault
+We ran the same command on a copy of commit 1001f81 with the fault
 startup_removed applied, which leaves XSTART and XPULL out.
 
 | Corner | -40 C | 27 C | 125 C |
@@ -335,12 +352,23 @@ every corner at 125 C. The power-up ramp alone starts the reference without
 its branch at every corner, after up to 7.7 us at the slow corners at
 -40 C, which is why the release case is there (DR-2).
 
+Under the fault VSS_START stays a pin of the cell and reaches nothing
+inside it, so the benches keep the cell's pins. On a copy of commit 45bae83
+with the fault applied, `signoff sim signoff/opamp.toml bias_start
+--schematic --samples 0 --corner
+tt,ss_wcs,ff_bcs,sf,fs,ff_bcs_lowvdd,ss_bcs_lowvdd --at temp=-40 -j 2` gave
+the no-start result at all seven corners. The released case stayed outside
+the window to the end of the run and the row was not measured, while the
+ramped case started after 0.05 to 7.73 us.
+
 ## Not covered
 
 - The block is not laid out. Every row holds the schematic, and each row's
   own item waits for the layout in signoff/pending.
-- The bias bench reads the start-up and core currents from devices by their
-  schematic names, which an extracted netlist renumbers.
+- The start bench sets VBP inside the cell by .nodeset and .ic, which
+  resolves after extraction only once the block's top cell labels VBP.
+- About 0.5 nA of the pull chain's current at ff_bcs, 125 C never reaches
+  VSS_START, so istart_ua reads that much under the branch's current.
 - Mismatch samples were run only at the two window ends, and the start row
   runs without mismatch.
 - Over mismatch the match row fails in 25 of 300 samples at ff_bcs, 125 C
