@@ -102,27 +102,37 @@ def box_text(box):
 
 # PLAN
 
+def is_length(value):
+    # TOML reads nan and inf as floats
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value))
+
+
+def on_grid(value):
+    """A length in um as nm, or None when it is off the drawing grid."""
+    nm = round(value * 1000)
+    if abs(value * 1000 - nm) > 1e-6 or nm % GRID:
+        return None
+    return nm
+
+
 def place_in_nm(instance):
     place = instance.place
     if place is None:
         raise HavicError(f"instance {instance.name} has no place")
-    if (not isinstance(place, list) or len(place) != 2
-            or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in place)):
+    if not isinstance(place, list) or len(place) != 2 or not all(map(is_length, place)):
         raise HavicError(f"instance {instance.name}: place {place!r} is not [x, y] in um")
-    found = []
-    for value in place:
-        nm = round(value * 1000)
-        if abs(value * 1000 - nm) > 1e-6 or nm % GRID:
-            raise HavicError(f"instance {instance.name}: place {place!r} is off the "
-                             f"{GRID} nm grid")
-        found.append(nm)
+    found = [on_grid(value) for value in place]
+    if None in found:
+        raise HavicError(f"instance {instance.name}: place {place!r} is off the "
+                         f"{GRID} nm grid")
     return found
 
 
 def orientation(instance):
     if instance.orientation is None:
         raise HavicError(f"instance {instance.name} has no orientation")
-    if instance.orientation not in ORIENTATIONS:
+    if not isinstance(instance.orientation, str) or instance.orientation not in ORIENTATIONS:
         raise HavicError(f"instance {instance.name}: orientation {instance.orientation!r} is "
                          f"none of {', '.join(ORIENTATIONS)}")
     return ORIENTATIONS[instance.orientation]
@@ -290,14 +300,16 @@ def read_layout_table(block):
         raise HavicError(f"block {block.block} has no [layout] table")
     if not isinstance(table, dict):
         raise HavicError("layout is not a table")
-    design.check_keys(table, ("rows", "pins"), ("joins",))
+    try:
+        design.check_keys(table, ("rows", "pins"), ("joins",))
+    except HavicError as error:
+        raise HavicError(f"layout: {error}") from None
     pins, joins = table["pins"], table.get("joins", {})
     starts = table["rows"]
-    if (not isinstance(starts, list) or not starts
-            or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in starts)):
+    if not isinstance(starts, list) or not starts or not all(map(is_length, starts)):
         raise HavicError(f"layout.rows {starts!r} is not a list of row starts in um")
-    starts = [round(value * 1000) for value in starts]
-    if any(value % GRID for value in starts):
+    starts = [on_grid(value) for value in starts]
+    if None in starts:
         raise HavicError(f"layout.rows {table['rows']!r} is off the {GRID} nm grid")
     if starts != sorted(set(starts)):
         raise HavicError(f"layout.rows {table['rows']!r} does not rise from row to row")
@@ -444,7 +456,14 @@ def plan(block, build):
                 target = centre(*channel.straps[net])
             else:
                 target = channel.tracks[net]
-            x = riser(drawn, net, terminal, target, upward)
+            x, box = riser(drawn, net, terminal, target, upward)
+            # Rows hold arrays side by side, so a riser that crosses another
+            # array's outline means two arrays are stacked in one row
+            crossed = [other.name for other in placed
+                       if other is not item and gap(box, other.outline) < 0]
+            if crossed:
+                raise HavicError(f"net {net} has no join: the riser from instance {item.name} "
+                                 f"to channel {index} crosses {', '.join(crossed)}")
             if net in SUPPLIES:
                 drawn.square("via2", net, x, target, VIA)
             else:
@@ -506,7 +525,7 @@ def plan(block, build):
 
 
 def riser(drawn, net, terminal, target, upward):
-    """Metal3 from a terminal to a channel's track or strap; the riser's x."""
+    """Metal3 from a terminal to a channel's track or strap; the riser's x and box."""
     x0, y0, x1, y1 = terminal.box
     if terminal.layer == "metal3":
         x = centre(x0, x1)
@@ -523,7 +542,7 @@ def riser(drawn, net, terminal, target, upward):
         drawn.square("metal3", net, x, start, VIA_PAD)
     end = target + VIA_PAD // 2 if upward else target - VIA_PAD // 2
     drawn.add("metal3", net, x - half, start, x + half, end)
-    return x
+    return x, (x - half, min(start, end), x + half, max(start, end))
 
 
 def bridge(drawn, net, ys, xs, left, right):
@@ -637,21 +656,40 @@ def check_space(drawn, other_shapes):
                 if other != net:
                     rest += piece
             rest.merge()
-            touching = own & rest
-            if not touching.is_empty():
-                raise HavicError(f"{layer} of net {net} touches another net at "
-                                 f"{box_text(box_tuple(touching.bbox()))}")
+            # Shapes that only abut merge into one polygon and share no area,
+            # so contact is found by interaction, not by overlap
+            touched = [other for other, piece in pieces.items()
+                       if other != net and not piece.interacting(own).is_empty()]
+            if touched:
+                spot = own.sized(1) & rest
+                raise HavicError(f"{layer} of net {net} touches {named(touched)} at "
+                                 f"{box_text(box_tuple(spot.bbox()))}")
             wide = region.sized(-(width // 2)).sized(width // 2) & own
             if not wide.is_empty():
                 close = wide.separation_check(rest, wide_space).polygons(1)
                 if not close.is_empty():
+                    near = [other for other in nets_at(pieces, close) if other != net]
                     raise HavicError(f"wide {layer} of net {net} lies closer than "
-                                     f"{micrometres(wide_space)} um to another net at "
+                                     f"{micrometres(wide_space)} um to {named(near)} at "
                                      f"{box_text(box_tuple(close.bbox()))}")
         close = everything.space_check(space).polygons(1).interacting(ours.sized(1))
         if not close.is_empty():
-            raise HavicError(f"{layer} lies closer than {micrometres(space)} um to other "
-                             f"{layer} at {box_text(box_tuple(close.bbox()))}")
+            raise HavicError(f"{layer} breaks the kit's {micrometres(space)} um space at "
+                             f"{box_text(box_tuple(close.bbox()))}, on "
+                             f"{named(nets_at(pieces, close))}")
+
+
+def nets_at(pieces, marker):
+    return sorted(net for net, piece in pieces.items() if not piece.interacting(marker).is_empty())
+
+
+def named(nets):
+    """Nets for a message, an array's own wiring by its instance."""
+    words = [f"the wiring inside {net.split(':')[0]}" if net.endswith(":inner")
+             else f"net {net}" for net in nets]
+    if not words:
+        return "another net"
+    return " and ".join([", ".join(words[:-1]), words[-1]] if len(words) > 2 else words)
 
 
 def box_tuple(box):
@@ -706,6 +744,10 @@ def run(sources, build, loader):
             placed, bbox = compose(block, build)
         except HavicError as error:
             print(f"havic: error: {error}", file=sys.stderr)
+            # A refused plan keeps no block GDS of an earlier run, which
+            # sign-off would judge in its place. The block's name is its
+            # file's stem.
+            (Path(build) / "gds" / f"{Path(source).stem}.gds").unlink(missing_ok=True)
             status = 1
             continue
         width, height = bbox.width() / 1000, bbox.height() / 1000
