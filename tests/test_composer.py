@@ -585,19 +585,26 @@ def test_ring_on_a_signal_net_is_refused(folder):
 
 
 # CHANNELS
-# Channel 1 holds the two straps and three tracks, which need 3.8 um
-@pytest.mark.parametrize("start, accepted", [(8.795, False), (8.8, True), (8.805, True)])
+# Channel 1 holds the two straps and three tracks above row 0, which ends
+# at 5 um
+NEEDED = 2 * composer.CLEARANCE + max(2 * composer.STRAP + composer.STRAP_GAP,
+                                      3 * composer.TRACK_PITCH)
+LIMIT = 5000 + NEEDED
+
+
+@pytest.mark.parametrize("start, accepted", [(LIMIT - 5, False), (LIMIT, True),
+                                             (LIMIT + 5, True)])
 def test_channel_keeps_room_for_its_straps_and_tracks(folder, start, accepted):
     def change(plan):
-        plan["layout"]["rows"][1] = start
-        plan["instances"]["XP1"]["place"] = [0, start]
+        plan["layout"]["rows"][1] = start / 1000
+        plan["instances"]["XP1"]["place"] = [0, start / 1000]
     plan = plan_with(change)
     if accepted:
         compose(folder, plan)
         return
     text = refused(folder, plan)
     assert "channel 1" in text and "(XN1, XN2)" in text and "(XP1)" in text
-    assert "3.795 um high" in text and "3.800 um" in text
+    assert f"{(NEEDED - 5) / 1000:.3f} um high" in text and f"{NEEDED / 1000:.3f} um" in text
 
 
 # A 9 um array leaves 1 um of channel 1, and an 11 um one reaches 1 um into row 1
