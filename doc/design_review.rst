@@ -366,3 +366,75 @@ covered after extraction.
        250 mV. tests/test_crosscheck.py
        checks the pick of the worst unit and level with units just over and
        under vdss in both orders, and a missing unit.
+   * - DR-17
+     - The core's arrays at the block's sizes, each extracted alone, give
+       node X 58.6 fF to VDD and 11.2 fF to OUT in the drive array, and with
+       the pair and the load X gains about 110 fF, the mirror node 35 fF, OC
+       154 fF and OUT about 90 fF. With these added to the schematic the
+       phase margin at ff_bcs_lowvdd, -40 C falls from 63.78 to 58.08
+       degrees, and 14 units of Cc restore it only by taking the unity-gain
+       frequency at ss_wcs, -40 C to 21.6 MHz.
+     - Misses a row
+     - The sizing model takes the capacitances of X, the mirror node, OC,
+       OUT and TAIL from extraction, and Cc is decided together with the
+       tail current. The tiler keeps X and OUT, and OC and OUT, off
+       neighbouring tracks and trunks, and flips alternate rows of the drive
+       array.
+     - Not covered yet. The op-amp's core is not laid out, and its arrays
+       are not in the sign-off list. The composer that will place them
+       exists, with beta_ref as its first block.
+   * - DR-18
+     - Sign-off resolves, under a layout fault, only the nets that the top
+       cell labels. The start benches set .nodeset and .ic on VBP inside the
+       reference, and the bias bench's icore_ua read a device by name, so a
+       void run would count as a caught fault, and one renumbered device
+       voids all of the reference's rows after extraction.
+     - Weakens a check
+     - Every inner net that a bench sets or probes is labelled in the top
+       cell as a net, without becoming a port. No bench reads a device by
+       name. A fault counts as caught only where its item shows the row's
+       own figure or the bench's no-start result.
+     - The composer labels every net that it joins in the top cell of the
+       block, VBP, VBN and VBC among them, and sign-off's LVS of beta_ref
+       passes with its seven ports only. The bias bench reads the start-up
+       branch's current at its own ground pin VSS_START, and icore_ua is
+       gone, so no bench of the reference reads a device.
+       ``signoff run`` judges every row of the reference on its extracted
+       netlist, and the fault ``startup_removed``, which composes the
+       reference's layout again without its start-up branch, is caught by
+       the bias_start bench's no-start result (Bias reference note, After
+       extraction). The op-amp's startup bench still reaches VBP two levels
+       down, xlive.xref.vbp, which resolves on the schematic only, and waits
+       for the op-amp's layout.
+   * - DR-19
+     - The arrays with the planned dummies take 10,218 um2, and supply
+       straps only on the top and bottom edges force every ptap-ringed
+       array onto one edge and every n-well array onto the other, a
+       two-row plan of 11,800 um2 before any strap or join.
+     - Breaks the budget
+     - The single-row matched arrays and the arrays with no matching role
+       take one dummy at each end of every row and no dummy rows, which
+       brings the arrays to 8,781 um2. Supply straps run in every channel
+       between rows of arrays and count in the outline.
+     - The pattern option ``dummy_ends`` gives the reference's start-up,
+       pull-up chain, cascode replica and both single-row mirrors one dummy
+       at each end, and the reference's arrays take 3,274.5 um2 against
+       5,307 um2 with rings. The composer draws a VSS and a VDD strap in
+       every channel between the rows and along the outline, so an array of
+       either polarity may sit in any row. beta_ref's outline is 5,918 um2
+       (Bias reference note, Layout). The core's arrays still have their
+       rings, and the op-amp's outline is not drawn.
+   * - DR-20
+     - startup_removed patches the reference's block file, and
+       startup_removed_opamp judges the op-amp, which places the
+       reference. A fault build that rebuilds only the patched block leaves
+       the op-amp's layout with the start-up branch in it.
+     - Weakens a check
+     - A fault's build rebuilds every block that places the patched one,
+       and the op-amp's extracted netlist under the fault is shown to lack
+       the start-up devices.
+     - Both faults build with ``make block-layouts block-netlists``, which
+       composes the patched reference's layout and writes the netlists of
+       the reference and of the op-amp that places it. The op-amp has no
+       layout yet, so its startup row is judged on its rebuilt schematic,
+       which lacks XSTART and XPULL.

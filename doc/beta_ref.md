@@ -26,23 +26,6 @@ its own subcircuit with one kit line a unit.
 | XSTART | beta_ref_start | mos_array, a dummy at each end | nmos 2u / 3u | A with its gate on KICK pulls VBP down, B with its gate on VBN pulls KICK down, both with their sources on VSS_START |
 | XPULL | beta_ref_pull | mos_array, a dummy at each end | pmos 0.15u / 10u | four devices in series from VDD to KICK, gates on VSS |
 
-Only the pair keeps a ring of dummies, since it is the one matched array of
-more than one row. Every other MOS array is one row with a dummy at each
-end, which keeps a neighbour on both sides of every unit and takes 45 to
-51 % of the height that the ring took. The outlines below are the GDS
-bounding boxes from `make layouts`, guard rings included.
-
-| Cell | Outline, um | Area, um2 |
-|---|---|---|
-| beta_ref_pair | 31.86 x 30.67 | 977.1 |
-| beta_ref_pmos | 43.235 x 9.23 | 399.1 |
-| beta_ref_rs | 41.76 x 11.38 | 475.2 |
-| beta_ref_mirror | 70.06 x 8.27 | 579.4 |
-| beta_ref_start | 20.86 x 8.27 | 172.5 |
-| beta_ref_pull | 73.515 x 7.53 | 553.6 |
-| beta_ref_cascode | 13.19 x 7.75 | 102.2 |
-| all seven | | 3,259.1 |
-
 MB has the unit of the op-amp's design file at the density that the design
 file plans, 5 uA in four units (Sizing of the Miller op-amp), so M5 and M7
 mirror it at about 1.25 uA a unit. The VBC branch's current joins MB's on
@@ -75,6 +58,48 @@ leaves the cell through VSS_START, and the bias bench measures it there
 with a source that holds the pin at 0 V. A bench that read the devices by
 name would stop on an extracted netlist, which renumbers them. In the
 op-amp VSS_START joins VSS.
+
+## Layout
+
+`make layouts` builds the seven arrays and then composes the block from the
+floorplan in designs/beta_ref.toml (README, Layout of a block). Only the
+pair keeps a ring of dummies, since it is the one matched array of more than
+one row. Every other MOS array is one row with a dummy at each end, which
+keeps a neighbour on both sides of every unit and takes 45 to 51 % of the
+height that the ring took.
+
+![beta_ref layout](beta_ref_layout.png)
+
+The picture is drawn by `make pictures` (havic/blocks/picture.py) from the
+built GDS. The outlines are the GDS bounding boxes, guard rings included,
+as `havic compose` printed them at commit COMMIT.
+
+| Instance | Cell | Row | Outline, um | Area, um2 |
+|---|---|---|---|---|
+| XPULL | beta_ref_pull | 0 | 73.515 x 7.53 | 553.6 |
+| XSTART | beta_ref_start | 1 | 21.38 x 8.79 | 187.9 |
+| XPMOS | beta_ref_pmos | 1 | 43.235 x 9.23 | 399.1 |
+| XCASCODE | beta_ref_cascode | 1 | 13.19 x 7.75 | 102.2 |
+| XMIRROR | beta_ref_mirror | 2 | 70.06 x 8.27 | 579.4 |
+| XPAIR | beta_ref_pair | 3 | 31.86 x 30.67 | 977.1 |
+| XRS | beta_ref_rs | 3 | 41.76 x 11.38 | 475.2 |
+| all seven | | | | 3,274.5 |
+| beta_ref | | | 82.69 x 71.57 | 5,918 |
+
+The pull-up chain sits at the bottom, below the start-up branch that it
+feeds, so KICK joins in the channel between them. The start-up, the PMOS
+mirror and the replica of M7C share row 1, and VBN, VBC and VBP meet the
+bias mirror in the channel above it. The pair and Rs share the top row, and
+VBP and VG cross the bias mirror to it on Metal5 bridges. The pins of VBN,
+VBC, TAIL, SINK and VSS_START sit on their Metal4 tracks in channel 2, VSS
+on the left side strap and VDD on the right one.
+
+The arrays take 55 % of the outline. The five channels take about
+1,260 um2 across the arrays' width, and the side straps with their
+clearances about 260 um2. The remaining 1,130 um2 is mostly the space above
+Rs, which the pair's height leaves beside it in the top row, and the ends of
+the shorter rows. The composer draws every channel from side to side, so that space
+cannot hold another array.
 
 ## Cascode bias
 
