@@ -41,11 +41,11 @@ block-netlists: $(VENV)/installed
 
 # OWN LAYOUT CHECKS
 check-layout: layouts
-	$(HAVIC) check-layout $(DESIGNS) --build build
+	$(HAVIC) check-layout $(DESIGNS) $(LAID_BLOCKS) --build build
 
 # OWN RULE MEASUREMENTS
 rules: layouts
-	$(HAVIC) rules $(DESIGNS) --build build
+	$(HAVIC) rules $(DESIGNS) $(LAID_BLOCKS) --build build
 
 # DEVICE TABLES FOR THE SIZING ENGINE
 tables: $(VENV)/installed

@@ -22,13 +22,13 @@ def main(argv=None):
     compose.add_argument("blocks", nargs="+")
     compose.add_argument("--build", default="build")
     check = commands.add_parser(
-        "check-layout", help="centroid and guard-ring checks on the built layouts")
-    check.add_argument("designs", nargs="+")
+        "check-layout", help="centroid and guard-ring checks on the built cells and blocks")
+    check.add_argument("designs", nargs="+", help="design files and block files")
     check.add_argument("--build", default="build")
     check.add_argument("--jobs", type=int, default=2)
     rules = commands.add_parser(
-        "rules", help="LU.b and wide-metal spacing measured on the built layouts")
-    rules.add_argument("designs", nargs="+")
+        "rules", help="LU.b and wide-metal spacing measured on the built cells and blocks")
+    rules.add_argument("designs", nargs="+", help="design files and block files")
     rules.add_argument("--build", default="build")
     sweep = commands.add_parser(
         "tables", help="sweep the kit's MOS devices in ngspice and write the sizing tables")

@@ -29,6 +29,26 @@ def kit_present():
         pytest.fail("PDK_ROOT is not set; the tiler tests need the kit")
 
 
+def compose_block(block_file, designs, out):
+    """Build the arrays, then the block's netlist and GDS, into `out`."""
+    for args in (("build", *designs, "--out", out),
+                 ("netlist", block_file, "--out", Path(out) / "netlist"),
+                 ("compose", block_file, "--build", out)):
+        result = run_havic(*args)
+        assert result.returncode == 0, result.stderr
+    return Path(out)
+
+
+@pytest.fixture(scope="session")
+def composed_block(tmp_path_factory):
+    """tests/cases/check_block.toml laid out, with its arrays."""
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set; the block's layout needs the kit")
+    designs = [CASES / "check_centre.toml", CASES / "check_pmos_pair.toml"]
+    return compose_block(CASES / "check_block.toml", designs,
+                         tmp_path_factory.mktemp("block"))
+
+
 @pytest.fixture(scope="module")
 def tt():
     return ngspice.corner("tt")

@@ -108,3 +108,45 @@ def test_command_fails_on_a_missing_or_garbled_layout(built, tmp_path):
                for line in lines)
     assert any("rules: resistor_series: cannot measure:" in line and "not found" in line
                for line in lines)
+
+
+# BLOCKS
+
+BLOCK = CASES / "check_block.toml"
+
+
+def test_a_block_is_measured_whole(composed_block):
+    [block] = measure.measure_all([BLOCK], composed_block)
+    assert block.failures == []
+    # The top cell draws no Activ, so a figure shows that the arrays were read
+    assert 0 < block.latchup.largest_um < latchup.LIMIT_UM
+    assert block.smallest("M1.e") is not None
+
+
+def test_command_measures_blocks_beside_cells(composed_block):
+    run = run_havic("rules", CASES / "check_centre.toml", BLOCK, "--build", composed_block)
+    assert run.returncode == 0, run.stdout + run.stderr
+    lines = run.stdout.splitlines()
+    assert any(line.startswith("check_block ") for line in lines)
+    assert lines[-1].startswith("rules: PASS, 2 cells")
+
+
+def test_missing_block_gds_fails(tmp_path):
+    [block] = measure.measure_all([BLOCK], tmp_path)
+    assert block.failures == [f"cannot measure: check_block: GDS "
+                              f"{tmp_path / 'gds' / 'check_block.gds'} not found"]
+
+
+def test_block_without_layout_fails(tmp_path):
+    [block] = measure.measure_all([CASES / "two_nmos_block.toml"], tmp_path)
+    assert block.failures == ["cannot measure: block two_nmos_block has no [layout] table, "
+                              "so the composer draws no layout of it"]
+    assert measure.report([block], 0).splitlines()[-1] == "rules: FAIL, 1 of 1 cell, 0 s"
+
+
+
+def test_garbled_block_file_fails(tmp_path):
+    run = run_havic("rules", CASES / "garbled_block.toml", "--build", tmp_path)
+    assert run.returncode == 1
+    assert run.stdout.startswith("rules: FAIL, ")
+    assert "garbled_block.toml: design or block file is not valid TOML" in run.stdout

@@ -1,9 +1,9 @@
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from havic.checks import centroid, extraction, ring_check
+from havic.checks import block_check, centroid, extraction, ring_check
 from havic.compiler import design
 from havic.errors import HavicError
 from havic.paths import check_folder, outputs
@@ -17,6 +17,8 @@ class Result:
     matched: bool = False
     rings: str = ""
     failures: list = field(default_factory=list)
+    # A block's matched arrays, each a row of its own in the report
+    instances: list = field(default_factory=list)
 
 
 def check_cell(cell, gds, schematic, folder):
@@ -35,11 +37,61 @@ def check_cell(cell, gds, schematic, folder):
     return result
 
 
+def check_block(block, gds, schematic, build, folder):
+    """Extract a flattened copy of a block; check its rings whole and each matched array alone."""
+    result = Result(cell=block.block)
+    try:
+        block_check.has_layout(block)
+        sites, result.failures = block_check.placed_arrays(block, build, gds)
+        flat = block_check.flatten(gds, block.block, folder)
+        database = extraction.run(block.kit, flat, schematic, block.block, folder)
+        extracted = extraction.read(database, block.block, block_check.passive_devices(block))
+        result.devices = len(extracted.devices)
+        failures, result.instances = check_arrays(block, sites, extracted)
+        result.failures += failures
+        failures, result.rings = ring_check.check(extracted, flat)
+        result.failures += [f"guard ring: {text}" for text in failures]
+    except HavicError as error:
+        result.failures.append(f"cannot check: {error}")
+    return result
+
+
+def check_arrays(block, sites, extracted):
+    """Failures of a block's MOS arrays, and a row for each matched one.
+
+    A matched array takes the centroid check on the gates inside its
+    outline, in the block's net names. The others only need their number
+    of gates there.
+    """
+    found, failures = block_check.share(extracted, sites)
+    rows = []
+    for site in sites:
+        instance, cell = site.instance, site.instance.cell
+        if not block_check.is_mos_array(cell):
+            continue
+        devices = found[instance.name]
+        if not cell.matched:
+            expected = block_check.unit_count(cell)
+            if len(devices) != expected:
+                failures.append(f"{instance.name}: {len(devices)} gates inside its outline, "
+                                f"{cell.cell} has {expected}")
+            continue
+        part = replace(extracted, cell=f"{block.block}.{instance.name}", devices=devices)
+        texts, spread = centroid.check(block_check.in_block_nets(cell, instance), part)
+        rows.append(Result(cell=f"{instance.name} {cell.cell}", devices=len(devices),
+                           spread_nm=spread, matched=True))
+        failures += [f"{instance.name}: centroid: {text}" for text in texts]
+    return failures, rows
+
+
 def check_all(sources, build, jobs=2):
-    cells = [design.load(source) for source in sources]
+    cells = [block_check.load(source) for source in sources]
     build = Path(build)
 
     def one(cell):
+        if block_check.is_block(cell):
+            gds, schematic = outputs(build, cell.block)
+            return check_block(cell, gds, schematic, build, check_folder(build, cell.block))
         if cell.primitive in design.PASSIVE_PRIMITIVES:
             # Neither check has anything to judge without a MOS device
             return Result(cell=cell.cell, rings="no MOS device, not checked")
@@ -58,6 +110,9 @@ def report(results, seconds):
         else:
             spread = f"{result.spread_nm:.1f}" + ("" if result.matched else "*")
         lines.append(f"{result.cell:<36} {result.devices:>5} {spread:>9}  {result.rings}")
+        for part in result.instances:
+            spread = "-" if part.spread_nm is None else f"{part.spread_nm:.1f}"
+            lines.append(f"  {part.cell:<34} {part.devices:>5} {spread:>9}")
     lines.append("* not a matched array, so its spread is not held to 1 dbu")
     return "\n".join(lines + closing("check-layout", results, seconds))
 

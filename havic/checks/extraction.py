@@ -41,12 +41,18 @@ class Extraction:
     devices: list
     database: object
 
-    def nets_at(self, region, point):
-        """Nets of every extracted layer that covers all of `region`, probed at `point`."""
+    def nets_at(self, region, point, body=None):
+        """Nets of every extracted layer that covers all of `region`, probed at `point`.
+
+        A layer that also covers all of `body` is a well or the substrate
+        under the region rather than a conductor of it, and is passed over.
+        """
         found = set()
         for name in self.database.layer_names():
             layer = self.database.layer_by_name(name)
             if not (region - layer).is_empty():
+                continue
+            if body is not None and (body - layer).is_empty():
                 continue
             net = self.database.probe_net(layer, db.Point(*point))
             if net is not None:
@@ -93,8 +99,13 @@ def run(kit, gds, schematic, cell, folder):
     return database
 
 
-def read(path, cell):
-    """Devices of `cell` from an lvsdb, one per extracted gate."""
+def read(path, cell, passives=()):
+    """Devices of `cell` from an lvsdb, one per extracted gate.
+
+    Devices of the classes in `passives`, the resistors and capacitors of a
+    block's passive arrays, are passed over. Any other device that is not a
+    MOS is refused.
+    """
     path = Path(path)
     if not path.is_file():
         raise HavicError(f"{cell}: extraction database {path} not found")
@@ -115,6 +126,8 @@ def read(path, cell):
     dbu = database.internal_layout().dbu
     devices = []
     for device in circuit.each_device():
+        if device.device_class().name in passives:
+            continue
         terminals = {t.name: t.id() for t in device.device_class().terminal_definitions()}
         if set(terminals) != set(TERMINALS):
             raise HavicError(f"{cell}: extracted device {device.expanded_name()} of class "

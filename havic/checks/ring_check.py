@@ -98,7 +98,13 @@ def check(extraction, gds):
     # RING SUPPLIES
     notes = []
     for (tie, supply, _), ring in sorted(used.items(), key=lambda item: item[0][:2]):
-        nets = extraction.nets_at(db.Region(ring), inner_point(ring))
+        # The kit's substrate layer spans the whole layout, so in a block
+        # it covers every n-well's ring as well, on VSS. Layers that cover
+        # the ring's inside too are passed over.
+        inside = db.Region()
+        for hole in holes(ring):
+            inside.insert(hole)
+        nets = extraction.nets_at(db.Region(ring), inner_point(ring), inside)
         names = sorted(name or anonymous for name, anonymous in nets)
         box = ring.bbox()
         where = (f"({box.left * extraction.dbu:.3f}, {box.bottom * extraction.dbu:.3f}) um")
@@ -110,4 +116,7 @@ def check(extraction, gds):
             failures.append(f"{tie} ring at {where} is on net {names[0]}, not on a "
                             f"{supply} label")
         notes.append(f"{tie} on {'/'.join(names) or '-'}")
-    return failures, ", ".join(notes)
+    # A block holds many rings of one kind, which the note counts
+    counts = {note: notes.count(note) for note in notes}
+    return failures, ", ".join(note if count == 1 else f"{count} {note}"
+                               for note, count in counts.items())

@@ -3,8 +3,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from havic.checks import block_check
 from havic.checks.check_layout import closing
-from havic.compiler import design
 from havic.errors import HavicError
 from havic.paths import outputs
 from havic.rules import latchup, wide_metal
@@ -38,9 +38,24 @@ def measure_cell(cell, gds):
     return result
 
 
+def measure_block(block, gds):
+    """A laid-out block measured whole, as a cell."""
+    try:
+        block_check.has_layout(block)
+    except HavicError as error:
+        return Result(cell=block.block, failures=[f"cannot measure: {error}"])
+    return measure_cell(block.block, gds)
+
+
 def measure_all(sources, build):
-    cells = [design.load(source) for source in sources]
-    return [measure_cell(cell.cell, outputs(Path(build), cell.cell)[0]) for cell in cells]
+    results = []
+    for item in [block_check.load(source) for source in sources]:
+        gds = outputs(Path(build), item.cell)[0]
+        if block_check.is_block(item):
+            results.append(measure_block(item, gds))
+        else:
+            results.append(measure_cell(item.cell, gds))
+    return results
 
 
 def figure(value):

@@ -23,8 +23,8 @@ mismatch (design note Miller op-amp). Neither block is laid out yet.
 | current_mirror | a MOS array of devices on one gate and one source net with a diode-connected reference, which the mirror generator puts in the centre of each row |
 | cmim_array | cap_cmim units on a grid, each plate strapped to its neighbours and to one port |
 | rppd_array | rppd units in a row between two dummies, strapped in series or in parallel, inside a ptap ring |
-| layout checks | centroid order and guard rings on the kit's extraction of every built MOS cell, `make check-layout` |
-| rule measurements | LU.b and the spacing beside wide metal on every built cell, `make rules` |
+| layout checks | centroid order and guard rings on the kit's extraction of every built MOS cell and every laid-out block, `make check-layout` |
+| rule measurements | LU.b and the spacing beside wide metal on every built cell and every laid-out block, `make rules` |
 | device tables | gm/Id tables of sg13_lv_nmos and sg13_lv_pmos at five corners and three temperatures for the sizing engine, with their loader, `make tables` |
 | sizing engine | the op-amp's core sized from the tables, with the Cc count that simulation decided, written to designs/miller_opamp.toml, `make size` |
 | comparison with ngspice | the engine's p2, nulling zero, mirror pole, DC gain, phase margin, overshoot and both slew edges against simulation at tt and the model's worst points, `make crosscheck`, and the loop and step benches at all 21 points, `make crosscheck-corners` |
@@ -62,7 +62,8 @@ Run the tests:
 
     make test
 
-Run our own layout checks and rule measurements on every built cell:
+Run our own layout checks and rule measurements on every built cell and
+every laid-out block:
 
     make check-layout
     make rules
@@ -396,8 +397,8 @@ until the sizing engine sets them.
 
 ## Layout checks
 
-`make check-layout` runs two checks of our own on every cell in designs/,
-because no kit deck judges them. For each built GDS it runs the kit's KLayout
+`make check-layout` runs two checks of our own on every cell in designs/ and
+on every block that the composer lays out, because no kit deck judges them. For each built GDS it runs the kit's KLayout
 LVS script in deep mode with `--no_simplify`, reads the lvsdb back, and takes
 each extracted gate with its position and its terminal nets. The run folder
 of each cell is build/check/CELL, and two cells run at a time. The cmim and
@@ -425,8 +426,11 @@ The guard-ring check derives the kit's ptap (Activ and pSD outside NWell)
 and ntap (Activ in NWell without pSD) from the GDS. Every NMOS gate must lie
 in a hole of a ptap polygon, and every PMOS gate in a hole of an ntap polygon
 inside the gate's own n-well. Each ring must then sit on one extracted net,
-probed on every extracted layer that covers the whole ring, and that net must
-carry the label VSS for a ptap ring or VDD for an ntap ring.
+probed on every extracted layer that covers the whole ring but not all of its
+inside, and that net must carry the label VSS for a ptap ring or VDD for an
+ntap ring. A layer that also covers the inside is the n-well or the kit's
+substrate layer, which spans the whole layout and in a block lies under the
+n-wells on VSS.
 
 The output is one line a cell and then one line for each failure, in the form
 
@@ -436,7 +440,7 @@ The output is one line a cell and then one line for each failure, in the form
 |---|---|
 | gates | extracted gates, one a finger, dummies included |
 | spread_nm | largest distance between two group centroids |
-| rings | each ring's tie and net |
+| rings | each ring's tie and net, with a count where a block repeats one |
 
 A missing or unreadable GDS or lvsdb, an extraction that stops or writes no
 lvsdb, or an lvsdb without the cell fails the cell. The written layouts in
@@ -446,11 +450,49 @@ they cover a centroid one database unit off (passes) and 1.25 units off
 dummies, a 5 nm gap in a ptap and in an ntap ring, and a ring whose VSS label
 is gone.
 
+### Blocks
+
+The blocks checked are those of LAID_BLOCKS in the Makefile, beta_ref so far.
+The kit's extraction of a block's GDS keeps each array as a subcircuit, whose
+devices have no place in the block, so we extract a copy instead,
+build/check/BLOCK/BLOCK.gds. The copy has the arrays flattened into the top
+cell and the labels inside them removed. The kit's unit cells stay cells,
+since with those flattened too the extraction returns no dummy. Each net of
+the block then takes its name from the label that the composer writes on its
+track in the top cell, and a ring reaches its supply only through its tab and
+strap. The block's rppd and cap_cmim devices are passed over.
+
+The guard-ring check runs on the whole block as on a cell. The centroid check
+runs on each matched array of the block alone, the pair and both mirrors of
+beta_ref. It takes the gates that lie inside the instance's outline, which it
+finds from the block file and the array's built GDS as the composer does, and
+renames the design file's nets to the block's through the instance's `nets`
+table. A unit moved in the block's layout, a merged extraction, or an array
+built from another pattern than its design file's fails there as in a cell.
+The block also fails when
+
+- a gate lies inside no MOS array's outline, or inside two,
+- an array that is not matched has another number of gates inside its outline
+  than its pattern times `ng`,
+- the GDS places an array elsewhere than the block file does, or places one
+  that the file does not, so that the block must be composed again, or
+- the block file has no `[layout]` table.
+
+The block's line gives all its gates and its rings, and an indented line
+under it gives each matched array's gates and spread.
+
+The written block tests/cases/check_block.toml holds a centre array and a
+mirrored PMOS pair under other net names than their design files'. Its tests
+move the centre unit 1 nm (passes) and 2 nm (fails), build the centre array
+from an off-centre pattern, take a merged extraction, remove the rings' tabs,
+shift an instance, and give no GDS and a block file without a layout.
+
 ## Rule measurements
 
 `make rules` measures two of the kit's rules with our own KLayout scripts on
-every cell in designs/, beside the kit's DRC deck that sign-off runs. It
-prints one line a cell, the worst figure of each class over all cells, a line
+every cell in designs/ and every laid-out block, beside the kit's DRC deck
+that sign-off runs. A block is measured on its whole GDS, the arrays' shapes
+through the hierarchy, as a cell is. It prints one line a cell or block, the worst figure of each class over all cells, a line
 for each violation, and a verdict line `rules: PASS` or `rules: FAIL`.
 
 The LU.b measurement takes the N+ area (Activ without pSD or nSD:block) and
@@ -485,8 +527,9 @@ apart, a 0.21 um notch between 0.5 um Metal1 arms and two 0.5 um Metal3 lines
 0.23 um apart pass sign-off's DRC, which flags only the wide line beside a
 narrow one. This stands in signoff/pending as a `tool:` row.
 
-A missing or unreadable GDS, or a GDS without the cell, fails the cell. The
-written layouts in tests/cases/latchup_layouts.toml and
+A missing or unreadable GDS, or a GDS without the cell, fails the cell, and
+a block file without a `[layout]` table fails the block. The written
+layouts in tests/cases/latchup_layouts.toml and
 tests/cases/wide_metal_layouts.toml hold a case 0.01 um on either side of
 every limit, width and run, unequal figures in both orders, and one layout of
 each kind with a figure worked by hand.
