@@ -45,11 +45,11 @@ pictures: layouts
 
 # OWN LAYOUT CHECKS
 check-layout: layouts
-	$(HAVIC) check-layout $(DESIGNS) --build build
+	$(HAVIC) check-layout $(DESIGNS) $(LAID_BLOCKS) --build build
 
 # OWN RULE MEASUREMENTS
 rules: layouts
-	$(HAVIC) rules $(DESIGNS) --build build
+	$(HAVIC) rules $(DESIGNS) $(LAID_BLOCKS) --build build
 
 # The kit's antenna deck, which sign-off does not run, on every cell that
 # the sign-off configuration lists with a layout

@@ -26,13 +26,13 @@ def main(argv=None):
     draw.add_argument("--gds", help="default build/gds/CELL.gds")
     draw.add_argument("--out", required=True)
     check = commands.add_parser(
-        "check-layout", help="centroid and guard-ring checks on the built layouts")
-    check.add_argument("designs", nargs="+")
+        "check-layout", help="centroid and guard-ring checks on the built cells and blocks")
+    check.add_argument("designs", nargs="+", help="design files and block files")
     check.add_argument("--build", default="build")
     check.add_argument("--jobs", type=int, default=2)
     rules = commands.add_parser(
-        "rules", help="LU.b and wide-metal spacing measured on the built layouts")
-    rules.add_argument("designs", nargs="+")
+        "rules", help="LU.b and wide-metal spacing measured on the built cells and blocks")
+    rules.add_argument("designs", nargs="+", help="design files and block files")
     rules.add_argument("--build", default="build")
     antennas = commands.add_parser(
         "antenna", help="the kit's antenna deck on every signed-off cell with a layout")
