@@ -1,22 +1,24 @@
 Design review findings
 ======================
 
-This is our table of the findings DR-1 to DR-16 of the design review. Each
+This is our table of the findings DR-1 to DR-20 of the design review. Each
 row gives the failing case, its severity, the fix that the architecture now
 carries, and the test or run that covers the fix. So far we have built the
 MOS unit-array compiler (patterns, netlister, tiler and guard rings), the
 diff_pair and current_mirror primitives on it, the cmim_array and rppd_array
-primitives, thirty-three cells, our centroid and guard-ring checks, our LU.b
-and wide-metal measurements, the device tables, the sizing engine and its
-comparison with ngspice on the cascoded core with an ideal bias, and the
-reference beta_ref on its schematic with its bias, cascode bias and start
-benches, and the op-amp miller_opamp on its schematic with its loop,
-step, supply, startup and operating-point benches. DR-1, DR-4, DR-6, DR-9
-and DR-10 are covered on the block's schematic at every corner and over
-mismatch, DR-2, DR-3 and DR-8 for the reference, DR-7, DR-12 and DR-16 in
-the comparison, and DR-5, DR-11 and DR-13 to DR-15 in the sizing model, its
-comparison and the reference. No block is laid out yet, so nothing is
-covered after extraction.
+primitives, thirty-four cells, our centroid and guard-ring checks, our LU.b
+and wide-metal measurements, the kit's antenna deck on every signed-off
+cell, the device tables, the sizing engine and its comparison with ngspice
+on the cascoded core with an ideal bias, the layout composer, the reference
+beta_ref laid out whole and judged after extraction, and the op-amp
+miller_opamp on its schematic with its loop, step, supply, startup and
+operating-point benches. DR-1, DR-4, DR-6, DR-9 and DR-10 are covered on
+the block's schematic at every corner and over mismatch, DR-2, DR-3, DR-8,
+DR-9 and DR-18 for the reference after extraction, DR-7, DR-12 and DR-16 in
+the comparison, DR-5, DR-11 and DR-13 to DR-15 in the sizing model, its
+comparison and the reference, and DR-19 and DR-20 for the reference. DR-17
+waits for the op-amp's layout, and nothing of the op-amp is covered after
+extraction yet.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +71,13 @@ covered after extraction.
        every corner. The fault passes at ff_bcs, 27 C and at every corner at
        125 C, where leakage ends the zero-current state within 1.4 us (Bias
        reference note, Start). The op-amp's startup bench runs the same two
-       starts on the block (DR-9).
+       starts on the block (DR-9). After extraction ``signoff run`` holds
+       the row on the composed reference at 0.130 to 0.166 us, and
+       ``startup_removed`` composes the reference again without its branch.
+       The bench's no-start result catches it at every corner at -40 C and
+       at tt, ss_wcs, sf and ss_bcs_lowvdd at 27 C, and a start past 2 us
+       at ff_bcs, fs and ff_bcs_lowvdd at 27 C (Bias reference note, After
+       extraction).
    * - DR-3
      - At tt, 27 C, the follower settles at about 0.85 us, before the 1 us
        ramp ends. A deck that subtracts the ramp prints -0.15 us, which
@@ -90,7 +98,8 @@ covered after extraction.
        missing or garbled stand-ins, which stop the run. The op-amp's
        startup deck keeps the same rule, and tests/test_opamp_benches.py
        runs it on written waveforms that start before and after the ramp
-       ends, never, or leave the window.
+       ends, never, or leave the window. The bias_start deck runs unchanged
+       on the reference's extracted netlist in ``signoff run``.
    * - DR-4
      - At ff_bcs, -40 C, with a 10 uA tail, 40 uA in the output stage and Cc
        at 0.49 pF, M6 turns off on the falling 100 mV step. OUT can then fall
@@ -204,7 +213,11 @@ covered after extraction.
        ``group_b_short`` remove one unit of each device.
        The fault ``centroid_broken`` in signoff/opamp.toml swaps two units
        in the common-centroid generator, and ``signoff run`` requires
-       ``make check-layout`` to fail on ``diff_pair_w1p6u_l2u``.
+       ``make check-layout`` to fail on ``diff_pair_w1p6u_l2u``. On the
+       composed beta_ref, ``make check-layout`` extracts a flattened copy
+       with ``--no_simplify`` and holds the pair and both mirrors to their
+       patterns inside their outlines, with the arrays' nets renamed to the
+       block's, at 0.0 nm of spread each.
    * - DR-9
      - At ss, -40 C, a reference with a start-up branch too weak to start it
        is released from VBP at VDD and VBN at 0 V and stays near 0.2 nA. M5
@@ -233,7 +246,11 @@ covered after extraction.
        start-up branch prints no start under 10 us at ss_wcs, -40 C there.
        Sign-off plants ``startup_removed`` twice, once on the reference's
        row and once, as ``startup_removed_opamp``, on the op-amp's startup
-       row, which fails at every corner at -40 C.
+       row, which fails at every corner at -40 C. After extraction the
+       reference's voids run on its composed layout, where VBP resolves by
+       the label that the composer writes in the top cell, and every run
+       that caught ``startup_removed`` printed the no-start result with no
+       ngspice error.
    * - DR-10
      - No binding row was simulated with mismatch. At ff_bcs, 1.32 V, 125 C,
        the plan leaves 85 uA x 1.66 = 141 uA. Rs drops only about 100 mV
@@ -257,7 +274,12 @@ covered after extraction.
        (Miller op-amp note, Margins), and the start takes at most 0.092 us
        at ss_bcs_lowvdd, 125 C. The reference's rows hold 30
        samples each, and 300 gave a sigma of 3.9 % and 1.8 % (Bias
-       reference note, Mismatch). No sample has run after extraction.
+       reference note, Mismatch). After extraction the reference's two
+       mismatch rows hold their 30 samples (2.761 uA at least and 8.600 uA
+       at most), while on the schematic one cold sample falls to 2.727 uA
+       under the 2.74 uA bound, listed as
+       ``havic:block:beta_ref:cold_window_margin``. No sample of the op-amp
+       has run after extraction.
    * - DR-11
      - The kit's lv NMOS reaches a gm/gds of only about 35 at 4 um (ss,
        125 C, VDS 0.4 V). The sized core of commit 4b27020 in the loop bench,

@@ -33,12 +33,12 @@ yet.
 | sizing engine | the op-amp's core sized from the tables, with the Cc count that simulation decided, written to designs/miller_opamp.toml, `make size` |
 | comparison with ngspice | the engine's p2, nulling zero, mirror pole, DC gain, phase margin, overshoot and both slew edges against simulation at tt and the model's worst points, `make crosscheck`, and the loop and step benches at all 21 points, `make crosscheck-corners` |
 | bias scales | the TAIL copy's and the cascoded copy's currents from the bias bench at every corner and temperature, as M5's and M7's scales against tt, 27 C, written to havic/sizing/bias_scales.toml, `make scales` |
-| beta_ref | the beta-multiplier reference with its start-up branch, the op-amp's NMOS bias diode and the cascode bias VBC from a replica of M7C, a block of seven arrays, met on its schematic at every corner and temperature (design note Bias reference) |
+| beta_ref | the beta-multiplier reference with its start-up branch, the op-amp's NMOS bias diode and the cascode bias VBC from a replica of M7C, a block of seven arrays, laid out whole by the composer, clean in sign-off's DRC, LVS and extraction, and met after extraction at every corner and temperature and over its mismatch rows (design note Bias reference) |
 | miller_opamp | the op-amp as a block, its core's eight arrays built from designs/miller_opamp.toml with beta_ref beside them, as a netlist without layout, `make block-netlists`, met on its schematic at every corner and over mismatch (design note Miller op-amp) |
 | layout composer | a block's arrays placed as instances from the floorplan in its block file, supply straps in every channel and along the outline, each net's trunks joined on Metal4, pins and net labels, `havic compose` |
 | faults | centroid_broken, guard_ring_deleted, startup_removed and cc_half, planted by sign-off |
 | benches | loop, step, supply, startup and operating-point testbenches of the op-amp, bias and start-up testbenches of the reference, and the ngspice runner that runs them at a corner, tested on written waveforms and stand-ins |
-| cells | thirty-four in signoff/opamp.toml, the fifteen MOS arrays (two sizes of each kind, a sweep of unit sizes and two rows with a dummy at each end), two diff pairs, four current mirrors, three cmim arrays, three rppd arrays and the seven arrays of the reference beta_ref |
+| cells | thirty-four in signoff/opamp.toml, the fifteen MOS arrays (two sizes of each kind, a sweep of unit sizes and two rows with a dummy at each end), two diff pairs, four current mirrors, three cmim arrays, three rppd arrays and the seven arrays of the reference beta_ref, and the block beta_ref laid out whole |
 
 Everything that is not built or not met yet is a row in signoff/pending, one
 row for each item. The stretch rows of the specification gate nothing, so

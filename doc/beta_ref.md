@@ -72,7 +72,7 @@ height that the ring took.
 
 The picture is drawn by `make pictures` (havic/blocks/picture.py) from the
 built GDS. The outlines are the GDS bounding boxes, guard rings included,
-as `havic compose` printed them at commit COMMIT.
+as `havic compose` printed them at commit 58f1cef.
 
 | Instance | Cell | Row | Outline, um | Area, um2 |
 |---|---|---|---|---|
@@ -403,12 +403,74 @@ the no-start result at all seven corners. The released case stayed outside
 the window to the end of the run and the row was not measured, while the
 ramped case started after 0.05 to 7.73 us.
 
+## After extraction
+
+`signoff run signoff/opamp.toml` at commit 58f1cef judged every row of the
+reference on the netlist that sign-off extracts from the composed layout,
+with its wiring capacitance, at all seven corners and three temperatures and
+over the mismatch rows' 30 samples. The block was clean in DRC, LVS with its
+seven ports and device sizes, and extraction. The schematic column comes
+from `signoff sim signoff/opamp.toml bias --schematic` and the same with
+bias_start, on the same commit.
+
+| Row | Limit | Schematic | After extraction | Point after extraction |
+|---|---|---|---|---|
+| beta_ref_current_cold | 2.74 to 8.85 uA | 3.067 uA | 3.067 uA | ss_wcs, -40 C |
+| beta_ref_current_room | 3.64 to 8.95 uA | 4.067 uA | 4.067 uA | ss_wcs, 27 C |
+| beta_ref_current_hot | 5.20 to 9.03 uA | 5.756 to 8.376 uA | 5.756 to 8.376 uA | ss_wcs and ff_bcs, 125 C |
+| beta_ref_current_cold_mismatch | at least 2.74 uA | 2.727 uA, sample 6, 1 of 30 outside | 2.761 uA, sample 18 | ss_wcs, -40 C |
+| beta_ref_current_hot_mismatch | at most 9.03 uA | 8.684 uA, sample 5 | 8.600 uA, sample 28 | ff_bcs, 125 C |
+| beta_ref_vbn | at least 138 mV | 264.8 mV | 264.8 mV | ff_bcs_lowvdd, 125 C |
+| beta_ref_startup_current | at most 0.5 uA | 0.264 uA | 0.264 uA | ff_bcs, -40 C |
+| beta_ref_start | at most 2 us | 0.140 us | 0.166 us | ss_wcs, 125 C |
+| beta_ref_cascode_change | -1 to 1 % | 0.902 % | 0.902 % | ff_bcs, -40 C |
+| beta_ref_cascode_match | -3 to 3 % | 2.636 % | 2.636 % | ss_bcs_lowvdd, -40 C |
+
+The operating-point rows come out the same to every printed digit, as they
+should with capacitance only. The start takes 13 to 19 % longer, 0.130 to
+0.166 us against 0.111 to 0.140 us, from the wiring capacitance.
+
+The mismatch rows draw a different set of samples after extraction,
+because the kit's mismatch follows the order of the devices in the netlist.
+On the schematic one of the 30 cold samples falls under the window, 2.727
+against 2.74 uA, where after extraction the least is 2.761 uA. Both agree
+with the 2.9 sigma that the 300-sample run gave the cold end (Mismatch), so
+about one sample in 500 falls outside. Sign-off judges the extracted
+netlist, where the row holds, and signoff/pending lists the thin margin as
+havic:block:beta_ref:cold_window_margin.
+
+### Start-up removed
+
+Sign-off plants startup_removed, composes the reference again without
+XSTART and XPULL, extracts it and runs the bias_start bench. The extracted
+netlist then holds 71 NMOS and 12 PMOS lines against 75 and 18, and none of
+the six 10 um pull-chain devices. report.json gives the fault item as
+caught by spec:beta_ref_start, with 11 of 21 runs giving no value. In each
+of those the bench printed its no-start result, "the released case is
+outside the window within 2 us of the end", and ngspice reported no error.
+
+| Corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | no start | no start | 0.584 us |
+| ss_wcs | no start | no start | 1.208 us |
+| ff_bcs | no start | 2.802 us | 0.342 us |
+| sf | no start | no start | 0.677 us |
+| fs | no start | 6.951 us | 0.503 us |
+| ff_bcs_lowvdd | no start | 3.082 us | 0.360 us |
+| ss_bcs_lowvdd | no start | no start | 1.181 us |
+
+The fault fails the row at every corner at -40 C and 27 C, by its no-start
+result or by a start past the 2 us limit, and passes at every corner at
+125 C, where leakage ends the zero-current state. The op-amp's
+startup_removed_opamp ran on its rebuilt schematic and was caught by
+spec:startup/schematic with 9 of 21 runs giving no start.
+
 ## Not covered
 
-- The block is not laid out. Every row holds the schematic, and each row's
-  own item waits for the layout in signoff/pending.
-- The start bench sets VBP inside the cell by .nodeset and .ic, which
-  resolves after extraction only once the block's top cell labels VBP.
+- The cold window holds over mismatch by the draw. One sample in 30 falls
+  under 2.74 uA on the schematic, none after extraction.
+- The extraction takes capacitance only, as sign-off's parasitics "c" do,
+  so the wiring's resistance is not simulated.
 - About 0.5 nA of the pull chain's current at ff_bcs, 125 C never reaches
   VSS_START, so istart_ua reads that much under the branch's current.
 - Mismatch samples were run only at the two window ends, and the start row
