@@ -78,6 +78,13 @@ with a layout:
     make rules
     make antenna
 
+Compose the laid-out blocks again from arrays already built, as a fault
+that patches a block file does, and draw each laid-out block into
+doc/BLOCK_layout.png for its design note:
+
+    make block-layouts
+    make pictures
+
 Build the device tables of the sizing engine into build/tables, size the
 op-amp anew into designs/miller_opamp.toml, and compare the engine with
 ngspice:
@@ -120,7 +127,7 @@ tests/test_stages.py holds it to that.
 | Path | Stage |
 |---|---|
 | havic/compiler/ | tile patterns, design files, netlister, tilers, guard rings, `havic build` and the script that klayout runs |
-| havic/blocks/ | block files, the block netlister, the op-amp core's description and `havic netlist` |
+| havic/blocks/ | block files, the block netlister, the op-amp core's description, `havic netlist`, the layout composer, `havic compose`, and the pictures of laid-out blocks, `havic picture` |
 | havic/checks/ | the kit extraction, the centroid and guard-ring checks and `havic check-layout` |
 | havic/rules/ | the LU.b and wide-metal measurements, `havic rules`, and the kit's antenna deck, `havic antenna` |
 | havic/sizing/ | the device tables, the small-signal model, the sizing engine, the ngspice runner and the comparison with simulation |
