@@ -110,8 +110,10 @@ least-cc: $(VENV)/installed
 signoff: layouts
 	signoff run signoff/opamp.toml
 
+# One test a core, each ngspice run on one thread
+TEST_JOBS ?= $(shell nproc)
 test: $(VENV)/installed
-	$(VENV)/bin/python -m pytest -q
+	$(VENV)/bin/python -m pytest -q -n $(TEST_JOBS)
 
 clean:
 	rm -rf build

@@ -66,7 +66,8 @@ Build every layout and netlist and run the whole sign-off:
 
     make signoff
 
-Run the tests:
+Run the tests, one at a time on each core (`TEST_JOBS` sets another
+count), each ngspice run on one thread:
 
     make test
 
