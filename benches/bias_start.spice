@@ -32,18 +32,21 @@ op
 set live_run = $curplot
 
 * STARTS
-* The run lasts 12 us and a case counts only when its current has stayed
-* inside the window for the last 2 us, so starts up to 9 us after the ramp
-* and 10 us after the release are measured, well past the 2 us limit. The
-* step is at most 2 ns, because the release of an interim netlist of the
-* cell at tt entered the window at 75 ns with a 10 ns step, 102 ns with
+* The run lasts 7 us and a case counts only when its current has stayed
+* inside the window for the last 2 us, so starts up to 4 us after the ramp
+* and 5 us after the release are measured, still well past the 2 us limit.
+* The run is that short because sign-off runs the bench at 21 points on the
+* cell and at 21 more under the fault startup_removed.
+*
+* The step is at most 2 ns, because the release of an interim netlist of
+* the cell at tt entered the window at 75 ns with a 10 ns step, 102 ns with
 * 5 ns, 108 ns with 2 ns and 109 ns with 1 ns.
 *
 * Gear integration, because with the trapezoidal rule the TAIL source's
 * current rang by 13 % from step to step after the release, until the next
 * breakpoint
 option method=gear
-tran 2n 12u 0 2n
+tran 2n 7u 0 2n
 
 * WINDOW
 * A live current less than ten times that of the held zero-current state
@@ -56,7 +59,7 @@ let live_idd = -{$live_run}.i(vddlive)
 let band = 0.02*live_iref
 let points = length(time)
 let last = points - 1
-let hold = time ge 10u
+let hold = time ge 5u
 let release_iref = -i(vtailrelease)
 let live_ok = 1
 if live_iref lt 10*abs(release_iref[0])

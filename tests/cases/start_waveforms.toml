@@ -4,12 +4,12 @@
 # `ramp_vbn`, `ramp_idd`, `release_vbn` and `release_idd` where a case gives
 # them. Otherwise VBN and the supply current stay at the live values, which
 # are those of [live] unless the case gives its own. A waveform holds its
-# last value to the end of the run at 12 us.
+# last value to the end of the run at 7 us.
 #
 # With the live values below the window is 4.9 to 5.1 uA, VBN must end
 # within 290 to 310 mV and the supply current within 9.5 to 10.5 uA. The
 # ramp ends at 1 us, the release is at 0 and a case must stay inside the
-# window from 10 us on. Each figure beside a case is worked by hand from its
+# window from 5 us on. Each figure beside a case is worked by hand from its
 # points. absent lists the figures that the bench must not print.
 
 [live]
@@ -68,7 +68,7 @@ start_us = 3.2
 [[case]]
 name = "ramp_never_settles"
 # The ramp's current creeps to 4.85 uA and ends below the window
-ramp = [[0, 0], [1, 4.5], [12, 4.85]]
+ramp = [[0, 0], [1, 4.5], [7, 4.85]]
 release = [[0, 0], [0.5, 5]]
 absent = ["start_ramp_us", "start_us"]
 [case.figures]
@@ -99,7 +99,17 @@ start_us = 3.1667
 
 [[case]]
 name = "leaves_the_window_for_good"
-# The release enters at 0.49 us, leaves at 6 + 0.5 / 3 us and ends at 5.3 uA
+# The release enters at 0.49 us, leaves at 3 + 0.5 / 3 us and ends at 5.3 uA
+ramp = [[0, 0], [0.8, 5]]
+release = [[0, 0], [0.5, 5], [3, 5], [3.5, 5.3]]
+absent = ["start_release_us", "start_us"]
+[case.figures]
+start_ramp_us = 0
+
+[[case]]
+name = "leaves_the_window_within_the_hold"
+# The release is inside the window when the hold starts at 5 us, leaves at
+# 6 + 0.5 / 3 us and ends at 5.3 uA
 ramp = [[0, 0], [0.8, 5]]
 release = [[0, 0], [0.5, 5], [6, 5], [6.5, 5.3]]
 absent = ["start_release_us", "start_us"]
@@ -108,23 +118,76 @@ start_ramp_us = 0
 
 [[case]]
 name = "comes_back_just_before_the_hold"
-# A bump to 5.2 uA comes back at 9.97 + 0.05 / 2 = 9.995 us, before 10 us
+# A bump to 5.2 uA comes back at 4.97 + 0.05 / 2 = 4.995 us, before 5 us
 ramp = [[0, 0], [0.8, 5]]
-release = [[0, 0], [0.5, 5], [9.92, 5], [9.97, 5.2], [10.02, 5]]
+release = [[0, 0], [0.5, 5], [4.92, 5], [4.97, 5.2], [5.02, 5]]
 [case.figures]
 start_ramp_us = 0
-start_release_us = 9.995
-start_us = 9.995
+start_release_us = 4.995
+start_us = 4.995
 
 [[case]]
 name = "comes_back_just_after_the_hold"
-# The same bump 0.02 us later comes back at 10.015 us and is at 5.16 uA at
-# 10 us
+# The same bump 0.02 us later comes back at 5.015 us and is at 5.16 uA at
+# 5 us
 ramp = [[0, 0], [0.8, 5]]
-release = [[0, 0], [0.5, 5], [9.94, 5], [9.99, 5.2], [10.04, 5]]
+release = [[0, 0], [0.5, 5], [4.94, 5], [4.99, 5.2], [5.04, 5]]
 absent = ["start_release_us", "start_us"]
 [case.figures]
 start_ramp_us = 0
+
+[[case]]
+name = "release_enters_just_before_the_hold"
+# From 4.88 uA at 4.98 us to 4.92 uA at 5 us the current reaches 4.9 uA at
+# 4.99 us, the longer
+ramp = [[0, 0], [0.8, 5]]
+release = [[0, 0], [4.98, 4.88], [5, 4.92], [5.5, 5]]
+[case.figures]
+start_ramp_us = 0
+start_release_us = 4.99
+start_us = 4.99
+
+[[case]]
+name = "release_enters_just_after_the_hold"
+# The same rise 0.02 us later reaches 4.9 uA at 5.01 us and is at 4.88 uA
+# at 5 us
+ramp = [[0, 0], [0.8, 5]]
+release = [[0, 0], [5, 4.88], [5.02, 4.92], [5.5, 5]]
+absent = ["start_release_us", "start_us"]
+[case.figures]
+start_ramp_us = 0
+
+[[case]]
+name = "ramp_enters_just_before_the_hold"
+# The ramp's current reaches 4.9 uA at 4.99 us, 3.99 us after the ramp
+# ends, and the release's at 0.49 us
+ramp = [[0, 0], [1, 4.5], [4.98, 4.88], [5, 4.92], [5.5, 5]]
+release = [[0, 0], [0.5, 5]]
+[case.figures]
+start_ramp_us = 3.99
+start_release_us = 0.49
+start_us = 3.99
+
+[[case]]
+name = "ramp_enters_just_after_the_hold"
+# The ramp's current reaches 4.9 uA at 5.01 us and is at 4.88 uA at 5 us
+ramp = [[0, 0], [1, 4.5], [5, 4.88], [5.02, 4.92], [5.5, 5]]
+release = [[0, 0], [0.5, 5]]
+absent = ["start_ramp_us", "start_us"]
+[case.figures]
+start_release_us = 0.49
+
+[[case]]
+name = "ramp_enters_later_and_release_is_longer"
+# The ramp's current enters at 4.99 us, 3.99 us after the ramp, and the
+# release's earlier, at 4.49 + 0.02 * 0.02 / 0.04 = 4.5 us, which is the
+# longer start
+ramp = [[0, 0], [1, 4.5], [4.98, 4.88], [5, 4.92], [5.5, 5]]
+release = [[0, 0], [4.49, 4.88], [4.51, 4.92], [5, 5]]
+[case.figures]
+start_ramp_us = 3.99
+start_release_us = 4.5
+start_us = 4.5
 
 [[case]]
 name = "ends_just_inside_the_window_above"
