@@ -776,7 +776,7 @@ behind it succeeded.
 | operating_point | vbn_mv, vbc_mv, tail_mv, mirror_mv, x_mv, oc_mv, out_mv, idd_ua, first_stage_db, second_stage_db | operating point of the follower with the inner nodes read through the hierarchy, then 1 V injected between OUT and INN at 1 Hz for the two stages' gains; no row reads it |
 | bias | iref_ua, isink_ua, vbn_mv, vbc_mv, idd_ua, istart_ua | operating point without a nodeset, the currents into TAIL, SINK and VDD, and the start-up branch's current after start, out of VSS_START |
 | bias, cascoded copy | oc_mv, m7_margin_mv, m7c_margin_mv, icasc_low_ua, icasc_ua, icasc_high_ua, cascode_change_pct, cascode_match_pct | the same operating point with the copy's drain at 0.5 V, then two more with it at vcm and at VDD - 0.2 V |
-| bias_start | start_us, start_ramp_us, start_release_us, live_iref_ua, live_vbn_mv, live_idd_ua | an operating point of a live instance, then 12 us of transient with VDD ramped from 0 V in 1 us on a second instance and VBP, VBN and VBC released from VDD, 0 V and 0 V on a third |
+| bias_start | start_us, start_ramp_us, start_release_us, live_iref_ua, live_vbn_mv, live_idd_ua | an operating point of a live instance, then 7 us of transient with VDD ramped from 0 V in 1 us on a second instance and VBP, VBN and VBC released from VDD, 0 V and 0 V on a third |
 
 The loop bench takes the loop gain with the sign that gives negative
 feedback a phase of 0 at DC and prints nothing when the phase at 0.1 Hz is
@@ -858,12 +858,20 @@ A case prints nothing, and start_us is not printed, when
 - the live current is less than ten times the current of the held
   zero-current state, which voids both cases.
 
-The last two keep a reference held near zero from passing (DR-9). Starts up
-to 9 us after the ramp and 10 us after the release are measured. The
-transient uses Gear integration with steps of at most 2 ns. With the
-trapezoidal rule the TAIL source's current rang by 13 % from step to step
-after the release, and with 10 ns steps the release of an interim netlist
-of the reference entered the window 34 ns earlier than with 1 ns steps.
+The last two keep a reference held near zero from passing (DR-9). The run
+lasts 7 us, so starts up to 4 us after the ramp and 5 us after the release
+are measured. The transient uses Gear integration with steps of at most
+2 ns. With the trapezoidal rule the TAIL source's current rang by 13 % from
+step to step after the release, and with 10 ns steps the release of an
+interim netlist of the reference entered the window 34 ns earlier than with
+1 ns steps.
+
+Sign-off runs the bench at 21 points on the extracted reference and at 21
+more under the fault startup_removed. In `signoff sim signoff/opamp.toml
+bias_start --corner tt,ss_wcs,ff_bcs --at temp=-40,27,125 -j 2` on commit
+9ecbd15 the nine runs took 170 s of processor time, about 19 s each, and
+95 s on two cores. The 12 us run on commit 1929573 took 317 s and 172 s
+and printed the same figures to every digit.
 
 tests/test_benches.py runs the step bench on written waveforms in
 tests/cases/step_waveforms.toml, each with its figures worked by hand, and
@@ -887,10 +895,11 @@ tests/cases/start_waveforms.toml, each with its figures worked by hand. The
 test writes a copy of the start deck whose three instance lines name the
 stand-ins, with every other line unchanged. The cases hold a start before
 and after the end of the ramp, unequal starts in both orders, currents that
-never settle or leave the window, a case just past each limit and stand-ins
-that are missing or garbled, which must stop the run. It also runs both
-benches on netlists/beta_ref.spice at tt, compares the bias bench's
-operating point with the start bench's live instance, and compares
+never settle or leave the window, currents that enter or come back just
+before and just after the hold starts at 5 us, a case just past each limit
+and stand-ins that are missing or garbled, which must stop the run. It
+also runs both benches on netlists/beta_ref.spice at tt, compares the bias
+bench's operating point with the start bench's live instance, and compares
 istart_ua with the drain currents of the start-up array's two devices, which
 a copy of the deck reads by their schematic names. It requires the cell
 without its start-up branch to draw nothing from its open VSS_START and to

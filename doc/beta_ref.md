@@ -363,8 +363,12 @@ above its saturation voltage at ff_bcs, 125 C.
 
 The bias_start bench releases the reference from the zero-current state, VBP
 at VDD and VBN and VBC at 0 V, and ramps its supply from 0 V, and prints the
-longer of the two times to within 2 % of the live current. `signoff sim
-signoff/opamp.toml bias_start --schematic --samples 0 --corner
+longer of the two times to within 2 % of the live current. The run lasts
+7 us, so it measures starts up to 4 us after the ramp and 5 us after the
+release. The figures below that name an earlier commit come from a 12 us
+run, which measured up to 9 us and 10 us.
+
+`signoff sim signoff/opamp.toml bias_start --schematic --samples 0 --corner
 tt,ss_wcs,ff_bcs,sf,fs,ff_bcs_lowvdd,ss_bcs_lowvdd --at temp=-40,27,125` at
 commit 1001f81 gave 0.111 to 0.140 us at every corner and temperature, set
 each time by the release. The row beta_ref_start allows 2 us. With the
@@ -403,6 +407,11 @@ the no-start result at all seven corners. The released case stayed outside
 the window to the end of the run and the row was not measured, while the
 ramped case started after 0.05 to 7.73 us.
 
+With the 7 us run a start by leakage more than 5 us after the release, as
+at tt and sf at 27 C above, or a ramped start more than 4 us after the
+ramp, as at the slow corners at -40 C, gives the no-start result instead.
+The row fails at those points either way.
+
 ## After extraction
 
 `signoff run signoff/opamp.toml` at commit 58f1cef judged every row of the
@@ -429,6 +438,17 @@ bias_start, on the same commit.
 The operating-point rows come out the same to every printed digit, as they
 should with capacitance only. The start takes 13 to 19 % longer, 0.130 to
 0.166 us against 0.111 to 0.140 us, from the wiring capacitance.
+
+On the extracted netlist, `signoff sim signoff/opamp.toml bias_start
+--corner tt,ss_wcs,ff_bcs --at temp=-40,27,125 -j 2` printed the same
+figures to every digit with the 7 us run on commit 9ecbd15 as with the
+12 us run on commit 1929573.
+
+| Corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 0.143 us | 0.145 us | 0.150 us |
+| ss_wcs | 0.159 us | 0.161 us | 0.166 us |
+| ff_bcs | 0.130 us | 0.132 us | 0.136 us |
 
 The mismatch rows draw a different set of samples after extraction,
 because the kit's mismatch follows the order of the devices in the netlist.
@@ -461,9 +481,11 @@ outside the window within 2 us of the end", and ngspice reported no error.
 
 The fault fails the row at every corner at -40 C and 27 C, by its no-start
 result or by a start past the 2 us limit, and passes at every corner at
-125 C, where leakage ends the zero-current state. The op-amp's
-startup_removed_opamp ran on its rebuilt schematic and was caught by
-spec:startup/schematic with 9 of 21 runs giving no start.
+125 C, where leakage ends the zero-current state. That run lasted 12 us.
+The 7 us run cannot measure the start of 6.951 us at fs, 27 C, and gives
+the no-start result there instead. The op-amp's startup_removed_opamp ran
+on its rebuilt schematic and was caught by spec:startup/schematic with 9 of
+21 runs giving no start.
 
 ## Not covered
 
