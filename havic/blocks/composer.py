@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from havic.compiler import design
+from havic.compiler.gds import read_layout
 from havic.compiler.geometry import GRID, centre
 from havic.compiler.tiler import LAYERS, TRACK, TRACK_PITCH, VIA, VIA_PAD
 from havic.errors import HavicError
@@ -142,21 +143,6 @@ def rail_port(cell):
     return getattr(cell, "rail", None)
 
 
-def read_gds(path, cell, what):
-    if not path.is_file():
-        raise HavicError(f"{what}: GDS {path} not found")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise HavicError(f"{what}: GDS {path} is not readable: "
-                         f"{str(error).splitlines()[0]}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise HavicError(f"{what}: GDS {path} has no cell {cell}")
-    return layout, top
-
-
 def texts(layout, top, name):
     index = layout.find_layer(*LAYERS[name])
     if index is None:
@@ -189,7 +175,7 @@ def place_instance(instance, build):
     x, y = place_in_nm(instance)
     rotation, mirror = orientation(instance)
     gds = Path(build) / "gds" / f"{cell.cell}.gds"
-    layout, top = read_gds(gds, cell.cell, f"instance {instance.name}")
+    layout, top = read_layout(gds, cell.cell, f"instance {instance.name}")
     turned = db.Trans(rotation, mirror, 0, 0)
     bbox = top.bbox().transformed(turned)
     trans = db.Trans(rotation, mirror, x - bbox.left, y - bbox.bottom)
@@ -705,7 +691,7 @@ def write(block, placed, drawn, out):
     cells = {}
     for item in placed:
         if item.array not in cells:
-            source, source_top = read_gds(item.gds, item.array, f"instance {item.name}")
+            source, source_top = read_layout(item.gds, item.array, f"instance {item.name}")
             # Arrays share the names of their unit cells, so each array's
             # are renamed after it before the copy
             for cell in source.each_cell():

@@ -1,12 +1,10 @@
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-import klayout.db as db
-
 from havic.blocks import block as blocks
 from havic.blocks import composer, core
-from havic.checks.ring_check import read_layout
 from havic.compiler import design
+from havic.compiler.gds import read_layout
 from havic.compiler.tiler import LAYERS
 from havic.errors import HavicError
 

@@ -1,8 +1,7 @@
-from pathlib import Path
-
 import klayout.db as db
 
 from havic.compiler.design import MOS_DEVICES
+from havic.compiler.gds import read_layout
 from havic.compiler.tiler import LAYERS
 from havic.errors import HavicError
 
@@ -10,22 +9,6 @@ from havic.errors import HavicError
 TIES = {"n": "ptap", "p": "ntap"}
 RINGS = {name: (TIES[device["polarity"]], device["rail"])
          for name, device in MOS_DEVICES.items()}
-
-
-def read_layout(gds, cell):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise HavicError(f"{cell}: GDS {gds} not found")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise HavicError(f"{cell}: GDS {gds} is not readable: "
-                         f"{str(error).splitlines()[0]}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise HavicError(f"{cell}: GDS {gds} has no cell {cell}")
-    return layout, top
 
 
 def regions(layout, top):

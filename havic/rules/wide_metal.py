@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from havic.checks.ring_check import read_layout
+from havic.compiler.gds import read_layout
 from havic.compiler.tiler import LAYERS
 from havic.errors import HavicError
 
