@@ -444,8 +444,11 @@ extraction yet.
        5,307 um2 with rings. The composer draws a VSS and a VDD strap in
        every channel between the rows and along the outline, so an array of
        either polarity may sit in any row. beta_ref's outline is 5,918 um2
-       (Bias reference note, Layout). The core's arrays still have their
-       rings, and the op-amp's outline is not drawn.
+       (Bias reference note, Layout), and sign-off's beta_ref.area_um2
+       gives 5,918.1 um2 in ``signoff run``. tests/test_pattern.py and
+       tests/test_design.py cover the option, and tests/test_composer.py
+       the straps and tabs on written arrays. The core's arrays still have
+       their rings, and the op-amp's outline is not drawn.
    * - DR-20
      - startup_removed patches the reference's block file, and
        startup_removed_opamp judges the op-amp, which places the
@@ -459,4 +462,6 @@ extraction yet.
        composes the patched reference's layout and writes the netlists of
        the reference and of the op-amp that places it. The op-amp has no
        layout yet, so its startup row is judged on its rebuilt schematic,
-       which lacks XSTART and XPULL.
+       which lacks XSTART and XPULL. In ``signoff run`` the reference's
+       extracted netlist under the fault held none of the six pull-chain
+       devices (Bias reference note, Start-up removed).
