@@ -11,7 +11,7 @@ DESIGNS := $(filter-out $(BLOCKS),$(wildcard designs/*.toml))
 CELLS := $(notdir $(DESIGNS:.toml=))
 BLOCK_CELLS := $(notdir $(BLOCKS:.toml=))
 
-.PHONY: all layouts block-layouts pictures netlists block-netlists check-layout rules antenna tables size window scales crosscheck crosscheck-corners least-cc signoff test clean
+.PHONY: all core-arrays layouts block-layouts pictures netlists block-netlists check-layout rules antenna tables size window scales crosscheck crosscheck-corners least-cc signoff test clean
 
 all: layouts
 
@@ -22,7 +22,12 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # LAYOUTS AND NETLISTS
-layouts: $(VENV)/installed
+# The core's arrays are written from the sized file before the build, so a
+# fault that patches the sized file rebuilds them
+core-arrays: $(VENV)/installed
+	$(HAVIC) core-arrays $(SIZED) --out designs
+
+layouts: core-arrays
 	$(HAVIC) build $(DESIGNS) --out build
 	$(HAVIC) compose $(LAID_BLOCKS) --build build
 	$(HAVIC) netlist $(BLOCKS) --out build/netlist
@@ -64,6 +69,7 @@ tables: $(VENV)/installed
 # Rewrite the op-amp's design file from the tables and the targets
 size: tables
 	$(HAVIC) size --out designs/miller_opamp.toml
+	$(HAVIC) core-arrays $(SIZED) --out designs
 
 # The reference current's window from the sized op-amp's budget
 window: tables

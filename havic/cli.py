@@ -21,6 +21,10 @@ def main(argv=None):
         "compose", help="place each block's built arrays and join them into the block's GDS")
     compose.add_argument("blocks", nargs="+")
     compose.add_argument("--build", default="build")
+    arrays = commands.add_parser(
+        "core-arrays", help="write the design files of the op-amp core's arrays")
+    arrays.add_argument("design", nargs="?", default="designs/miller_opamp.toml")
+    arrays.add_argument("--out", default="designs")
     draw = commands.add_parser("picture", help="draw a built cell's layout into a PNG")
     draw.add_argument("cell")
     draw.add_argument("--gds", help="default build/gds/CELL.gds")
@@ -75,6 +79,8 @@ def main(argv=None):
         return scales.run(args.out, args.jobs)
     if args.command == "compose":
         return composer.run(args.blocks, args.build, core.load)
+    if args.command == "core-arrays":
+        return core.write_arrays(args.design, args.out)
     if args.command == "picture":
         return picture.run(args.gds or f"build/gds/{args.cell}.gds", args.cell, args.out)
     if args.command == "netlist":

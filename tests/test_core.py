@@ -299,3 +299,50 @@ def test_command_writes_the_committed_netlist(tmp_path):
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "miller_opamp.spice").read_text() == \
         (ROOT / "netlists" / "miller_opamp.spice").read_text()
+
+
+# ARRAY FILES
+
+def test_committed_array_files_follow_the_sized_file():
+    for name, text in core.array_files(SIZED).items():
+        assert (ROOT / "designs" / name).read_text() == text, name
+
+
+def test_array_files_follow_an_edited_count(tmp_path):
+    files = core.array_files(copy(tmp_path, with_units(SIZED.read_text(), "capacitor", 7)))
+    assert "\nunits = 7\n" in files["miller_core_cc.toml"]
+
+
+def test_array_files_of_a_bad_sized_file_are_refused(tmp_path):
+    path = copy(tmp_path, edit(SIZED.read_text(), "devices.M7C"))
+    with pytest.raises(HavicError, match="no device M7C"):
+        core.array_files(path)
+
+
+def test_load_row_shares_a_centroid_with_dummies_at_the_ends():
+    grid = core.load_row(7)
+    assert grid.count("A") == grid.count("B") == 7
+    assert grid.centroid("A") == grid.centroid("B")
+    assert grid.rows[0][0] == grid.rows[0][-1] == patterns.DUMMY
+
+
+@pytest.mark.parametrize("units", [6, 8])
+def test_load_row_of_another_count_is_refused(units):
+    with pytest.raises(HavicError, match=f"drawn for 7 units a side, not {units}"):
+        core.load_row(units)
+
+
+@pytest.mark.parametrize("units, rows", [(8, 2), (84, 6), (48, 6), (7, 1), (9, 3), (12, 2)])
+def test_row_count_prefers_even_rows(units, rows):
+    assert core.row_count(units) == rows
+
+
+def test_single_device_arrays_have_end_dummies_and_no_dummy_rows(tmp_path):
+    loaded = core.load(SIZED)
+    inner = next(instance.cell for instance in loaded.instances if instance.name == "XCORE")
+    for instance in inner.instances:
+        if instance.name not in ("XTAIL", "XDRIVE", "XSINK", "XCASCODE", "XLOAD"):
+            continue
+        for row in instance.cell.pattern.rows:
+            assert row[0] == row[-1] == patterns.DUMMY
+            assert set(row[1:-1]) - {patterns.DUMMY} and row.count(patterns.DUMMY) <= 3
