@@ -5,13 +5,14 @@ HAVIC := $(VENV)/bin/python -m havic
 # block with its core's arrays. Its layout comes with the block's.
 SIZED := designs/miller_opamp.toml
 BLOCKS := designs/beta_ref.toml $(SIZED)
-# Blocks whose files carry a floorplan, which the composer lays out
-LAID_BLOCKS := designs/beta_ref.toml
+# Blocks that the composer lays out, each after the blocks it places. The
+# op-amp's floorplan lies in designs/floorplans.
+LAID_BLOCKS := designs/beta_ref.toml $(SIZED)
 DESIGNS := $(filter-out $(BLOCKS),$(wildcard designs/*.toml))
 CELLS := $(notdir $(DESIGNS:.toml=))
 BLOCK_CELLS := $(notdir $(BLOCKS:.toml=))
 
-.PHONY: all core-arrays layouts block-layouts pictures netlists block-netlists check-layout rules antenna tables size window scales crosscheck crosscheck-corners least-cc signoff test clean
+.PHONY: all core-arrays layouts block-layouts core-layouts pictures netlists block-netlists check-layout rules antenna tables size window scales crosscheck crosscheck-corners least-cc signoff test clean
 
 all: layouts
 
@@ -35,6 +36,13 @@ layouts: core-arrays
 # Blocks alone, from arrays already built, for a fault that patches a block file
 block-layouts: $(VENV)/installed
 	$(HAVIC) compose $(LAID_BLOCKS) --build build
+
+# The core's arrays and the blocks, for a fault that patches the sized file
+CORE_DESIGNS = $(filter designs/miller_core_%,$(DESIGNS))
+core-layouts: core-arrays
+	$(HAVIC) build $(CORE_DESIGNS) --out build
+	$(HAVIC) compose $(LAID_BLOCKS) --build build
+	$(HAVIC) netlist $(BLOCKS) --out netlists
 
 # Rewrite the committed schematics from the design and block files
 netlists: layouts

@@ -78,7 +78,7 @@ def main(argv=None):
     if args.command == "scales":
         return scales.run(args.out, args.jobs)
     if args.command == "compose":
-        return composer.run(args.blocks, args.build, core.load)
+        return composer.run(args.blocks, args.build, core.load_layout)
     if args.command == "core-arrays":
         return core.write_arrays(args.design, args.out)
     if args.command == "picture":

@@ -264,7 +264,8 @@ def test_net_in_rows_zero_and_two_is_bridged_on_metal5(composed):
 
 
 # Conductors from Metal1 to Metal5, joined by their vias
-CONDUCTORS = ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5"]
+CONDUCTORS = ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5",
+              "topvia1", "topmetal1"]
 
 
 def conductors(layout, top):
@@ -734,3 +735,271 @@ def test_refused_plan_leaves_no_block_gds_behind(folder):
     assert result.stderr.splitlines() == [
         "havic: error: port OUT has no pin: layout.pins gives it no channel"]
     assert not stale.exists()
+
+
+# CAPACITOR ARRAYS
+# A stand-in cmim array is its Metal5 bottom plate with a tab to the left
+# and its TopMetal1 top plate with a tab to the right, each labelled on the
+# tab. The top plate's tab reaches 2 um past the bottom plate.
+CAP = "composer_cap"
+CAP_PLATE = (0, 0, 6000, 4000)
+
+
+def write_capacitor(folder, top_tab=(5980, 1000, 7980, 3000), labels=("MINUS", "PLUS")):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(CAP)
+    bottom = db.Region(db.Box(*CAP_PLATE)) + db.Region(db.Box(-2000, 1000, 0, 3000))
+    top.shapes(layer(layout, "metal5")).insert(bottom.merged())
+    plate = db.Region(db.Box(20, 20, 5980, 3980)) + db.Region(db.Box(*top_tab))
+    top.shapes(layer(layout, "topmetal1")).insert(plate.merged())
+    top.shapes(layer(layout, "mim")).insert(db.Box(600, 600, 5400, 3400))
+    minus, plus = labels
+    if minus:
+        top.shapes(layer(layout, "metal5_text")).insert(db.Text(minus, db.Trans(-1000, 2000)))
+    if plus:
+        x = (top_tab[0] + top_tab[2]) // 2
+        y = (top_tab[1] + top_tab[3]) // 2
+        top.shapes(layer(layout, "topmetal1_text")).insert(db.Text(plus, db.Trans(x, y)))
+    path = folder / "build" / "gds" / f"{CAP}.gds"
+    layout.write(str(path))
+
+
+def capacitor_plan():
+    """The capacitor in row 1 between OUT in channel 2 and MID in channel 1."""
+    def change(plan):
+        plan["layout"]["rows"] = [0, 10]
+        plan["layout"]["pins"] = {"IN": 1, "OUT": 2}
+        del plan["instances"]["XP2"]
+        plan["instances"]["XC"] = instance(CAP, {"PLUS": "OUT", "MINUS": "MID"}, [12, 10])
+    return plan_with(change)
+
+
+@pytest.fixture
+def capacitor_folder(folder):
+    shutil.copy(CASES / f"{CAP}.toml", folder)
+    write_capacitor(folder)
+    return folder
+
+
+def read_block(folder, name):
+    layout = db.Layout()
+    layout.read(str(folder / "build" / "gds" / f"{name}.gds"))
+    return layout, layout.cell(name)
+
+
+def test_capacitor_plates_join_their_tracks(capacitor_folder):
+    plan = capacitor_plan()
+    placed, _ = compose(capacitor_folder, plan)
+    layout, top = read_block(capacitor_folder, "composer_small")
+    cap = next(item for item in placed if item.name == "XC")
+    x0, y0 = cap.outline[:2]
+    # TopVia1 inside the tab with its enclosure, its pad clear of the plate
+    vias = region_on(layout, top, "topvia1")
+    assert vias.count() == 1
+    via = vias.bbox()
+    tab = db.Box(x0 + 2000 + 5980, y0 + 1000, x0 + 2000 + 7980, y0 + 3000)
+    assert via.width() == composer.TOP_VIA
+    assert tab.contains(via.enlarged(composer.TOP_VIA_ENCLOSURE, composer.TOP_VIA_ENCLOSURE).p1)
+    assert tab.contains(via.enlarged(composer.TOP_VIA_ENCLOSURE, composer.TOP_VIA_ENCLOSURE).p2)
+    pad_left = via.center().x - composer.TOP_VIA_PAD // 2
+    assert pad_left - (x0 + 2000 + CAP_PLATE[2]) >= composer.WIDE["metal5"][1]
+    probe = conductors(layout, top)
+    tracks = texts_on(layout, top, "metal4_text")
+    assert probe("topmetal1", via.center()) == probe("metal4", tracks["OUT"][0])
+    minus = db.Point(x0 + 1000, y0 + 2000)
+    assert probe("metal5", minus) == probe("metal4", tracks["MID"][0])
+    assert probe("metal5", minus) != probe("topmetal1", via.center())
+
+
+def test_capacitor_tab_too_small_for_a_top_via_is_refused(capacitor_folder):
+    write_capacitor(capacitor_folder, top_tab=(5980, 1500, 7980, 2500))
+    text = refused(capacitor_folder, capacitor_plan())
+    assert "net OUT has no join" in text and "TopMetal1 tab of XC" in text
+
+
+@pytest.mark.parametrize("labels, port", [((None, "PLUS"), "MINUS"), (("MINUS", None), "PLUS")])
+def test_capacitor_without_a_plate_label_is_refused(capacitor_folder, labels, port):
+    write_capacitor(capacitor_folder, labels=labels)
+    text = refused(capacitor_folder, capacitor_plan())
+    assert f"brings no labelled terminal out for its port {port}" in text
+
+
+# PLACED BLOCKS
+# A stand-in block is its outline, a Metal3 side strap for each supply, a
+# Metal4 track for each signal port and one Metal5 line of its own across
+# the BIAS track's middle, which a riser must clear.
+INNER = "composer_inner"
+INNER_SIZE = (20000, 10000)
+INNER_TRACKS = {"BIAS": 5000, "SPARE": 5520}
+
+
+def write_inner(folder, straps=("VSS", "VDD"), tracks=("BIAS", "SPARE"), line=(9850, 10150)):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(INNER)
+    # A unit cell of the same name as the arrays' own, which the block keeps
+    unit = layout.create_cell("nmos")
+    unit.shapes(layer(layout, "metal1")).insert(db.Box(0, 0, 1000, 1000))
+    top.insert(db.CellInstArray(unit.cell_index(), db.Trans(3000, 1000)))
+    width, height = INNER_SIZE
+    top.shapes(layer(layout, "psd")).insert(db.Box(0, 0, width, height))
+    for net, x in zip(straps, (400, width - 400)):
+        top.shapes(layer(layout, "metal3")).insert(db.Box(x - 400, 0, x + 400, height))
+        if net:
+            top.shapes(layer(layout, "metal3_text")).insert(db.Text(net, db.Trans(x, 5000)))
+    for net in ("BIAS", "SPARE"):
+        y = INNER_TRACKS[net]
+        top.shapes(layer(layout, "metal4")).insert(db.Box(2000, y - 150, 18000, y + 150))
+        if net in tracks:
+            top.shapes(layer(layout, "metal4_text")).insert(db.Text(net, db.Trans(10000, y)))
+    if line:
+        top.shapes(layer(layout, "metal5")).insert(db.Box(line[0], 0, line[1], height))
+    path = folder / "build" / "gds" / f"{INNER}.gds"
+    layout.write(str(path))
+
+
+def inner_block(folder):
+    nmos = load(folder, small_plan()).instances[0].cell
+    return block.Block(block=INNER, source="", kit="ihp-sg13g2",
+                       ports=["VDD", "VSS", "BIAS", "SPARE"],
+                       instances=[block.Instance(name="XM", cell=nmos,
+                                                 nets={"D": "BIAS", "G": "BIAS",
+                                                       "VSS": "VSS"})])
+
+
+def outer_block(folder, nets=None, shields=None):
+    """The inner block in row 0 and an NMOS array in row 1 whose gate is on BIAS."""
+    layout = {"rows": [0, 15], "pins": {"OUT": 2}}
+    if shields is not None:
+        layout["shields"] = shields
+    nmos = load(folder, small_plan()).instances[0].cell
+    nets = nets or {"VDD": "VDD", "VSS": "VSS", "BIAS": "BIAS", "SPARE": "VSS"}
+    instances = [
+        block.Instance(name="XN", cell=nmos, nets={"D": "OUT", "G": "BIAS", "VSS": "VSS"},
+                       place=[0, 15], orientation="R0"),
+        block.Instance(name="XIN", cell=inner_block(folder), nets=nets, place=[0, 0],
+                       orientation="R0"),
+    ]
+    return block.Block(block="composer_outer", source="", kit="ihp-sg13g2",
+                       ports=["VDD", "VSS", "OUT"], instances=instances, layout=layout)
+
+
+@pytest.fixture
+def inner_folder(folder):
+    write_inner(folder)
+    return folder
+
+
+def test_placed_block_joins_its_ports(inner_folder):
+    placed, _ = composer.compose(outer_block(inner_folder), inner_folder / "build")
+    layout, top = read_block(inner_folder, "composer_outer")
+    probe = conductors(layout, top)
+    tracks = texts_on(layout, top, "metal4_text")
+    bias = db.Point(10000, INNER_TRACKS["BIAS"])
+    spare = db.Point(10000, INNER_TRACKS["SPARE"])
+    strap = db.Point(400, 5000)
+    assert probe("metal4", bias) == probe("metal4", tracks["BIAS"][0])
+    assert probe("metal4", spare) == probe("metal3", strap)
+    assert probe("metal4", bias) != probe("metal3", strap)
+    # The riser clears the block's own Metal5 line by the wide space
+    risers = region_on(layout, top, "metal5")
+    line = db.Region(db.Box(9850, 0, 10150, INNER_SIZE[1]))
+    assert risers.separation_check(line, composer.WIDE["metal5"][1]).is_empty()
+    # Each side strap meets both channels' straps of its supply
+    outer_sides = {net: texts_on(layout, top, "metal3_text")[net][0] for net in ("VSS", "VDD")}
+    assert probe("metal3", strap) == probe("metal3", outer_sides["VSS"])
+    assert probe("metal3", db.Point(INNER_SIZE[0] - 400, 5000)) == probe(
+        "metal3", outer_sides["VDD"])
+    assert region_on(layout, top, "via2").interacting(
+        db.Region(db.Box(0, -3000, 800, 0))).count() == 4
+
+
+def test_placed_block_keeps_its_cell_names(inner_folder):
+    composer.compose(outer_block(inner_folder), inner_folder / "build")
+    layout, top = read_block(inner_folder, "composer_outer")
+    names = {cell.name for cell in layout.each_cell()}
+    assert {INNER, "nmos", f"{NMOS}"} <= names
+
+
+def test_placed_block_without_a_track_label_is_refused(inner_folder):
+    write_inner(inner_folder, tracks=("SPARE",))
+    with pytest.raises(HavicError, match="brings no labelled terminal out for its port BIAS"):
+        composer.compose(outer_block(inner_folder), inner_folder / "build")
+
+
+def test_side_strap_on_a_signal_is_refused(inner_folder):
+    nets = {"VDD": "OUT", "VSS": "VSS", "BIAS": "BIAS", "SPARE": "VSS"}
+    with pytest.raises(HavicError, match="side strap VDD is on OUT, not a supply"):
+        composer.compose(outer_block(inner_folder, nets=nets), inner_folder / "build")
+
+
+def test_riser_without_room_beside_the_blocks_metal5_is_refused(inner_folder):
+    write_inner(inner_folder, line=(1000, 19000))
+    with pytest.raises(HavicError, match="no free place on XIN's BIAS track"):
+        composer.compose(outer_block(inner_folder), inner_folder / "build")
+
+
+# SHIELDS
+
+def test_shield_parts_a_bias_from_the_next_signal(inner_folder):
+    composer.compose(outer_block(inner_folder, shields=["BIAS"]), inner_folder / "build")
+    layout, top = read_block(inner_folder, "composer_outer")
+    tracks = texts_on(layout, top, "metal4_text")
+    probe = conductors(layout, top)
+    vss = probe("metal3", texts_on(layout, top, "metal3_text")["VSS"][0])
+    bias_y = tracks["BIAS"][0].y
+    # Channel 1 holds BIAS alone, so it takes no shield, and channel 2
+    # holds OUT only
+    assert all(point.y != bias_y + composer.TRACK_PITCH for point in tracks["OUT"])
+    metal4 = region_on(layout, top, "metal4")
+    beside = [bias_y - composer.TRACK_PITCH, bias_y + composer.TRACK_PITCH]
+    assert all(metal4.interacting(db.Region(db.Box(2000, y - 1, 2001, y + 1))).is_empty()
+               or probe("metal4", db.Point(2000, y)) == vss for y in beside)
+
+
+def test_shield_between_a_bias_and_a_signal_in_one_channel(inner_folder):
+    # OUT's pin in channel 1 puts its track beside BIAS
+    outer = outer_block(inner_folder, shields=["BIAS"])
+    outer.layout["pins"] = {"OUT": 1}
+    composer.compose(outer, inner_folder / "build")
+    layout, top = read_block(inner_folder, "composer_outer")
+    tracks = texts_on(layout, top, "metal4_text")
+    bias, out = tracks["BIAS"][0], tracks["OUT"][0]
+    assert abs(bias.y - out.y) == 2 * composer.TRACK_PITCH
+    probe = conductors(layout, top)
+    vss = probe("metal3", texts_on(layout, top, "metal3_text")["VSS"][0])
+    shield = db.Point(bias.x, (bias.y + out.y) // 2)
+    assert probe("metal4", shield) == vss
+
+
+@pytest.mark.parametrize("shields, message", [
+    ("BIAS", "is not a list of net names"),
+    ([1], "is not a list of net names"),
+    (["BIAS", "BIAS"], "names a net twice"),
+    (["VSS"], "which is no signal net"),
+    (["NOPE"], "which is no signal net"),
+])
+def test_garbled_shields_are_refused(inner_folder, shields, message):
+    with pytest.raises(HavicError, match=message):
+        composer.compose(outer_block(inner_folder, shields=shields), inner_folder / "build")
+
+
+# TABS
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_facing_rings_of_one_rail_keep_their_tabs_apart(folder, reverse):
+    plan = {
+        "kit": "ihp-sg13g2", "block": "composer_facing", "ports": ["VDD", "VSS"],
+        "layout": {"rows": [0, 10], "pins": {}},
+        "instances": {
+            "XA": instance(NMOS, {"D": "NA", "G": "NB", "VSS": "VSS"}, [0, 0]),
+            "XB": instance(NMOS, {"D": "NA", "G": "NB", "VSS": "VSS"}, [0.7, 10]),
+        },
+    }
+    if reverse:
+        plan["instances"] = dict(reversed(list(plan["instances"].items())))
+    compose(folder, plan)
+    layout, top = read_block(folder, "composer_facing")
+    vias = region_on(layout, top, "via1")
+    assert vias.space_check(220).is_empty()

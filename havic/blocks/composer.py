@@ -5,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from havic.blocks import block as blocks
 from havic.compiler import design
 from havic.compiler.gds import read_layout
 from havic.compiler.geometry import GRID, centre
@@ -30,10 +31,18 @@ VIA_OFFSET = 210       # 2 x 2 vias in a tab's landing or a side strap's
 MIN_TRACK = 800
 HEAD_PAD = 500         # Metal2 pad long enough for M2.d
 SPACE = {"metal1": 180, "metal2": 210, "metal3": 210, "metal4": 210, "metal5": 210}
+# TopVia1 with its Metal5 pad (TV1.a, TV1.c) and its TopMetal1 enclosure (TV1.d)
+TOP_VIA = 420
+TOP_VIA_PAD = 620
+TOP_VIA_ENCLOSURE = 420
 # Width above which a line is wide, and the space beside it (M1.e, Mn.e)
 WIDE = {"metal1": (300, 220), "metal2": (390, 240), "metal3": (390, 240),
         "metal4": (390, 240), "metal5": (390, 240)}
 TEXT_LAYERS = {"metal3": "metal3_text", "metal1": "metal1_text"}
+# A cmim array brings its plates out on tabs, a placed block its ports on
+# side straps and channel tracks
+CAPACITOR_TEXT = {"metal5": "metal5_text", "topmetal1": "topmetal1_text"}
+BLOCK_TEXT = {"metal3": "metal3_text", "metal4": "metal4_text"}
 
 
 @dataclass
@@ -43,6 +52,9 @@ class Terminal:
     net: str
     layer: str
     box: tuple
+    # A plate's label and shape, where the riser starts on its tab
+    label: tuple = None
+    shape: object = None
 
 
 @dataclass
@@ -57,6 +69,10 @@ class Placed:
     terminals: list = field(default_factory=list)
     shapes: dict = field(default_factory=dict)
     row: int = None
+    # A placed block's side straps, and its ports tied to a supply strap
+    block: bool = False
+    straps: list = field(default_factory=list)
+    ties: list = field(default_factory=list)
 
 
 @dataclass
@@ -66,6 +82,7 @@ class Channel:
     high: int
     straps: dict = field(default_factory=dict)
     tracks: dict = field(default_factory=dict)
+    shields: list = field(default_factory=list)
 
 
 @dataclass
@@ -150,10 +167,12 @@ def texts(layout, top, name):
     return [(s.text.string, s.text.x, s.text.y) for s in top.shapes(index).each() if s.is_text()]
 
 
-def polygons(layout, top, name):
+def polygons(layout, top, name, deep=False):
     index = layout.find_layer(*LAYERS[name])
     if index is None:
         return db.Region()
+    if deep:
+        return db.Region(top.begin_shapes_rec(index)).merged()
     return db.Region(top.shapes(index)).merged()
 
 
@@ -166,12 +185,8 @@ def holding(region, x, y):
 
 def place_instance(instance, build):
     cell = instance.cell
-    if isinstance(cell, design.CapacitorArray):
-        raise HavicError(f"instance {instance.name}: the composer does not place "
-                         "cmim arrays yet")
-    if not isinstance(cell, design.Array):
-        raise HavicError(f"instance {instance.name}: the composer places arrays, "
-                         f"not the block {cell.cell}")
+    if not isinstance(cell, (design.Array, blocks.Block)):
+        raise HavicError(f"instance {instance.name}: {cell!r} is neither an array nor a block")
     x, y = place_in_nm(instance)
     rotation, mirror = orientation(instance)
     gds = Path(build) / "gds" / f"{cell.cell}.gds"
@@ -182,6 +197,10 @@ def place_instance(instance, build):
     outline = top.bbox().transformed(trans)
     placed = Placed(name=instance.name, array=cell.cell, gds=gds, trans=trans,
                     outline=(outline.left, outline.bottom, outline.right, outline.top))
+    if isinstance(cell, blocks.Block):
+        return place_block(instance, placed, layout, top)
+    if isinstance(cell, design.CapacitorArray):
+        return place_capacitor(instance, placed, layout, top)
 
     # TERMINALS
     rail = rail_port(cell)
@@ -239,6 +258,95 @@ def place_instance(instance, build):
     return placed
 
 
+def labelled_terminal(instance, placed, metal, labelled, port, whole=False):
+    """The layer and box of the shape under a port's label, in the block's nm.
+
+    With `whole`, also the label's point and the shape itself.
+    """
+    for name, group in labelled.items():
+        for text, tx, ty in group:
+            shape = holding(metal[name], tx, ty) if text == port else None
+            if shape is not None:
+                box = shape.bbox().transformed(placed.trans)
+                box = (box.left, box.bottom, box.right, box.top)
+                if not whole:
+                    return name, box
+                point = placed.trans * db.Point(tx, ty)
+                return name, box, (point.x, point.y), shape.transformed(placed.trans)
+    raise HavicError(f"instance {instance.name}: {placed.array} brings no labelled "
+                     f"terminal out for its port {port}")
+
+
+def labelled_pieces(instance, placed, region, labels):
+    """Each polygon of a layer with the block's net of its label, else the instance's own."""
+    pieces = []
+    for polygon in region.each():
+        piece = db.Region(polygon)
+        nets = {instance.nets[text] for text, tx, ty in labels
+                if text in instance.nets and holding(piece, tx, ty) is not None}
+        net = nets.pop() if len(nets) == 1 else f"{instance.name}:inner"
+        pieces.append((net, piece.transformed(placed.trans)))
+    return pieces
+
+
+def place_capacitor(instance, placed, layout, top):
+    """A cmim array's plates as terminals, the bottom plate's tab on Metal5, the top's on TopMetal1."""
+    metal = {name: polygons(layout, top, name, deep=True) for name in CAPACITOR_TEXT}
+    labelled = {name: texts(layout, top, text) for name, text in CAPACITOR_TEXT.items()}
+    for port in instance.cell.ports():
+        name, box, point, shape = labelled_terminal(instance, placed, metal, labelled, port,
+                                                    whole=True)
+        placed.terminals.append(Terminal(instance.name, port, instance.nets[port], name, box,
+                                         point, shape))
+    placed.shapes["metal5"] = labelled_pieces(instance, placed, metal["metal5"],
+                                              labelled["metal5"])
+    placed.shapes["topmetal1"] = labelled_pieces(instance, placed, metal["topmetal1"],
+                                                 labelled["topmetal1"])
+    return placed
+
+
+def place_block(instance, placed, layout, top):
+    """A laid-out block placed whole, its ports on side straps and channel tracks.
+
+    A supply port is a Metal3 side strap, carried into the channels on both
+    sides. A signal port is a Metal4 track, which a Metal5 riser takes to
+    our channel, or, when the port is tied to a supply here, a Metal4
+    extension takes to that supply's side strap.
+    """
+    placed.block = True
+    metal = {name: polygons(layout, top, name) for name in BLOCK_TEXT}
+    labelled = {name: texts(layout, top, text) for name, text in BLOCK_TEXT.items()}
+    found = {port: labelled_terminal(instance, placed, metal, labelled, port)
+             for port in instance.cell.ports}
+    straps = {}
+    for port, (name, box) in found.items():
+        net = instance.nets[port]
+        if name == "metal3":
+            if net not in SUPPLIES:
+                raise HavicError(f"instance {instance.name}: its side strap {port} is on "
+                                 f"{net}, not a supply ({', '.join(SUPPLIES)})")
+            placed.straps.append((net, box))
+            straps.setdefault(net, box)
+    for port, (name, box) in found.items():
+        net = instance.nets[port]
+        if name != "metal4":
+            continue
+        if net in SUPPLIES:
+            if net not in straps:
+                raise HavicError(f"instance {instance.name}: its port {port} is tied to "
+                                 f"{net}, and {placed.array} has no {net} side strap")
+            placed.ties.append((net, box, straps[net]))
+        else:
+            placed.terminals.append(Terminal(instance.name, port, net, name, box))
+    for name in BLOCK_TEXT:
+        placed.shapes[name] = labelled_pieces(instance, placed, metal[name], labelled[name])
+    inner = f"{instance.name}:inner"
+    for name in ("metal1", "metal2", "metal5"):
+        placed.shapes[name] = [(inner, polygons(layout, top, name, deep=True)
+                                .transformed(placed.trans))]
+    return placed
+
+
 def gap(one, other):
     """Distance between two boxes, negative or zero when they overlap or touch."""
     dx = max(other[0] - one[2], one[0] - other[2])
@@ -287,10 +395,15 @@ def read_layout_table(block):
     if not isinstance(table, dict):
         raise HavicError("layout is not a table")
     try:
-        design.check_keys(table, ("rows", "pins"), ("joins",))
+        design.check_keys(table, ("rows", "pins"), ("joins", "shields"))
     except HavicError as error:
         raise HavicError(f"layout: {error}") from None
     pins, joins = table["pins"], table.get("joins", {})
+    shields = table.get("shields", [])
+    if not isinstance(shields, list) or not all(isinstance(net, str) for net in shields):
+        raise HavicError(f"layout.shields {shields!r} is not a list of net names")
+    if len(set(shields)) != len(shields):
+        raise HavicError(f"layout.shields {shields!r} names a net twice")
     starts = table["rows"]
     if not isinstance(starts, list) or not starts or not all(map(is_length, starts)):
         raise HavicError(f"layout.rows {starts!r} is not a list of row starts in um")
@@ -305,7 +418,7 @@ def read_layout_table(block):
         for net, channel in entry.items():
             if not isinstance(channel, int) or isinstance(channel, bool) or channel < 0:
                 raise HavicError(f"layout.{name}.{net} = {channel!r} is not a channel number")
-    return starts, pins, joins
+    return starts, pins, joins, shields
 
 
 def default_channel(rows, last):
@@ -317,7 +430,7 @@ def default_channel(rows, last):
 # ROUTING
 
 def plan(block, build):
-    starts, pins, joins = read_layout_table(block)
+    starts, pins, joins, shields = read_layout_table(block)
     placed = [place_instance(instance, build) for instance in block.instances]
     check_outlines(placed)
     bands = rows_of(placed, starts)
@@ -341,6 +454,10 @@ def plan(block, build):
     for net in joins:
         if net not in terminals:
             raise HavicError(f"layout.joins names {net}, which reaches no terminal")
+    for net in shields:
+        if net in SUPPLIES or net not in terminals:
+            raise HavicError(f"layout.shields names {net}, which is no signal net with a "
+                             "terminal")
 
     # CHANNELS OF EACH NET
     # A terminal joins in the channel above its row, the top row's in the
@@ -400,7 +517,15 @@ def plan(block, build):
             return (0 if below and not above else 2 if above and not below else 1, net)
 
         members.sort(key=side)
-        needed = 2 * CLEARANCE + max(2 * STRAP + STRAP_GAP, len(members) * TRACK_PITCH)
+        # A VSS track parts a shielded net from every other signal's track.
+        # Two quiet shielded nets may lie side by side, and the channel's
+        # edge needs none, since no other track lies within its clearance.
+        slots = []
+        for net in members:
+            if slots and (net in shields) != (slots[-1] in shields):
+                slots.append(None)
+            slots.append(net)
+        needed = 2 * CLEARANCE + max(2 * STRAP + STRAP_GAP, len(slots) * TRACK_PITCH)
         if index == 0:
             high = bands[0][0]
             low = high - needed
@@ -415,7 +540,7 @@ def plan(block, build):
                 raise HavicError(
                     f"channel {index}, between row {index - 1} ({lower}) and row {index} "
                     f"({upper}), is {micrometres(high - low)} um high, and its two straps "
-                    f"and {len(members)} tracks need {micrometres(needed)} um")
+                    f"and {len(slots)} tracks need {micrometres(needed)} um")
         low, high = low // GRID * GRID, -(-high // GRID) * GRID
         channel = Channel(index=index, low=low, high=high)
         strap_low = low + CLEARANCE
@@ -423,14 +548,19 @@ def plan(block, build):
                           "VDD": (strap_low + STRAP + STRAP_GAP,
                                   strap_low + 2 * STRAP + STRAP_GAP)}
         first = (low + CLEARANCE + TRACK_PITCH // 2) // GRID * GRID
-        channel.tracks = {net: first + k * TRACK_PITCH for k, net in enumerate(members)}
+        channel.tracks = {net: first + k * TRACK_PITCH for k, net in enumerate(slots)
+                          if net is not None}
+        channel.shields = [first + k * TRACK_PITCH for k, net in enumerate(slots) if net is None]
         channels.append(channel)
 
     drawn = Drawn()
     left = min(item.outline[0] for item in placed)
     right = max(item.outline[2] for item in placed)
     other_shapes = {layer: [pair for item in placed for pair in item.shapes.get(layer, [])]
-                    for layer in ("metal1", "metal2", "metal3")}
+                    for layer in SPACE}
+    blocked = db.Region()
+    for net, region in other_shapes["metal5"]:
+        blocked += region
 
     # RISERS
     reach = {}
@@ -442,7 +572,7 @@ def plan(block, build):
                 target = centre(*channel.straps[net])
             else:
                 target = channel.tracks[net]
-            x, box = riser(drawn, net, terminal, target, upward)
+            x, box, layer = riser(drawn, net, terminal, target, upward, blocked)
             # Rows hold arrays side by side, so a riser that crosses another
             # array's outline means two arrays are stacked in one row
             crossed = [other.name for other in placed
@@ -450,10 +580,13 @@ def plan(block, build):
             if crossed:
                 raise HavicError(f"net {net} has no join: the riser from instance {item.name} "
                                  f"to channel {index} crosses {', '.join(crossed)}")
+            if net in SUPPLIES and layer != "metal3":
+                raise HavicError(f"net {net} has no join: instance {item.name} brings it "
+                                 f"out on {terminal.layer}, above the Metal2 straps")
             if net in SUPPLIES:
                 drawn.square("via2", net, x, target, VIA)
             else:
-                drawn.square("via3", net, x, target, VIA)
+                drawn.square("via3" if layer == "metal3" else "via4", net, x, target, VIA)
                 reach.setdefault((net, index), []).append(x)
     for port in open_ports:
         reach[(port, pins[port])] = [left + MIN_TRACK // 2]
@@ -463,7 +596,7 @@ def plan(block, build):
         if len(used) < 2:
             continue
         x = bridge(drawn, net, [channels[index].tracks[net] for index in used],
-                   [reach.get((net, index), []) for index in used], left, right)
+                   [reach.get((net, index), []) for index in used], left, right, blocked)
         for index in used:
             reach.setdefault((net, index), []).append(x)
 
@@ -493,6 +626,31 @@ def plan(block, build):
         for net, (y0, y1) in channel.straps.items():
             drawn.add("metal2", net, sides["VSS"][0], y0, sides["VDD"][1], y1)
 
+    # SHIELDS
+    for index, channel in enumerate(channels):
+        for y in channel.shields:
+            shielded = [reach[(net, index)] for net in shields
+                        if (net, index) in reach and abs(channel.tracks[net] - y) == TRACK_PITCH]
+            end = max(track_span(xs)[1] for xs in shielded)
+            x0, x1 = sides["VSS"]
+            drawn.add("metal4", "VSS", centre(x0, x1) - VIA_OFFSET - VIA_PAD // 2,
+                      y - TRACK // 2, end, y + TRACK // 2)
+            for dx in (-VIA_OFFSET, VIA_OFFSET):
+                drawn.square("via3", "VSS", centre(x0, x1) + dx, y, VIA)
+
+    # PLACED BLOCKS
+    for item in placed:
+        for net, (x0, y0, x1, y1) in item.straps:
+            for index, upward in ((item.row, False), (item.row + 1, True)):
+                low, high = channels[index].straps[net]
+                if upward:
+                    drawn.add("metal3", net, x0, y1 - STRAP, x1, high)
+                else:
+                    drawn.add("metal3", net, x0, low, x1, y0 + STRAP)
+                via_square(drawn, "via2", net, centre(x0, x1), centre(low, high))
+        for net, track_box, strap_box in item.ties:
+            tie(drawn, net, track_box, strap_box)
+
     # RING TABS
     for item in placed:
         if item.ring is None:
@@ -510,9 +668,15 @@ def plan(block, build):
     return placed, drawn
 
 
-def riser(drawn, net, terminal, target, upward):
-    """Metal3 from a terminal to a channel's track or strap; the riser's x and box."""
+def riser(drawn, net, terminal, target, upward, blocked):
+    """A terminal's line to a channel's track or strap; its x, box and layer.
+
+    Trunks and resistor heads rise on Metal3, capacitor plates and a
+    placed block's tracks on Metal5.
+    """
     x0, y0, x1, y1 = terminal.box
+    if terminal.layer in ("metal5", "topmetal1", "metal4"):
+        return high_riser(drawn, net, terminal, target, upward, blocked)
     if terminal.layer == "metal3":
         x = centre(x0, x1)
         half = (x1 - x0) // 2
@@ -528,15 +692,86 @@ def riser(drawn, net, terminal, target, upward):
         drawn.square("metal3", net, x, start, VIA_PAD)
     end = target + VIA_PAD // 2 if upward else target - VIA_PAD // 2
     drawn.add("metal3", net, x - half, start, x + half, end)
-    return x, (x - half, min(start, end), x + half, max(start, end))
+    return x, (x - half, min(start, end), x + half, max(start, end)), "metal3"
 
 
-def bridge(drawn, net, ys, xs, left, right):
+def high_riser(drawn, net, terminal, target, upward, blocked):
+    """Metal5 from a plate's tab or from a placed block's track."""
+    x0, y0, x1, y1 = terminal.box
+    end = target + VIA_PAD // 2 if upward else target - VIA_PAD // 2
+    taken = blocked + drawn.region("metal5", other_than=net)
+    if terminal.layer == "metal5":
+        # From the bottom plate's label, which lies on its tab
+        x, start = terminal.label
+    elif terminal.layer == "topmetal1":
+        # TopVia1 down to a Metal5 pad, at the place along the tab nearest
+        # its label where the tab encloses the via and the pad keeps its
+        # space from the bottom plate
+        lx, start = terminal.label
+        inset = TOP_VIA_ENCLOSURE + TOP_VIA // 2
+        spots = [lx + sign * step for step in range(0, x1 - x0, GRID * 10) for sign in (1, -1)]
+        x = next((spot for spot in spots
+                  if (db.Region(db.Box(spot - inset, start - inset, spot + inset, start + inset))
+                      - terminal.shape).is_empty()
+                  and free(taken, (spot - TOP_VIA_PAD // 2, start - TOP_VIA_PAD // 2,
+                                   spot + TOP_VIA_PAD // 2, start + TOP_VIA_PAD // 2))), None)
+        if x is None:
+            raise HavicError(f"net {net} has no join: no place on the TopMetal1 tab of "
+                             f"{terminal.instance} for a TopVia1")
+        drawn.square("topvia1", net, x, start, TOP_VIA)
+        drawn.square("metal5", net, x, start, TOP_VIA_PAD)
+    else:
+        # A placed block's track: the first spot along it, from its middle,
+        # where the line clears the block's own Metal5
+        start = centre(y0, y1)
+        middle = centre(x0, x1)
+        reach = (x1 - x0) // 2 - VIA_PAD
+        steps = [0] + [sign * step for step in range(TRACK_PITCH, reach + 1, TRACK_PITCH)
+                       for sign in (1, -1)]
+        x = next(((middle + step) // GRID * GRID for step in steps
+                  if free(taken, (middle + step - TRACK // 2, min(start, end),
+                                  middle + step + TRACK // 2, max(start, end)))), None)
+        if x is None:
+            raise HavicError(f"net {net} has no join: no free place on {terminal.instance}'s "
+                             f"{terminal.port} track for a Metal5 riser")
+        drawn.square("via4", net, x, start, VIA)
+        start = start - VIA_PAD // 2 if upward else start + VIA_PAD // 2
+    half = TRACK // 2
+    drawn.add("metal5", net, x - half, start, x + half, end)
+    return x, (x - half, min(start, end), x + half, max(start, end)), "metal5"
+
+
+def free(taken, box):
+    """True when a box keeps the wide-metal space from every shape taken."""
+    return (db.Region(db.Box(*box)).sized(WIDE["metal5"][1]) & taken).is_empty()
+
+
+def tie(drawn, net, track_box, strap_box):
+    """Metal4 from a placed block's track to its side strap of the same supply."""
+    x0, y0, x1, y1 = track_box
+    strap = centre(strap_box[0], strap_box[2])
+    y = centre(y0, y1)
+    if strap_box[1] > y or strap_box[3] < y:
+        raise HavicError(f"net {net}: the side strap at x = {micrometres(strap)} um does "
+                         f"not reach the track at y = {micrometres(y)} um")
+    low = min(strap - VIA_OFFSET - VIA_PAD // 2, x0)
+    high = max(strap + VIA_OFFSET + VIA_PAD // 2, x1)
+    drawn.add("metal4", net, low, y0, high, y1)
+    for dx in (-VIA_OFFSET, VIA_OFFSET):
+        drawn.square("via3", net, strap + dx, y, VIA)
+
+
+def track_span(xs):
+    low = min(xs) - VIA_PAD // 2
+    return low, max(max(xs) + VIA_PAD // 2, low + MIN_TRACK)
+
+
+def bridge(drawn, net, ys, xs, left, right, blocked):
     """A Metal5 line joining a net's tracks in several channels; its x."""
     low, high = min(ys), max(ys)
     spots = sorted({x for group in xs for x in group})
     middle = centre(min(spots), max(spots)) if spots else centre(left, right)
-    taken = drawn.region("metal5", other_than=net)
+    taken = blocked + drawn.region("metal5", other_than=net)
     candidates = [middle] + [middle + sign * step for step in range(TRACK_PITCH, right - left,
                                                                      TRACK_PITCH)
                              for sign in (1, -1)]
@@ -555,8 +790,7 @@ def bridge(drawn, net, ys, xs, left, right):
 
 
 def track(drawn, net, xs, y):
-    low = min(xs) - VIA_PAD // 2
-    high = max(max(xs) + VIA_PAD // 2, low + MIN_TRACK)
+    low, high = track_span(xs)
     drawn.add("metal4", net, low, y - TRACK // 2, high, y + TRACK // 2)
 
 
@@ -590,6 +824,9 @@ def tab(drawn, item, strap, upward, placed, other_shapes):
         offsets += [step, -step]
     others = [other.outline for other in placed if other is not item]
     taken = drawn.region("metal1", other_than=item.rail)
+    # Two rings of one rail may face each other across a channel, and
+    # their tabs keep apart as two nets would, for their vias' sake
+    taken += drawn.region("metal1", net=item.rail)
     foreign = db.Region()
     for net, region in other_shapes["metal1"]:
         if net != item.rail:
@@ -693,9 +930,10 @@ def write(block, placed, drawn, out):
         if item.array not in cells:
             source, source_top = read_layout(item.gds, item.array, f"instance {item.name}")
             # Arrays share the names of their unit cells, so each array's
-            # are renamed after it before the copy
+            # are renamed after it before the copy. A placed block's cells
+            # were renamed when it was composed.
             for cell in source.each_cell():
-                if cell.cell_index() != source_top.cell_index():
+                if cell.cell_index() != source_top.cell_index() and not item.block:
                     cell.name = f"{item.array}_{cell.name}"
             target = layout.create_cell(item.array)
             target.copy_tree(source_top)

@@ -9,6 +9,8 @@ from havic.compiler import pattern as patterns
 from havic.errors import HavicError
 
 REFERENCE = "beta_ref"
+# Folder beside the sized file that holds its floorplan, under the same name
+FLOORPLANS = "floorplans"
 CORE_PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VBN", "VBC"]
 BLOCK_PORTS = ["VDD", "VSS", "INP", "INN", "OUT"]
 
@@ -54,6 +56,58 @@ def parse_any(data, path):
     if is_sized(data):
         return parse_sized(data, path)
     return block.parse_block(data, path)
+
+
+def load_layout(path):
+    """A block file, or the op-amp flattened onto its floorplan for the composer."""
+    return design.load_with(parse_layout, path, "block file")
+
+
+def parse_layout(data, path):
+    if not is_sized(data):
+        return block.parse_block(data, path)
+    return flat_block(parse_sized(data, path), path.parent / FLOORPLANS / path.name)
+
+
+def flat_block(opamp, plan_path):
+    """The core's arrays and the reference in one level, placed by the floorplan.
+
+    The netlist keeps miller_core as a subcircuit, and LVS matches the
+    flattened layout against it, so the layout needs no core cell of its own.
+    """
+    plan = design.load_with(lambda data, _: data, plan_path, "floorplan")
+    try:
+        design.check_keys(plan, ("layout", "instances"))
+    except HavicError as error:
+        raise HavicError(f"{plan_path}: {error}") from None
+    instances = []
+    for instance in opamp.instances:
+        if instance.name == "XCORE":
+            instances += instance.cell.instances
+        else:
+            instances.append(instance)
+    places = plan["instances"]
+    if not isinstance(places, dict):
+        raise HavicError(f"{plan_path}: instances is not a table")
+    names = [instance.name for instance in instances]
+    for name in places:
+        if name not in names:
+            raise HavicError(f"{plan_path}: instance {name} is not in {opamp.block}, whose "
+                             f"instances are {', '.join(names)}")
+    laid = []
+    for instance in instances:
+        entry = places.get(instance.name)
+        if not isinstance(entry, dict):
+            raise HavicError(f"{plan_path}: instance {instance.name} has no place")
+        try:
+            design.check_keys(entry, ("place", "orientation"))
+        except HavicError as error:
+            raise HavicError(f"{plan_path}: instance {instance.name}: {error}") from None
+        laid.append(block.Instance(name=instance.name, cell=instance.cell,
+                                   nets=dict(instance.nets), place=entry["place"],
+                                   orientation=entry["orientation"]))
+    return block.Block(block=opamp.block, source=opamp.source, kit=opamp.kit,
+                       ports=list(opamp.ports), instances=laid, layout=plan["layout"])
 
 
 def parse_sized(data, path):

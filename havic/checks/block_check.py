@@ -20,7 +20,7 @@ def load(source):
 
 def parse(data, path):
     if isinstance(data, dict) and "block" in data:
-        return core.parse_any(data, path)
+        return core.parse_layout(data, path)
     return design.parse_design(data, path)
 
 
@@ -37,7 +37,7 @@ def has_layout(block):
 
 # FLAT COPY
 
-def flatten(gds, cell, folder):
+def flatten(gds, cell, folder, blocks_placed=None):
     """A copy of the block's GDS with its arrays flattened into the top cell.
 
     The kit extraction keeps an array cell that the schematic also holds as
@@ -47,7 +47,9 @@ def flatten(gds, cell, folder):
     kit's alignment flattens them after extraction as in a cell's run.
     Labels inside the arrays are dropped first, so that the block's nets
     take their names from the labels that the composer writes in the top
-    cell, and a ring is on VSS or VDD only through its tab and strap.
+    cell, and a ring is on VSS or VDD only through its tab and strap. A
+    placed block is flattened down to its arrays first, its own wiring
+    unlabelled alike.
     """
     layout, top = read_layout(gds, cell)
     labels = [index for index in (layout.find_layer(*LAYERS[name]) for name in LABEL_LAYERS)
@@ -56,6 +58,13 @@ def flatten(gds, cell, folder):
         if inner.cell_index() != top.cell_index():
             for index in labels:
                 inner.shapes(index).clear()
+    for name in blocks_placed or ():
+        placed = layout.cell(name)
+        if placed is None:
+            raise HavicError(f"{cell}: GDS {gds} has no cell {name}")
+        for instance in [i for i in top.each_inst() if i.cell_index == placed.cell_index()]:
+            instance.flatten(1)
+        layout.prune_cell(placed.cell_index(), 0)
     arrays = {instance.cell_index for instance in top.each_inst()}
     for instance in list(top.each_inst()):
         instance.flatten(1)
@@ -117,7 +126,8 @@ def share(extraction, sites):
     """The extracted devices inside each MOS array's outline, and failures for the rest."""
     # Outlines are in nm
     scale = 0.001 / extraction.dbu
-    arrays = [site for site in sites if is_mos_array(site.instance.cell)]
+    arrays = [site for site in sites
+              if is_mos_array(site.instance.cell) or is_block(site.instance.cell)]
     found = {site.instance.name: [] for site in arrays}
     strays, twice = [], []
     for device in extraction.devices:
@@ -147,12 +157,15 @@ def in_block_nets(cell, instance):
 
 
 def unit_count(cell):
+    """Gates of a MOS array, or of every MOS array in a placed block."""
+    if is_block(cell):
+        return sum(unit_count(inner.cell) for inner in cell.instances
+                   if is_mos_array(inner.cell) or is_block(inner.cell))
     rows, columns = cell.pattern.size
     return rows * columns * cell.ng
 
 
 def passive_devices(block):
     """Kit device classes of the block's passive arrays, which the MOS checks pass over."""
-    return {instance.cell.device for instance in block.instances
-            if not isinstance(instance.cell, blocks.Block)
-            and instance.cell.primitive in design.PASSIVE_PRIMITIVES}
+    return {cell.device for cell in block.primitives()
+            if cell.primitive in design.PASSIVE_PRIMITIVES}

@@ -43,7 +43,8 @@ def check_block(block, gds, schematic, build, folder):
     try:
         block_check.has_layout(block)
         sites, result.failures = block_check.placed_arrays(block, build, gds)
-        flat = block_check.flatten(gds, block.block, folder)
+        flat = block_check.flatten(gds, block.block, folder,
+                                   [inner.block for inner in reversed(block.blocks())])
         database = extraction.run(block.kit, flat, schematic, block.block, folder)
         extracted = extraction.read(database, block.block, block_check.passive_devices(block))
         result.devices = len(extracted.devices)
@@ -61,16 +62,17 @@ def check_arrays(block, sites, extracted):
 
     A matched array takes the centroid check on the gates inside its
     outline, in the block's net names. The others only need their number
-    of gates there.
+    of gates there, and so does a placed block, whose arrays its own run
+    checks.
     """
     found, failures = block_check.share(extracted, sites)
     rows = []
     for site in sites:
         instance, cell = site.instance, site.instance.cell
-        if not block_check.is_mos_array(cell):
+        if not block_check.is_mos_array(cell) and not block_check.is_block(cell):
             continue
         devices = found[instance.name]
-        if not cell.matched:
+        if block_check.is_block(cell) or not cell.matched:
             expected = block_check.unit_count(cell)
             if len(devices) != expected:
                 failures.append(f"{instance.name}: {len(devices)} gates inside its outline, "

@@ -31,6 +31,7 @@ LAYERS = {
     "polyres": (128, 0),
     "mim": (36, 0),
     "vmim": (129, 0),
+    "topvia1": (125, 0),
     "topmetal1": (126, 0),
     "topmetal1_pin": (126, 2),
     "topmetal1_text": (126, 25),
