@@ -346,3 +346,36 @@ def test_single_device_arrays_have_end_dummies_and_no_dummy_rows(tmp_path):
         for row in instance.cell.pattern.rows:
             assert row[0] == row[-1] == patterns.DUMMY
             assert set(row[1:-1]) - {patterns.DUMMY} and row.count(patterns.DUMMY) <= 3
+
+
+# LAYOUT RULES OF THE ARRAYS
+
+def array_table(name):
+    return tomllib.loads(core.array_files(SIZED)[f"{name}.toml"])
+
+
+@pytest.mark.parametrize("name, apart, flip", [
+    ("miller_core_drive", [["X", "OUT"]], True),
+    ("miller_core_cascode", [["OC", "OUT"]], None),
+    ("miller_core_sink", None, None),
+    ("miller_core_tail", None, None),
+    ("miller_core_pair", None, None),
+    ("miller_core_load", None, None),
+])
+def test_arrays_keep_x_and_oc_apart_from_out(name, apart, flip):
+    data = array_table(name)
+    assert data.get("keep_apart") == apart
+    assert data.get("flip_rows") == flip
+
+
+def test_the_drive_array_of_the_block_flips_its_rows():
+    loaded = core.load(SIZED)
+    inner = next(instance.cell for instance in loaded.instances if instance.name == "XCORE")
+    drive = next(instance.cell for instance in inner.instances if instance.name == "XDRIVE")
+    assert drive.flip_rows and drive.keep_apart == [("X", "OUT")]
+
+
+def test_a_single_row_array_does_not_flip():
+    grid = patterns.Pattern([["D", "A", "A", "D"]])
+    nets = {"A": {"d": "OUT", "g": "X", "s": "VDD"}}
+    assert core.layout_rules(nets, grid) == {"keep_apart": [["X", "OUT"]]}

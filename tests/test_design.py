@@ -219,3 +219,53 @@ def test_garbled_dummy_ends_is_refused_with_the_file_name(cases, tmp_path, value
     path.write_text(text)
     with pytest.raises(HavicError, match=r"garbled.toml: dummy_ends .* is not a whole number"):
         design.load(path)
+
+
+# LAYOUT RULES
+
+def test_layout_rules_are_read(cases):
+    cell = load_case(cases, "small_nmos.toml",
+                     lambda data: data.update(keep_apart=[["DA", "G"]], flip_rows=True))
+    assert cell.keep_apart == [("DA", "G")] and cell.flip_rows
+
+
+def test_layout_rules_default_to_none(cases):
+    cell = load_case(cases, "small_nmos.toml")
+    assert cell.keep_apart == [] and cell.flip_rows is False
+
+
+@pytest.mark.parametrize("value, message", [
+    ("DA G", "is not a list of net pairs"),
+    (["DA", "G"], "entry 'DA' is not a pair of net names"),
+    ([["DA"]], r"entry \['DA'\] is not a pair"),
+    ([["DA", "G", "DB"]], "is not a pair of net names"),
+    ([["DA", 3]], "is not a pair of net names"),
+    ([["DA", "D A"]], "is not a pair of net names"),
+    ([["DA", "DA"]], "pairs DA with itself"),
+    ([["DA", "OUT"]], "keep_apart names OUT, which no unit of the array uses"),
+])
+def test_garbled_keep_apart_is_refused(cases, value, message):
+    with pytest.raises(HavicError, match=message):
+        load_case(cases, "small_nmos.toml", lambda data: data.update(keep_apart=value))
+
+
+@pytest.mark.parametrize("value", ["yes", 1, 0, [True]])
+def test_garbled_flip_rows_is_refused(cases, value):
+    with pytest.raises(HavicError, match="flip_rows .* is neither true nor false"):
+        load_case(cases, "small_nmos.toml", lambda data: data.update(flip_rows=value))
+
+
+def test_flip_rows_of_one_row_is_refused(cases):
+    def one_row(data):
+        data["pattern"]["rows"] = 1
+        data["flip_rows"] = True
+    with pytest.raises(HavicError, match="flip_rows needs a pattern of at least two rows"):
+        load_case(cases, "ends_rows.toml", one_row)
+
+
+def test_misspelt_layout_rule_is_refused_with_the_file_name(cases, tmp_path):
+    text = (cases / "small_nmos.toml").read_text()
+    path = tmp_path / "misspelt.toml"
+    path.write_text(text.replace("[nets]", 'keep_appart = [["DA", "G"]]\n\n[nets]'))
+    with pytest.raises(HavicError, match="misspelt.toml: unknown key 'keep_appart'"):
+        design.load(path)

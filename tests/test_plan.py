@@ -1,6 +1,10 @@
+import tomllib
+
 import pytest
 
+from conftest import ROOT
 from havic.compiler import design, tiler
+from havic.compiler import pattern as patterns
 
 # What the SG13_dev nmos PCell draws for w=1u l=0.5u ng=1, in nm
 NMOS_UNIT = tiler.UnitShape(
@@ -8,6 +12,11 @@ NMOS_UNIT = tiler.UnitShape(
     gates=[(340, -180, 840, 1180)],
     stripes=[(70, 0, 230, 1000), (950, 0, 1110, 1000)],
     bbox=(0, -180, 1180, 1180))
+
+
+def table(cases, name="small_nmos.toml"):
+    with open(cases / name, "rb") as handle:
+        return tomllib.load(handle)
 
 
 def plan_of(cases, name="small_nmos.toml"):
@@ -100,3 +109,179 @@ def test_diode_drain_track_starts_at_the_reference(cases):
 
     assert track_left(y0 - tiler.FIRST_BELOW) == drain_x
     assert track_left(y0 + height + tiler.FIRST_ABOVE) == gate_x
+
+
+# KEPT-APART NETS AND FLIPPED ROWS
+
+# What the SG13_dev pmos PCell draws for w=2u l=0.3u ng=1, in nm. The cascode
+# array's nmos unit of the same width is planned with it too, since the order
+# of tracks does not depend on the unit's length.
+WIDE_UNIT = tiler.UnitShape(
+    activ=(0, 0, 980, 2000), implant=(-180, -300, 1160, 2300),
+    gates=[(340, -180, 640, 2180)],
+    stripes=[(70, 0, 230, 2000), (750, 0, 910, 2000)],
+    bbox=(-310, -310, 1290, 2310))
+HEIGHT = WIDE_UNIT.activ[3] - WIDE_UNIT.activ[1]
+
+
+def core_array(name, change=None):
+    path = ROOT / "designs" / f"{name}.toml"
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    if change:
+        change(data)
+    cell = design.from_table(data, path)
+    return cell, tiler.plan(cell, WIDE_UNIT)
+
+
+def wires(drawn, layer, net):
+    return [wire for wire in drawn.wires if wire[:2] == (layer, net)]
+
+
+def neighbours(drawn, layer, net):
+    """Nets of the wires one pitch beside a net's wires, where they run alongside."""
+    found = set()
+    for _, _, at, low, high in wires(drawn, layer, net):
+        for other, other_net, other_at, other_low, other_high in drawn.wires:
+            if (other == layer and abs(other_at - at) == tiler.TRACK_PITCH
+                    and other_low < high and low < other_high):
+                found.add(other_net)
+    return found
+
+
+def row_places(drawn):
+    return sorted({y for *_, y in drawn.units})
+
+
+def test_drive_flips_every_second_row():
+    cell, drawn = core_array("miller_core_drive")
+    assert len(cell.pattern.rows) == 6
+    assert drawn.flipped == {1, 3, 5}
+    # the gate bar sits above a plain row and below a flipped one
+    bars = drawn.boxes["gatpoly"]
+    for r, y in enumerate(row_places(drawn)):
+        in_row = [b for b in bars if y - 1000 < b[1] < y + HEIGHT + 1000]
+        assert in_row
+        if r % 2:
+            assert all(b[3] <= y for b in in_row)
+        else:
+            assert all(b[1] >= y + HEIGHT for b in in_row)
+
+
+def test_two_facing_rows_share_one_x_track():
+    cell, drawn = core_array("miller_core_drive")
+    rows = row_places(drawn)
+    tracks = sorted(wire[2] for wire in wires(drawn, "metal2", "X"))
+    assert len(tracks) == len(rows) // 2 == 3
+    per_row = sum(label == "A" for label in cell.pattern.rows[0])
+    for pair, y in enumerate(tracks):
+        assert rows[2 * pair] + HEIGHT < y < rows[2 * pair + 1]
+        landed = [b for b in drawn.boxes["via1"] if tiler.centre(b[1], b[3]) == y]
+        assert len(landed) == 2 * per_row
+
+
+def test_drive_sources_and_drains_face_outwards():
+    _, drawn = core_array("miller_core_drive")
+    rows = row_places(drawn)
+    outs = sorted(wire[2] for wire in wires(drawn, "metal2", "OUT"))
+    assert len(outs) == len(rows)
+    for pair in range(len(rows) // 2):
+        assert outs[2 * pair] < rows[2 * pair]
+        assert outs[2 * pair + 1] > rows[2 * pair + 1] + HEIGHT
+
+
+@pytest.mark.parametrize("name, net", [("miller_core_drive", "X"),
+                                       ("miller_core_cascode", "OC")])
+@pytest.mark.parametrize("layer", ["metal2", "metal3"])
+def test_kept_apart_net_is_never_beside_out(name, net, layer):
+    _, drawn = core_array(name)
+    assert wires(drawn, layer, net) and wires(drawn, layer, "OUT")
+    assert "OUT" not in neighbours(drawn, layer, net)
+
+
+@pytest.mark.parametrize("name, net, layer", [("miller_core_drive", "X", "metal3"),
+                                              ("miller_core_cascode", "OC", "metal2")])
+def test_without_the_rule_the_net_runs_beside_out(name, net, layer):
+    def drop(data):
+        del data["keep_apart"]
+        data.pop("flip_rows", None)
+    _, drawn = core_array(name, drop)
+    assert "OUT" in neighbours(drawn, layer, net)
+
+
+def test_empty_pitch_where_no_other_net_lies_between(cases):
+    data = table(cases)
+    data["pattern"] = {"generator": "interdigitated", "devices": ["A"], "units": 2}
+    data["nets"] = {"A": {"d": "OUT", "g": "G", "s": "X"}}
+    data["keep_apart"] = [["X", "OUT"]]
+    drawn = tiler.plan(design.from_table(data, cases / "small_nmos.toml"), NMOS_UNIT)
+    (out,), (x,) = wires(drawn, "metal2", "OUT"), wires(drawn, "metal2", "X")
+    assert abs(out[2] - x[2]) == 2 * tiler.TRACK_PITCH
+
+
+def test_facing_rows_order_their_gate_tracks_by_column(cases):
+    data = table(cases, "ends_rows.toml")
+    grid = patterns.Pattern([["D", "A", "B", "D"], ["D", "A", "A", "D"]])
+    data.pop("pattern")
+    data["flip_rows"] = True
+    cell = design.from_grid(data, cases / "ends_rows.toml", grid, "test")
+    drawn = tiler.plan(cell, NMOS_UNIT)
+    # column 2 climbs from GB below to GA above, so GB's track lies lower
+    (ga,), (gb,) = wires(drawn, "metal2", "GA"), wires(drawn, "metal2", "GB")
+    assert gb[2] < ga[2]
+
+
+def test_facing_rows_whose_gate_stubs_must_cross_are_refused(cases):
+    data = table(cases, "ends_rows.toml")
+    grid = patterns.Pattern([["D", "A", "B", "D"], ["D", "B", "A", "D"]])
+    data.pop("pattern")
+    data["flip_rows"] = True
+    cell = design.from_grid(data, cases / "ends_rows.toml", grid, "test")
+    with pytest.raises(RuntimeError, match="rows 0 and 1 face each other"):
+        tiler.plan(cell, NMOS_UNIT)
+
+
+def test_plan_with_kept_apart_nets_side_by_side_is_refused(monkeypatch):
+    # A planted bug: the order no longer leaves a pitch between a kept pair
+    monkeypatch.setattr(tiler, "spaced", lambda nets, apart: list(nets))
+    with pytest.raises(RuntimeError, match="OUT and X on metal3"):
+        core_array("miller_core_drive")
+
+
+def wire_pair(first, second):
+    drawn = tiler.Plan()
+    drawn.wires = [first, second]
+    return drawn
+
+
+@pytest.mark.parametrize("distance, caught", [
+    (tiler.TRACK_PITCH, True),
+    (2 * tiler.TRACK_PITCH - 5, True),
+    (2 * tiler.TRACK_PITCH, False),
+])
+@pytest.mark.parametrize("nets", [("X", "OUT"), ("OUT", "X")])
+def test_close_pairs_at_two_pitches(distance, caught, nets):
+    drawn = wire_pair(("metal2", nets[0], 1000, 0, 5000),
+                      ("metal2", nets[1], 1000 + distance, 0, 5000))
+    found = tiler.close_pairs(drawn, [("X", "OUT")])
+    assert found == ([("OUT", "X", "metal2")] if caught else [])
+
+
+@pytest.mark.parametrize("second", [
+    ("metal3", "OUT", 1520, 0, 5000),     # another layer
+    ("metal2", "OUT", 1520, 5000, 9000),  # ends where the first begins
+    ("metal2", "VDD", 1520, 0, 5000),     # a net not kept apart
+])
+def test_close_pairs_ignore_wires_that_do_not_run_alongside(second):
+    drawn = wire_pair(("metal2", "X", 1000, 0, 5000), second)
+    assert tiler.close_pairs(drawn, [("X", "OUT")]) == []
+
+
+@pytest.mark.parametrize("nets, expected", [
+    (["X", "OUT", "VDD"], ["X", "VDD", "OUT"]),
+    (["X", "VDD", "OUT"], ["X", "VDD", "OUT"]),
+    (["X", "OUT"], ["X", None, "OUT"]),
+    (["OUT", "X"], ["OUT", None, "X"]),
+])
+def test_order_puts_a_net_or_an_empty_pitch_between(nets, expected):
+    assert tiler.order_slots(nets, {frozenset(("X", "OUT"))}) == expected

@@ -9,8 +9,10 @@ from havic.compiler.build import ECHOED_LINES, tiler_error
 
 TOP_ONLY = {"activ": (1, 0), "nwell": (31, 0), "psd": (14, 0)}
 TEXT_LAYERS = [(8, 25), (30, 25)]
-# ends_rows and ends_mirror have a dummy at each end of every row and no dummy rows
-CELLS = ["small_nmos", "small_pmos", "current_mirror", "ends_rows", "ends_mirror"]
+# ends_rows and ends_mirror have a dummy at each end of every row and no dummy
+# rows, and flipped_rows mirrors every second row
+CELLS = ["small_nmos", "small_pmos", "current_mirror", "ends_rows", "ends_mirror",
+         "flipped_rows"]
 
 
 @pytest.fixture(scope="module")
@@ -58,6 +60,14 @@ def test_ring_is_closed_around_every_unit(built, cell):
     hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
     for inst in top.each_inst():
         assert (db.Region(inst.bbox()) - hole).is_empty()
+
+
+def test_every_second_row_is_mirrored(built):
+    _, top = read(built, "flipped_rows")
+    rows = {}
+    for inst in top.each_inst():
+        rows.setdefault(inst.bbox().center().y, set()).add(inst.trans.is_mirror())
+    assert [rows[y] for y in sorted(rows)] == [{False}, {True}, {False}, {True}]
 
 
 def test_nmos_ring_is_p_plus_and_pmos_sits_in_one_well(built):

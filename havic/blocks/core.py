@@ -125,6 +125,9 @@ def parse_sized(data, path):
 # Single-device arrays take a dummy at each end of every row and no dummy
 # rows (DR-19), with an even row count where the units allow it
 LOAD_ROW = "DBAABBAADBBAABBAD"
+# Nets that no array runs on neighbouring tracks or trunks, because their
+# coupling costs the loop's phase margin (DR-17)
+KEEP_APART = [("X", "OUT"), ("OC", "OUT")]
 
 
 def mos_table(cell, kit, labels, devices):
@@ -154,8 +157,25 @@ def mos_table(cell, kit, labels, devices):
         table["pattern"] = {"generator": "interdigitated", "devices": ["A"],
                             "units": units // rows, "rows": rows, "dummy_ends": 1}
         grid = patterns.generate(table["pattern"])
+    table.update(layout_rules(nets, grid))
     table["nets"] = nets
     return table, grid
+
+
+def layout_rules(nets, grid):
+    """The kept-apart pairs among an array's nets, and whether its rows flip.
+
+    An array whose every gate sits on a kept-apart net flips alternate rows,
+    so that two rows share each of that net's gate tracks.
+    """
+    used = {net for table in nets.values() for net in table.values()}
+    apart = [list(pair) for pair in KEEP_APART if set(pair) <= used]
+    rules = {"keep_apart": apart} if apart else {}
+    kept = {net for pair in apart for net in pair}
+    gates = {table["g"] for table in nets.values()}
+    if len(grid.rows) > 1 and gates <= kept:
+        rules["flip_rows"] = True
+    return rules
 
 
 def load_row(units):

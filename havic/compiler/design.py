@@ -2,7 +2,7 @@ import math
 import os
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
@@ -21,6 +21,8 @@ MOS_DEVICES = {
 PRIMITIVES = ("mos_array", "diff_pair", "current_mirror")
 PASSIVE_PRIMITIVES = {"cmim_array": "cap_cmim", "rppd_array": "rppd"}
 TERMINALS = ("d", "g", "s")
+# Layout rules of a MOS array, which the tiler follows and the netlister ignores
+LAYOUT_KEYS = ("keep_apart", "flip_rows")
 NET = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 SCALE = {"u": Decimal(1), "n": Decimal("0.001")}
 MIN_WIDTH = Decimal("0.15")
@@ -64,6 +66,8 @@ class Design(Array):
     nets: dict
     generator: str | None = None
     device_order: list | None = None
+    keep_apart: list = field(default_factory=list)
+    flip_rows: bool = False
 
     @property
     def matched(self):
@@ -170,7 +174,7 @@ def check_keys(data, required, optional=()):
 def from_table(data, path):
     data = dict(data)
     check_keys(data, ("kit", "primitive", "device", "w", "l", "nets"),
-               ("ng", "pattern", "pattern_file"))
+               ("ng", "pattern", "pattern_file") + LAYOUT_KEYS)
     common = check_sizes(data, path)
     if ("pattern" in data) == ("pattern_file" in data):
         raise HavicError("give either a pattern table or a pattern_file")
@@ -188,7 +192,7 @@ def from_table(data, path):
 def from_grid(data, path, grid, source):
     """A MOS array whose pattern another stage of the compiler chose."""
     data = dict(data)
-    check_keys(data, ("kit", "primitive", "device", "w", "l", "nets"), ("ng",))
+    check_keys(data, ("kit", "primitive", "device", "w", "l", "nets"), ("ng",) + LAYOUT_KEYS)
     common = check_sizes(data, path)
     made = with_pattern(data, path, common, grid, None, grid.labels())
     made.source = source
@@ -242,10 +246,37 @@ def with_pattern(data, path, common, grid, generator, order):
         check_diff_pair(grid, nets)
     elif data["primitive"] == "current_mirror":
         check_current_mirror(grid, nets, order)
+    used = {net for table in nets.values() for net in table.values()}
+    used.add(MOS_DEVICES[device]["rail"])
+    apart = kept_apart(data.get("keep_apart", []), used)
+    flip = data.get("flip_rows", False)
+    if not isinstance(flip, bool):
+        raise HavicError(f"flip_rows {flip!r} is neither true nor false")
+    if flip and len(grid.rows) < 2:
+        raise HavicError("flip_rows needs a pattern of at least two rows")
 
     return Design(cell=cell, source=path.as_posix(), kit=kit,
                   primitive=data["primitive"], device=device, w=w, l=l, ng=ng,
-                  pattern=grid, nets=nets, generator=generator, device_order=order)
+                  pattern=grid, nets=nets, generator=generator, device_order=order,
+                  keep_apart=apart, flip_rows=flip)
+
+
+def kept_apart(entries, used):
+    """Pairs of nets that the tiler keeps off neighbouring tracks and trunks."""
+    if not isinstance(entries, list):
+        raise HavicError(f"keep_apart {entries!r} is not a list of net pairs")
+    pairs = []
+    for entry in entries:
+        if (not isinstance(entry, list) or len(entry) != 2
+                or not all(isinstance(net, str) and NET.match(net) for net in entry)):
+            raise HavicError(f"keep_apart entry {entry!r} is not a pair of net names")
+        if entry[0] == entry[1]:
+            raise HavicError(f"keep_apart pairs {entry[0]} with itself")
+        for net in entry:
+            if net not in used:
+                raise HavicError(f"keep_apart names {net}, which no unit of the array uses")
+        pairs.append(tuple(entry))
+    return pairs
 
 
 # PRIMITIVE CHECKS
