@@ -10,9 +10,11 @@ one netlist, as for the beta-multiplier reference, and the netlister reads the
 sizing engine's file as the op-amp block miller_opamp, which meets every
 binding row of the specification on its schematic at every corner and over
 mismatch (design note Miller op-amp). The layout composer places a block's
-built arrays from a floorplan in its block file and joins them, and beta_ref
-is laid out whole and signed off after extraction. The op-amp is not laid out
-yet.
+built arrays from a floorplan and joins them. beta_ref is laid out whole and
+signed off after extraction, and so is miller_opamp, which places beta_ref as
+one instance. After extraction the op-amp misses its phase-margin rows by
+under 3 degrees, which the next sizing with the extracted capacitances takes
+up (signoff/pending).
 
 ## What is built
 
@@ -34,8 +36,8 @@ yet.
 | comparison with ngspice | the engine's p2, nulling zero, mirror pole, DC gain, phase margin, overshoot and both slew edges against simulation at tt and the model's worst points, `make crosscheck`, and the loop and step benches at all 21 points, `make crosscheck-corners` |
 | bias scales | the TAIL copy's and the cascoded copy's currents from the bias bench at every corner and temperature, as M5's and M7's scales against tt, 27 C, written to havic/sizing/bias_scales.toml, `make scales` |
 | beta_ref | the beta-multiplier reference with its start-up branch, the op-amp's NMOS bias diode and the cascode bias VBC from a replica of M7C, a block of seven arrays, laid out whole by the composer, clean in sign-off's DRC, LVS and extraction, and met after extraction at every corner and temperature and over its mismatch rows (design note Bias reference) |
-| miller_opamp | the op-amp as a block, its core's eight arrays built from designs/miller_opamp.toml with beta_ref beside them, as a netlist without layout, `make block-netlists`, met on its schematic at every corner and over mismatch (design note Miller op-amp) |
-| layout composer | a block's arrays placed as instances from the floorplan in its block file, supply straps in every channel and along the outline, each net's trunks joined on Metal4, pins and net labels, `havic compose` |
+| miller_opamp | the op-amp as a block, its core's eight arrays built from designs/miller_opamp.toml with beta_ref beside them, met on its schematic at every corner and over mismatch, laid out whole from designs/floorplans/miller_opamp.toml with beta_ref as one instance, clean in sign-off's DRC, LVS and extraction, and met after extraction on every row but the two phase-margin rows (design note Miller op-amp) |
+| layout composer | a block's arrays, cmim arrays and laid-out blocks placed as instances from its floorplan, supply straps in every channel and along the outline, each net's trunks joined on Metal4, VSS tracks beside shielded nets, pins and net labels, `havic compose` |
 | faults | centroid_broken, guard_ring_deleted, startup_removed and cc_half, planted by sign-off |
 | benches | loop, step, supply, startup and operating-point testbenches of the op-amp, bias and start-up testbenches of the reference, and the ngspice runner that runs them at a corner, tested on written waveforms and stand-ins |
 | cells | thirty-four in signoff/opamp.toml, the fifteen MOS arrays (two sizes of each kind, a sweep of unit sizes and two rows with a dummy at each end), two diff pairs, four current mirrors, three cmim arrays, three rppd arrays and the seven arrays of the reference beta_ref, and the block beta_ref laid out whole |
@@ -85,6 +87,11 @@ doc/BLOCK_layout.png for its design note:
 
     make block-layouts
     make pictures
+
+Tile the core's arrays again from designs/miller_opamp.toml and compose and
+netlist the blocks, as a fault that patches the sized file does:
+
+    make core-layouts
 
 Build the device tables of the sizing engine into build/tables, size the
 op-amp anew into designs/miller_opamp.toml, and compare the engine with
@@ -348,8 +355,10 @@ targets file gives `cc_units`, the count that simulation of the block
 decided, the file takes that count with the search's own as
 `proposed_units`, the figures are the model's at that count, and any rule
 of the model that the count breaks is written under `[misses]` too. The
-netlister reads this file as the block miller_opamp, whose layout comes
-later, so the Makefile leaves it out of the cells that it tiles.
+netlister reads this file as the block miller_opamp, and `havic core-arrays`
+writes the core's eight arrays from it as design files, designs/miller_core_*,
+which the Makefile tiles with the other cells before the composer lays the
+block out.
 tests/test_engine.py runs the engine and requires the committed file byte for
 byte.
 
@@ -400,12 +409,16 @@ these commands.
 
 `havic compose BLOCK.toml --build build` writes build/gds/BLOCK.gds from the
 arrays that `havic build` wrote into build/gds, and `make layouts` runs it on
-every block whose file has a floorplan (LAID_BLOCKS in the Makefile). Each
-array is a cell of its own, placed as an instance, and its unit cells are
-renamed after it, because every array names its PCell's cell alike. The
-composer draws only what joins the arrays.
+every block of LAID_BLOCKS in the Makefile, beta_ref before miller_opamp,
+which places it. Each array is a cell of its own, placed as an instance, and
+its unit cells are renamed after it, because every array names its PCell's
+cell alike. A placed block keeps its cells' names, which its own composition
+made unique. The composer draws only what joins the instances.
 
-The floorplan lives in the block file. Each instance gives `place`, the lower
+The floorplan lives in the block file, and for the sized op-amp in
+designs/floorplans/miller_opamp.toml, which places the core's eight arrays
+and XREF in one level. The netlist keeps miller_core as a subcircuit, and
+LVS compares the flattened layout with it. Each instance gives `place`, the lower
 left corner of its outline in um, and `orientation`, one of R0, R180, MX and
 MY. The `[layout]` table declares where each row of arrays starts, and the
 channel of every signal port's pin. Channel 0 lies below row 0, channel k
@@ -417,6 +430,7 @@ numbered when an instance is left out, as under the startup_removed fault.
 rows = [0, 19.5, 44, 67]
 pins = {VBN = 2, VBC = 2, TAIL = 2, SINK = 2}
 joins = {RS = 3}          # optional, forces a net's channel
+shields = ["VBN", "VBC"]  # optional, VSS tracks beside these nets' tracks
 ```
 
 | Layer | Use |
@@ -425,13 +439,31 @@ joins = {RS = 3}          # optional, forces a net's channel
 | Metal2 | a VSS and a VDD strap, 1 um wide, in every channel, from side to side |
 | Metal3 | the VSS side strap left of the arrays and the VDD side strap right of them, with the supply pins, and the risers that carry each trunk into its channel |
 | Metal4 | one track a net in each channel it uses, with the net's label, and a pin shape for a port |
-| Metal5 | a bridge between a net's tracks in two channels, over the arrays |
+| Metal5 | a bridge between a net's tracks in two channels, over the arrays, and the riser from a cmim plate or a placed block's track |
+| TopVia1 | the drop from a cmim array's TopMetal1 tab to its Metal5 riser |
 
 A terminal joins in the channel above its row, the top row's in the channel
 below, so that a net in two neighbouring rows meets in the channel between
 them. A net in rows further apart gets a track in each channel and a Metal5
 bridge. A resistor head gets a via stack up to Metal3. A trunk on VSS or VDD
-lands on its strap with a via. Every net that the composer joins is labelled
+lands on its strap with a via.
+
+A cmim array brings its bottom plate out on a Metal5 tab and its top plate
+on a TopMetal1 tab, each labelled. The bottom plate's riser starts at its
+label, and the top plate's TopVia1 sits on the tab where the tab encloses it
+by 0.42 um and its 0.62 um Metal5 pad keeps 0.24 um from the bottom plate. A
+placed block brings each supply out on a Metal3 side strap, which the
+composer carries into the channels below and above it, and each signal port
+on a labelled Metal4 track in its own channel. A Metal5 riser joins such a
+track to ours, at the first place along it that clears the block's own
+Metal5. A port tied to a supply in our block, such as the reference's
+VSS_START, TAIL and SINK in the op-amp, is joined to the block's side strap
+of that supply on Metal4.
+
+A net named under `shields` is parted from every other signal's track in a
+channel by a VSS track, which runs from the VSS side strap to the shielded
+track's end. Two shielded nets may lie side by side, and a track at the
+channel's edge needs none there. Every net that the composer joins is labelled
 in the top cell, which names it in sign-off's extraction and lets a bench
 set or probe it after extraction, without making it a port. Inner nets of an
 array that reach no other instance, such as P1 to P3 of the pull-up chain,
@@ -442,9 +474,13 @@ outlines overlap or lie closer than 0.62 um (NW.b, the widest space the
 arrays' outer layers need), an array brings no labelled terminal for a port
 that must be joined, a forced channel does not border a terminal's row, a
 signal port has no pin channel, a channel between two rows is too low for
-its straps and tracks, a place or orientation is missing or garbled, or two
-of its own shapes of different nets touch or come closer than the kit's
-space (the wide space beside wide lines).
+its straps and tracks, a place or orientation is missing or garbled, a
+`shields` entry is garbled or names no signal net, a cmim tab has no room for
+a TopVia1, a placed block's track has no room for a riser, a placed block's
+side strap lies on a signal, or two of its own shapes of different nets
+touch or come closer than the kit's space (the wide space beside wide
+lines). Two ring tabs of one rail keep that space from each other too, so
+that their vias on a shared strap keep V1.b.
 
 ## Layout of a MOS array
 
@@ -453,6 +489,16 @@ every source and drain net of that row, and above it one track for every gate
 net. Each track ends on a Metal3 trunk of its net right of the array, and the
 pin label sits on the trunk. The rail's trunk drops onto the guard ring, which
 carries the rail's label on Metal1.
+
+A design file may name pairs of nets that never take neighbouring tracks or
+trunks, `keep_apart = [["X", "OUT"]]`. The tiler then orders each channel's
+tracks and the trunks so that another net lies between the two, or an empty
+pitch where no other net exists, and refuses a plan in which a kept pair
+still runs closer than two pitches on one layer. With `flip_rows = true`
+every second row is mirrored, so that two rows face gate to gate and share
+their gate tracks. `havic core-arrays` keeps X and OUT, and OC and OUT,
+apart in every array that holds both, and flips the drive array's rows
+(DR-17).
 
 ## Layout of the passive arrays
 
@@ -546,11 +592,13 @@ one database unit, and a gap in the ring right under the mirror's row.
 
 ### Blocks
 
-The blocks checked are those of LAID_BLOCKS in the Makefile, beta_ref so far.
+The blocks checked are those of LAID_BLOCKS in the Makefile, beta_ref and
+miller_opamp.
 The kit's extraction of a block's GDS keeps each array as a subcircuit, whose
 devices have no place in the block, so we extract a copy instead,
 build/check/BLOCK/BLOCK.gds. The copy has the arrays flattened into the top
-cell and the labels inside them removed. The kit's unit cells stay cells,
+cell and the labels inside them removed, and a placed block is flattened
+into the top cell first. The kit's unit cells stay cells,
 since with those flattened too the extraction returns no dummy. Each net of
 the block then takes its name from the label that the composer writes on its
 track in the top cell, and a ring reaches its supply only through its tab and
@@ -567,7 +615,8 @@ The block also fails when
 
 - a gate lies inside no MOS array's outline, or inside two,
 - an array that is not matched has another number of gates inside its outline
-  than its pattern times `ng`,
+  than its pattern times `ng`, or a placed block another number than all its
+  MOS arrays together, whose centroids the block's own check holds,
 - the GDS places an array elsewhere than the block file does, or places one
   that the file does not, so that the block must be composed again, or
 - the block file has no `[layout]` table.
