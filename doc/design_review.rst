@@ -6,19 +6,20 @@ row gives the failing case, its severity, the fix that the architecture now
 carries, and the test or run that covers the fix. So far we have built the
 MOS unit-array compiler (patterns, netlister, tiler and guard rings), the
 diff_pair and current_mirror primitives on it, the cmim_array and rppd_array
-primitives, thirty-four cells, our centroid and guard-ring checks, our LU.b
-and wide-metal measurements, the kit's antenna deck on every signed-off
-cell, the device tables, the sizing engine and its comparison with ngspice
-on the cascoded core with an ideal bias, the layout composer, the reference
-beta_ref laid out whole and judged after extraction, and the op-amp
-miller_opamp on its schematic with its loop, step, supply, startup and
-operating-point benches. DR-1, DR-4, DR-6, DR-9 and DR-10 are covered on
-the block's schematic at every corner and over mismatch, DR-2, DR-3, DR-8,
-DR-9 and DR-18 for the reference after extraction, DR-7, DR-12 and DR-16 in
+primitives, the core's eight arrays among forty-two cells, our centroid
+and guard-ring checks, our LU.b and wide-metal measurements, the kit's
+antenna deck on every signed-off cell, the device tables, the sizing engine
+and its comparison with ngspice on the cascoded core with an ideal bias,
+the layout composer, the reference beta_ref laid out whole and judged after
+extraction, and the op-amp miller_opamp with its loop, step, supply,
+startup and operating-point benches, laid out whole with the reference as
+one instance and judged after extraction. DR-1, DR-4, DR-6, DR-9 and DR-10
+are covered on the block's schematic at every corner and over mismatch,
+DR-2, DR-3, DR-8, DR-9 and DR-18 after extraction, DR-7, DR-12 and DR-16 in
 the comparison, DR-5, DR-11 and DR-13 to DR-15 in the sizing model, its
-comparison and the reference, and DR-19 and DR-20 for the reference. DR-17
-waits for the op-amp's layout, and nothing of the op-amp is covered after
-extraction yet.
+comparison and the reference, and DR-19 and DR-20 for both blocks. DR-17 is
+covered in the tiler, and its sizing with the extracted capacitances is the
+next step, since both phase-margin rows miss after extraction.
 
 .. list-table::
    :header-rows: 1
@@ -402,9 +403,18 @@ extraction yet.
        tail current. The tiler keeps X and OUT, and OC and OUT, off
        neighbouring tracks and trunks, and flips alternate rows of the drive
        array.
-     - Not covered yet. The op-amp's core is not laid out, and its arrays
-       are not in the sign-off list. The composer that will place them
-       exists, with beta_ref as its first block.
+     - Covered in the tiler, not yet in the sizing. The core's arrays
+       carry ``keep_apart`` for X and OUT and for OC and OUT, and the drive
+       array ``flip_rows``, which ``havic core-arrays`` writes.
+       tests/test_plan.py holds that no kept pair runs one pitch apart on
+       Metal2 or Metal3 and that the drive's rows share their X tracks, and
+       that both fail with the rule removed. Extracted alone, the drive
+       array's X to OUT coupling fell from 10.04 to 4.21 fF and the cascode
+       array's OC to OUT from 33.36 to 12.50 fF (Miller op-amp note, Wiring
+       inside the arrays). After extraction of the whole block in
+       ``signoff run`` the phase margin is 59.18 deg at ff_bcs_lowvdd,
+       -40 C and 57.80 deg at worst over mismatch, both in signoff/pending,
+       and the sizing model does not take the extracted capacitances yet.
    * - DR-18
      - Sign-off resolves, under a layout fault, only the nets that the top
        cell labels. The start benches set .nodeset and .ic on VBP inside the
@@ -425,9 +435,10 @@ extraction yet.
        netlist, and the fault ``startup_removed``, which composes the
        reference's layout again without its start-up branch, is caught by
        the bias_start bench's no-start result (Bias reference note, After
-       extraction). The op-amp's startup bench still reaches VBP two levels
-       down, xlive.xref.vbp, which resolves on the schematic only, and waits
-       for the op-amp's layout.
+       extraction). The op-amp's startup bench sets VBP as xlive.xref.vbp,
+       which sign-off resolves to the net xref_vbp of the extracted op-amp,
+       and the startup row and its mismatch row pass after extraction in
+       ``signoff run`` (Miller op-amp note, After extraction).
    * - DR-19
      - The arrays with the planned dummies take 10,218 um2, and supply
        straps only on the top and bottom edges force every ptap-ringed
@@ -447,8 +458,12 @@ extraction yet.
        (Bias reference note, Layout), and sign-off's beta_ref.area_um2
        gives 5,918.1 um2 in ``signoff run``. tests/test_pattern.py and
        tests/test_design.py cover the option, and tests/test_composer.py
-       the straps and tabs on written arrays. The core's arrays still have
-       their rings, and the op-amp's outline is not drawn.
+       the straps and tabs on written arrays. The core's arrays take one
+       dummy at each end of every row, the load with a centre dummy as
+       well, and take 5,415 um2. The op-amp's outline is 87.94 x 168.58 um,
+       14,824 um2 in ``signoff run``, inside the 15,000 um2 row and over the
+       plan's 12,000 um2, which stays in signoff/pending (Miller op-amp
+       note, Area).
    * - DR-20
      - startup_removed patches the reference's block file, and
        startup_removed_opamp judges the op-amp, which places the
@@ -459,9 +474,9 @@ extraction yet.
        and the op-amp's extracted netlist under the fault is shown to lack
        the start-up devices.
      - Both faults build with ``make block-layouts block-netlists``, which
-       composes the patched reference's layout and writes the netlists of
-       the reference and of the op-amp that places it. The op-amp has no
-       layout yet, so its startup row is judged on its rebuilt schematic,
-       which lacks XSTART and XPULL. In ``signoff run`` the reference's
-       extracted netlist under the fault held none of the six pull-chain
-       devices (Bias reference note, Start-up removed).
+       composes the patched reference's layout, then the op-amp's, which
+       places it, and writes the netlists of both. In ``signoff run`` the
+       reference's extracted netlist under the fault held none of the six
+       pull-chain devices (Bias reference note, Start-up removed), and
+       startup_removed_opamp is judged on the op-amp's extracted netlist
+       (Miller op-amp note, Faults).

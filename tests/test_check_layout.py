@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, compose_block, run_havic
+from havic.blocks import block as blocks
 from havic.checks import block_check, centroid, check_layout, extraction, ring_check
 from havic.checks.extraction import Device
 from havic.compiler import design
@@ -421,3 +422,67 @@ def test_unmatched_array_needs_its_number_of_gates(count, fails):
     failures, rows = check_layout.check_arrays(block, sites, extracted)
     assert failures == ([fails] if fails else [])
     assert rows == []
+
+
+# PLACED BLOCKS
+
+def placed_block(count_inside):
+    """two_nmos_block placed whole as XINNER beside an array of its own, XLEFT."""
+    inner = block_check.load(CASES / "two_nmos_block.toml")
+    left = inner.instances[0]
+    outer = blocks.Block(
+        block="outer", source="", kit=inner.kit, ports=["VSS"],
+        instances=[left, blocks.Instance(name="XINNER", cell=inner,
+                                                     nets={port: port for port in inner.ports})])
+    sites = [block_check.Site(left, (0, 0, 1000, 1000)),
+             block_check.Site(outer.instances[1], (2000, 0, 5000, 1000))]
+    devices = ([placed_at(10 * n, 0) for n in range(12)]
+               + [placed_at(2000 + 10 * n, 0) for n in range(count_inside)])
+    return outer, sites, extraction.Extraction("outer", 0.001, devices, None)
+
+
+def test_placed_block_counts_all_its_mos_gates():
+    # Both small_nmos arrays, 12 units each, and no gate of the resistor
+    inner = block_check.load(CASES / "two_nmos_block.toml")
+    assert block_check.unit_count(inner) == 24
+
+
+@pytest.mark.parametrize("count, fails", [
+    (23, "XINNER: 23 gates inside its outline, two_nmos_block has 24"),
+    (24, None),
+    (25, "XINNER: 25 gates inside its outline, two_nmos_block has 24"),
+])
+def test_placed_block_needs_its_number_of_gates(count, fails):
+    outer, sites, extracted = placed_block(count)
+    found, failures = block_check.share(extracted, sites)
+    assert failures == []
+    assert len(found["XINNER"]) == count
+    failures, rows = check_layout.check_arrays(outer, sites, extracted)
+    assert failures == ([fails] if fails else [])
+    assert rows == []
+
+
+def test_flatten_of_a_placed_block_missing_from_the_gds_fails(composed_block, tmp_path):
+    gds = composed_block / "gds" / "check_block.gds"
+    with pytest.raises(HavicError, match="has no cell nokit_inner"):
+        block_check.flatten(gds, "check_block", tmp_path, ["nokit_inner"])
+
+
+def test_flatten_takes_a_placed_block_down_to_its_arrays(composed_block, tmp_path):
+    # check_block placed whole inside a new top cell
+    source = composed_block / "gds" / "check_block.gds"
+    layout = db.Layout()
+    layout.read(str(source))
+    inner = layout.cell("check_block")
+    arrays = sorted(layout.cell(i.cell_index).name for i in inner.each_inst())
+    top = layout.create_cell("outer")
+    top.insert(db.CellInstArray(inner.cell_index(), db.Trans(1000, 2000)))
+    gds = tmp_path / "outer_source.gds"
+    layout.write(str(gds))
+    flat = block_check.flatten(gds, "outer", tmp_path / "flat", ["check_block"])
+    result = db.Layout()
+    result.read(str(flat))
+    names = {cell.name for cell in result.each_cell()}
+    assert "check_block" not in names
+    assert not set(arrays) & names
+    assert result.cell("outer").bbox() == inner.bbox().moved(1000, 2000)

@@ -40,7 +40,7 @@ up (signoff/pending).
 | layout composer | a block's arrays, cmim arrays and laid-out blocks placed as instances from its floorplan, supply straps in every channel and along the outline, each net's trunks joined on Metal4, VSS tracks beside shielded nets, pins and net labels, `havic compose` |
 | faults | centroid_broken, guard_ring_deleted, startup_removed and cc_half, planted by sign-off |
 | benches | loop, step, supply, startup and operating-point testbenches of the op-amp, bias and start-up testbenches of the reference, and the ngspice runner that runs them at a corner, tested on written waveforms and stand-ins |
-| cells | thirty-four in signoff/opamp.toml, the fifteen MOS arrays (two sizes of each kind, a sweep of unit sizes and two rows with a dummy at each end), two diff pairs, four current mirrors, three cmim arrays, three rppd arrays and the seven arrays of the reference beta_ref, and the block beta_ref laid out whole |
+| cells | forty-two in signoff/opamp.toml, the fifteen MOS arrays (two sizes of each kind, a sweep of unit sizes and two rows with a dummy at each end), two diff pairs, four current mirrors, three cmim arrays, three rppd arrays, the seven arrays of the reference beta_ref and the eight of the op-amp's core, and the blocks beta_ref and miller_opamp laid out whole |
 
 Everything that is not built or not met yet is a row in signoff/pending, one
 row for each item. The stretch rows of the specification gate nothing, so

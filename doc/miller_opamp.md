@@ -19,15 +19,18 @@ of both as its own subcircuit with one kit-device line a unit.
 | Array | Devices | Unit | Units | Pattern |
 |---|---|---|---|---|
 | miller_core_pair | M1 (INN), M2 (INP) | nmos 2u / 1.5u | 10 each | two rows of ABBA repeated, the second row swapped, in a ring of dummies |
-| miller_core_load | M3 (diode), M4 | pmos 2u / 0.3u | 7 each | one row ABAB |
-| miller_core_tail | M5 | nmos 2u / 3u | 8 | 2 rows |
-| miller_core_drive | M6 | pmos 2u / 0.3u | 84 | 7 rows |
-| miller_core_sink | M7 | nmos 2u / 3u | 48 | 6 rows |
-| miller_core_cascode | M7C, gate on VBC | nmos 2u / 0.75u | 48 | 6 rows |
+| miller_core_load | M3 (diode), M4 | pmos 2u / 0.3u | 7 each | one row DBAABBAADBBAABBAD |
+| miller_core_tail | M5 | nmos 2u / 3u | 8 | 2 rows of 4 |
+| miller_core_drive | M6 | pmos 2u / 0.3u | 84 | 6 rows of 14, alternate rows flipped |
+| miller_core_sink | M7 | nmos 2u / 3u | 48 | 6 rows of 8 |
+| miller_core_cascode | M7C, gate on VBC | nmos 2u / 0.75u | 48 | 6 rows of 8 |
 | miller_core_rz | Rz, from X to RC | rppd 1 x 2 um, series | 10 | one row between two dummies |
 | miller_core_cc | Cc, top plate on OUT | cap_cmim 5 x 5 um | 12 | 4 columns |
 
-M5 and M7 are mirrored from the reference's VBN, and M7C takes VBC. The
+The tail, drive, sink and cascode arrays take one dummy at each end of every
+row and no dummy rows, and so does the load, whose centre dummy lets M3 and
+M4 share one centroid with 7 units each. M5 and M7 are mirrored from the
+reference's VBN, and M7C takes VBC. The
 reference's two 4-unit copies, TAIL and SINK, serve its own bias bench, and
 in the op-amp their drains sit on VSS so that they carry no current. The
 sizes come from `make size` (Sizing of the Miller op-amp), except the Cc
@@ -188,18 +191,166 @@ file keeps the proposal as `proposed_units`. At 12 units the model gives
 nulling zero lies 1.65 times the closed-loop real part away at tt. Both
 are written under `[misses]` of the design file.
 
+## Layout
+
+`make layouts` tiles the core's eight arrays from their design files, which
+`havic core-arrays` writes from designs/miller_opamp.toml, and the composer
+places them with beta_ref as one instance, XREF, from
+designs/floorplans/miller_opamp.toml. The figures of this section and the
+next come from the build of commit 73bfb63 and from `signoff run
+signoff/opamp.toml --only drc,lvs,pex,spec` on it, which passed drc, lvs and
+pex on all 44 cells, miller_opamp among them.
+
+![miller_opamp layout](miller_opamp_layout.png)
+
+The picture is drawn by `make pictures` (havic/blocks/picture.py) from
+build/gds/miller_opamp.gds, with row 0 at the bottom.
+
+| Row | Instances, left to right | Height |
+|---|---|---|
+| 0 | XREF | 71.57 um |
+| 1 | XPAIR, XSINK | 32.63 um |
+| 2 | XLOAD, XRZ, XTAIL | 12.31 um |
+| 3 | XDRIVE, XCC, XCASCODE | 35.75 um |
+
+The pair sits at the left under the load and the drive, so that X's tracks
+stay short, 4.6 um in channel 2 and 7.8 um in channel 3, joined by a Metal5
+bridge over Rz's left end. Cc sits over Rz. Each of the five channels carries a VSS and a VDD strap, and
+every ring reaches its rail's strap in the channels below and above it.
+
+| Channel | Tracks, bottom up |
+|---|---|
+| 0, below XREF | straps only |
+| 1 | VBC, VBN, VSS, INN, INP |
+| 2 | OC, X, MIRROR, TAIL, VSS, VBN |
+| 3 | RC, X, OC, VSS, VBC |
+| 4, above row 3 | OUT |
+
+INP and INN rise from the pair's trunks into neighbouring tracks of channel
+1, where their pins lie, and OUT's pin lies in channel 4. X and OUT never
+share a channel. VBN and VBC leave the reference on Metal5 risers into
+channel 1 and reach channels 2 and 3 on Metal5 bridges, and a VSS track
+parts them from every signal track in the channels. Cc's bottom plate drops
+from its Metal5 tab to RC's track in channel 3, where Rz's head joins it,
+and its top plate reaches OUT in channel 4 through a TopVia1 on its
+TopMetal1 tab. The reference's VSS_START, TAIL and SINK tracks are joined to
+its VSS side strap on Metal4.
+
+### Area
+
+The areas are sign-off's CELL.area_um2 figures, each the cell's bounding box.
+
+| Cell | Outline | Area |
+|---|---|---|
+| miller_core_pair | 36.70 x 26.11 um | 958.2 um2 |
+| miller_core_load | 28.80 x 8.19 um | 235.8 um2 |
+| miller_core_tail | 28.54 x 12.31 um | 351.3 um2 |
+| miller_core_drive | 27.40 x 29.95 um | 820.5 um2 |
+| miller_core_sink | 44.94 x 32.63 um | 1,466.4 um2 |
+| miller_core_cascode | 22.96 x 35.75 um | 820.8 um2 |
+| miller_core_rz | 25.76 x 5.58 um | 143.7 um2 |
+| miller_core_cc | 30.62 x 20.20 um | 618.5 um2 |
+| beta_ref | 82.69 x 71.57 um | 5,918.1 um2 |
+| miller_opamp | 87.94 x 168.58 um | 14,824.1 um2 |
+
+The core's arrays take 5,415 um2 and the reference's 3,275 um2 (Bias
+reference note, Layout), together under the plan's 9,000 um2. The outline
+meets the 15,000 um2 area row but not the plan's budget of 12,000 um2,
+because the reference's own channels and straps take 2,644 um2 and the
+op-amp's channels, straps and gaps 3,491 um2. The budget stays open in
+signoff/pending.
+
+### Wiring inside the arrays
+
+The tiler keeps X and OUT, and OC and OUT, off neighbouring tracks and
+trunks, and flips alternate rows of the drive array, so that two rows share
+one X track (DR-17). Each figure below is the sum of the C elements on a
+net in `signoff extract signoff/opamp.toml CELL`, added up by hand, before
+at commit 1a4b590 and after at commit ad147fa. The load and the pair did
+not change.
+
+| Array | Figure | Before | After |
+|---|---|---|---|
+| miller_core_drive | X | 66.92 fF | 44.93 fF |
+| | OUT | 76.00 fF | 76.35 fF |
+| | X to OUT | 10.04 fF | 4.21 fF |
+| | X to VDD | 56.79 fF | 40.17 fF |
+| miller_core_cascode | OC | 77.99 fF | 79.24 fF |
+| | OUT | 49.83 fF | 49.82 fF |
+| | OC to OUT | 33.36 fF | 12.50 fF |
+| | OC to VSS | 36.41 fF | 58.78 fF |
+| miller_core_load | X | 14.09 fF | 14.09 fF |
+| | MIRROR | 17.83 fF | 17.83 fF |
+| miller_core_pair | X | 31.31 fF | 31.31 fF |
+| | MIRROR | 18.74 fF | 18.74 fF |
+
+The coupling that OC lost to OUT went mostly to VSS, so OC's total stayed.
+Sharing the X tracks took the drive array from 33.07 to 29.95 um in height.
+
+In the whole block, `signoff extract signoff/opamp.toml miller_opamp` at
+commit 73bfb63 puts 106.9 fF on X (51.8 fF of it to VDD and 4.2 fF to OUT),
+42.6 fF on the mirror node, 160.4 fF on OC (12.4 fF of it to OUT) and
+149.4 fF on OUT, summed the same way.
+
+## After extraction
+
+Sign-off runs every binding and mismatch row on the extracted op-amp. The
+mismatch samples follow the netlist's device order, so the extracted
+netlist's samples are not the schematic's.
+
+| Row | Limit | Schematic | Extracted | Extracted point |
+|---|---|---|---|---|
+| dc_gain | at least 60 dB | 62.78 dB | 62.79 dB | ff_bcs_lowvdd, 125 C |
+| ugf | at least 20 MHz | 25.25 MHz | 25.27 MHz | ss_wcs, -40 C |
+| phase_margin | at least 60 deg | 63.78 deg | 59.18 deg, missed at 4 of 21 points | ff_bcs_lowvdd, -40 C |
+| overshoot | at most 15 % | 7.77 % | 10.09 % | ff_bcs_lowvdd, -40 C |
+| supply_current | at most 150 uA | 137.08 uA | 137.08 uA | ff_bcs, 125 C |
+| startup | at most 10 us | 0.037 us | 0.043 us | ss_bcs_lowvdd, 125 C |
+| area | at most 15,000 um2 | | 14,824 um2 | |
+| dc_gain_mismatch | at least 60 dB | 63.56 dB | 63.50 dB | ss_wcs, 125 C, sample 6 |
+| ugf_mismatch | at least 20 MHz | 23.93 MHz | 24.31 MHz | ss_wcs, -40 C, sample 9 |
+| phase_margin_mismatch | at least 60 deg | 63.79 deg | 57.80 deg, missed in 7 of 40 | ff_bcs, -40 C, sample 10 |
+| overshoot_mismatch | at most 15 % | 8.04 % | 11.89 % | ff_bcs, -40 C, sample 10 |
+| supply_current_mismatch | at most 150 uA | 138.12 uA | 141.16 uA | ff_bcs, 125 C, sample 8 |
+| startup_mismatch | at most 10 us | 0.053 us | 0.041 us | ss_wcs, 125 C, sample 8 |
+
+Both phase-margin rows miss after extraction and stand in signoff/pending
+with these figures. The wiring loads X, the mirror node, OC and OUT as DR-17
+foresaw, and the next step sizes the core again with the extracted
+capacitances. The startup bench sets VBP as xlive.xref.vbp, which sign-off
+resolves to the net xref_vbp of the extracted op-amp, since the reference
+labels VBP in its top cell.
+
 ## Faults
 
-tests/faults/cc_half.patch halves the Cc count in the design file to 6
-units, and sign-off plants it with `make block-netlists` and runs the
-overshoot row alone. `make least-cc CC_UNITS=6` on the committed design
-gives 22.1 to 33.3 % of overshoot over the 21 points, so every point fails
-the 15 % row, and 38.2 to 48.4 degrees of phase margin. In the CI run
-(Runs) sign-off caught the fault on that row with the same 21 points
-outside. The fault startup_removed_opamp plants the reference without its
-start-up branch and is caught on the startup row, where 9 of the 21 runs
-give no start, every corner at -40 C and ss_wcs and ss_bcs_lowvdd at
-27 C.
+Three faults judge the op-amp. Each rebuilds every block that the patched
+file reaches, and sign-off extracts the op-amp's layout under the fault and
+runs the named row on it. The figures below come from each fault's
+report.json in `signoff run signoff/opamp.toml --only faults` on commit
+507ebcb, the build of each from its own build line in signoff/opamp.toml.
+
+| Fault | Patch | Build | Row | Result under the fault |
+|---|---|---|---|---|
+| rz_short | a Metal2 bar across XRZ's two heads, drawn by the composer | `make block-layouts` | phase_margin | 43.48 deg at ff_bcs, -40 C, all 21 points under 60 deg, from 43.48 to 52.50 |
+| cc_half | 6 units of Cc in the design file in place of 12 | `make core-layouts` | overshoot | 37.18 % at ff_bcs, 27 C, all 21 points over 15 %, from 25.19 to 37.18 % |
+| startup_removed_opamp | the reference without XSTART and XPULL | `make block-layouts block-netlists` | startup | no start in 10 of the 21 runs |
+
+Sign-off counted cc_half as caught by the row's own figure and
+startup_removed_opamp by the bench's no-start result. At tt, -40 C the deck
+printed "the released case ends with VBN or the supply current away from
+the live value" and no settle_us, with no ngspice error before it.
+Sign-off left rz_short open, because the phase-margin row misses without
+the fault too, at 59.18 deg, so the row can catch nothing yet. The fault's
+figure lies 15.7 degrees under the clean layout's, and the fault stands in
+signoff/pending until the core's next sizing meets the row.
+
+cc_half now tiles miller_core_cc again with 6 units, so the halved Cc is in
+the extracted layout and not only in the schematic. `make least-cc
+CC_UNITS=6` on the schematic gave 22.1 to 33.3 % of overshoot at the 21
+points. Under startup_removed_opamp the op-amp's extracted netlist holds 376
+MOS devices against 386 without the fault. The ten missing are the six
+PMOS of the pull-up chain and the four NMOS of XSTART, and no net KICK is
+left (DR-20).
 
 ## Crossings
 
@@ -224,8 +375,9 @@ corner.
 
 ## Runs
 
-Every run below used netlists/miller_opamp.spice with 12 units of Cc unless
-its row says otherwise, on the schematic, with signoff's fixed seeds.
+Every run below used 12 units of Cc unless its row says otherwise, with
+signoff's fixed seeds. The first eight ran on netlists/miller_opamp.spice,
+the schematic, and the others on the layout.
 
 | Run | Command | Wall time |
 |---|---|---|
@@ -237,12 +389,19 @@ its row says otherwise, on the schematic, with signoff's fixed seeds.
 | startup margin | the same for startup at ss_bcs_lowvdd, 125 C, `-j 2` | not timed |
 | least Cc | `make least-cc` with CC_UNITS from 14 to 10 and 6, and 11 with 100 samples | not timed |
 | crossings | `signoff sim CONFIG loop step supply startup --schematic --samples 0` with `--at vdd` on signoff/opamp.toml and with the two ff_wcs corners on signoff/crossings.toml | not timed |
+| layout | `make layouts`, then `signoff run signoff/opamp.toml --only drc,lvs,pex,spec` on commit 73bfb63, on six cores | spec rows 384 s |
+| array extraction | `signoff extract signoff/opamp.toml CELL` for each core array at commits 1a4b590 and ad147fa | not timed |
+| block extraction | `signoff extract signoff/opamp.toml miller_opamp` on commit 73bfb63 | not timed |
+| faults | `signoff run signoff/opamp.toml --only faults` on commit 507ebcb, on six cores | 2,486 s, most of it the clean spec rows that this run needs at one job |
 | CI | `.ci/run` on a clean clone of commit 7b3d9d1 with an empty HOME on two cores | 2659 s, of which `signoff run` took 2047 s, its spec rows 1392 s and its faults 654 s |
 
 ## Not run
 
-- Nothing here is extracted. The binding rows hold on the schematic only,
-  and every row keeps a pending row until the block is laid out.
-- The crossings ran once, on the schematic and without mismatch.
+- The margins with 100 samples, the least-Cc proof and the crossings ran on
+  the schematic only, and wait for the core's next sizing before they run
+  on the extracted block.
+- The crossings ran once, without mismatch.
 - The mismatch samples at 11 units ran for the loop and step benches at
   ff_bcs_lowvdd, -40 C only.
+- The shapes that carry the X to OUT and OC to OUT coupling left in the
+  drive and cascode arrays are not traced.
