@@ -12,7 +12,7 @@ DESIGNS := $(filter-out $(BLOCKS),$(wildcard designs/*.toml))
 CELLS := $(notdir $(DESIGNS:.toml=))
 BLOCK_CELLS := $(notdir $(BLOCKS:.toml=))
 
-.PHONY: all core-arrays layouts block-layouts core-layouts pictures netlists block-netlists check-layout rules antenna tables size window scales crosscheck crosscheck-corners least-cc signoff test clean
+.PHONY: all core-arrays layouts cell-layouts check-cell-layouts block-layouts core-layouts pictures netlists block-netlists check-layout rules antenna tables size window scales crosscheck crosscheck-corners least-cc signoff test clean
 
 all: layouts
 
@@ -36,6 +36,14 @@ layouts: core-arrays
 # Blocks alone, from arrays already built, for a fault that patches a block file
 block-layouts: $(VENV)/installed
 	$(HAVIC) compose $(LAID_BLOCKS) --build build
+
+# The cells alone and our layout checks on them, for a fault that the
+# composer refuses, since a block cannot be composed from it
+cell-layouts: core-arrays
+	$(HAVIC) build $(DESIGNS) --out build
+
+check-cell-layouts: $(VENV)/installed
+	$(HAVIC) check-layout $(DESIGNS) --build build
 
 # The core's arrays and the blocks, for a fault that patches the sized file
 CORE_DESIGNS = $(filter designs/miller_core_%,$(DESIGNS))

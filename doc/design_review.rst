@@ -407,8 +407,8 @@ next step, since both phase-margin rows miss after extraction.
        carry ``keep_apart`` for X and OUT and for OC and OUT, and the drive
        array ``flip_rows``, which ``havic core-arrays`` writes.
        tests/test_plan.py holds that no kept pair runs one pitch apart on
-       Metal2 or Metal3 and that the drive's rows share their X tracks, and
-       that both fail with the rule removed. Extracted alone, the drive
+       Metal2 or Metal3, that X and OC do run beside OUT with the rule
+       removed, and that the drive's facing rows share one X track. Extracted alone, the drive
        array's X to OUT coupling fell from 10.04 to 4.21 fF and the cascode
        array's OC to OUT from 33.36 to 12.50 fF (Miller op-amp note, Wiring
        inside the arrays). After extraction of the whole block in

@@ -186,7 +186,7 @@ def holding(region, x, y):
 def place_instance(instance, build):
     cell = instance.cell
     if not isinstance(cell, (design.Array, blocks.Block)):
-        raise HavicError(f"instance {instance.name}: {cell!r} is neither an array nor a block")
+        raise HavicError(f"instance {instance.name}: its cell is neither an array nor a block")
     x, y = place_in_nm(instance)
     rotation, mirror = orientation(instance)
     gds = Path(build) / "gds" / f"{cell.cell}.gds"

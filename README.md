@@ -38,7 +38,7 @@ up (signoff/pending).
 | beta_ref | the beta-multiplier reference with its start-up branch, the op-amp's NMOS bias diode and the cascode bias VBC from a replica of M7C, a block of seven arrays, laid out whole by the composer, clean in sign-off's DRC, LVS and extraction, and met after extraction at every corner and temperature and over its mismatch rows (design note Bias reference) |
 | miller_opamp | the op-amp as a block, its core's eight arrays built from designs/miller_opamp.toml with beta_ref beside them, met on its schematic at every corner and over mismatch, laid out whole from designs/floorplans/miller_opamp.toml with beta_ref as one instance, clean in sign-off's DRC, LVS and extraction, and met after extraction on every row but the two phase-margin rows (design note Miller op-amp) |
 | layout composer | a block's arrays, cmim arrays and laid-out blocks placed as instances from its floorplan, supply straps in every channel and along the outline, each net's trunks joined on Metal4, VSS tracks beside shielded nets, pins and net labels, `havic compose` |
-| faults | centroid_broken, guard_ring_deleted, startup_removed and cc_half, planted by sign-off |
+| faults | centroid_broken, guard_ring_deleted, startup_removed and cc_half, and on the op-amp's layout guard_ring_deleted_opamp, startup_removed_opamp and rz_short, planted by sign-off, rz_short still open while the phase-margin row misses |
 | benches | loop, step, supply, startup and operating-point testbenches of the op-amp, bias and start-up testbenches of the reference, and the ngspice runner that runs them at a corner, tested on written waveforms and stand-ins |
 | cells | forty-two in signoff/opamp.toml, the fifteen MOS arrays (two sizes of each kind, a sweep of unit sizes and two rows with a dummy at each end), two diff pairs, four current mirrors, three cmim arrays, three rppd arrays, the seven arrays of the reference beta_ref and the eight of the op-amp's core, and the blocks beta_ref and miller_opamp laid out whole |
 

@@ -323,9 +323,12 @@ labels VBP in its top cell.
 
 ## Faults
 
-Three faults judge the op-amp. Each rebuilds every block that the patched
-file reaches, and sign-off extracts the op-amp's layout under the fault and
-runs the named row on it. The figures below come from each fault's
+Three faults judge the op-amp's rows. Each rebuilds every block that the
+patched file reaches, and sign-off extracts the op-amp's layout under the
+fault and runs the named row on it. A fourth, guard_ring_deleted_opamp,
+takes the rings off every diff_pair, and the composer refuses the op-amp
+with "instance XPAIR: miller_core_pair has no labelled VSS ring", since the
+pair's ring is its only way to VSS. The figures below come from each fault's
 report.json in `signoff run signoff/opamp.toml --only faults` on commit
 507ebcb, the build of each from its own build line in signoff/opamp.toml.
 
