@@ -331,6 +331,7 @@ with "instance XPAIR: miller_core_pair has no labelled VSS ring", since the
 pair's ring is its only way to VSS. The figures below come from each fault's
 report.json in `signoff run signoff/opamp.toml --only faults` on commit
 507ebcb, the build of each from its own build line in signoff/opamp.toml.
+Both CI runs of commit 80282c3 (Runs) gave the same three results.
 
 | Fault | Patch | Build | Row | Result under the fault |
 |---|---|---|---|---|
@@ -380,7 +381,8 @@ corner.
 
 Every run below used 12 units of Cc unless its row says otherwise, with
 signoff's fixed seeds. The first eight ran on netlists/miller_opamp.spice,
-the schematic, and the others on the layout.
+the schematic, and the others on the layout. Both CI runs ended with
+SIGNOFF OPEN, the two phase-margin rows and rz_short open, and exit 0.
 
 | Run | Command | Wall time |
 |---|---|---|
@@ -396,7 +398,8 @@ the schematic, and the others on the layout.
 | array extraction | `signoff extract signoff/opamp.toml CELL` for each core array at commits 1a4b590 and ad147fa | not timed |
 | block extraction | `signoff extract signoff/opamp.toml miller_opamp` on commit 73bfb63 | not timed |
 | faults | `signoff run signoff/opamp.toml --only faults` on commit 507ebcb, on six cores | 2,486 s, most of it the clean spec rows that this run needs at one job |
-| CI | `.ci/run` on a clean clone of commit 7b3d9d1 with an empty HOME on two cores | 2659 s, of which `signoff run` took 2047 s, its spec rows 1392 s and its faults 654 s |
+| CI, two cores | `.ci/run` on a clean clone of commit 80282c3 with an empty HOME, under `taskset -c 0,1` | 2,698 s: tests 365 s, crosscheck 45 s, layouts 9 s, check-layout 84 s, rules 9 s, antenna 72 s and `signoff run` 2,092 s, of which spec rows 1,170 s and faults 921 s |
+| CI, eight cores | the same without taskset | 1,215 s: tests 256 s, crosscheck 53 s, layouts 8 s, check-layout 103 s, rules 12 s, antenna 75 s and `signoff run` 680 s, of which spec rows 361 s and faults 318 s |
 
 ## Not run
 
