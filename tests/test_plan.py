@@ -219,12 +219,16 @@ def test_empty_pitch_where_no_other_net_lies_between(cases):
     assert abs(out[2] - x[2]) == 2 * tiler.TRACK_PITCH
 
 
-def test_facing_rows_order_their_gate_tracks_by_column(cases):
+def flipped_cell(cases, rows):
+    """ends_rows.toml on a written two-row grid, its second row flipped."""
     data = table(cases, "ends_rows.toml")
-    grid = patterns.Pattern([["D", "A", "B", "D"], ["D", "A", "A", "D"]])
     data.pop("pattern")
     data["flip_rows"] = True
-    cell = design.from_grid(data, cases / "ends_rows.toml", grid, "test")
+    return design.from_grid(data, cases / "ends_rows.toml", patterns.Pattern(rows), "test")
+
+
+def test_facing_rows_order_their_gate_tracks_by_column(cases):
+    cell = flipped_cell(cases, [["D", "A", "B", "D"], ["D", "A", "A", "D"]])
     drawn = tiler.plan(cell, NMOS_UNIT)
     # column 2 climbs from GB below to GA above, so GB's track lies lower
     (ga,), (gb,) = wires(drawn, "metal2", "GA"), wires(drawn, "metal2", "GB")
@@ -232,11 +236,7 @@ def test_facing_rows_order_their_gate_tracks_by_column(cases):
 
 
 def test_facing_rows_whose_gate_stubs_must_cross_are_refused(cases):
-    data = table(cases, "ends_rows.toml")
-    grid = patterns.Pattern([["D", "A", "B", "D"], ["D", "B", "A", "D"]])
-    data.pop("pattern")
-    data["flip_rows"] = True
-    cell = design.from_grid(data, cases / "ends_rows.toml", grid, "test")
+    cell = flipped_cell(cases, [["D", "A", "B", "D"], ["D", "B", "A", "D"]])
     with pytest.raises(RuntimeError, match="rows 0 and 1 face each other"):
         tiler.plan(cell, NMOS_UNIT)
 

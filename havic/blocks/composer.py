@@ -209,16 +209,8 @@ def place_instance(instance, build):
     for port in cell.ports():
         if port == rail:
             continue
-        found = [(name, holding(metal[name], tx, ty)) for name, group in labelled.items()
-                 for text, tx, ty in group if text == port]
-        found = [(name, shape) for name, shape in found if shape is not None]
-        if not found:
-            raise HavicError(f"instance {instance.name}: {cell.cell} brings no labelled "
-                             f"terminal out for its port {port}")
-        name, shape = found[0]
-        box = shape.bbox().transformed(trans)
-        placed.terminals.append(Terminal(instance.name, port, instance.nets[port], name,
-                                         (box.left, box.bottom, box.right, box.top)))
+        name, box = labelled_terminal(instance, placed, metal, labelled, port)
+        placed.terminals.append(Terminal(instance.name, port, instance.nets[port], name, box))
 
     # RING
     if rail is not None:
@@ -240,14 +232,8 @@ def place_instance(instance, build):
     # Metal1 and Metal2 inside the ring are the array's own and may meet
     # nothing of the composer's, the ring only the rail's tabs.
     inner = f"{instance.name}:inner"
-    trunks = []
-    for polygon in metal["metal3"].each():
-        piece = db.Region(polygon)
-        nets = {instance.nets[text] for text, tx, ty in labelled["metal3"]
-                if text in instance.nets and holding(piece, tx, ty) is not None}
-        net = nets.pop() if len(nets) == 1 else (placed.rail or inner)
-        trunks.append((net, piece.transformed(trans)))
-    placed.shapes["metal3"] = trunks
+    placed.shapes["metal3"] = labelled_pieces(instance, placed, metal["metal3"],
+                                              labelled["metal3"], placed.rail or inner)
     ones = []
     for polygon in metal["metal1"].each():
         piece = db.Region(polygon).transformed(trans)
@@ -277,14 +263,17 @@ def labelled_terminal(instance, placed, metal, labelled, port, whole=False):
                      f"terminal out for its port {port}")
 
 
-def labelled_pieces(instance, placed, region, labels):
-    """Each polygon of a layer with the block's net of its label, else the instance's own."""
+def labelled_pieces(instance, placed, region, labels, unlabelled=None):
+    """Each polygon of a layer with the block's net of its label, else `unlabelled`.
+
+    `unlabelled` defaults to the instance's own wiring.
+    """
     pieces = []
     for polygon in region.each():
         piece = db.Region(polygon)
         nets = {instance.nets[text] for text, tx, ty in labels
                 if text in instance.nets and holding(piece, tx, ty) is not None}
-        net = nets.pop() if len(nets) == 1 else f"{instance.name}:inner"
+        net = nets.pop() if len(nets) == 1 else (unlabelled or f"{instance.name}:inner")
         pieces.append((net, piece.transformed(placed.trans)))
     return pieces
 
@@ -300,8 +289,6 @@ def place_capacitor(instance, placed, layout, top):
                                          point, shape))
     placed.shapes["metal5"] = labelled_pieces(instance, placed, metal["metal5"],
                                               labelled["metal5"])
-    placed.shapes["topmetal1"] = labelled_pieces(instance, placed, metal["topmetal1"],
-                                                 labelled["topmetal1"])
     return placed
 
 
@@ -633,10 +620,8 @@ def plan(block, build):
                         if (net, index) in reach and abs(channel.tracks[net] - y) == TRACK_PITCH]
             end = max(track_span(xs)[1] for xs in shielded)
             x0, x1 = sides["VSS"]
-            drawn.add("metal4", "VSS", centre(x0, x1) - VIA_OFFSET - VIA_PAD // 2,
-                      y - TRACK // 2, end, y + TRACK // 2)
-            for dx in (-VIA_OFFSET, VIA_OFFSET):
-                drawn.square("via3", "VSS", centre(x0, x1) + dx, y, VIA)
+            tie(drawn, "VSS", (end, y - TRACK // 2, end, y + TRACK // 2),
+                (x0, side_low, x1, side_high))
 
     # PLACED BLOCKS
     for item in placed:
@@ -747,7 +732,7 @@ def free(taken, box):
 
 
 def tie(drawn, net, track_box, strap_box):
-    """Metal4 from a placed block's track to its side strap of the same supply."""
+    """Metal4 from a track to a Metal3 side strap of the same supply, with its vias."""
     x0, y0, x1, y1 = track_box
     strap = centre(strap_box[0], strap_box[2])
     y = centre(y0, y1)

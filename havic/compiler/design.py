@@ -127,6 +127,23 @@ def kit_folder(kit):
     return folder
 
 
+def toml_value(value):
+    """A value as TOML for a design file that we write."""
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        return format(value, ".4g") if value != 0 else "0.0"
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    raise HavicError(f"cannot write {value!r} to a design file")
+
+
 def load_with(parse, path, what):
     """Read a TOML file and parse it, with the file's name on every error."""
     path = Path(path)

@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from havic.compiler.design import micrometres
+from havic.compiler.design import micrometres, toml_value
 from havic.errors import HavicError
 from havic.sizing import model, ngspice, tables
 
@@ -709,18 +709,6 @@ ROLES = {
     "M7": "second-stage sink",
     "M7C": "cascode of M7, gate on VBC, between OUT and node OC",
 }
-
-
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, int):
-        return str(value)
-    if isinstance(value, float):
-        return format(value, ".4g") if value != 0 else "0.0"
-    if isinstance(value, str):
-        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    raise HavicError(f"cannot write {value!r} to the design file")
 
 
 def toml_table(name, values):
