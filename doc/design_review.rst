@@ -477,6 +477,10 @@ next step, since both phase-margin rows miss after extraction.
        composes the patched reference's layout, then the op-amp's, which
        places it, and writes the netlists of both. In ``signoff run`` the
        reference's extracted netlist under the fault held none of the six
-       pull-chain devices (Bias reference note, Start-up removed), and
-       startup_removed_opamp is judged on the op-amp's extracted netlist
+       pull-chain devices (Bias reference note, Start-up removed). In the
+       CI runs of commit 80282c3 startup_removed_opamp was caught on the
+       op-amp's extracted layout by the startup bench's no-start result in
+       10 of 21 runs, and in ``signoff run --only faults`` on commit 507ebcb
+       the op-amp's extracted netlist under it held 376 MOS devices against
+       386, without the four of XSTART and the six of the pull-up chain
        (Miller op-amp note, Faults).
