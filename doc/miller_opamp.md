@@ -12,7 +12,7 @@ of both as its own subcircuit with one kit-device line a unit.
 |---|---|---|
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground and every substrate tie |
-| INP | input | non-inverting input |
+| INP | input | non-inverting input. The specification's rows apply with INP driven from an ideal voltage source, as every bench drives it. Resistance in series with INP lowers the phase margin and the unity-gain frequency and raises the overshoot. |
 | INN | input | inverting input |
 | OUT | output | drives 2 pF |
 
