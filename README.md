@@ -806,11 +806,11 @@ in tests/test_tables.py as an expected failure.
 
 The loop, step, supply and startup decks in benches/ instantiate
 `miller_opamp` by name with its ports in the order VDD VSS INP INN OUT, as a
-unity follower fed from {vdd} with INP at {vcm} and {cload} on OUT. An
-ideal voltage source drives INP, and the specification's rows apply to that
-drive. Resistance in series with INP lowers the phase margin and the
-unity-gain frequency and raises the overshoot. The startup deck holds three
-such followers. The bias and bias_start decks
+unity follower fed from {vdd}, with an ideal voltage source holding INP at
+{vcm} and {cload} on OUT. The specification's rows apply to that drive.
+Resistance in series with INP lowers the phase margin and the unity-gain
+frequency and raises the overshoot. The startup deck holds three such
+followers. The bias and bias_start decks
 instantiate `beta_ref` with its ports in the order VDD VSS VSS_START VBN VBC
 TAIL SINK, fed from {vdd}, with VSS_START at 0 V and sources holding TAIL at
 0.3 V and SINK at {vcm}, where the op-amp's tail node and its output in the
